@@ -1,0 +1,58 @@
+CELLS := lsup_x1
+CONFIG := signoff/crossing.toml
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+
+.PHONY: all netlists layouts extracted views check unit signoff clean
+.DELETE_ON_ERROR:
+
+all: netlists layouts extracted
+
+netlists: $(NETLISTS)
+layouts: $(LAYOUTS)
+extracted: $(EXTRACTED)
+
+# SCHEMATICS
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p "$(HOME)/.xschem" build/netlist
+	rm -f $@
+	$(XSCHEM) -o build/netlist xschem/$*.sch
+	test -s $@
+
+# LAYOUTS
+# Magic exits 0 after a script error, so the outputs are removed first and
+# their absence afterwards is the failure.
+build/gds/%.gds build/lef/%.lef: layout/%.tcl $(LAYOUT_SOURCES)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p build/gds build/lef build/logs
+	rm -f build/gds/$*.gds build/lef/$*.lef
+	LAYOUT_OUT=build $(MAGIC) layout/$*.tcl < /dev/null > build/logs/$*.magic.txt 2>&1 || true
+	@test -s build/gds/$*.gds && test -s build/lef/$*.lef || { tail -20 build/logs/$*.magic.txt >&2; echo "layout of $* failed" >&2; exit 1; }
+
+# EXTRACTION
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
+	signoff extract $(CONFIG) $*
+
+# Committed views are copied from the built ones on purpose, never by `make`
+views: $(CELLS:%=build/lef/%.lef)
+	cp $^ lef/
+
+# CHECKS
+check: all
+	bash tests/check.sh $(CONFIG)
+
+unit:
+	tclsh tests/run.tcl
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,59 @@
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
+set options [dict create \
+    -candidates [file join $contention::here candidates.tcl] -only "" \
+    -points {ss -40 sf -40} -vddh 3.6 -bottom 0.3 -top 1.32 \
+    -jobs 3 -root /tmp/contention/hold]
+foreach {option value} $argv {
+    if {![dict exists $options $option]} {
+        puts stderr "unknown option $option, known: [dict keys $options]"
+        exit 2
+    }
+    dict set options $option $value
+}
+dict with options {}
+
+# TASKS
+set rows {}
+set tasks {}
+foreach candidate [source ${-candidates}] {
+    set name [dict get $candidate name]
+    if {${-only} ne "" && $name ni ${-only}} {
+        continue
+    }
+    foreach {corner temp} ${-points} {
+        set task [contention::Single new [dict create \
+            deck [format %s_hold_%s_%s.cir $name $corner [string map {- m} $temp]] \
+            text [contention::hold_deck $candidate $corner $temp ${-bottom} ${-top} ${-vddh}] \
+            names {flip}]]
+        lappend tasks $task
+        lappend rows [list $name "$corner/$temp" $task]
+    }
+}
+if {[llength $tasks] == 0} {
+    puts stderr "no candidate selected"
+    exit 2
+}
+
+# RUN
+file delete -force ${-root}
+set folders [contention::prepare_workers ${-root} ${-jobs}]
+if {[catch {contention::run_pool $tasks $folders [llength $tasks]} counts]} {
+    puts stderr "hold check stopped: $counts"
+    exit 1
+}
+
+# REPORT
+set table {}
+foreach row $rows {
+    lassign $row name point task
+    lappend table [list $name $point [format %.3f [dict get [$task results] flip]]]
+}
+puts "VDD (V) at which the state with Y low vanishes with A high, VDDH ${-vddh} V, DC sweep in 1 mV steps"
+puts ""
+puts [contention::table {candidate corner flip} $table]
+puts ""
+dict with counts {
+    puts [format "runs %d of at most %d on %d workers, %.1f s wall, %.2f s per run" \
+        $runs $bound ${-jobs} $wall [expr {$busy / $runs}]]
+}

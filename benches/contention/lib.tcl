@@ -1,0 +1,623 @@
+package require Tcl 8.6
+
+namespace eval contention {
+    variable here [file dirname [file normalize [info script]]]
+    variable rail_fraction 0.1
+    variable max_workers 3
+    variable io_netlist libs.ref/sg13g2_io/spice/sg13g2_io.spi
+    variable models libs.tech/ngspice/models
+
+    # output inverter and input inverter are fixed, only the core is swept
+    variable cell_defaults {
+        kind lsup wn 4.0 ngn 4 ln 0.45 wp 0.3 ngp 1 lp 0.5 keeper 0 wk 0.3 lk 0.6
+    }
+}
+
+# TEMPLATES
+
+proc contention::fill {template mapping} {
+    set text [string map $mapping $template]
+    if {[regexp {@[A-Z0-9_]+@} $text left]} {
+        error "template placeholder $left left unfilled"
+    }
+    return $text
+}
+
+proc contention::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc contention::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc contention::kit_paths {} {
+    variable io_netlist
+    variable models
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    set paths [dict create \
+        models [file join $kit $models] \
+        io [file join $kit $io_netlist] \
+        spiceinit [file join $kit libs.tech/ngspice/.spiceinit]]
+    foreach key {models io spiceinit} {
+        if {![file exists [dict get $paths $key]]} {
+            error "kit file [dict get $paths $key] not found"
+        }
+    }
+    return $paths
+}
+
+# CANDIDATES
+
+proc contention::candidate {name args} {
+    variable cell_defaults
+    set candidate [dict merge $cell_defaults $args [dict create name $name]]
+    if {[dict get $candidate kind] eq "lsup"} {
+        check_candidate $candidate
+    }
+    return $candidate
+}
+
+proc contention::check_candidate {candidate} {
+    dict with candidate {
+        set finger [expr {$wn / double($ngn)}]
+        if {$finger < 0.5 - 1e-9 || $finger > 1.0 + 1e-9} {
+            error "candidate $name: pull-down finger of $finger um is outside 0.5 to 1.0 um"
+        }
+        if {$wn > 6.0 + 1e-9} {
+            error "candidate $name: pull-down width $wn um is over 6 um"
+        }
+        if {$ln < 0.45 - 1e-9} {
+            error "candidate $name: pull-down L $ln um is under 0.45 um"
+        }
+        if {$lp < 0.5 - 1e-9} {
+            error "candidate $name: load L $lp um is under 0.5 um"
+        }
+        if {$wp / double($ngp) < 0.3 - 1e-9} {
+            error "candidate $name: load finger under the model's 0.3 um"
+        }
+        if {$keeper && ($lk < 0.6 - 1e-9 || $wk < 0.3 - 1e-9)} {
+            error "candidate $name: keeper $wk/$lk um is under 0.3/0.6 um"
+        }
+    }
+    return
+}
+
+proc contention::instance {candidate copy} {
+    if {[dict get $candidate kind] eq "kit"} {
+        return "X$copy vdd vddh 0 a y$copy sg13g2_LevelUp"
+    }
+    dict with candidate {
+        set line "X$copy a y$copy vdd vddh 0 lsup_x1"
+        append line " w_down=${wn}u ng_down=$ngn l_down=${ln}u"
+        append line " w_load=${wp}u ng_load=$ngp l_load=${lp}u"
+        append line " keeper=$keeper w_keep=${wk}u l_keep=${lk}u"
+    }
+    return $line
+}
+
+# Latch nodes seen from Y: the first one is the output inverter's input.
+proc contention::latch_nodes {candidate} {
+    if {[dict get $candidate kind] eq "kit"} {
+        return {lvld_n lvld}
+    }
+    return {n1 n2}
+}
+
+proc contention::seed {candidate copy high vddh} {
+    lassign [latch_nodes $candidate] near far
+    if {$high} {
+        return "v(x$copy.$near)=0 v(x$copy.$far)=$vddh v(y$copy)=$vddh"
+    }
+    return "v(x$copy.$near)=$vddh v(x$copy.$far)=0 v(y$copy)=0"
+}
+
+proc contention::common_mapping {candidate corner temp vdd vddh} {
+    set paths [kit_paths]
+    variable here
+    return [list \
+        @TITLE@ "[dict get $candidate name]" \
+        @MODELS@ [dict get $paths models] \
+        @IO_NETLIST@ [dict get $paths io] \
+        @CELL_NETLIST@ [file join $here lsup_x1.spice] \
+        @CORNER@ $corner @TEMP@ $temp \
+        @VDD@ [format %.3f $vdd] @VDDH@ [format %.3f $vddh] \
+        @LOAD@ 45f]
+}
+
+# Edges of A at 5 ns, then every window + 5 ns. Y is read window ns after each.
+proc contention::conversion_deck {candidate corner temp vdd vddh {window 20} {step 0.1}} {
+    variable here
+    set period [expr {$window + 5.0}]
+    set mapping [common_mapping $candidate $corner $temp $vdd $vddh]
+    foreach edge {1 2 3} {
+        set start [expr {5.0 + ($edge - 1) * $period}]
+        lappend mapping @EDGE${edge}@ ${start}n \
+            @EDGE${edge}_END@ [expr {$start + 0.02}]n \
+            @CHECK${edge}@ [expr {$start + $window}]n
+    }
+    lappend mapping \
+        @STEP@ ${step}n \
+        @STOP@ [expr {5.0 + 2 * $period + $window + 1.0}]n \
+        @INSTANCE0@ [instance $candidate 0] \
+        @INSTANCE1@ [instance $candidate 1] \
+        @SEED0@ [seed $candidate 0 0 $vddh] \
+        @SEED1@ [seed $candidate 1 1 $vddh]
+    return [fill [read_file [file join $here convert.cir]] $mapping]
+}
+
+proc contention::delay_deck {candidate {corner tt} {temp 25} {vdd 1.2} {vddh 3.3}} {
+    variable here
+    set mapping [common_mapping $candidate $corner $temp $vdd $vddh]
+    lappend mapping \
+        @RISE_END@ 1.02n @FALL_END@ 6.02n \
+        @VDD_HALF@ [expr {$vdd / 2.0}] @VDDH_HALF@ [expr {$vddh / 2.0}] \
+        @INSTANCE0@ [instance $candidate 0] \
+        @SEED0@ [seed $candidate 0 0 $vddh]
+    return [fill [read_file [file join $here delay.cir]] $mapping]
+}
+
+# A follows VDD down, so the held state is set by state (high or low) alone.
+proc contention::standby_deck {candidate state corner temp {last 10e-3} {vdd 1.2} {vddh 3.3}} {
+    variable here
+    switch -- $state {
+        high { set gain 1 ; set seeded 1 }
+        low { set gain 0 ; set seeded 0 }
+        default { error "standby state must be high or low, not '$state'" }
+    }
+    set mapping [common_mapping $candidate $corner $temp $vdd $vddh]
+    lappend mapping \
+        @STATE@ $state @A_GAIN@ $gain \
+        @LAST@ $last @STOP@ [expr {$last * 1.001}] @MAXSTEP@ [expr {$last / 500.0}] \
+        @INSTANCE0@ [instance $candidate 0] \
+        @SEED0@ [seed $candidate 0 $seeded $vddh]
+    return [fill [read_file [file join $here standby.cir]] $mapping]
+}
+
+proc contention::standby_names {} {
+    return {n1_settled n2_settled i_settled n1_1u n1_100u n1_1m n1_last n2_last y_last i_1u i_100u i_1m i_last}
+}
+
+proc contention::within_limit {current limit} {
+    if {![number $current] || ![number $limit]} {
+        error "standby current '$current' or limit '$limit' is not a number"
+    }
+    return [expr {$current <= $limit}]
+}
+
+# A held high while VDD rises from bottom, starting from the state with Y low
+proc contention::hold_deck {candidate corner temp bottom top vddh} {
+    variable here
+    set mapping [common_mapping $candidate $corner $temp $bottom $vddh]
+    lappend mapping \
+        @TOP@ [format %.3f $top] @VDDH_HALF@ [expr {$vddh / 2.0}] \
+        @INSTANCE0@ [instance $candidate 0] \
+        @SEED0@ [seed $candidate 0 0 $vddh]
+    return [fill [read_file [file join $here hold.cir]] $mapping]
+}
+
+proc contention::conversion_names {} {
+    return {y0_1 y0_2 y0_3 y1_1 y1_2 y1_3}
+}
+
+proc contention::delay_names {} {
+    return {rise fall charge high low}
+}
+
+# NGSPICE OUTPUT
+
+# Plain decimal only, because string is double also takes nan, inf and hex.
+proc contention::number {text} {
+    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+        && abs(double($text)) < 1e30}
+}
+
+# Any error text, a RESULT line that does not read as a name and a number,
+# a duplicate and a missing name each stop the caller.
+proc contention::parse_log {text names deck} {
+    set results [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp -nocase {^\s*error\y|simulation\(s\) aborted|timestep too small|singular matrix} $line]} {
+            error "deck $deck: ngspice reported \"[string trim $line]\" (line $number)"
+        }
+        if {![string match RESULT* $line]} {
+            continue
+        }
+        if {![regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} $line -> name value] || ![number $value]} {
+            error "deck $deck: unparsed result line $number \"$line\""
+        }
+        if {$name ni $names} {
+            error "deck $deck: unexpected result $name"
+        }
+        if {[dict exists $results $name]} {
+            error "deck $deck: result $name given twice"
+        }
+        dict set results $name $value
+    }
+    foreach name $names {
+        if {![dict exists $results $name]} {
+            error "deck $deck: missing result $name"
+        }
+    }
+    return $results
+}
+
+# CONVERSION
+
+# Edges 1 and 3 rise, edge 2 falls, for both copies.
+proc contention::judge {results vddh} {
+    variable rail_fraction
+    set failing {}
+    foreach copy {0 1} {
+        foreach edge {1 2 3} {
+            set y [dict get $results y${copy}_$edge]
+            if {$edge == 2} {
+                set ok [expr {$y <= $rail_fraction * $vddh}]
+            } else {
+                set ok [expr {$y >= (1.0 - $rail_fraction) * $vddh}]
+            }
+            if {!$ok} {
+                lappend failing y${copy}_$edge
+            }
+        }
+    }
+    return $failing
+}
+
+proc contention::converts {results vddh} {
+    return [expr {[llength [judge $results $vddh]] == 0}]
+}
+
+# BISECTION
+
+# Voltages are whole millivolts on a grid of step from lo. The top is tried
+# first, and the bottom only when every point above it converted.
+proc contention::bisect_start {lo hi step} {
+    if {$lo >= $hi || $step <= 0 || ($hi - $lo) % $step != 0} {
+        error "bisection bracket $lo to $hi mV does not hold a $step mV grid"
+    }
+    return [dict create lo $lo hi $hi step $step \
+        hi_tried 0 lo_tried 0 outcome "" value "" tried {}]
+}
+
+proc contention::bisect_next {state} {
+    dict with state {
+        if {$outcome ne ""} {
+            return ""
+        }
+        if {!$hi_tried} {
+            return $hi
+        }
+        if {$hi - $lo > $step} {
+            return [expr {$lo + $step * (($hi - $lo) / (2 * $step))}]
+        }
+        return $lo
+    }
+}
+
+proc contention::bisect_record {state millivolts converts} {
+    set expected [bisect_next $state]
+    if {$expected eq "" || $millivolts != $expected} {
+        error "bisection expected a run at '$expected' mV, got $millivolts mV"
+    }
+    dict lappend state tried [list $millivolts $converts]
+    dict with state {
+        if {!$hi_tried} {
+            set hi_tried 1
+            if {!$converts} {
+                set outcome above
+                set value $hi
+            }
+        } elseif {$hi - $lo > $step} {
+            if {$converts} {
+                set hi $millivolts
+            } else {
+                set lo $millivolts
+                set lo_tried 1
+            }
+        } else {
+            set lo_tried 1
+            if {$converts} {
+                set outcome below
+                set value $lo
+            } else {
+                set outcome exact
+                set value $hi
+            }
+        }
+        if {$outcome eq "" && $hi_tried && $lo_tried && $hi - $lo <= $step} {
+            set outcome exact
+            set value $hi
+        }
+    }
+    return $state
+}
+
+proc contention::bisect_result {state} {
+    if {[dict get $state outcome] eq ""} {
+        error "bisection has not finished"
+    }
+    return [list [dict get $state outcome] [dict get $state value]]
+}
+
+proc contention::bisect_bound {lo hi step} {
+    set cells [expr {($hi - $lo) / $step}]
+    set halvings 0
+    while {(1 << $halvings) < $cells} {
+        incr halvings
+    }
+    return [expr {$halvings + 2}]
+}
+
+# WORST OVER CORNERS
+
+proc contention::rank {outcome millivolts} {
+    switch -- $outcome {
+        above { return [expr {1000000 + $millivolts}] }
+        exact - below { return $millivolts }
+        default { error "unknown outcome '$outcome'" }
+    }
+}
+
+# entries are {key outcome millivolts}, the first of equal ranks wins
+proc contention::worst {entries} {
+    if {[llength $entries] == 0} {
+        error "no results to pick a worst from"
+    }
+    set chosen [lindex $entries 0]
+    foreach entry [lrange $entries 1 end] {
+        lassign $entry key outcome millivolts
+        if {[rank $outcome $millivolts] > [rank {*}[lrange $chosen 1 2]]} {
+            set chosen $entry
+        }
+    }
+    return $chosen
+}
+
+proc contention::show {outcome millivolts} {
+    set volts [format %.2f [expr {$millivolts / 1000.0}]]
+    switch -- $outcome {
+        above { return ">$volts" }
+        below { return "<=$volts" }
+        exact { return $volts }
+        default { error "unknown outcome '$outcome'" }
+    }
+}
+
+# REPORT
+
+# An reStructuredText simple table, so the printed text drops into the study.
+proc contention::table {header rows} {
+    set widths {}
+    foreach title $header {
+        lappend widths [string length $title]
+    }
+    foreach cells $rows {
+        if {[llength $cells] != [llength $header]} {
+            error "table row '$cells' does not match its header"
+        }
+        set index 0
+        foreach cell $cells {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule {}
+    foreach width $widths {
+        lappend rule [string repeat = $width]
+    }
+    set lines {}
+    foreach cells [list $rule $header $rule {*}$rows $rule] {
+        set parts {}
+        foreach cell $cells width $widths {
+            lappend parts [format %-${width}s $cell]
+        }
+        lappend lines [string trimright [join $parts "  "]]
+    }
+    return [join $lines \n]
+}
+
+# RUN POOL
+
+# Each task is an object with methods next (a dict of deck, text and names,
+# or empty when finished) and record (the parsed results).
+namespace eval contention {
+    variable pool
+}
+
+proc contention::prepare_workers {root count} {
+    variable max_workers
+    if {$count < 1 || $count > $max_workers} {
+        error "worker count $count is outside 1 to $max_workers"
+    }
+    set paths [kit_paths]
+    set init [read_file [dict get $paths spiceinit]]
+    append init "\nset num_threads=1\n"
+    set folders {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set folder [file join $root worker$index]
+        file mkdir $folder
+        write_file [file join $folder .spiceinit] $init
+        lappend folders $folder
+    }
+    return $folders
+}
+
+proc contention::run_pool {tasks folders bound} {
+    variable pool
+    array unset pool
+    set pool(queue) $tasks
+    set pool(free) $folders
+    set pool(busy) {}
+    set pool(runs) 0
+    set pool(bound) $bound
+    set pool(seconds) 0.0
+    set pool(error) ""
+    set pool(done) 0
+    set ::env(PDK) ihp-sg13g2
+    set start [clock milliseconds]
+
+    dispatch
+    if {!$pool(done)} {
+        vwait [namespace current]::pool(done)
+    }
+    if {$pool(error) ne ""} {
+        error $pool(error)
+    }
+    return [dict create runs $pool(runs) bound $bound \
+        wall [expr {([clock milliseconds] - $start) / 1000.0}] \
+        busy $pool(seconds)]
+}
+
+proc contention::dispatch {} {
+    variable pool
+    while {$pool(error) eq "" && [llength $pool(free)] > 0 && [llength $pool(queue)] > 0} {
+        set task [lindex $pool(queue) 0]
+        set pool(queue) [lrange $pool(queue) 1 end]
+        set job [$task next]
+        if {[dict size $job] == 0} {
+            continue
+        }
+        if {$pool(runs) >= $pool(bound)} {
+            set pool(error) "run count would pass its bound of $pool(bound)"
+            break
+        }
+        set folder [lindex $pool(free) 0]
+        set pool(free) [lrange $pool(free) 1 end]
+        launch $task $folder $job
+    }
+    if {[llength $pool(busy)] == 0 && ($pool(error) ne "" || [llength $pool(queue)] == 0)} {
+        set pool(done) 1
+    }
+}
+
+proc contention::launch {task folder job} {
+    variable pool
+    set deck [file join $folder [dict get $job deck]]
+    write_file $deck [dict get $job text]
+    set here [pwd]
+    cd $folder
+    set failed [catch {open |[list ngspice -b [file tail $deck] 2>@1] r} channel]
+    cd $here
+    if {$failed} {
+        set pool(error) "deck $deck: ngspice did not start: $channel"
+        lappend pool(free) $folder
+        return
+    }
+    incr pool(runs)
+    fconfigure $channel -blocking 0
+    lappend pool(busy) $channel
+    set pool(job,$channel) [list $task $folder $deck [dict get $job names] [clock milliseconds] ""]
+    fileevent $channel readable [list [namespace current]::collect $channel]
+}
+
+proc contention::collect {channel} {
+    variable pool
+    lassign $pool(job,$channel) task folder deck names started text
+    append text [read $channel]
+    if {![eof $channel]} {
+        lset pool(job,$channel) 5 $text
+        return
+    }
+    fileevent $channel readable {}
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message options]
+    set pool(seconds) [expr {$pool(seconds) + ([clock milliseconds] - $started) / 1000.0}]
+    unset pool(job,$channel)
+    set pool(busy) [lsearch -all -inline -not -exact $pool(busy) $channel]
+    lappend pool(free) $folder
+    write_file [file rootname $deck].log $text
+
+    if {$pool(error) eq ""} {
+        if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+            set pool(error) "deck $deck: ngspice exited with status [lindex [dict get $options -errorcode] 2]"
+        } elseif {[catch {parse_log $text $names $deck} results]} {
+            set pool(error) $results
+        } elseif {[catch {$task record $results} message]} {
+            set pool(error) "deck $deck: $message"
+        } else {
+            set pool(queue) [linsert $pool(queue) 0 $task]
+        }
+    }
+    dispatch
+}
+
+# TASKS
+
+oo::class create contention::Search {
+    variable candidate corner temp vddh window tstep state name
+
+    constructor {candidate_ corner_ temp_ vddh_ lo hi step window_ tstep_} {
+        set tstep $tstep_
+        set candidate $candidate_
+        set corner $corner_
+        set temp $temp_
+        set vddh $vddh_
+        set window $window_
+        set state [contention::bisect_start $lo $hi $step]
+        set name [dict get $candidate name]_${corner}_[string map {- m} $temp]
+    }
+
+    method next {} {
+        set millivolts [contention::bisect_next $state]
+        if {$millivolts eq ""} {
+            return {}
+        }
+        set vdd [expr {$millivolts / 1000.0}]
+        return [dict create \
+            deck [format %s_vdd%04d.cir $name $millivolts] \
+            text [contention::conversion_deck $candidate $corner $temp $vdd $vddh $window $tstep] \
+            names [contention::conversion_names]]
+    }
+
+    method record {results} {
+        set millivolts [contention::bisect_next $state]
+        set state [contention::bisect_record $state $millivolts \
+            [contention::converts $results $vddh]]
+    }
+
+    method result {} {
+        return [contention::bisect_result $state]
+    }
+
+    method key {} {
+        return [list [dict get $candidate name] $corner $temp]
+    }
+}
+
+oo::class create contention::Single {
+    variable job results
+
+    constructor {job_} {
+        set job $job_
+        set results {}
+    }
+
+    method next {} {
+        if {[dict size $results] > 0} {
+            return {}
+        }
+        return $job
+    }
+
+    method record {results_} {
+        set results $results_
+    }
+
+    method results {} {
+        if {[dict size $results] == 0} {
+            error "[dict get $job deck] has no results"
+        }
+        return $results
+    }
+}

@@ -1,0 +1,24 @@
+.subckt lsup_x1 A Y VDD VDDH VSS w_down=4u ng_down=4 l_down=0.45u w_load=0.3u ng_load=1 l_load=0.5u keeper=0 w_keep=0.3u l_keep=0.6u
+
+* INPUT INVERTER
+XMPI A_B A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+XMNI A_B A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+
+* PULL-DOWNS
+XMN1 N1 A VSS VSS sg13_hv_nmos w={w_down} l={l_down} ng={ng_down}
+XMN2 N2 A_B VSS VSS sg13_hv_nmos w={w_down} l={l_down} ng={ng_down}
+
+* CROSS-COUPLED LOADS
+XMP1 N1 N2 VDDH VDDH sg13_hv_pmos w={w_load} l={l_load} ng={ng_load}
+XMP2 N2 N1 VDDH VDDH sg13_hv_pmos w={w_load} l={l_load} ng={ng_load}
+
+* KEEPERS
+.if (keeper == 1)
+XMK1 N1 N2 VSS VSS sg13_hv_nmos w={w_keep} l={l_keep} ng=1
+XMK2 N2 N1 VSS VSS sg13_hv_nmos w={w_keep} l={l_keep} ng=1
+.endif
+
+* OUTPUT INVERTER
+XMPO Y N1 VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=2
+XMNO Y N1 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+.ends lsup_x1

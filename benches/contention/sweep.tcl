@@ -1,0 +1,120 @@
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
+set options [dict create \
+    -candidates [file join $contention::here candidates.tcl] -jobs 3 -root /tmp/contention/sweep -window 20 -vddh 3.6 -out "" \
+    -only "" -corners {tt ss sf fs ff} -temps {-40 125} -lo 300 -hi 1320 -step 10 -tstep 0.1]
+foreach {option value} $argv {
+    if {![dict exists $options $option]} {
+        puts stderr "unknown option $option, known: [dict keys $options]"
+        exit 2
+    }
+    dict set options $option $value
+}
+dict with options {}
+
+# CANDIDATES
+set candidates [source ${-candidates}]
+
+if {${-only} ne ""} {
+    set chosen {}
+    foreach candidate $candidates {
+        if {[dict get $candidate name] in ${-only}} {
+            lappend chosen $candidate
+        }
+    }
+    if {[llength $chosen] != [llength ${-only}]} {
+        puts stderr "-only names a candidate that is not in the list"
+        exit 2
+    }
+    set candidates $chosen
+}
+
+# TASKS
+set searches {}
+foreach candidate $candidates {
+    foreach corner ${-corners} {
+        foreach temp ${-temps} {
+            lappend searches [contention::Search new $candidate $corner $temp ${-vddh} \
+                ${-lo} ${-hi} ${-step} ${-window} ${-tstep}]
+        }
+    }
+}
+set delays {}
+foreach candidate $candidates {
+    set name [dict get $candidate name]
+    lappend delays [contention::Single new [dict create \
+        deck ${name}_delay_tt_25.cir \
+        text [contention::delay_deck $candidate] \
+        names [contention::delay_names]]]
+}
+set bound [expr {[llength $searches] * [contention::bisect_bound ${-lo} ${-hi} ${-step}] + [llength $delays]}]
+
+# RUN
+file delete -force ${-root}
+set folders [contention::prepare_workers ${-root} ${-jobs}]
+if {[catch {contention::run_pool [concat $delays $searches] $folders $bound} counts]} {
+    puts stderr "contention sweep stopped: $counts"
+    exit 1
+}
+
+# REPORT
+set columns {}
+foreach corner ${-corners} {
+    foreach temp ${-temps} {
+        lappend columns "$corner/$temp"
+    }
+}
+set table {}
+foreach candidate $candidates {
+    set name [dict get $candidate name]
+    set entries {}
+    foreach search $searches {
+        lassign [$search key] owner corner temp
+        if {$owner eq $name} {
+            lappend entries [list "$corner/$temp" {*}[$search result]]
+        }
+    }
+    dict set table $name $entries
+}
+
+set csv {}
+lappend csv [join [concat candidate $columns worst worst_at rise_ns fall_ns charge_fc] ,]
+set rows {}
+foreach candidate $candidates delay $delays {
+    set name [dict get $candidate name]
+    set entries [dict get $table $name]
+    set cells {}
+    set plain {}
+    foreach entry $entries {
+        lassign $entry key outcome millivolts
+        lappend cells [contention::show $outcome $millivolts]
+        lappend plain [expr {$outcome eq "exact" ? $millivolts / 1000.0 : [contention::show $outcome $millivolts]}]
+    }
+    lassign [contention::worst $entries] worst_key worst_outcome worst_mv
+    set results [$delay results]
+    if {[dict get $results high] < 0.9 * 3.3 || [dict get $results low] > 0.1 * 3.3} {
+        puts stderr "delay deck ${name}_delay_tt_25.cir: Y did not reach both rails"
+        exit 1
+    }
+    set rise [format %.3f [expr {[dict get $results rise] * 1e9}]]
+    set fall [format %.3f [expr {[dict get $results fall] * 1e9}]]
+    set charge [format %.0f [expr {-[dict get $results charge] * 1e15}]]
+    lappend rows [concat $name $cells [contention::show $worst_outcome $worst_mv] $worst_key $rise $fall $charge]
+    lappend csv [join [concat $name $plain [contention::show $worst_outcome $worst_mv] $worst_key $rise $fall $charge] ,]
+}
+
+set header [list candidate {*}$columns worst "worst at" "rise ns" "fall ns" "Q fC"]
+puts "Lowest VDD that converts (V) at VDDH ${-vddh} V, Y read ${-window} ns after each edge,"
+puts "and delay and VDDH charge per cycle into 45 fF at tt, 1.2 V, 3.3 V, 25 C"
+puts ""
+puts [contention::table $header $rows]
+puts ""
+
+if {${-out} ne ""} {
+    contention::write_file ${-out} "[join $csv \n]\n"
+}
+
+dict with counts {
+    puts [format "runs %d of at most %d on %d workers, %.1f s wall, %.2f s per run" \
+        $runs $bound ${-jobs} $wall [expr {$busy / $runs}]]
+}

@@ -1,0 +1,291 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from fractions import Fraction
+from math import isqrt
+
+try:
+    import klayout.db as db
+except ImportError:
+    sys.stderr.write("well_spacing: error: the klayout module cannot be imported by "
+                     f"{sys.executable}; run this script with $PYTHON_EXE\n")
+    sys.exit(1)
+
+# LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+PRBND = (189, 4)
+
+LABEL_DATATYPES = (25, 2)  # text and pin
+
+# NEIGHBOUR WELLS
+NEIGHBOUR_REACH = 0.24
+KIT_BAND_BOTTOM = 1.75
+KIT_BAND_TOP = 5.81
+ROW_BAND_GAP = 1.75
+OUTER_MARGIN = 100.0
+
+DECIMALS = 4
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+class MeasureError(Exception):
+    pass
+
+
+# INPUT
+def read_layout(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    try:
+        with open(path, "rb") as stream:
+            head = stream.read(len(GDS_HEADER))
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})")
+    if head != GDS_HEADER:
+        raise MeasureError(f"{path}: not a GDS stream (no GDS header record)")
+
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise MeasureError(f"{path}: unreadable GDS ({str(error).splitlines()[0]})")
+    return layout
+
+
+def check_netlist(path, cell, nets):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path, errors="replace") as stream:
+        text = stream.read().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = [word for word in words[2:] if "=" not in word]
+            missing = [net for net in nets if net not in ports]
+            if missing:
+                raise MeasureError(f"{path}: subcircuit {cell} has no port {', '.join(missing)}")
+            return
+    raise MeasureError(f"{path}: no subcircuit {cell}")
+
+
+def find_top_cell(layout, name):
+    if name is not None:
+        if not layout.has_cell(name):
+            raise MeasureError(f"cell {name} not found in the layout")
+        return layout.cell(name)
+
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(cell.name for cell in tops) or "none"
+        raise MeasureError(f"expected one top cell, found {len(tops)} ({names}); name it with --cell")
+    return tops[0]
+
+
+def flat_region(layout, cell, spec):
+    index = layout.find_layer(db.LayerInfo(*spec))
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def own_texts(layout, cell, spec):
+    index = layout.find_layer(db.LayerInfo(*spec))
+    if index is None:
+        return db.Texts()
+    shapes = cell.begin_shapes_rec(index)
+    shapes.max_depth = 0
+    return db.Texts(shapes)
+
+
+def cell_boundary(layout, cell):
+    index = layout.find_layer(db.LayerInfo(*PRBND))
+    boundary = db.Box()
+    if index is not None:
+        for shape in cell.shapes(index).each():
+            boundary += shape.bbox()
+    if boundary.empty():
+        raise MeasureError(f"cell {cell.name} has no prBnd shape on {PRBND[0]}/{PRBND[1]}")
+    return boundary
+
+
+# NETS OF THE WELLS
+def wells_by_net(layout, cell):
+    # The p+ source and drain of a PMOS sit in the same well but are left out, so only N+ ties join it.
+    nwell = flat_region(layout, cell, NWELL)
+    tie = (flat_region(layout, cell, ACTIV) & nwell) - flat_region(layout, cell, PSD) \
+        - flat_region(layout, cell, GATPOLY)
+    metals = {spec: flat_region(layout, cell, spec) for spec in (METAL1, METAL2, METAL3)}
+
+    stack = [nwell, tie, flat_region(layout, cell, CONT), metals[METAL1], flat_region(layout, cell, VIA1),
+             metals[METAL2], flat_region(layout, cell, VIA2), metals[METAL3]]
+    extractor = db.LayoutToNetlist(cell.name, layout.dbu)
+    for number, region in enumerate(stack):
+        extractor.register(region, f"stack{number}")
+        extractor.connect(region)
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(lower, upper)
+
+    # Labels are read from the measured cell alone, because the kit's device generators label
+    # their own terminals (D, S, G) inside every device cell.
+    labels = []
+    for spec, metal in metals.items():
+        for datatype in LABEL_DATATYPES:
+            texts = own_texts(layout, cell, (spec[0], datatype))
+            extractor.register(texts, f"label{spec[0]}_{datatype}")
+            extractor.connect(metal, texts)
+            labels.append(texts)
+
+    extractor.extract_netlist()
+
+    pieces = []
+    for circuit in extractor.netlist().each_circuit():
+        for net in circuit.each_net():
+            wells = extractor.polygons_of_net(net, extractor.layer_index(nwell), True)
+            if wells.is_empty():
+                continue
+            names = set()
+            for texts in labels:
+                found = extractor.texts_of_net(net, extractor.layer_index(texts), True)
+                names.update(text.string for text in found.each())
+            for polygon in wells.merged().each():
+                pieces.append((polygon, names))
+    return pieces
+
+
+def classify(pieces, low_net, high_net, dbu):
+    low = db.Region()
+    high = db.Region()
+    problems = []
+    for polygon, names in pieces:
+        place = polygon.bbox().to_dtype(dbu)
+        where = f"NWell piece at ({place.left:.3f}, {place.bottom:.3f}) to ({place.right:.3f}, {place.top:.3f}) um"
+        if not names:
+            problems.append(f"{where} is tied to no labelled net")
+        elif len(names) > 1:
+            problems.append(f"{where} is tied to several labelled nets ({', '.join(sorted(names))})")
+        elif low_net in names:
+            low.insert(polygon)
+        elif high_net in names:
+            high.insert(polygon)
+        else:
+            problems.append(f"{where} is tied to {next(iter(names))}, which is neither {low_net} nor {high_net}")
+    if problems:
+        raise MeasureError("; ".join(problems))
+    if high.is_empty():
+        raise MeasureError(f"no NWell is tied to {high_net}")
+    return low.merged(), high.merged()
+
+
+# NEIGHBOURS AND ROWS
+def neighbour_wells(layout, cell, boundary):
+    dbu = layout.dbu
+    outer = (cell.bbox() + boundary).enlarged(int(round(OUTER_MARGIN / dbu)))
+    reach = int(round(NEIGHBOUR_REACH / dbu))
+    band_bottom = boundary.bottom + int(round(KIT_BAND_BOTTOM / dbu))
+    band_top = boundary.bottom + int(round(KIT_BAND_TOP / dbu))
+    gap = int(round(ROW_BAND_GAP / dbu))
+
+    # Unbounded wells are cut at a margin outside everything drawn, which leaves every nearest point unchanged.
+    rows = db.Region()
+    rows.insert(db.Box(outer.left, outer.bottom, outer.right, boundary.bottom - gap))
+    rows.insert(db.Box(outer.left, boundary.top + gap, outer.right, outer.top))
+    return {
+        "left": db.Region(db.Box(outer.left, band_bottom, boundary.left + reach, band_top)),
+        "right": db.Region(db.Box(boundary.right - reach, band_bottom, outer.right, band_top)),
+        "rows": rows,
+    }
+
+
+# DISTANCE
+def point_segment_squared(point, edge):
+    px, py = point.x, point.y
+    ax, ay, bx, by = edge.x1, edge.y1, edge.x2, edge.y2
+    dx, dy = bx - ax, by - ay
+    length = dx * dx + dy * dy
+    along = (px - ax) * dx + (py - ay) * dy
+    if length == 0 or along <= 0:
+        return Fraction((px - ax) ** 2 + (py - ay) ** 2)
+    if along >= length:
+        return Fraction((px - bx) ** 2 + (py - by) ** 2)
+    cross = (px - ax) * dy - (py - ay) * dx
+    return Fraction(cross * cross, length)
+
+
+def squared_spacing(first, second):
+    if not (first & second).is_empty():
+        return Fraction(0)
+
+    # Two edges that do not cross are nearest at an end point of one of them.
+    best = None
+    for one in first.each():
+        for two in second.each():
+            for edge in one.each_edge():
+                for other in two.each_edge():
+                    for value in (point_segment_squared(edge.p1, other), point_segment_squared(edge.p2, other),
+                                  point_segment_squared(other.p1, edge), point_segment_squared(other.p2, edge)):
+                        if best is None or value < best:
+                            best = value
+    return best
+
+
+def format_um(squared, dbu):
+    # Truncate rather than round, so a spacing just short of a limit never prints as the limit.
+    scale = 10 ** DECIMALS
+    exact = squared * Fraction(repr(dbu)) ** 2 * scale * scale
+    units = isqrt(exact.numerator // exact.denominator)
+    return f"{units // scale}.{units % scale:0{DECIMALS}d}"
+
+
+# MAIN
+def measure(arguments):
+    layout = read_layout(arguments.gds)
+    cell = find_top_cell(layout, arguments.cell)
+    boundary = cell_boundary(layout, cell)
+    low, high = classify(wells_by_net(layout, cell), arguments.low_net, arguments.high_net, layout.dbu)
+
+    kinds = {}
+    if not low.is_empty():
+        kinds["own"] = low
+    kinds.update(neighbour_wells(layout, cell, boundary))
+
+    spacings = {kind: squared_spacing(high, wells) for kind, wells in kinds.items()}
+    lines = [f"well_spacing_um = {format_um(min(spacings.values()), layout.dbu)}"]
+    lines += [f"well_spacing_{kind}_um = {format_um(value, layout.dbu)}" for kind, value in spacings.items()]
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="well_spacing.py")
+    parser.add_argument("gds")
+    parser.add_argument("--cell")
+    parser.add_argument("--low-net", default="VDD")
+    parser.add_argument("--high-net", default="VDDH")
+    parser.add_argument("--netlist")
+    arguments = parser.parse_args()
+    if arguments.low_net == arguments.high_net:
+        parser.error("--low-net and --high-net must differ")
+
+    try:
+        lines = measure(arguments)
+        if arguments.netlist is not None:
+            cell = arguments.cell or os.path.splitext(os.path.basename(arguments.gds))[0]
+            check_netlist(arguments.netlist, cell, [arguments.low_net, arguments.high_net])
+    except MeasureError as error:
+        sys.stderr.write(f"well_spacing: error: {error}\n")
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+* test netlist for the well-spacing measurement
+.subckt own_180 A Y VDD VDDH VSS
+.ends

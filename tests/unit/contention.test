@@ -1,0 +1,300 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set top [file dirname [file dirname $here]]
+set cases [file join $top tests cases contention]
+source [file join $top benches contention lib.tcl]
+
+# SCRATCH KIT AND NGSPICE
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] contention-test-[pid]]
+file delete -force $scratch
+set kit [file join $scratch pdk ihp-sg13g2]
+file mkdir [file join $kit libs.tech ngspice models] [file join $kit libs.ref sg13g2_io spice] [file join $scratch bin]
+contention::write_file [file join $kit libs.tech ngspice .spiceinit] "* scratch\n"
+contention::write_file [file join $kit libs.ref sg13g2_io spice sg13g2_io.spi] "* scratch\n"
+set env(PDK_ROOT) [file join $scratch pdk]
+
+# Stands in for ngspice: converts when the deck's VDD is at least FAKE_THRESHOLD.
+set fake [file join $scratch bin ngspice]
+contention::write_file $fake {#!/bin/sh
+deck=$2
+case "$deck" in
+    *crash*) echo "ERROR: fatal error in ngspice, exit(1)"; exit 1 ;;
+    *silent*) exit 0 ;;
+    *garbled*) echo "RESULT flip 0.8.1"; exit 0 ;;
+    *flip*) echo "RESULT flip 0.873"; exit 0 ;;
+esac
+vdd=$(awk '$1 == "VDD" {print $4}' "$deck")
+if awk -v vdd="$vdd" -v threshold="$FAKE_THRESHOLD" 'BEGIN {exit !(vdd >= threshold)}'; then
+    set -- 3.6 0 3.6
+else
+    set -- 3.6 3.6 3.6
+fi
+for copy in 0 1; do
+    echo "RESULT y${copy}_1 $1"
+    echo "RESULT y${copy}_2 $2"
+    echo "RESULT y${copy}_3 $3"
+done
+}
+file attributes $fake -permissions 0755
+set env(PATH) [file join $scratch bin]:$env(PATH)
+
+proc canned {name} {
+    contention::read_file [file join $::cases $name]
+}
+
+proc searched {threshold {lo 300} {hi 1320}} {
+    set ::env(FAKE_THRESHOLD) $threshold
+    set candidate [contention::candidate n6_p07_k06 wn 6.0 ngn 6 lp 0.7 keeper 1]
+    set search [contention::Search new $candidate ss -40 3.6 $lo $hi 10 20 0.1]
+    set folders [contention::prepare_workers [file join $::scratch runs] 1]
+    set counts [contention::run_pool [list $search] $folders [contention::bisect_bound $lo $hi 10]]
+    return [list {*}[$search result] [dict get $counts runs]]
+}
+
+proc bisect_with {threshold lo hi step} {
+    set state [contention::bisect_start $lo $hi $step]
+    set runs 0
+    while {[set millivolts [contention::bisect_next $state]] ne ""} {
+        set state [contention::bisect_record $state $millivolts [expr {$millivolts >= $threshold}]]
+        incr runs
+    }
+    return [list {*}[contention::bisect_result $state] $runs]
+}
+
+set names [contention::conversion_names]
+
+# NGSPICE OUTPUT
+test parse-converting {a real converting run gives all six readings} -body {
+    set results [contention::parse_log [canned converting.log] $names converting.cir]
+    list [dict size $results] [dict get $results y0_2] [contention::converts $results 3.6]
+} -result {6 -4.20831E-09 1}
+
+test parse-not-converting {a real run that holds Y high after the falling edge} -body {
+    set results [contention::parse_log [canned not_converting.log] $names not_converting.cir]
+    list [contention::converts $results 3.6] [contention::judge $results 3.6]
+} -result {0 {y0_2 y1_2}}
+
+test parse-failed-meas {a real run whose last readings failed stops with the deck named} -body {
+    contention::parse_log [canned failed_meas.log] $names short.cir
+} -returnCodes error -match glob -result {deck short.cir: *}
+
+test parse-empty {empty output is missing every result} -body {
+    contention::parse_log "" $names empty.cir
+} -returnCodes error -result {deck empty.cir: missing result y0_1}
+
+test parse-missing {one reading absent} -body {
+    set text [string map {"RESULT y1_3 3.6\n" ""} [canned converting.log]]
+    contention::parse_log $text $names missing.cir
+} -returnCodes error -result {deck missing.cir: missing result y1_3}
+
+test parse-empty-value {a failed meas echoes an empty value} -body {
+    set text [string map {"RESULT y0_3 3.6" "RESULT y0_3 "} [canned converting.log]]
+    contention::parse_log $text $names blank.cir
+} -returnCodes error -match glob -result {deck blank.cir: unparsed result line *}
+
+test parse-garbled {a value that is not a number} -body {
+    set text [string map {"RESULT y0_1 3.6" "RESULT y0_1 3.6V"} [canned converting.log]]
+    contention::parse_log $text $names garbled.cir
+} -returnCodes error -match glob -result {deck garbled.cir: unparsed result line * "RESULT y0_1 3.6V"}
+
+test parse-nan {a reading of nan} -body {
+    set text [string map {"RESULT y0_2 -4.20831E-09" "RESULT y0_2 nan"} [canned converting.log]]
+    contention::parse_log $text $names nan.cir
+} -returnCodes error -match glob -result {deck nan.cir: unparsed result line * "RESULT y0_2 nan"}
+
+test parse-numbers {forms ngspice prints are taken, others are not} -body {
+    lmap text {3.6 -4.20831E-09 1e-12 .5 +2. inf 0x10 1e400 "" 3,6} {contention::number $text}
+} -result {1 1 1 1 1 0 0 0 0 0}
+
+test parse-duplicate {a reading given twice} -body {
+    contention::parse_log "[canned converting.log]RESULT y0_1 3.6\n" $names twice.cir
+} -returnCodes error -result {deck twice.cir: result y0_1 given twice}
+
+test parse-unexpected {a reading nobody asked for} -body {
+    contention::parse_log "[canned converting.log]RESULT y2_1 3.6\n" $names extra.cir
+} -returnCodes error -result {deck extra.cir: unexpected result y2_1}
+
+test parse-error-line {an ngspice error line stops the run even with every reading present} -body {
+    contention::parse_log "Error: no such vector\n[canned converting.log]" $names noisy.cir
+} -returnCodes error -match glob -result {deck noisy.cir: ngspice reported "Error: no such vector"*}
+
+# CONVERSION JUDGEMENT
+proc readings {high low} {
+    dict create y0_1 $high y0_2 $low y0_3 $high y1_1 $high y1_2 $low y1_3 $high
+}
+
+test judge-high-inside {Y just above 90% of VDDH after a rising edge} -body {
+    contention::converts [readings 3.2401 0.0] 3.6
+} -result 1
+
+test judge-high-outside {Y just under 90% of VDDH after a rising edge} -body {
+    contention::judge [readings 3.2399 0.0] 3.6
+} -result {y0_1 y0_3 y1_1 y1_3}
+
+test judge-low-inside {Y just under 10% of VDDH after the falling edge} -body {
+    contention::converts [readings 3.6 0.3599] 3.6
+} -result 1
+
+test judge-low-outside {Y just above 10% of VDDH after the falling edge} -body {
+    contention::judge [readings 3.6 0.3601] 3.6
+} -result {y0_2 y1_2}
+
+test judge-one-copy {one latch state failing is enough to fail} -body {
+    set results [readings 3.6 0.0]
+    dict set results y1_2 3.6
+    contention::judge $results 3.6
+} -result {y1_2}
+
+# BISECTION
+test bisect-just-past {threshold 1 mV past a grid point reports the next point up} -body {
+    bisect_with 811 300 1320 10
+} -result {exact 820 7}
+
+test bisect-on-point {threshold on a grid point reports that point} -body {
+    bisect_with 810 300 1320 10
+} -result {exact 810 8}
+
+test bisect-between {threshold between grid points} -body {
+    bisect_with 805 300 1320 10
+} -result {exact 810 8}
+
+test bisect-top-fails {nothing converts in range} -body {
+    bisect_with 1321 300 1320 10
+} -result {above 1320 1}
+
+test bisect-bottom-converts {everything converts in range} -body {
+    bisect_with 0 300 1320 10
+} -result {below 300 8}
+
+test bisect-bound {no search passes its bound} -body {
+    set worst 0
+    for {set threshold 290} {$threshold <= 1330} {incr threshold 7} {
+        set worst [expr {max($worst, [lindex [bisect_with $threshold 300 1320 10] 2])}]
+    }
+    expr {$worst > 0 && $worst <= [contention::bisect_bound 300 1320 10]}
+} -result 1
+
+test bisect-out-of-order {a reading at the wrong voltage is refused} -body {
+    contention::bisect_record [contention::bisect_start 300 1320 10] 800 1
+} -returnCodes error -result {bisection expected a run at '1320' mV, got 800 mV}
+
+test bisect-bad-grid {bracket off the grid} -body {
+    contention::bisect_start 300 1325 10
+} -returnCodes error -match glob -result {bisection bracket *}
+
+# WORST OVER CORNERS
+test worst-higher-last {higher lowest VDD second} -body {
+    contention::worst {{tt/-40 exact 820} {ss/-40 exact 880}}
+} -result {ss/-40 exact 880}
+
+test worst-higher-first {higher lowest VDD first} -body {
+    contention::worst {{ss/-40 exact 880} {tt/-40 exact 820}}
+} -result {ss/-40 exact 880}
+
+test worst-above-last {a corner that never converts outranks any value} -body {
+    contention::worst {{sf/-40 exact 1310} {ss/-40 above 1320}}
+} -result {ss/-40 above 1320}
+
+test worst-above-first {the same in the other order} -body {
+    contention::worst {{ss/-40 above 1320} {sf/-40 exact 1310}}
+} -result {ss/-40 above 1320}
+
+test worst-empty {no corners} -body {
+    contention::worst {}
+} -returnCodes error -result {no results to pick a worst from}
+
+test worst-unknown {an outcome the sweep never writes} -body {
+    contention::worst {{ss/-40 exact 880} {tt/-40 zero 0}}
+} -returnCodes error -result {unknown outcome 'zero'}
+
+# STANDBY LIMIT
+test limit-at {current exactly at the limit} -body {
+    contention::within_limit 1e-9 1e-9
+} -result 1
+
+test limit-past {current just past the limit} -body {
+    contention::within_limit 1.001e-9 1e-9
+} -result 0
+
+test limit-garbled {a current that is not a number} -body {
+    contention::within_limit 1nA 1e-9
+} -returnCodes error -match glob -result {standby current *}
+
+# DECKS AND CANDIDATES
+test fill-leftover {an unfilled placeholder stops the deck} -body {
+    contention::fill "VDD vdd 0 @VDD@\nVDDH vddh 0 @VDDH@\n" {@VDD@ 1.2}
+} -returnCodes error -result {template placeholder @VDDH@ left unfilled}
+
+test deck-vdd {the conversion deck carries the swept VDD on supply and input} -body {
+    set deck [contention::conversion_deck [contention::candidate probe] tt 25 0.81 3.6]
+    list [regexp -line {^VDD vdd 0 0.810$} $deck] [regexp -line {^VA a 0 pwl\(0 0 5.0n 0 5.02n 0.810 } $deck]
+} -result {1 1}
+
+test candidate-wide-finger {a pull-down finger over 1 um} -body {
+    contention::candidate wide wn 5.5 ngn 5
+} -returnCodes error -match glob -result {candidate wide: pull-down finger *}
+
+test candidate-too-wide {pull-down over 6 um} -body {
+    contention::candidate huge wn 7.0 ngn 7
+} -returnCodes error -match glob -result {candidate huge: pull-down width *}
+
+test candidate-short-keeper {a keeper under 0.6 um} -body {
+    contention::candidate short keeper 1 lk 0.5
+} -returnCodes error -match glob -result {candidate short: keeper *}
+
+# RUN POOL WITH THE STAND-IN
+test pool-search-just-past {a whole search through the pool} -body {
+    searched 0.811
+} -result {exact 820 7}
+
+test pool-crash {a run that exits non-zero stops with the deck named} -body {
+    set task [contention::Single new {deck crash.cir text "crash\n" names {flip}}]
+    set folders [contention::prepare_workers [file join $scratch runs] 1]
+    contention::run_pool [list $task] $folders 1
+} -returnCodes error -match glob -result {deck */worker1/crash.cir: ngspice exited with status 1}
+
+test pool-silent {a run with no output stops with the deck named} -body {
+    set task [contention::Single new {deck silent.cir text "silent\n" names {flip}}]
+    set folders [contention::prepare_workers [file join $scratch runs] 1]
+    contention::run_pool [list $task] $folders 1
+} -returnCodes error -match glob -result {deck */worker1/silent.cir: missing result flip}
+
+test pool-garbled {a garbled reading stops with the deck named} -body {
+    set task [contention::Single new {deck garbled.cir text "garbled\n" names {flip}}]
+    set folders [contention::prepare_workers [file join $scratch runs] 1]
+    contention::run_pool [list $task] $folders 1
+} -returnCodes error -match glob -result {deck */worker1/garbled.cir: unparsed result line *}
+
+test pool-bound {the run count bound holds} -body {
+    set tasks [list [contention::Single new {deck flip1.cir text "flip\n" names {flip}}] \
+        [contention::Single new {deck flip2.cir text "flip\n" names {flip}}]]
+    set folders [contention::prepare_workers [file join $scratch runs] 2]
+    contention::run_pool $tasks $folders 1
+} -returnCodes error -result {run count would pass its bound of 1}
+
+test pool-workers {more than three workers is refused} -body {
+    contention::prepare_workers [file join $scratch runs] 4
+} -returnCodes error -result {worker count 4 is outside 1 to 3}
+
+test pool-single-thread {every worker folder sets one ngspice thread} -body {
+    set folders [contention::prepare_workers [file join $scratch runs] 3]
+    set found {}
+    foreach folder $folders {
+        lappend found [regexp -line {^set num_threads=1$} [contention::read_file [file join $folder .spiceinit]]]
+    }
+    set found
+} -result {1 1 1}
+
+test pool-worst-both-orders {two searches through the pool, worst picked in either order} -body {
+    set first [searched 0.861]
+    set second [searched 0.805]
+    set entries [list [list a {*}[lrange $first 0 1]] [list b {*}[lrange $second 0 1]]]
+    list [contention::worst $entries] [contention::worst [lreverse $entries]]
+} -result {{a exact 870} {a exact 870}}
+
+set failed $tcltest::numTests(Failed)
+cleanupTests
+file delete -force $scratch
+exit [expr {$failed > 0}]

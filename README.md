@@ -1,0 +1,36 @@
+# irid-crossing
+
+irid-crossing is a library of level-crossing row cells for IHP SG13G2. Its cells join the 1.2 V core supply (VDD) to 3.3 V logic (VDDH) and sit in sg13g2_stdcell rows on a double-height site, `DoubleSite` (0.48 by 7.56 um). The first cell is lsup_x1, a level-up converter from VDD to VDDH.
+
+| Cell | Function | Input domain | Output domain | Status |
+|---|---|---|---|---|
+| lsup_x1 | Y = A | VDD | VDDH | drawn, checked in layout, not yet characterised |
+
+Cells still to come are listed in signoff/pending. The specification is doc/spec.rst.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | Builds every view: schematic netlists, layouts (GDS and LEF) and extracted netlists, all under build/ |
+| `make check` | Runs the unit tests and `signoff run signoff/crossing.toml`, prints signoff/pending and ends with a line `N passed, N failed` |
+
+`make views` copies the built LEF files over the committed ones in lef/, after a layout change.
+
+## Sign-off
+
+The project is judged by the `signoff` command, which comes with the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, with its reason. No release is made while that list holds a row.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| signoff | Sign-off of DRC, LVS, extraction, LEF, abutment, models and the specification's rows |
+| Magic 8.3 with the kit's tech file | Layout scripts, GDS and LEF |
+| xschem | Schematics and their netlists |
+| ngspice 45 | Studies and benches |
+| netgen, KLayout | Used by signoff for LVS and DRC |
+| Python 3 with the klayout module | The well-spacing measurement |
+| tclsh 8.6 with tcllib and tcltest | Unit tests and study scripts |
+
+The IHP SG13G2 kit must be installed under `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the Debian packages it needs (tcl, tcllib, make, patch) and the klayout Python package where it is missing.
