@@ -1,0 +1,316 @@
+irid-crossing specification
+===========================
+
+irid-crossing is a library of row cells for IHP SG13G2 that join a 1.2 V core to 3.3 V control and bias logic. Every cell sits on our own double-height site and drops into sg13g2_stdcell rows. The circuits follow A Nano-CMOS Based Universal Voltage Level Converter for Multi-VDD SoCs (chapters 3.2.1 to 3.2.5), re-sized for the kit's sg13_lv and sg13_hv devices. Figures in that document and in Design of a Low-power CMOS Level Shifter for Low-delay SoCs in Silterra 0.13 um CMOS Process come from other processes and are no pass marks.
+
+Supplies
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Nominal
+     - Range
+     - Where it enters the cell
+   * - VDD
+     - 1.2 V
+     - 1.08 to 1.32 V
+     - Shared Metal1 rail at mid height
+   * - VDDH
+     - 3.3 V
+     - 3.0 to 3.6 V
+     - Two Metal3 bars of the cell's own, never a shared rail
+   * - VSS
+     - 0 V
+     -
+     - Shared Metal1 rails at the bottom and top edges
+
+VDDH is always on. VDD may be switched off. Power-up is VDDH first, then VDD. A level-up latch may hold either state until its first input edge after VDD is up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - VDD
+     - VDDH
+     - Requirement
+   * - Active
+     - on
+     - on
+     - Every cell does what its Verilog model says
+   * - Core off
+     - 0 V
+     - on
+     - lsup_en_x1 with EN low holds Y at 0. rstsync_lsup_x1 asserts RST_SYNC_B. Every cell's standby leakage is published for both held states
+   * - VDDH off
+     - any
+     - 0 V
+     - Not supported
+
+No device may see more than the process specification allows (sections 2.1 to 2.5). An sg13_lv device takes at most 1.65 V across its gate. An sg13_hv device takes 3.3 V nominal and is run up to 3.6 V, as the kit's IO cells are, provided that an NMOS whose gate sees VDDH has L of at least 0.6 um and a PMOS whose gate sees VDDH has L of at least 0.5 um. A thick-oxide device whose gate only sees VDD may use the minimum lengths.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Inputs
+     - Outputs
+     - Related supplies
+     - Status
+   * - lsup_x1
+     - Y = A
+     - A
+     - Y
+     - A to VDD, Y to VDDH
+     - drawn
+   * - lsdn_x1
+     - Y = A
+     - A
+     - Y
+     - A to VDDH, Y to VDD
+     - to come
+   * - lsup_en_x1
+     - Y = A & EN
+     - A, EN
+     - Y
+     - A to VDD, EN and Y to VDDH
+     - to come
+   * - sync2_lsup_x1
+     - Q = D after two rising CLK edges
+     - D, CLK, RESET_B
+     - Q
+     - D to VDD, the rest to VDDH
+     - to come
+   * - lsup_x4
+     - Y = A, 4x output stage
+     - A
+     - Y
+     - A to VDD, Y to VDDH
+     - to come
+   * - pass_x1
+     - Y = A when EN, else Z
+     - A, EN
+     - Y (three-state)
+     - all to VDDH
+     - to come
+   * - ulc_x1
+     - mode by S0 and S1
+     - A, S0, S1
+     - Y (three-state)
+     - S0, S1 and Y to VDDH, A by mode
+     - to come
+   * - sync2_x1
+     - Q = D after two rising CLK edges
+     - D, CLK, RESET_B
+     - Q
+     - all to VDDH
+     - to come
+   * - rstsync_x1
+     - asynchronous assert, synchronous deassert
+     - CLK, RST_B
+     - RST_SYNC_B
+     - all to VDDH
+     - to come
+   * - rstsync_lsup_x1
+     - as rstsync_x1, RST_B read through a level-up core
+     - CLK, RST_B
+     - RST_SYNC_B
+     - RST_B to VDD, the rest to VDDH
+     - to come
+
+Every cell also has VDD, VDDH and VSS. Signal pins are on Metal1. Cell names carry no kit prefix.
+
+The double-height template
+--------------------------
+
+The site is ``DoubleSite``, class CORE, 0.48 by 7.56 um, symmetry X and Y. A cell is a whole number of sites wide, and its boundary is drawn on prBnd (189/4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feature
+     - Layer
+     - Place
+   * - VSS rails
+     - Metal1, 0.44 um wide
+     - centred on y = 0 and 7.56 um, across the whole width
+   * - VDD rail
+     - Metal1, 0.44 um wide
+     - centred on y = 3.78 um, across the whole width
+   * - VDDH bars
+     - Metal3, 0.20 um wide, joined inside the cell
+     - centred on y = 2.94 and 4.62 um, stopping 0.20 um short of each side
+   * - Substrate ties
+     - p+ Activ with one contact a site
+     - under both VSS rails, across the whole width
+   * - 1.2 V NWell band
+     - NWell tied to VDD under the VDD rail
+     - y = 1.75 to 5.81 um, from 0.24 um outside the left side
+   * - VDDH island
+     - NWell tied to VDDH by N+ ties inside it
+     - in the cell's interior
+
+A double row is VSS, VDD and VSS, as two kit rows (R0 below, MX above) give, so a cell may be flipped in X. A flip swaps the two VDDH bars, so one Metal3 strap per double row on the track 2.94 um above its bottom meets every crossing cell in that row. The bars keep 0.52 um from the Metal3 pad of a VDD via stack on the VDD rail. A block that uses the library sets its Metal3 tracks on a 0.42 um pitch from 0 with its core's bottom on a multiple of 7.56 um.
+
+The spacing between a 1.2 V and a 3.3 V NWell is fixed at 1.80 um minimum (SG13G2 Layout Rules, NW.b1), measured from our layout with a kit neighbour's band included. A kit cell's well reaches 0.24 um past its side, so the island keeps at least 2.04 um from a side within the band's height. The cell's own band is on the side away from the island. Our measurement, layout/well_spacing.py, reports the spacing for every cell.
+
+Thick-oxide devices are covered by ThickGateOx with the TGO rules' margins, and kept at least 0.86 um from the cell's sides, so that neither a kit neighbour's thin Activ nor a flipped copy's ThickGateOx comes too close. Internal wiring is on Metal1 and Metal2, and Metal3 carries only the VDDH pin. Signals cross the VDD rail on Metal2.
+
+Every crossing cell has Metal2 over the VDD rail, between y = 3.56 and 4.00 um, where the platform's VDD via stacks have their Metal2 and Metal3 pads. lsup_x1 has four such crossings. A crossing cell must therefore never be placed under a VDD stripe. The block must keep the stripes' footprint free of crossing cells with placement blockages and check the placed cells against the stripes.
+
+lsup_x1
+-------
+
+An lv inverter on VDD makes A_B from A. Two sg13_hv_nmos pull-downs, gated by A and A_B, discharge the two sides N1 and N2 of a cross-coupled sg13_hv_pmos pair on VDDH. A pair of weak cross-coupled sg13_hv_nmos keepers holds the low side at VSS. An hv inverter on VDDH drives Y from N1, so Y = A.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - Drain, gate, source
+     - W (um)
+     - L (um)
+     - Fingers
+   * - MNI
+     - sg13_lv_nmos
+     - A_B, A, VSS
+     - 0.74
+     - 0.13
+     - 1
+   * - MPI
+     - sg13_lv_pmos
+     - A_B, A, VDD
+     - 1.12
+     - 0.13
+     - 1
+   * - MN1, MN2
+     - sg13_hv_nmos
+     - N1, A, VSS and N2, A_B, VSS
+     - 6.0
+     - 0.45
+     - 3
+   * - MP1, MP2
+     - sg13_hv_pmos
+     - N1, N2, VDDH and N2, N1, VDDH
+     - 0.3
+     - 0.7
+     - 1
+   * - MK1, MK2
+     - sg13_hv_nmos
+     - N1, N2, VSS and N2, N1, VSS
+     - 0.3
+     - 1.0
+     - 1
+   * - MNO
+     - sg13_hv_nmos
+     - Y, N1, VSS
+     - 0.88
+     - 0.6
+     - 2
+   * - MPO
+     - sg13_hv_pmos
+     - Y, N1, VDDH
+     - 1.0
+     - 0.5
+     - 1
+
+The pull-downs only see VDD on their gates while the PMOS they fight see VDDH, so they are wide. The sizes were chosen by the contention study, doc/studies/contention.rst. The keepers are there because, with VDD off, nothing else drives the low side of the latch. Without them that node drifts up and half opens the output NMOS, and the cell then leaks far more than the standby limit allows.
+
+The cell is 25 sites wide (12.00 by 7.56 um). Its layout script is layout/lsup_x1.tcl.
+
+Limits
+------
+
+Each row holds at every corner, on the extracted netlist, unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Cells
+     - Figure
+     - Limit
+   * - Swing into 10, 45 and 90 fF
+     - every cell with an output
+     - V_OH and V_OL as shares of the output rail, 5 ns after the input edge
+     - V_OH at least 0.99, V_OL at most 0.01
+   * - Quiescent current
+     - every cell
+     - VDDH and VDD current with VDD up and each input held high and low, and with EN low for lsup_en_x1
+     - at most 1 uA
+   * - Contention margin
+     - every lsup core
+     - lowest VDD that still converts, with VDDH at 3.6 V
+     - at most 0.90 V, stretch 0.75 V
+   * - Input thresholds
+     - lsdn_x1
+     - highest input read as 0 and lowest read as 1
+     - at least 0.8 V and at most 2.0 V
+   * - Standby leakage
+     - every cell
+     - VDDH current with VDD at 0 V, read once the node voltages have settled after a transient power-down from each held state
+     - at most 1 nA at tt and 25 °C. lsup_en_x1 below lsup_x1's lower held state at every corner
+   * - Clamp
+     - lsup_en_x1
+     - Y 1 us after VDD falls, from Y high with VDD up, then EN low, then VDD off
+     - at most 0.01 of VDDH
+   * - Core-off reset
+     - rstsync_lsup_x1
+     - RST_SYNC_B after VDD falls, from RST_B and RST_SYNC_B high with CLK stopped
+     - at most 0.01 of VDDH, at every corner and temperature
+   * - Device voltages
+     - every cell, in every mode and power state, and in every change of mode with S0 first and with S1 first
+     - largest abs(VGS), abs(VGD) and abs(VDS) per device class
+     - within the process specification
+   * - Modes
+     - ulc_x1
+     - output level per mode against the Verilog model, and VDDH current with A held
+     - as the mode table
+   * - Well spacing
+     - every cell
+     - nearest distance between a 1.2 V and a 3.3 V NWell, a neighbour's reach included
+     - at least 1.80 um
+   * - Level crossings
+     - the demo block
+     - each net's driver rail against each load pin's related_power_pin and input_signal_level
+     - no mismatch
+   * - Stripe clearance
+     - the demo block
+     - crossing cells under a VDD stripe
+     - none
+   * - Kit comparison
+     - every cell
+     - area, delay and power beside the kit's nearest cell in the same run
+     - goals, not limits
+
+The functional rows also sweep temperature over -40, 25 and 125 °C and VDDH over 3.0 and 3.6 V. Mismatch has rows of its own with 30 samples at tt and nominal supplies, with fixed seeds.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - VDDH
+     - Temperature
+   * - tt
+     - tt
+     - 1.20 V
+     - 3.30 V
+     - 25 °C
+   * - ss
+     - ss
+     - 1.08 V
+     - 3.00 V
+     - 125 °C
+
+Both corners have Liberty files. The contention, swing, quiescent and input-threshold rows also run at sf and fs with VDD at 1.08 V, because slow NMOS against fast PMOS is the weakest case for a level-up core and the ss corner hides it. These extra corners need no Liberty file.

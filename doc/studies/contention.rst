@@ -1,0 +1,237 @@
+Contention and standby study for lsup_x1
+=========================================
+
+Every figure in this study is schematic-level. The decks hold the cell's devices and a 45 fF load and nothing else, so there are no wiring capacitances or resistances, no well or substrate parasitics and no mismatch. The extracted cell will be characterised separately.
+
+Design
+------
+
+lsup_x1 is the cross-coupled level-up cell. A is a 1.2 V input related to VDD and Y is a 3.3 V output related to VDDH, with Y = A.
+
+======  =========  ======================
+Port    Direction  Domain
+======  =========  ======================
+A       input      VDD (1.2 V)
+Y       output     VDDH (3.3 V)
+VDD     supply     1.2 V
+VDDH    supply     3.3 V
+VSS     ground     0 V
+======  =========  ======================
+
+A thin-oxide inverter on VDD makes A_B. MN1 (gate A) and MN2 (gate A_B) pull N1 and N2 down. MP1 and MP2 are cross-coupled loads on VDDH, each gated by the opposite node. The keepers MK1 and MK2 are cross-coupled NMOS from each node to VSS, gated like the load on the same node, so the low node is held at VSS even when VDD is off. An inverter on VDDH drives Y from N1.
+
+The fight is between a pull-down and the load on its own node. When A rises, MN1 must pull N1 down while MP1 is still fully on, because its gate N2 is low. MN1 has only VDD on its gate and MP1 has the whole of VDDH, so at low VDD and high VDDH the pull-down can lose. N1 must fall far enough for MP2 to raise N2 and turn MP1 off. With keepers, MK2 also holds N2 low until N1 drops below its threshold, so N2 only rises once MP2 outdrives MK2. The falling edge is the same fight on the other side (MN2 against MP2, with MK1 holding N1).
+
+The keepers give the latch a static barrier. Without them a pull-down that is too weak still flips the latch, only slowly, because nothing holds the far node down. With them there is a VDD below which the seeded state is a stable DC solution and the cell never flips. This is why the keeper's cost shows up in the contention margin below.
+
+Method
+------
+
+Sweep
+~~~~~
+
+``benches/contention/sweep.tcl`` fills the deck template ``convert.cir`` for each candidate, corner, temperature and VDD, runs ngspice in batch, and bisects for the lowest VDD that converts. The cell netlist used by the study is ``benches/contention/lsup_x1.spice``, whose core sizes and keepers are subcircuit parameters. The kit's sg13g2_LevelUp is taken from the kit's IO library netlist, included unchanged, and runs in the same sweep as the candidate ``kit``.
+
+- Process corners tt, ss, sf, fs and ff for both the sg13_lv and sg13_hv models, at -40 °C and 125 °C.
+- VDDH is 3.6 V and each copy of the cell drives 45 fF.
+- VDD is bisected on a 10 mV grid from 0.30 V to 1.32 V. The top point is tried first, and the bottom only when every point above it converted. The result is the lowest grid point that converts, with the point 10 mV below it failing. A corner that fails at 1.32 V is reported as >1.32 and one that converts at 0.30 V as <=0.30.
+- The worst figure of a candidate is the highest lowest VDD over its ten corner and temperature points.
+- The delay and the VDDH charge per cycle are measured at tt, VDD 1.2 V, VDDH 3.3 V and 25 °C into 45 fF, from 50% of A to 50% of Y, with 20 ps input edges (``delay.cir``).
+- The transient's largest step is 0.1 ns. Rerunning ss at -40 °C with a 0.02 ns step (``-tstep 0.02``) gave the same lowest VDD for every candidate tried.
+
+Definition of converting
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A candidate converts at a given VDD when all six readings below pass.
+
+- Two copies of the cell share A and the supplies. Copy 0 starts with N1 high, N2 low and Y low. Copy 1 starts with N1 low, N2 high and Y high, the state opposite to A, as after power-up. The states are set as initial conditions of the transient's operating point and then released.
+- A switches between 0 V and VDD with 20 ps edges. It starts at 0 V, rises at 5 ns, falls at 30 ns and rises again at 55 ns.
+- Y of each copy is read 20 ns after each edge. After a rising edge Y must be at least 0.9 VDDH, and after the falling edge at most 0.1 VDDH.
+
+So each copy makes both a rising and a falling flip, and between them the two copies flip from both latch states. The 20 ns window is a choice (a 20 MHz toggle rate with margin). Its effect is shown in the table of windows below.
+
+Runs and failures
+~~~~~~~~~~~~~~~~~
+
+Runs are spread over at most 3 workers with one ngspice thread each. Each worker has its own run folder under ``/tmp/contention`` with a copy of the kit's ``.spiceinit`` that sets ``num_threads=1``. Every deck ends with ``RESULT name value`` lines. The sweep stops with an error naming the deck when ngspice exits non-zero, prints an error line, leaves a reading missing, empty or duplicated, or prints a reading that is not a plain decimal number. It never substitutes a value. The total run count is bounded before the sweep starts (9 runs per search and one per delay deck) and is printed at the end with the seconds per run.
+
+The whole sweep, 9 candidates at 10 points, made 706 runs of at most 819 in 186 s on 3 workers, 0.78 s per run.
+
+Results
+-------
+
+Candidates
+~~~~~~~~~~
+
+The names give the pull-down width, the load length and the keeper length. Every pull-down is drawn as 1.0 um fingers at L 0.45 um, every load is 0.3 um wide, and every keeper is 0.3 um wide. The input inverter (1.12/0.13 um and 0.74/0.13 um) and the output inverter (PMOS 2.0/0.5 um in two fingers, NMOS 1.0/0.6 um) are the same in every candidate.
+
+==========  ==============  ==========  ============
+Candidate   MN1, MN2 w/ng   MP1, MP2 l  MK1, MK2 w/l
+==========  ==============  ==========  ============
+n4_p05      4.0 um / 4      0.5 um      none
+n4_p05_k06  4.0 um / 4      0.5 um      0.3/0.6 um
+n6_p05      6.0 um / 6      0.5 um      none
+n6_p05_k06  6.0 um / 6      0.5 um      0.3/0.6 um
+n6_p07      6.0 um / 6      0.7 um      none
+n6_p07_k06  6.0 um / 6      0.7 um      0.3/0.6 um
+n6_p07_k20  6.0 um / 6      0.7 um      0.3/2.0 um
+n6_p10_k06  6.0 um / 6      1.0 um      0.3/0.6 um
+kit         1.9 um / 1      0.3/0.45    none
+==========  ==============  ==========  ============
+
+n4_p05 is the plan's starting point. For the kit, the load column gives w/l, and its pull-downs are at L 0.45 um.
+
+Lowest VDD that converts
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Made by ``tclsh benches/contention/sweep.tcl``. Voltages are in V. The delay and charge columns are at tt, 1.2 V, 3.3 V and 25 °C into 45 fF.
+
+==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====  ========  =======  =======  ====
+candidate   tt/-40  tt/125  ss/-40  ss/125  sf/-40  sf/125  fs/-40  fs/125  ff/-40  ff/125  worst  worst at  rise ns  fall ns  Q fC
+==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====  ========  =======  =======  ====
+n4_p05      0.82    0.75    0.88    0.81    0.87    0.79    0.77    0.70    0.75    0.67    0.88   ss/-40    0.365    0.760    243
+n4_p05_k06  0.90    0.85    0.95    0.90    0.95    0.90    0.85    0.80    0.84    0.80    0.95   ss/-40    0.378    0.798    250
+n6_p05      0.78    0.70    0.84    0.76    0.82    0.74    0.73    0.65    0.71    0.62    0.84   ss/-40    0.320    0.809    251
+n6_p05_k06  0.84    0.79    0.90    0.84    0.89    0.83    0.80    0.74    0.78    0.73    0.90   ss/-40    0.329    0.830    257
+n6_p07      0.76    0.67    0.82    0.74    0.80    0.71    0.72    0.63    0.69    0.60    0.82   ss/-40    0.318    0.992    255
+n6_p07_k06  0.82    0.75    0.88    0.81    0.86    0.79    0.77    0.71    0.76    0.69    0.88   ss/-40    0.327    1.013    261
+n6_p07_k20  0.80    0.73    0.86    0.79    0.85    0.77    0.76    0.68    0.74    0.66    0.86   ss/-40    0.341    1.181    292
+n6_p10_k06  0.79    0.71    0.85    0.78    0.83    0.75    0.75    0.67    0.73    0.65    0.85   ss/-40    0.326    1.317    270
+kit         0.94    0.89    0.99    0.95    0.99    0.94    0.88    0.84    0.88    0.83    0.99   ss/-40    0.626    0.731    327
+==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====  ========  =======  =======  ====
+
+The limit is a lowest VDD of at most 0.90 V at every corner, with a stretch goal of 0.75 V.
+
+- ss at -40 °C is the worst point for every candidate, with sf at -40 °C within 20 mV. Cold slow NMOS has the highest threshold, so the pull-down's gate drive from VDD is weakest there.
+- The keeper costs 50 to 90 mV at every corner (n6_p07 against n6_p07_k06), 60 mV at the worst point. A keeper 2.0 um long instead of 0.6 um wins back 20 mV, at 0.17 ns more fall delay and 31 fC more charge per cycle.
+- Widening the pull-down from 4 to 6 um gains 40 to 50 mV, and lengthening the load from 0.5 to 0.7 um gains another 20 mV. The longer load slows the falling output, because the same load then charges N1.
+- No candidate within the drawing rules reaches the 0.75 V stretch goal at ss and -40 °C.
+- The kit's sg13g2_LevelUp needs 0.99 V at ss and -40 °C and so misses the 0.90 V limit under this definition. Its delay and charge (0.63 ns, 0.73 ns and 327 fC) agree with the planning probe of the same cell, which is the second simulation for the delay and charge figures.
+
+Window
+~~~~~~
+
+The lowest VDD at ss and -40 °C for three read windows. Made by ``tclsh benches/contention/sweep.tcl -only "n4_p05 n6_p07 n6_p07_k06 kit" -corners ss -temps -40 -window W`` with W = 5, 20 and 100.
+
+==========  ====  =====  ======
+Candidate   5 ns  20 ns  100 ns
+==========  ====  =====  ======
+n4_p05      0.90  0.88   0.86
+n6_p07      0.85  0.82   0.81
+n6_p07_k06  0.88  0.88   0.88
+kit         1.02  0.99   0.96
+==========  ====  =====  ======
+
+Without keepers the figure is a speed limit and falls as the window grows. With keepers it does not move, because it is the static barrier described above.
+
+Static cross-check
+~~~~~~~~~~~~~~~~~~
+
+``tclsh benches/contention/hold.tcl`` holds A at VDD, seeds the state with Y low and sweeps VDD upward in 1 mV steps at DC, each point starting from the last. It reports the VDD at which the seeded state vanishes and Y rises through VDDH/2. For the keeper candidates this is the same static barrier that the transient bisection finds, and it lands within the 10 mV grid step of the sweep.
+
+==========  ======  ======  ===========
+Candidate   Corner  DC (V)  Sweep (V)
+==========  ======  ======  ===========
+n4_p05_k06  ss/-40  0.943   0.95
+n6_p05_k06  ss/-40  0.892   0.90
+n6_p07_k06  ss/-40  0.873   0.88
+n6_p07_k06  sf/-40  0.858   0.86
+n6_p07_k20  ss/-40  0.857   0.86
+n6_p10_k06  ss/-40  0.848   0.85
+n6_p07      ss/-40  0.678   0.82
+kit         ss/-40  0.718   0.99
+==========  ======  ======  ===========
+
+Without keepers the DC barrier is 140 to 270 mV below the transient figure, so those candidates are limited by how fast they flip, not by whether they can.
+
+Chosen sizes
+------------
+
+We draw n6_p07_k06.
+
+=============  =============  =======  ======  ==
+Device         Model          w (um)   l (um)  ng
+=============  =============  =======  ======  ==
+Input PMOS     sg13_lv_pmos   1.12     0.13    1
+Input NMOS     sg13_lv_nmos   0.74     0.13    1
+MN1, MN2       sg13_hv_nmos   6.0      0.45    6
+MP1, MP2       sg13_hv_pmos   0.3      0.7     1
+MK1, MK2       sg13_hv_nmos   0.3      0.6     1
+Output PMOS    sg13_hv_pmos   2.0      0.5     2
+Output NMOS    sg13_hv_nmos   1.0      0.6     1
+=============  =============  =======  ======  ==
+
+w is the total width over all fingers, as the kit's model subcircuits take it, so each pull-down finger is 1.0 um and each output PMOS finger 1.0 um.
+
+- With keepers, lsup_x1 converts down to 0.88 V at its worst point, 20 mV inside the 0.90 V limit and the same as the plan's starting point without keepers. The widening and the longer load pay back what the keeper costs.
+- The pull-down is at the 6 um limit in 1.0 um fingers, the easiest width to draw in the row.
+- A 0.7 um load rather than 1.0 um keeps the fall delay near 1 ns. n6_p10_k06 would gain 30 mV for 0.30 ns more fall delay.
+- The threshold with keepers is a DC barrier, so wiring capacitance in the extracted cell will not move it much, while it does slow the delay.
+- The stretch goal of 0.75 V is met only at the fast and hot points. We see no way to reach it at ss and -40 °C within 6 um of pull-down and the 0.5 um floor on the load's length.
+
+Standby
+-------
+
+Probe
+~~~~~
+
+``benches/contention/standby.tcl`` holds the chosen cell in each state at nominal supplies, then ramps VDD from 1.2 V to 0 V between 100 ns and 200 ns, with A following VDD (``standby.cir``). A long transient reads N1 and the current drawn from VDDH at 1 us, 100 us, 1 ms and 10 ms. The same deck also solves the operating point with VDD at 0 V, seeded with the held state, to give the settled values. It runs with the keepers removed and with the chosen keepers.
+
+- A high before power-down leaves N1 low, N2 high and Y high. This is the state in which N1 floats.
+- A low before power-down leaves N1 high, N2 low and Y low.
+- gmin and abstol are lowered to 1e-15, and the integration is Gear, because trapezoidal steps of 20 us ring by hundreds of pA in the supply current.
+
+The limit is 1 nA from VDDH at tt and 25 °C after settling, judged on the larger of the 10 ms reading and the settled value.
+
+Results
+~~~~~~~
+
+Made by ``tclsh benches/contention/standby.tcl``. Voltages are in V.
+
+======  ====  =======  ====  ======  ========  ======  =======  =====  ========  =======  =======  =======  =======  ======  =====
+corner  temp  keeper   A     N1@1us  N1@100us  N1@1ms  N1@10ms  N1@op  I@1us     I@100us  I@1ms    I@10ms   I@op     Y@10ms  limit
+======  ====  =======  ====  ======  ========  ======  =======  =====  ========  =======  =======  =======  =======  ======  =====
+tt      25    none     high  -0.056  -0.049    -0.019  0.018    0.023  -4.42 pA  426 fA   653 fA   782 fA   790 fA   3.300   met
+tt      25    none     low   3.300   3.300     3.300   3.300    3.300  10 pA     939 fA   1.17 pA  1.19 pA  1.19 pA  0.000   met
+tt      25    0.3/0.6  high  0.000   0.000     0.000   0.000    0.000  -3.83 pA  848 fA   789 fA   789 fA   789 fA   3.300   met
+tt      25    0.3/0.6  low   3.300   3.300     3.300   3.300    3.300  1.2 pA    1.2 pA   1.2 pA   1.2 pA   1.2 pA   0.000   met
+ff      125   none     high  -0.006  0.004     0.004   0.004    0.004  1.13 nA   1.18 nA  1.18 nA  1.18 nA  1.18 nA  3.300   -
+ff      125   none     low   3.300   3.300     3.300   3.300    3.300  1.38 nA   1.39 nA  1.39 nA  1.39 nA  1.39 nA  0.000   -
+ff      125   0.3/0.6  high  0.000   0.000     0.000   0.000    0.000  1.21 nA   1.2 nA   1.2 nA   1.2 nA   1.2 nA   3.300   -
+ff      125   0.3/0.6  low   3.300   3.300     3.300   3.300    3.300  1.41 nA   1.41 nA  1.41 nA  1.41 nA  1.41 nA  0.000   -
+sf      25    none     high  -0.062  -0.056    -0.022  0.134    0.714  -6.56 pA  182 fA   338 fA   666 fA   1.72 uA  3.300   -
+sf      25    none     low   3.300   3.300     3.300   3.300    3.300  10.6 pA   1.82 pA  2.01 pA  1.95 pA  1.9 pA   0.000   -
+sf      25    0.3/0.6  high  0.000   0.000     0.000   0.000    0.000  -6.15 pA  524 fA   533 fA   533 fA   533 fA   3.300   -
+sf      25    0.3/0.6  low   3.300   3.300     3.300   3.300    3.300  2.09 pA   2.09 pA  2.09 pA  2.09 pA  2.09 pA  0.000   -
+sf      125   none     high  -0.028  0.036     0.035   0.035    0.035  135 pA    158 pA   157 pA   157 pA   157 pA   3.300   -
+sf      125   none     low   3.300   3.300     3.300   3.300    3.300  251 pA    289 pA   289 pA   289 pA   289 pA   0.000   -
+sf      125   0.3/0.6  high  0.000   0.000     0.000   0.000    0.000  180 pA    154 pA   154 pA   154 pA   154 pA   3.300   -
+sf      125   0.3/0.6  low   3.300   3.300     3.300   3.300    3.300  292 pA    292 pA   292 pA   292 pA   292 pA   0.000   -
+======  ====  =======  ====  ======  ========  ======  =======  =====  ========  =======  =======  =======  =======  ======  =====
+
+The readings at 1 us still carry the discharge of the ramp, which is why some are negative.
+
+- With the keepers, N1 stays at 0.000 V in every case from 1 us on, and the current is settled by 100 us. At tt and 25 °C the cell draws 0.79 pA with A high and 1.2 pA with A low, far inside 1 nA.
+- Without the keepers, N1 floats up slowly at 25 °C and is still rising at 10 ms. At sf and 25 °C it settles at 0.71 V, which half opens the output NMOS and draws 1.7 uA. At tt and 25 °C our 6 um pull-down leaks enough to hold N1 at 23 mV. Smaller pull-downs float higher (a 2 um pull-down settles at 0.52 V and 38 nA at tt in the same probe), which is the case the keeper was added for.
+- Rerunning to 3 s (``tclsh benches/contention/standby.tcl -points "tt 25 sf 25" -last 3``) reaches the settled values of the table at both points, so the seeded operating point is the state the transient ends in.
+- At 125 °C the current is set by the other off devices, not by N1. The keepers leave it within 0.2 nA of the figure without them, both at ff (1.2 to 1.4 nA) and at sf.
+- With A low the far node N2 floats instead. It only drives MP1's gate further on, so N1 and Y stay put with or without keepers.
+
+Keeper choice
+~~~~~~~~~~~~~
+
+We take 0.3/0.6 um, the smallest keeper allowed. 0.3 um is the lower end of the sg13_hv model's width range and 0.6 um the shortest L with VDDH on an hv NMOS gate. It already holds the low node at 0.000 V at every point probed, so a stronger keeper would buy nothing. A longer one holds the same and only wins back 20 mV of the 60 mV that the keeper costs at ss and -40 °C, against more fall delay and charge.
+
+Running the study
+-----------------
+
+================================================  ==================================  ================
+Command                                           Runs                                Time on 3 cores
+================================================  ==================================  ================
+``tclsh benches/contention/sweep.tcl``            706 of at most 819                  186 s
+``tclsh benches/contention/hold.tcl``             18                                  4 s
+``tclsh benches/contention/standby.tcl``          16                                  3 s
+``tclsh tests/unit/contention.test``              no simulation                       under 1 s
+================================================  ==================================  ================
+
+The drivers need ``PDK_ROOT`` set and ngspice on the path, and they write only under ``/tmp/contention``. ``-out FILE`` writes the sweep's table as CSV, ``-only``, ``-corners`` and ``-temps`` narrow it, and ``-candidates FILE`` reads another list in the form of ``benches/contention/candidates.tcl``. The unit tests replace ngspice with a stand-in script and read kept ngspice output from ``tests/cases/contention``.
