@@ -36,7 +36,6 @@ if {[llength $tasks] == 0} {
 }
 
 # RUN
-file delete -force ${-root}
 set folders [contention::prepare_workers ${-root} ${-jobs}]
 if {[catch {contention::run_pool $tasks $folders [llength $tasks]} counts]} {
     puts stderr "hold check stopped: $counts"

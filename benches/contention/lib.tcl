@@ -446,6 +446,7 @@ proc contention::prepare_workers {root count} {
     set folders {}
     for {set index 1} {$index <= $count} {incr index} {
         set folder [file join $root worker$index]
+        file delete -force $folder
         file mkdir $folder
         write_file [file join $folder .spiceinit] $init
         lappend folders $folder
@@ -539,8 +540,11 @@ proc contention::collect {channel} {
     write_file [file rootname $deck].log $text
 
     if {$pool(error) eq ""} {
-        if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-            set pool(error) "deck $deck: ngspice exited with status [lindex [dict get $options -errorcode] 2]"
+        set code [dict get $options -errorcode]
+        if {$status && [lindex $code 0] eq "CHILDSTATUS"} {
+            set pool(error) "deck $deck: ngspice exited with status [lindex $code 2]"
+        } elseif {$status} {
+            set pool(error) "deck $deck: ngspice failed: $message"
         } elseif {[catch {parse_log $text $names $deck} results]} {
             set pool(error) $results
         } elseif {[catch {$task record $results} message]} {
@@ -558,12 +562,12 @@ oo::class create contention::Search {
     variable candidate corner temp vddh window tstep state name
 
     constructor {candidate_ corner_ temp_ vddh_ lo hi step window_ tstep_} {
-        set tstep $tstep_
         set candidate $candidate_
         set corner $corner_
         set temp $temp_
         set vddh $vddh_
         set window $window_
+        set tstep $tstep_
         set state [contention::bisect_start $lo $hi $step]
         set name [dict get $candidate name]_${corner}_[string map {- m} $temp]
     }

@@ -51,7 +51,6 @@ foreach {corner temp} ${-points} {
 }
 
 # RUN
-file delete -force ${-root}
 set folders [contention::prepare_workers ${-root} ${-jobs}]
 if {[catch {contention::run_pool $tasks $folders [llength $tasks]} counts]} {
     puts stderr "standby probe stopped: $counts"

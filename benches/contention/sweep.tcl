@@ -1,8 +1,10 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 set options [dict create \
-    -candidates [file join $contention::here candidates.tcl] -jobs 3 -root /tmp/contention/sweep -window 20 -vddh 3.6 -out "" \
-    -only "" -corners {tt ss sf fs ff} -temps {-40 125} -lo 300 -hi 1320 -step 10 -tstep 0.1]
+    -candidates [file join $contention::here candidates.tcl] -only "" \
+    -corners {tt ss sf fs ff} -temps {-40 125} -vddh 3.6 \
+    -lo 300 -hi 1320 -step 10 -window 20 -tstep 0.1 \
+    -jobs 3 -root /tmp/contention/sweep -out ""]
 foreach {option value} $argv {
     if {![dict exists $options $option]} {
         puts stderr "unknown option $option, known: [dict keys $options]"
@@ -50,7 +52,6 @@ foreach candidate $candidates {
 set bound [expr {[llength $searches] * [contention::bisect_bound ${-lo} ${-hi} ${-step}] + [llength $delays]}]
 
 # RUN
-file delete -force ${-root}
 set folders [contention::prepare_workers ${-root} ${-jobs}]
 if {[catch {contention::run_pool [concat $delays $searches] $folders $bound} counts]} {
     puts stderr "contention sweep stopped: $counts"
@@ -64,43 +65,31 @@ foreach corner ${-corners} {
         lappend columns "$corner/$temp"
     }
 }
-set table {}
-foreach candidate $candidates {
-    set name [dict get $candidate name]
-    set entries {}
-    foreach search $searches {
-        lassign [$search key] owner corner temp
-        if {$owner eq $name} {
-            lappend entries [list "$corner/$temp" {*}[$search result]]
-        }
-    }
-    dict set table $name $entries
-}
 
-set csv {}
-lappend csv [join [concat candidate $columns worst worst_at rise_ns fall_ns charge_fc] ,]
 set rows {}
 foreach candidate $candidates delay $delays {
     set name [dict get $candidate name]
-    set entries [dict get $table $name]
+    set entries {}
     set cells {}
-    set plain {}
-    foreach entry $entries {
-        lassign $entry key outcome millivolts
-        lappend cells [contention::show $outcome $millivolts]
-        lappend plain [expr {$outcome eq "exact" ? $millivolts / 1000.0 : [contention::show $outcome $millivolts]}]
+    foreach search $searches {
+        lassign [$search key] owner corner temp
+        if {$owner eq $name} {
+            lassign [$search result] outcome millivolts
+            lappend entries [list "$corner/$temp" $outcome $millivolts]
+            lappend cells [contention::show $outcome $millivolts]
+        }
     }
     lassign [contention::worst $entries] worst_key worst_outcome worst_mv
+
     set results [$delay results]
     if {[dict get $results high] < 0.9 * 3.3 || [dict get $results low] > 0.1 * 3.3} {
         puts stderr "delay deck ${name}_delay_tt_25.cir: Y did not reach both rails"
         exit 1
     }
-    set rise [format %.3f [expr {[dict get $results rise] * 1e9}]]
-    set fall [format %.3f [expr {[dict get $results fall] * 1e9}]]
-    set charge [format %.0f [expr {-[dict get $results charge] * 1e15}]]
-    lappend rows [concat $name $cells [contention::show $worst_outcome $worst_mv] $worst_key $rise $fall $charge]
-    lappend csv [join [concat $name $plain [contention::show $worst_outcome $worst_mv] $worst_key $rise $fall $charge] ,]
+    lappend rows [list $name {*}$cells [contention::show $worst_outcome $worst_mv] $worst_key \
+        [format %.3f [expr {[dict get $results rise] * 1e9}]] \
+        [format %.3f [expr {[dict get $results fall] * 1e9}]] \
+        [format %.0f [expr {-[dict get $results charge] * 1e15}]]]
 }
 
 set header [list candidate {*}$columns worst "worst at" "rise ns" "fall ns" "Q fC"]
@@ -111,7 +100,11 @@ puts [contention::table $header $rows]
 puts ""
 
 if {${-out} ne ""} {
-    contention::write_file ${-out} "[join $csv \n]\n"
+    set lines [list [join [list candidate {*}$columns worst worst_at rise_ns fall_ns charge_fc] ,]]
+    foreach row $rows {
+        lappend lines [join $row ,]
+    }
+    contention::write_file ${-out} "[join $lines \n]\n"
 }
 
 dict with counts {

@@ -1,8 +1,6 @@
 Contention and standby study for lsup_x1
 =========================================
 
-Every figure in this study is schematic-level. The decks hold the cell's devices and a 45 fF load and nothing else, so there are no wiring capacitances or resistances, no well or substrate parasitics and no mismatch. The extracted cell will be characterised separately.
-
 Design
 ------
 
@@ -22,10 +20,12 @@ A thin-oxide inverter on VDD makes A_B. MN1 (gate A) and MN2 (gate A_B) pull N1 
 
 The fight is between a pull-down and the load on its own node. When A rises, MN1 must pull N1 down while MP1 is still fully on, because its gate N2 is low. MN1 has only VDD on its gate and MP1 has the whole of VDDH, so at low VDD and high VDDH the pull-down can lose. N1 must fall far enough for MP2 to raise N2 and turn MP1 off. With keepers, MK2 also holds N2 low until N1 drops below its threshold, so N2 only rises once MP2 outdrives MK2. The falling edge is the same fight on the other side (MN2 against MP2, with MK1 holding N1).
 
-The keepers give the latch a static barrier. Without them a pull-down that is too weak still flips the latch, only slowly, because nothing holds the far node down. With them there is a VDD below which the seeded state is a stable DC solution and the cell never flips. This is why the keeper's cost shows up in the contention margin below.
+Without keepers the latch has a DC barrier too, but a low one, and above it a weak pull-down still flips the latch, only slowly. The keepers raise the barrier, because N2 can only rise once MP2 outdrives MK2. Below the barrier the old state is a stable DC solution and the cell never flips, however long it is given. This is where the keeper's cost in contention margin comes from.
 
 Method
 ------
+
+Every figure in this study is schematic-level. The decks hold the cell's devices and a 45 fF load and nothing else, so there are no wiring capacitances or resistances, no well or substrate parasitics and no mismatch. The extracted cell will be characterised separately.
 
 Sweep
 ~~~~~
@@ -48,14 +48,14 @@ A candidate converts at a given VDD when all six readings below pass.
 - A switches between 0 V and VDD with 20 ps edges. It starts at 0 V, rises at 5 ns, falls at 30 ns and rises again at 55 ns.
 - Y of each copy is read 20 ns after each edge. After a rising edge Y must be at least 0.9 VDDH, and after the falling edge at most 0.1 VDDH.
 
-So each copy makes both a rising and a falling flip, and between them the two copies flip from both latch states. The 20 ns window is a choice (a 20 MHz toggle rate with margin). Its effect is shown in the table of windows below.
+So each copy makes both a rising and a falling flip, and between them the two copies flip from both latch states. The 20 ns window is our choice and matches a 20 MHz toggle rate. Its effect is shown in the table of windows below.
 
 Runs and failures
 ~~~~~~~~~~~~~~~~~
 
 Runs are spread over at most 3 workers with one ngspice thread each. Each worker has its own run folder under ``/tmp/contention`` with a copy of the kit's ``.spiceinit`` that sets ``num_threads=1``. Every deck ends with ``RESULT name value`` lines. The sweep stops with an error naming the deck when ngspice exits non-zero, prints an error line, leaves a reading missing, empty or duplicated, or prints a reading that is not a plain decimal number. It never substitutes a value. The total run count is bounded before the sweep starts (9 runs per search and one per delay deck) and is printed at the end with the seconds per run.
 
-The whole sweep, 9 candidates at 10 points, made 706 runs of at most 819 in 186 s on 3 workers, 0.78 s per run.
+The whole sweep, 9 candidates at 10 points, made 706 runs of at most 819 in 202 s on 3 workers, 0.85 s per run.
 
 Results
 -------
@@ -104,7 +104,7 @@ The limit is a lowest VDD of at most 0.90 V at every corner, with a stretch goal
 
 - ss at -40 °C is the worst point for every candidate, with sf at -40 °C within 20 mV. Cold slow NMOS has the highest threshold, so the pull-down's gate drive from VDD is weakest there.
 - The keeper costs 50 to 90 mV at every corner (n6_p07 against n6_p07_k06), 60 mV at the worst point. A keeper 2.0 um long instead of 0.6 um wins back 20 mV, at 0.17 ns more fall delay and 31 fC more charge per cycle.
-- Widening the pull-down from 4 to 6 um gains 40 to 50 mV, and lengthening the load from 0.5 to 0.7 um gains another 20 mV. The longer load slows the falling output, because the same load then charges N1.
+- Without keepers, widening the pull-down from 4 to 6 um gains 40 to 50 mV, and lengthening the load from 0.5 to 0.7 um gains another 20 mV at the worst point. The longer load slows the falling output, because the same load then charges N1.
 - No candidate within the drawing rules reaches the 0.75 V stretch goal at ss and -40 °C.
 - The kit's sg13g2_LevelUp needs 0.99 V at ss and -40 °C and so misses the 0.90 V limit under this definition. Its delay and charge (0.63 ns, 0.73 ns and 327 fC) agree with the planning probe of the same cell, which is the second simulation for the delay and charge figures.
 
@@ -166,7 +166,7 @@ w is the total width over all fingers, as the kit's model subcircuits take it, s
 - With keepers, lsup_x1 converts down to 0.88 V at its worst point, 20 mV inside the 0.90 V limit and the same as the plan's starting point without keepers. The widening and the longer load pay back what the keeper costs.
 - The pull-down is at the 6 um limit in 1.0 um fingers, the easiest width to draw in the row.
 - A 0.7 um load rather than 1.0 um keeps the fall delay near 1 ns. n6_p10_k06 would gain 30 mV for 0.30 ns more fall delay.
-- The threshold with keepers is a DC barrier, so wiring capacitance in the extracted cell will not move it much, while it does slow the delay.
+- The threshold with keepers is a DC barrier, so wiring capacitance in the extracted cell should move it little, although it will slow the delay.
 - The stretch goal of 0.75 V is met only at the fast and hot points. We see no way to reach it at ss and -40 °C within 6 um of pull-down and the 0.5 um floor on the load's length.
 
 Standby
@@ -183,8 +183,8 @@ Probe
 
 The limit is 1 nA from VDDH at tt and 25 °C after settling, judged on the larger of the 10 ms reading and the settled value.
 
-Results
-~~~~~~~
+Readings
+~~~~~~~~
 
 Made by ``tclsh benches/contention/standby.tcl``. Voltages are in V.
 
@@ -211,10 +211,10 @@ sf      125   0.3/0.6  low   3.300   3.300     3.300   3.300    3.300  292 pA   
 
 The readings at 1 us still carry the discharge of the ramp, which is why some are negative.
 
-- With the keepers, N1 stays at 0.000 V in every case from 1 us on, and the current is settled by 100 us. At tt and 25 °C the cell draws 0.79 pA with A high and 1.2 pA with A low, far inside 1 nA.
-- Without the keepers, N1 floats up slowly at 25 °C and is still rising at 10 ms. At sf and 25 °C it settles at 0.71 V, which half opens the output NMOS and draws 1.7 uA. At tt and 25 °C our 6 um pull-down leaks enough to hold N1 at 23 mV. Smaller pull-downs float higher (a 2 um pull-down settles at 0.52 V and 38 nA at tt in the same probe), which is the case the keeper was added for.
+- With the keepers, N1 stays at 0.000 V in every case from 1 us on, and the current is within 10% of its settled value by 100 us. At tt and 25 °C the cell draws 0.79 pA with A high and 1.2 pA with A low, far inside 1 nA.
+- Without the keepers, N1 floats up slowly at 25 °C and is still rising at 10 ms. At sf and 25 °C it settles at 0.71 V, which half opens the output NMOS and draws 1.7 uA. At tt and 25 °C our 6 um pull-down leaks enough to hold N1 at 23 mV. A narrower pull-down floats higher. The plan's 4 um core without keepers settles at 0.12 V at tt and at 1.76 V and 67 uA at sf, both at 25 °C (``tclsh benches/contention/standby.tcl -candidate n4_p05 -points "tt 25 sf 25"``).
 - Rerunning to 3 s (``tclsh benches/contention/standby.tcl -points "tt 25 sf 25" -last 3``) reaches the settled values of the table at both points, so the seeded operating point is the state the transient ends in.
-- At 125 °C the current is set by the other off devices, not by N1. The keepers leave it within 0.2 nA of the figure without them, both at ff (1.2 to 1.4 nA) and at sf.
+- At 125 °C the current is set by the other off devices, not by N1. The keepers leave it within 0.03 nA of the figure without them, both at ff (1.2 to 1.4 nA) and at sf.
 - With A low the far node N2 floats instead. It only drives MP1's gate further on, so N1 and Y stay put with or without keepers.
 
 Keeper choice
@@ -228,7 +228,7 @@ Running the study
 ================================================  ==================================  ================
 Command                                           Runs                                Time on 3 cores
 ================================================  ==================================  ================
-``tclsh benches/contention/sweep.tcl``            706 of at most 819                  186 s
+``tclsh benches/contention/sweep.tcl``            706 of at most 819                  202 s
 ``tclsh benches/contention/hold.tcl``             18                                  4 s
 ``tclsh benches/contention/standby.tcl``          16                                  3 s
 ``tclsh tests/unit/contention.test``              no simulation                       under 1 s

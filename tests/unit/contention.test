@@ -22,6 +22,7 @@ deck=$2
 case "$deck" in
     *crash*) echo "ERROR: fatal error in ngspice, exit(1)"; exit 1 ;;
     *silent*) exit 0 ;;
+    *killed*) kill -9 $$ ;;
     *garbled*) echo "RESULT flip 0.8.1"; exit 0 ;;
     *flip*) echo "RESULT flip 0.873"; exit 0 ;;
 esac
@@ -254,6 +255,12 @@ test pool-crash {a run that exits non-zero stops with the deck named} -body {
     set folders [contention::prepare_workers [file join $scratch runs] 1]
     contention::run_pool [list $task] $folders 1
 } -returnCodes error -match glob -result {deck */worker1/crash.cir: ngspice exited with status 1}
+
+test pool-killed {a run killed by a signal stops with the deck named} -body {
+    set task [contention::Single new {deck killed.cir text "killed\n" names {flip}}]
+    set folders [contention::prepare_workers [file join $scratch runs] 1]
+    contention::run_pool [list $task] $folders 1
+} -returnCodes error -match glob -result {deck */worker1/killed.cir: ngspice failed: *}
 
 test pool-silent {a run with no output stops with the deck named} -body {
     set task [contention::Single new {deck silent.cir text "silent\n" names {flip}}]

@@ -1,0 +1,44 @@
+CI budget
+=========
+
+CI must end within 60 minutes on a machine that may have only 2 cores. We keep the budget in counted runs, because the machines are shared and a time is not stable, and we measure the seconds again whenever a step changes.
+
+Measured steps
+--------------
+
+The figures below come from one run of each step in a fresh clone, pinned to 2 cores with ``taskset -c 0,1`` on an 8-core machine, with an empty HOME. The package step was timed on its own on the same machine, where the packages were already installed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Command
+     - Work
+     - Seconds on 2 cores
+   * - Packages
+     - ``apt-get update`` and ``apt-get install`` in .ci/run
+     - tcl, tcllib, make, patch
+     - 5
+   * - Views
+     - ``make all``
+     - 1 xschem netlist, 1 Magic layout, 1 ``signoff extract``
+     - 3
+   * - Unit tests
+     - ``tclsh tests/run.tcl``
+     - 94 tcltest cases in 3 files, with 17 small test layouts and no ngspice run
+     - 10
+   * - Sign-off
+     - ``signoff run signoff/crossing.toml``
+     - DRC of 1 cell and of the abutment array, LVS and extraction of 1 cell, 2 runs of the well-spacing bench, 2 planted faults
+     - 48
+   * - Total
+     -
+     -
+     - 66
+
+Within the sign-off run the kit's DRC of lsup_x1 took 30 s and the abutment array 43 s, and they ran side by side. The two faults took 3 s together. The whole of ``bash .ci/run`` took 40 s for ``make check`` on all 8 cores of the same machine.
+
+Runs to come
+------------
+
+The plan's estimate for the whole library is 60 minutes on 2 cores with no margin, of which characterisation at two corners takes 20 minutes (about 1,050 delay decks and 4 sequential cells with 20 searches of about 6 runs each) and the sign-off run 30 minutes. The contention study is not run in CI. On 3 cores its full sweep made 706 ngspice runs in 186 s, 0.78 s per schematic-level run, which is the floor for the characteriser's runs. We add each step's run count and time here as it arrives, and look for repeated work once the total nears 50 minutes.

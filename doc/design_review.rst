@@ -1,0 +1,105 @@
+Design review findings
+======================
+
+The plan was reviewed once before any design work, and a second reading of the plan and the specification raised five more cases. This note keeps one row for each finding: the case that fails, how bad it is, the fix, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part stands in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A VDDH pin on Metal3 above the VDD rail would meet the Metal3 pads of the platform's VDD via stacks, so pdngen would short VDD to VDDH or drop the VDD stacks.
+     - high
+     - VDDH is two Metal3 bars at y = 2.94 and 4.62 um, clear of the stack pads. Drawn in layout/template.tcl and used by lsup_x1.
+     - The cell's own placement of the bars is judged by signoff's drc, lef and abutment checks, which pass. The block-level cover (pdngen with no PDN-0195 warning, check_power_grid on all three nets, and signoff's routed check) does not exist yet, because the demo block is not built.
+   * - R2
+     - In lsup_en_x1 the clamp fights a live pull-down whenever EN is low with VDD up and A high.
+     - high
+     - EN-gated hv NMOS footers in both legs.
+     - Not covered yet. lsup_en_x1 and its quiescent row (EN low, A high and low) are still to be built.
+   * - R3
+     - Standby leakage depends on which state the latch held when VDD fell, and an unseeded operating point gives neither.
+     - high
+     - Standby is read after a transient power-down from each held state. lsup_x1 now also has keepers, so the low node no longer floats (see case 2 below).
+     - The schematic-level probe in doc/studies/contention.rst covers both states at tt, ff and sf. The standby bench on the extracted cell and its tests with the two states in both orders do not exist yet.
+   * - R4
+     - A shared input on ulc_x1 puts up to 3.6 V on thin oxide and draws a crowbar current in the VDDH inverter.
+     - high
+     - A demultiplexer of hv transmission gates in front of the paths, with unselected inputs held at 0.
+     - Not covered yet. ulc_x1 and the device-voltage bench are still to be built.
+   * - R5
+     - The demo block fed 1.2 V levels to VDDH inputs and a 3.3 V output into core cells, and neither signoff nor OpenSTA compares levels.
+     - high
+     - Every input is fed at its own level, only lsdn_x1 enters the core, and our own level-crossing check compares rails.
+     - Not covered yet. The block, the check and its planted fault are still to be built.
+   * - R6
+     - With the cross-coupled PMOS gates swapped both PMOS are diode-connected, Y still swings fully, and the swing row cannot catch it.
+     - medium to high
+     - A quiescent-current row for every cell, which the swapped copy fails.
+     - The layout-only swap is a planted fault (tests/faults/lsup_x1_pmos_gates_swapped_layout.patch) that signoff's lvs catches. The schematic-and-layout swap and the quiescent row do not exist yet.
+   * - R7
+     - An operating-point clamp bench passes with the clamp removed, and a floating clamp gate crashes ngspice.
+     - medium
+     - The fault removes the clamp device, and the clamp row reads Y 1 us after VDD falls from Y high.
+     - Not covered yet. lsup_en_x1, its clamp row and the fault are still to be built.
+   * - R8
+     - Characterisation and sign-off overran the 60-minute CI budget on 2 cores.
+     - high
+     - 2 by 2 constraint tables, warm-started searches, runs stopped once resolved, mismatch only in separate nominal rows.
+     - doc/ci_budget.rst keeps each step's measured time. The characteriser does not exist yet, so the larger part of the budget is unmeasured.
+   * - R9
+     - A 2 ps bisection cannot pass signoff's 30% disturbance test for constraints under 7 ps.
+     - medium
+     - Searches stop at the smaller of 2 ps and 10% of the value, not below 0.2 ps.
+     - Not covered yet. The sequential characteriser and its test with a true threshold of 2.3 ps are still to be built.
+   * - R10
+     - rstsync_lsup_x1 keeps reading RST_B as high after VDD falls.
+     - medium
+     - The cell's core gets a defined core-off state that asserts RST_SYNC_B.
+     - Not covered yet. The cell and its core-off bench are still to be built (see case 1 below).
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Result
+     - Fix
+     - Covered by
+   * - 1
+     - No row checked that rstsync_lsup_x1 asserts reset with VDD off. A plain lsup core holds its state, so RST_SYNC_B would stay high.
+     - held for the plan
+     - The specification now has a core-off reset row for rstsync_lsup_x1 at every corner and temperature.
+     - Not covered yet. The standby probe of lsup_x1 shows the premise, with Y held at VDDH for 10 ms after VDD falls from A high. The cell and its row are pending.
+   * - 2
+     - With VDD off and A high, nothing drives N1, which floats up and opens the output NMOS, and an early reading would hide it.
+     - held for the plan
+     - Weak cross-coupled hv NMOS keepers in lsup_x1 hold the low node at VSS. The standby row reads only after the nodes have settled.
+     - The standby probe in doc/studies/contention.rst shows N1 settling at 0.71 V and 1.7 uA at sf and 25 °C without keepers, and 0.000 V with them. The standby bench on the extracted cell is pending.
+   * - 3
+     - A VDD stripe's via stack has Metal2 and Metal3 pads over the VDD rail, and a crossing cell has Metal2 there. A cell under a stripe shorts VDD to a signal or to VDDH.
+     - held for the plan
+     - Crossing cells must not sit under a VDD stripe. The demo block keeps them out with placement blockages and checks the placed cells against the stripes.
+     - A layout query on lsup_x1 finds four Metal2 shapes between y = 3.56 and 4.00 um (A_B, N1, the VDDH join and N2). The block, its blockages and its check are pending.
+   * - 4
+     - Changing ulc_x1 from pass to down mode passes through the up code or leaves a 3.3 V load on the down path's lv output inverter, overstressing thin oxide.
+     - not built yet
+     - The up path's input inverter and the down path's output inverter are to be sg13_hv devices, and the device-voltage row covers every mode change with S0 first and with S1 first.
+     - Not covered yet. ulc_x1 and its device-voltage row are pending.
+   * - 5
+     - The contention row never ran at sf, the corner with slow NMOS and fast PMOS.
+     - held for the plan
+     - The contention, swing, quiescent and input-threshold rows also run at sf and fs with VDD at 1.08 V.
+     - The contention study runs tt, ss, sf, fs and ff at -40 and 125 °C. For the drawn sizes sf is within 20 mV of ss, both cold. The rows on the extracted cell are pending.
