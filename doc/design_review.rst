@@ -87,7 +87,7 @@ Cases from the second reading
      - With VDD off and A high, nothing drives N1, which floats up and opens the output NMOS, and an early reading would hide it.
      - held for the plan
      - Weak cross-coupled hv NMOS keepers in lsup_x1 hold the low node at VSS. The standby row reads only after the nodes have settled.
-     - The standby probe in doc/studies/contention.rst shows N1 settling at 0.71 V and 1.7 uA at sf and 25 °C without keepers, and 0.000 V with them. The standby bench on the extracted cell is pending.
+     - The standby probe in doc/studies/contention.rst shows N1 settling at 0.67 V and 0.78 uA at sf and 25 °C without keepers, and at 0.000 V with them. The standby bench on the extracted cell is pending.
    * - 3
      - A VDD stripe's via stack has Metal2 and Metal3 pads over the VDD rail, and a crossing cell has Metal2 there. A cell under a stripe shorts VDD to a signal or to VDDH.
      - held for the plan
@@ -102,4 +102,4 @@ Cases from the second reading
      - The contention row never ran at sf, the corner with slow NMOS and fast PMOS.
      - held for the plan
      - The contention, swing, quiescent and input-threshold rows also run at sf and fs with VDD at 1.08 V.
-     - The contention study runs tt, ss, sf, fs and ff at -40 and 125 °C. For the drawn sizes sf is within 20 mV of ss, both cold. The rows on the extracted cell are pending.
+     - The contention study runs tt, ss, sf, fs and ff at -40 and 125 °C. For the drawn sizes sf at -40 °C needs 0.85 V and ss at -40 °C 0.86 V. The rows on the extracted cell are pending.

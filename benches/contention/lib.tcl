@@ -7,9 +7,9 @@ namespace eval contention {
     variable io_netlist libs.ref/sg13g2_io/spice/sg13g2_io.spi
     variable models libs.tech/ngspice/models
 
-    # output inverter and input inverter are fixed, only the core is swept
     variable cell_defaults {
         kind lsup wn 4.0 ngn 4 ln 0.45 wp 0.3 ngp 1 lp 0.5 keeper 0 wk 0.3 lk 0.6
+        wyp 2.0 ngyp 2 lyp 0.5 wyn 1.0 ngyn 1 lyn 0.6
     }
 }
 
@@ -69,8 +69,9 @@ proc contention::candidate {name args} {
 proc contention::check_candidate {candidate} {
     dict with candidate {
         set finger [expr {$wn / double($ngn)}]
-        if {$finger < 0.5 - 1e-9 || $finger > 1.0 + 1e-9} {
-            error "candidate $name: pull-down finger of $finger um is outside 0.5 to 1.0 um"
+        # Each half of the double-height cell holds a vertical finger of up to 2.2 um with its gate contact
+        if {$finger < 0.5 - 1e-9 || $finger > 2.2 + 1e-9} {
+            error "candidate $name: pull-down finger of $finger um is outside 0.5 to 2.2 um"
         }
         if {$wn > 6.0 + 1e-9} {
             error "candidate $name: pull-down width $wn um is over 6 um"
@@ -87,6 +88,9 @@ proc contention::check_candidate {candidate} {
         if {$keeper && ($lk < 0.6 - 1e-9 || $wk < 0.3 - 1e-9)} {
             error "candidate $name: keeper $wk/$lk um is under 0.3/0.6 um"
         }
+        if {$lyn < 0.6 - 1e-9 || $lyp < 0.5 - 1e-9} {
+            error "candidate $name: output inverter L $lyn/$lyp um is under 0.6/0.5 um"
+        }
     }
     return
 }
@@ -100,6 +104,7 @@ proc contention::instance {candidate copy} {
         append line " w_down=${wn}u ng_down=$ngn l_down=${ln}u"
         append line " w_load=${wp}u ng_load=$ngp l_load=${lp}u"
         append line " keeper=$keeper w_keep=${wk}u l_keep=${lk}u"
+        append line " w_outp=${wyp}u ng_outp=$ngyp l_outp=${lyp}u w_outn=${wyn}u ng_outn=$ngyn l_outn=${lyn}u"
     }
     return $line
 }
@@ -183,7 +188,7 @@ proc contention::standby_deck {candidate state corner temp {last 10e-3} {vdd 1.2
 }
 
 proc contention::standby_names {} {
-    return {n1_settled n2_settled i_settled n1_1u n1_100u n1_1m n1_last n2_last y_last i_1u i_100u i_1m i_last}
+    return {n1_settled i_settled n1_1u n1_100u n1_1m n1_last y_last i_1u i_100u i_1m i_last}
 }
 
 proc contention::within_limit {current limit} {
@@ -519,7 +524,16 @@ proc contention::launch {task folder job} {
     fconfigure $channel -blocking 0
     lappend pool(busy) $channel
     set pool(job,$channel) [list $task $folder $deck [dict get $job names] [clock milliseconds] ""]
-    fileevent $channel readable [list [namespace current]::collect $channel]
+    fileevent $channel readable [list [namespace current]::guarded $channel]
+}
+
+# An error inside an event handler would leave vwait waiting for ever.
+proc contention::guarded {channel} {
+    variable pool
+    if {[catch {collect $channel} message]} {
+        set pool(error) "run pool: $message"
+        set pool(done) 1
+    }
 }
 
 proc contention::collect {channel} {
@@ -540,7 +554,7 @@ proc contention::collect {channel} {
     write_file [file rootname $deck].log $text
 
     if {$pool(error) eq ""} {
-        set code [dict get $options -errorcode]
+        set code [expr {$status ? [dict get $options -errorcode] : ""}]
         if {$status && [lindex $code 0] eq "CHILDSTATUS"} {
             set pool(error) "deck $deck: ngspice exited with status [lindex $code 2]"
         } elseif {$status} {

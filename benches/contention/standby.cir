@@ -24,10 +24,8 @@ C0 y0 0 @LOAD@
 op
 let supply = -i(VDDH)
 let n1_settled = v(x0.n1)
-let n2_settled = v(x0.n2)
 let i_settled = supply
 echo "RESULT n1_settled $&n1_settled"
-echo "RESULT n2_settled $&n2_settled"
 echo "RESULT i_settled $&i_settled"
 
 tran 10n @STOP@ 0 @MAXSTEP@
@@ -36,7 +34,6 @@ meas tran n1_1u find v(x0.n1) at=1u
 meas tran n1_100u find v(x0.n1) at=100u
 meas tran n1_1m find v(x0.n1) at=1m
 meas tran n1_last find v(x0.n1) at=@LAST@
-meas tran n2_last find v(x0.n2) at=@LAST@
 meas tran y_last find v(y0) at=@LAST@
 meas tran i_1u find supply at=1u
 meas tran i_100u find supply at=100u
@@ -46,7 +43,6 @@ echo "RESULT n1_1u $&n1_1u"
 echo "RESULT n1_100u $&n1_100u"
 echo "RESULT n1_1m $&n1_1m"
 echo "RESULT n1_last $&n1_last"
-echo "RESULT n2_last $&n2_last"
 echo "RESULT y_last $&y_last"
 echo "RESULT i_1u $&i_1u"
 echo "RESULT i_100u $&i_100u"

@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 set options [dict create \
-    -candidates [file join $contention::here candidates.tcl] -candidate n6_p07_k06 \
+    -candidates [file join $contention::here candidates.tcl] -candidate drawn \
     -lengths "" -jobs 3 -root /tmp/contention/standby -limit 1e-9 \
     -points {tt 25 ff 125 sf 25 sf 125} -last 10e-3 -out ""]
 foreach {option value} $argv {

@@ -55,7 +55,7 @@ Runs and failures
 
 Runs are spread over at most 3 workers with one ngspice thread each. Each worker has its own run folder under ``/tmp/contention`` with a copy of the kit's ``.spiceinit`` that sets ``num_threads=1``. Every deck ends with ``RESULT name value`` lines. The sweep stops with an error naming the deck when ngspice exits non-zero, prints an error line, leaves a reading missing, empty or duplicated, or prints a reading that is not a plain decimal number. It never substitutes a value. The total run count is bounded before the sweep starts (9 runs per search and one per delay deck) and is printed at the end with the seconds per run.
 
-The whole sweep, 9 candidates at 10 points, made 706 runs of at most 819 in 202 s on 3 workers, 0.85 s per run.
+The whole sweep, run before drawn was added to the list with its 9 other candidates at 10 points, made 706 runs of at most 819 in 166 s on 3 workers, 0.70 s per run.
 
 Results
 -------
@@ -63,7 +63,7 @@ Results
 Candidates
 ~~~~~~~~~~
 
-The names give the pull-down width, the load length and the keeper length. Every pull-down is drawn as 1.0 um fingers at L 0.45 um, every load is 0.3 um wide, and every keeper is 0.3 um wide. The input inverter (1.12/0.13 um and 0.74/0.13 um) and the output inverter (PMOS 2.0/0.5 um in two fingers, NMOS 1.0/0.6 um) are the same in every candidate.
+The names give the pull-down width, the load length and the keeper length. Every pull-down but drawn's is made of 1.0 um fingers at L 0.45 um, every load is 0.3 um wide, and every keeper is 0.3 um wide. The input inverter (1.12/0.13 um and 0.74/0.13 um) is the same in every candidate, and so is the output inverter (PMOS 2.0/0.5 um in two fingers, NMOS 1.0/0.6 um) in every candidate but drawn.
 
 ==========  ==============  ==========  ============
 Candidate   MN1, MN2 w/ng   MP1, MP2 l  MK1, MK2 w/l
@@ -76,15 +76,16 @@ n6_p07      6.0 um / 6      0.7 um      none
 n6_p07_k06  6.0 um / 6      0.7 um      0.3/0.6 um
 n6_p07_k20  6.0 um / 6      0.7 um      0.3/2.0 um
 n6_p10_k06  6.0 um / 6      1.0 um      0.3/0.6 um
+drawn       6.0 um / 3      0.7 um      0.3/1.0 um
 kit         1.9 um / 1      0.3/0.45    none
 ==========  ==============  ==========  ============
 
-n4_p05 is the plan's starting point. For the kit, the load column gives w/l, and its pull-downs are at L 0.45 um.
+n4_p05 is the plan's starting point. drawn is lsup_x1 as it is drawn, with 2.0 um pull-down fingers and a smaller output inverter (PMOS 1.0/0.5 um in one finger, NMOS 0.88/0.6 um in two fingers). For the kit, the load column gives w/l, and its pull-downs are at L 0.45 um.
 
 Lowest VDD that converts
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Made by ``tclsh benches/contention/sweep.tcl``. Voltages are in V. The delay and charge columns are at tt, 1.2 V, 3.3 V and 25 °C into 45 fF.
+Made by ``tclsh benches/contention/sweep.tcl``, and for drawn by ``tclsh benches/contention/sweep.tcl -only drawn``. Voltages are in V. The delay and charge columns are at tt, 1.2 V, 3.3 V and 25 °C into 45 fF.
 
 ==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====  ========  =======  =======  ====
 candidate   tt/-40  tt/125  ss/-40  ss/125  sf/-40  sf/125  fs/-40  fs/125  ff/-40  ff/125  worst  worst at  rise ns  fall ns  Q fC
@@ -97,6 +98,7 @@ n6_p07      0.76    0.67    0.82    0.74    0.80    0.71    0.72    0.63    0.69
 n6_p07_k06  0.82    0.75    0.88    0.81    0.86    0.79    0.77    0.71    0.76    0.69    0.88   ss/-40    0.327    1.013    261
 n6_p07_k20  0.80    0.73    0.86    0.79    0.85    0.77    0.76    0.68    0.74    0.66    0.86   ss/-40    0.341    1.181    292
 n6_p10_k06  0.79    0.71    0.85    0.78    0.83    0.75    0.75    0.67    0.73    0.65    0.85   ss/-40    0.326    1.317    270
+drawn       0.81    0.74    0.86    0.80    0.85    0.78    0.76    0.70    0.74    0.68    0.86   ss/-40    0.526    0.969    252
 kit         0.94    0.89    0.99    0.95    0.99    0.94    0.88    0.84    0.88    0.83    0.99   ss/-40    0.626    0.731    327
 ==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====  ========  =======  =======  ====
 
@@ -127,7 +129,7 @@ Without keepers the figure is a speed limit and falls as the window grows. With 
 Static cross-check
 ~~~~~~~~~~~~~~~~~~
 
-``tclsh benches/contention/hold.tcl`` holds A at VDD, seeds the state with Y low and sweeps VDD upward in 1 mV steps at DC, each point starting from the last. It reports the VDD at which the seeded state vanishes and Y rises through VDDH/2. For the keeper candidates this is the same static barrier that the transient bisection finds, and it lands within the 10 mV grid step of the sweep.
+``tclsh benches/contention/hold.tcl`` (and ``-only drawn`` for drawn) holds A at VDD, seeds the state with Y low and sweeps VDD upward in 1 mV steps at DC, each point starting from the last. It reports the VDD at which the seeded state vanishes and Y rises through VDDH/2. For the keeper candidates this is the same static barrier that the transient bisection finds, and it lands within the 10 mV grid step of the sweep.
 
 ==========  ======  ======  ===========
 Candidate   Corner  DC (V)  Sweep (V)
@@ -138,6 +140,8 @@ n6_p07_k06  ss/-40  0.873   0.88
 n6_p07_k06  sf/-40  0.858   0.86
 n6_p07_k20  ss/-40  0.857   0.86
 n6_p10_k06  ss/-40  0.848   0.85
+drawn       ss/-40  0.859   0.86
+drawn       sf/-40  0.844   0.85
 n6_p07      ss/-40  0.678   0.82
 kit         ss/-40  0.718   0.99
 ==========  ======  ======  ===========
@@ -147,25 +151,27 @@ Without keepers the DC barrier is 140 to 270 mV below the transient figure, so t
 Chosen sizes
 ------------
 
-We draw n6_p07_k06.
+We draw the candidate named drawn. It is n6_p07 with keepers, fitted to the double-height row.
 
 =============  =============  =======  ======  ==
 Device         Model          w (um)   l (um)  ng
 =============  =============  =======  ======  ==
 Input PMOS     sg13_lv_pmos   1.12     0.13    1
 Input NMOS     sg13_lv_nmos   0.74     0.13    1
-MN1, MN2       sg13_hv_nmos   6.0      0.45    6
+MN1, MN2       sg13_hv_nmos   6.0      0.45    3
 MP1, MP2       sg13_hv_pmos   0.3      0.7     1
-MK1, MK2       sg13_hv_nmos   0.3      0.6     1
-Output PMOS    sg13_hv_pmos   2.0      0.5     2
-Output NMOS    sg13_hv_nmos   1.0      0.6     1
+MK1, MK2       sg13_hv_nmos   0.3      1.0     1
+Output PMOS    sg13_hv_pmos   1.0      0.5     1
+Output NMOS    sg13_hv_nmos   0.88     0.6     2
 =============  =============  =======  ======  ==
 
-w is the total width over all fingers, as the kit's model subcircuits take it, so each pull-down finger is 1.0 um and each output PMOS finger 1.0 um.
+The kit's model subcircuits take w, l and ng, with w the total width over all fingers, so each pull-down finger is 2.0 um. The sg13_hv model cards are valid from L 0.45 um (NMOS) and 0.40 um (PMOS) and from W 0.30 um, and the sg13_lv cards from L 0.13 um and W 0.15 um. Every device above is inside those ranges.
 
-- With keepers, lsup_x1 converts down to 0.88 V at its worst point, 20 mV inside the 0.90 V limit and the same as the plan's starting point without keepers. The widening and the longer load pay back what the keeper costs.
-- The pull-down is at the 6 um limit in 1.0 um fingers, the easiest width to draw in the row.
-- A 0.7 um load rather than 1.0 um keeps the fall delay near 1 ns. n6_p10_k06 would gain 30 mV for 0.30 ns more fall delay.
+- With keepers, lsup_x1 converts down to 0.86 V at its worst point, ss at -40 °C, 40 mV inside the 0.90 V limit. The 6 um pull-down and the 0.7 um load pay back what the keeper costs.
+- The pull-down is the widest that the study allows. Drawn as three 2.0 um fingers it fits one half of the double-height row each, MN1 below the VDD rail and MN2 above it.
+- A 0.7 um load rather than 1.0 um keeps the fall delay near 1 ns. n6_p10_k06 would gain about 30 mV for 0.30 ns more fall delay.
+- The keepers are 1.0 um long, where 0.6 um would do to hold the node. The longer keeper is weaker in the fight and gives the 20 mV between n6_p07_k06 and drawn. It fits the gap between the two wells, where its length costs no area.
+- The output inverter is half the size first planned, so that the VDDH island stays narrow enough for the cell to be 25 sites wide. The rise delay into 45 fF grows from 0.33 to 0.53 ns, still below the kit's 0.63 ns.
 - The threshold with keepers is a DC barrier, so wiring capacitance in the extracted cell should move it little, although it will slow the delay.
 - The stretch goal of 0.75 V is met only at the fast and hot points. We see no way to reach it at ss and -40 °C within 6 um of pull-down and the 0.5 um floor on the load's length.
 
@@ -175,7 +181,7 @@ Standby
 Probe
 ~~~~~
 
-``benches/contention/standby.tcl`` holds the chosen cell in each state at nominal supplies, then ramps VDD from 1.2 V to 0 V between 100 ns and 200 ns, with A following VDD (``standby.cir``). A long transient reads N1 and the current drawn from VDDH at 1 us, 100 us, 1 ms and 10 ms. The same deck also solves the operating point with VDD at 0 V, seeded with the held state, to give the settled values. It runs with the keepers removed and with the chosen keepers.
+``benches/contention/standby.tcl`` holds the drawn cell in each state at nominal supplies, then ramps VDD from 1.2 V to 0 V between 100 ns and 200 ns, with A following VDD (``standby.cir``). A long transient reads N1 and the current drawn from VDDH at 1 us, 100 us, 1 ms and 10 ms. The same deck also solves the operating point with VDD at 0 V, seeded with the held state, to give the settled values. It runs with the keepers removed and with the chosen keepers.
 
 - A high before power-down leaves N1 low, N2 high and Y high. This is the state in which N1 floats.
 - A low before power-down leaves N1 high, N2 low and Y low.
@@ -191,47 +197,49 @@ Made by ``tclsh benches/contention/standby.tcl``. Voltages are in V.
 ======  ====  =======  ====  ======  ========  ======  =======  =====  ========  =======  =======  =======  =======  ======  =====
 corner  temp  keeper   A     N1@1us  N1@100us  N1@1ms  N1@10ms  N1@op  I@1us     I@100us  I@1ms    I@10ms   I@op     Y@10ms  limit
 ======  ====  =======  ====  ======  ========  ======  =======  =====  ========  =======  =======  =======  =======  ======  =====
-tt      25    none     high  -0.056  -0.049    -0.019  0.018    0.023  -4.42 pA  426 fA   653 fA   782 fA   790 fA   3.300   met
-tt      25    none     low   3.300   3.300     3.300   3.300    3.300  10 pA     939 fA   1.17 pA  1.19 pA  1.19 pA  0.000   met
-tt      25    0.3/0.6  high  0.000   0.000     0.000   0.000    0.000  -3.83 pA  848 fA   789 fA   789 fA   789 fA   3.300   met
-tt      25    0.3/0.6  low   3.300   3.300     3.300   3.300    3.300  1.2 pA    1.2 pA   1.2 pA   1.2 pA   1.2 pA   0.000   met
-ff      125   none     high  -0.006  0.004     0.004   0.004    0.004  1.13 nA   1.18 nA  1.18 nA  1.18 nA  1.18 nA  3.300   -
-ff      125   none     low   3.300   3.300     3.300   3.300    3.300  1.38 nA   1.39 nA  1.39 nA  1.39 nA  1.39 nA  0.000   -
-ff      125   0.3/0.6  high  0.000   0.000     0.000   0.000    0.000  1.21 nA   1.2 nA   1.2 nA   1.2 nA   1.2 nA   3.300   -
-ff      125   0.3/0.6  low   3.300   3.300     3.300   3.300    3.300  1.41 nA   1.41 nA  1.41 nA  1.41 nA  1.41 nA  0.000   -
-sf      25    none     high  -0.062  -0.056    -0.022  0.134    0.714  -6.56 pA  182 fA   338 fA   666 fA   1.72 uA  3.300   -
-sf      25    none     low   3.300   3.300     3.300   3.300    3.300  10.6 pA   1.82 pA  2.01 pA  1.95 pA  1.9 pA   0.000   -
-sf      25    0.3/0.6  high  0.000   0.000     0.000   0.000    0.000  -6.15 pA  524 fA   533 fA   533 fA   533 fA   3.300   -
-sf      25    0.3/0.6  low   3.300   3.300     3.300   3.300    3.300  2.09 pA   2.09 pA  2.09 pA  2.09 pA  2.09 pA  0.000   -
-sf      125   none     high  -0.028  0.036     0.035   0.035    0.035  135 pA    158 pA   157 pA   157 pA   157 pA   3.300   -
-sf      125   none     low   3.300   3.300     3.300   3.300    3.300  251 pA    289 pA   289 pA   289 pA   289 pA   0.000   -
-sf      125   0.3/0.6  high  0.000   0.000     0.000   0.000    0.000  180 pA    154 pA   154 pA   154 pA   154 pA   3.300   -
-sf      125   0.3/0.6  low   3.300   3.300     3.300   3.300    3.300  292 pA    292 pA   292 pA   292 pA   292 pA   0.000   -
+tt      25    none     high  -0.071  -0.056    -0.016  0.019    0.020  -5.33 pA  429 fA   717 fA   806 fA   809 fA   3.300   met
+tt      25    none     low   3.300   3.300     3.300   3.300    3.300  9.32 pA   753 fA   980 fA   1 pA     1 pA     0.000   met
+tt      25    0.3/1.0  high  0.000   0.000     0.000   0.000    0.000  -4.5 pA   875 fA   809 fA   809 fA   809 fA   3.300   met
+tt      25    0.3/1.0  low   3.300   3.300     3.300   3.300    3.300  1.01 pA   1.01 pA  1.01 pA  1.01 pA  1.01 pA  0.000   met
+ff      125   none     high  -0.007  0.005     0.005   0.005    0.005  1.02 nA   1.07 nA  1.07 nA  1.07 nA  1.07 nA  3.300   -
+ff      125   none     low   3.300   3.300     3.300   3.300    3.300  1.13 nA   1.15 nA  1.15 nA  1.15 nA  1.15 nA  0.000   -
+ff      125   0.3/1.0  high  0.000   0.000     0.000   0.000    0.000  1.08 nA   1.07 nA  1.07 nA  1.07 nA  1.07 nA  3.300   -
+ff      125   0.3/1.0  low   3.300   3.300     3.300   3.300    3.300  1.15 nA   1.15 nA  1.15 nA  1.15 nA  1.15 nA  0.000   -
+sf      25    none     high  -0.082  -0.070    -0.021  0.162    0.674  -7.66 pA  158 fA   400 fA   869 fA   775 nA   3.300   -
+sf      25    none     low   3.300   3.300     3.300   3.300    3.300  9.6 pA    1.06 pA  1.25 pA  1.19 pA  1.14 pA  0.000   -
+sf      25    0.3/1.0  high  0.000   0.000     0.000   0.000    0.000  -7.09 pA  538 fA   546 fA   546 fA   546 fA   3.300   -
+sf      25    0.3/1.0  low   3.300   3.300     3.300   3.300    3.300  1.33 pA   1.32 pA  1.32 pA  1.32 pA  1.32 pA  0.000   -
+sf      125   none     high  -0.036  0.039     0.038   0.038    0.038  129 pA    151 pA   151 pA   151 pA   151 pA   3.300   -
+sf      125   none     low   3.300   3.300     3.300   3.300    3.300  173 pA    210 pA   210 pA   210 pA   210 pA   0.000   -
+sf      125   0.3/1.0  high  0.000   0.000     0.000   0.000    0.000  174 pA    146 pA   146 pA   146 pA   146 pA   3.300   -
+sf      125   0.3/1.0  low   3.300   3.300     3.300   3.300    3.300  211 pA    211 pA   211 pA   211 pA   211 pA   0.000   -
 ======  ====  =======  ====  ======  ========  ======  =======  =====  ========  =======  =======  =======  =======  ======  =====
 
 The readings at 1 us still carry the discharge of the ramp, which is why some are negative.
 
-- With the keepers, N1 stays at 0.000 V in every case from 1 us on, and the current is within 10% of its settled value by 100 us. At tt and 25 °C the cell draws 0.79 pA with A high and 1.2 pA with A low, far inside 1 nA.
-- Without the keepers, N1 floats up slowly at 25 °C and is still rising at 10 ms. At sf and 25 °C it settles at 0.71 V, which half opens the output NMOS and draws 1.7 uA. At tt and 25 °C our 6 um pull-down leaks enough to hold N1 at 23 mV. A narrower pull-down floats higher. The plan's 4 um core without keepers settles at 0.12 V at tt and at 1.76 V and 67 uA at sf, both at 25 °C (``tclsh benches/contention/standby.tcl -candidate n4_p05 -points "tt 25 sf 25"``).
-- Rerunning to 3 s (``tclsh benches/contention/standby.tcl -points "tt 25 sf 25" -last 3``) reaches the settled values of the table at both points, so the seeded operating point is the state the transient ends in.
-- At 125 °C the current is set by the other off devices, not by N1. The keepers leave it within 0.03 nA of the figure without them, both at ff (1.2 to 1.4 nA) and at sf.
+- With the keepers, N1 stays at 0.000 V in every case from 1 us on, and the current is within 10% of its settled value by 100 us. At tt and 25 °C the cell draws 0.81 pA with A high and 1.01 pA with A low, far inside 1 nA.
+- Without the keepers, N1 floats up slowly at 25 °C and is still rising at 10 ms. At sf and 25 °C it settles at 0.67 V, which half opens the output NMOS and draws 0.78 uA. At tt and 25 °C our 6 um pull-down leaks enough to hold N1 at 20 mV. A narrower pull-down floats higher. The plan's 4 um core without keepers settles at 0.12 V at tt and at 1.76 V and 67 uA at sf, both at 25 °C (``tclsh benches/contention/standby.tcl -candidate n4_p05 -points "tt 25 sf 25"``).
+- Rerunning to 3 s (``tclsh benches/contention/standby.tcl -candidate n6_p07_k06 -points "tt 25 sf 25" -last 3``, on the first choice of keeper) reaches the settled values of the table at both points, so the seeded operating point is the state the transient ends in.
+- At 125 °C the current is set by the other off devices, not by N1. The keepers leave it within 0.01 nA of the figure without them, both at ff (1.07 to 1.15 nA) and at sf.
 - With A low the far node N2 floats instead. It only drives MP1's gate further on, so N1 and Y stay put with or without keepers.
 
 Keeper choice
 ~~~~~~~~~~~~~
 
-We take 0.3/0.6 um, the smallest keeper allowed. 0.3 um is the lower end of the sg13_hv model's width range and 0.6 um the shortest L with VDDH on an hv NMOS gate. It already holds the low node at 0.000 V at every point probed, so a stronger keeper would buy nothing. A longer one holds the same and only wins back 20 mV of the 60 mV that the keeper costs at ss and -40 °C, against more fall delay and charge.
+0.3/0.6 um is the smallest keeper allowed. 0.3 um is the lower end of the sg13_hv model's width range and 0.6 um the shortest L with VDDH on an hv NMOS gate. It holds the low node at 0.000 V at every point probed (``tclsh benches/contention/standby.tcl -candidate n6_p07_k06``), and so does the drawn 0.3/1.0 um keeper in the table above. A longer keeper holds the same and wins back part of the contention margin that the keeper costs, against more fall delay and charge. We draw 1.0 um, which costs no area in the cell.
 
 Running the study
 -----------------
 
-================================================  ==================================  ================
-Command                                           Runs                                Time on 3 cores
-================================================  ==================================  ================
-``tclsh benches/contention/sweep.tcl``            706 of at most 819                  202 s
-``tclsh benches/contention/hold.tcl``             18                                  4 s
-``tclsh benches/contention/standby.tcl``          16                                  3 s
-``tclsh tests/unit/contention.test``              no simulation                       under 1 s
-================================================  ==================================  ================
+==================================================  ===================================  ================
+Command                                             Runs                                 Time on 3 cores
+==================================================  ===================================  ================
+``tclsh benches/contention/sweep.tcl``              706 of at most 819, before drawn     166 s
+``tclsh benches/contention/sweep.tcl -only drawn``  80 of at most 91                     23 s
+``tclsh benches/contention/hold.tcl``               18, before drawn                     4 s
+``tclsh benches/contention/hold.tcl -only drawn``   2                                    under 1 s
+``tclsh benches/contention/standby.tcl``            16                                   3 s
+``tclsh tests/unit/contention.test``                no simulation                        under 1 s
+==================================================  ===================================  ================
 
 The drivers need ``PDK_ROOT`` set and ngspice on the path, and they write only under ``/tmp/contention``. ``-out FILE`` writes the sweep's table as CSV, ``-only``, ``-corners`` and ``-temps`` narrow it, and ``-candidates FILE`` reads another list in the form of ``benches/contention/candidates.tcl``. The unit tests replace ngspice with a stand-in script and read kept ngspice output from ``tests/cases/contention``.

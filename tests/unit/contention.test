@@ -233,9 +233,13 @@ test deck-vdd {the conversion deck carries the swept VDD on supply and input} -b
     list [regexp -line {^VDD vdd 0 0.810$} $deck] [regexp -line {^VA a 0 pwl\(0 0 5.0n 0 5.02n 0.810 } $deck]
 } -result {1 1}
 
-test candidate-wide-finger {a pull-down finger over 1 um} -body {
-    contention::candidate wide wn 5.5 ngn 5
+test candidate-wide-finger {a pull-down finger of 2.3 um, just over 2.2 um} -body {
+    contention::candidate wide wn 4.6 ngn 2
 } -returnCodes error -match glob -result {candidate wide: pull-down finger *}
+
+test candidate-widest-finger {a pull-down finger of exactly 2.2 um is accepted} -body {
+    dict get [contention::candidate widest wn 4.4 ngn 2] ngn
+} -result 2
 
 test candidate-too-wide {pull-down over 6 um} -body {
     contention::candidate huge wn 7.0 ngn 7
