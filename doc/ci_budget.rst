@@ -25,7 +25,7 @@ The figures below come from one run of each step in a fresh clone, pinned to 2 c
      - 3
    * - Unit tests
      - ``tclsh tests/run.tcl``
-     - 94 tcltest cases in 3 files, with 17 small test layouts and no ngspice run
+     - 94 tcltest cases in 3 files (96 since), with 17 small test layouts and no ngspice run
      - 10
    * - Sign-off
      - ``signoff run signoff/crossing.toml``

@@ -29,7 +29,7 @@ Findings of the first review
      - Standby leakage depends on which state the latch held when VDD fell, and an unseeded operating point gives neither.
      - high
      - Standby is read after a transient power-down from each held state. lsup_x1 now also has keepers, so the low node no longer floats (see case 2 below).
-     - The schematic-level probe in doc/studies/contention.rst covers both states at tt, ff and sf. The standby bench on the extracted cell and its tests with the two states in both orders do not exist yet.
+     - The schematic-level probe in the Contention and standby study for lsup_x1 (section Standby) covers both states at tt, ff and sf. The standby bench on the extracted cell and its tests with the two states in both orders do not exist yet.
    * - R4
      - A shared input on ulc_x1 puts up to 3.6 V on thin oxide and draws a crowbar current in the VDDH inverter.
      - high
@@ -54,7 +54,7 @@ Findings of the first review
      - Characterisation and sign-off overran the 60-minute CI budget on 2 cores.
      - high
      - 2 by 2 constraint tables, warm-started searches, runs stopped once resolved, mismatch only in separate nominal rows.
-     - doc/ci_budget.rst keeps each step's measured time. The characteriser does not exist yet, so the larger part of the budget is unmeasured.
+     - The CI budget note keeps each step's measured time. The characteriser does not exist yet, so the larger part of the budget is unmeasured.
    * - R9
      - A 2 ps bisection cannot pass signoff's 30% disturbance test for constraints under 7 ps.
      - medium
@@ -87,7 +87,7 @@ Cases from the second reading
      - With VDD off and A high, nothing drives N1, which floats up and opens the output NMOS, and an early reading would hide it.
      - held for the plan
      - Weak cross-coupled hv NMOS keepers in lsup_x1 hold the low node at VSS. The standby row reads only after the nodes have settled.
-     - The standby probe in doc/studies/contention.rst shows N1 settling at 0.67 V and 0.78 uA at sf and 25 °C without keepers, and at 0.000 V with them. The standby bench on the extracted cell is pending.
+     - The standby probe of the Contention and standby study for lsup_x1 shows N1 settling at 0.67 V and 0.78 uA at sf and 25 °C without keepers, and at 0.000 V with them. The standby bench on the extracted cell is pending.
    * - 3
      - A VDD stripe's via stack has Metal2 and Metal3 pads over the VDD rail, and a crossing cell has Metal2 there. A cell under a stripe shorts VDD to a signal or to VDDH.
      - held for the plan

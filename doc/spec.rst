@@ -157,7 +157,7 @@ The site is ``DoubleSite``, class CORE, 0.48 by 7.56 um, symmetry X and Y. A cel
 
 A double row is VSS, VDD and VSS, as two kit rows (R0 below, MX above) give, so a cell may be flipped in X. A flip swaps the two VDDH bars, so one Metal3 strap per double row on the track 2.94 um above its bottom meets every crossing cell in that row. The bars keep 0.52 um from the Metal3 pad of a VDD via stack on the VDD rail. A block that uses the library sets its Metal3 tracks on a 0.42 um pitch from 0 with its core's bottom on a multiple of 7.56 um.
 
-The spacing between a 1.2 V and a 3.3 V NWell is fixed at 1.80 um minimum (SG13G2 Layout Rules, NW.b1), measured from our layout with a kit neighbour's band included. A kit cell's well reaches 0.24 um past its side, so the island keeps at least 2.04 um from a side within the band's height. The cell's own band is on the side away from the island. Our measurement, layout/well_spacing.py, reports the spacing for every cell.
+The spacing between a 1.2 V and a 3.3 V NWell is fixed at 1.80 um minimum (SG13G2 Layout Rules, NW.b1), measured from our layout with a kit neighbour's band included. A kit cell's well reaches 0.24 um past its side, so the island keeps at least 2.04 um from a side within the band's height. The cell's own band is on the side away from the island. Our measurement, layout/well_spacing.py, reports the spacing for every cell as a row of the sign-off run.
 
 Thick-oxide devices are covered by ThickGateOx with the TGO rules' margins, and kept at least 0.86 um from the cell's sides, so that neither a kit neighbour's thin Activ nor a flipped copy's ThickGateOx comes too close. Internal wiring is on Metal1 and Metal2, and Metal3 carries only the VDDH pin. Signals cross the VDD rail on Metal2.
 
@@ -220,9 +220,9 @@ An lv inverter on VDD makes A_B from A. Two sg13_hv_nmos pull-downs, gated by A 
      - 0.5
      - 1
 
-The pull-downs only see VDD on their gates while the PMOS they fight see VDDH, so they are wide. The sizes were chosen by the contention study, doc/studies/contention.rst. The keepers are there because, with VDD off, nothing else drives the low side of the latch. Without them that node drifts up and half opens the output NMOS, and the cell then leaks far more than the standby limit allows.
+The pull-downs only see VDD on their gates while the PMOS they fight see VDDH, so they are wide. The sizes were chosen in the Contention and standby study for lsup_x1 (section Chosen sizes). The keepers are there because, with VDD off, nothing else drives the low side of the latch. Without them that node drifts up and half opens the output NMOS, and the cell then leaks far more than the standby limit allows.
 
-The cell is 25 sites wide (12.00 by 7.56 um). Its layout script is layout/lsup_x1.tcl.
+The cell is 25 sites wide (12.00 by 7.56 um). Its layout script is layout/lsup_x1.tcl. The band ends at x = 1.70 um and the island spans x = 3.50 to 7.51 um, so by hand the island lies 1.80 um from the own band, 3.26 um from a left neighbour's reach and 4.25 um from a right neighbour's. The well-spacing measurement reports the same three figures for the built GDS.
 
 Limits
 ------
