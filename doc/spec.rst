@@ -222,7 +222,7 @@ An lv inverter on VDD makes A_B from A. Two sg13_hv_nmos pull-downs, gated by A 
 
 The pull-downs only see VDD on their gates while the PMOS they fight see VDDH, so they are wide. The sizes were chosen in the Contention and standby study for lsup_x1 (section Chosen sizes). The keepers are there because, with VDD off, nothing else drives the low side of the latch. Without them that node drifts up and half opens the output NMOS, and the cell then leaks far more than the standby limit allows.
 
-The cell is 25 sites wide (12.00 by 7.56 um). Its layout script is layout/lsup_x1.tcl. The band ends at x = 1.70 um and the island spans x = 3.50 to 7.51 um, so by hand the island lies 1.80 um from the own band, 3.26 um from a left neighbour's reach and 4.25 um from a right neighbour's. The well-spacing measurement reports the same three figures for the built GDS.
+The cell is 25 sites wide (12.00 by 7.56 um). Its layout script is layout/lsup_x1.tcl. The band ends at x = 1.74 um and the island spans x = 3.54 to 7.55 um, so by hand the island lies 1.80 um from the own band, 3.30 um from a left neighbour's reach and 4.21 um from a right neighbour's. The well-spacing measurement reports the same three figures for the built GDS.
 
 Limits
 ------
