@@ -4,13 +4,7 @@ set options [dict create \
     -candidates [file join $contention::here candidates.tcl] -only "" \
     -points {ss -40 sf -40} -vddh 3.6 -bottom 0.3 -top 1.32 \
     -jobs 3 -root /tmp/contention/hold]
-foreach {option value} $argv {
-    if {![dict exists $options $option]} {
-        puts stderr "unknown option $option, known: [dict keys $options]"
-        exit 2
-    }
-    dict set options $option $value
-}
+set options [contention::options $options $argv]
 dict with options {}
 
 # TASKS

@@ -13,6 +13,24 @@ namespace eval contention {
     }
 }
 
+# COMMAND LINE
+
+proc contention::options {defaults arguments} {
+    set options $defaults
+    if {[llength $arguments] % 2} {
+        puts stderr "options come in pairs: $arguments"
+        exit 2
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $options $option]} {
+            puts stderr "unknown option $option, known: [dict keys $options]"
+            exit 2
+        }
+        dict set options $option $value
+    }
+    return $options
+}
+
 # TEMPLATES
 
 proc contention::fill {template mapping} {

@@ -4,13 +4,7 @@ set options [dict create \
     -candidates [file join $contention::here candidates.tcl] -candidate drawn \
     -lengths "" -jobs 3 -root /tmp/contention/standby -limit 1e-9 \
     -points {tt 25 ff 125 sf 25 sf 125} -last 10e-3 -out ""]
-foreach {option value} $argv {
-    if {![dict exists $options $option]} {
-        puts stderr "unknown option $option, known: [dict keys $options]"
-        exit 2
-    }
-    dict set options $option $value
-}
+set options [contention::options $options $argv]
 dict with options {}
 
 # VARIANTS

@@ -5,13 +5,7 @@ set options [dict create \
     -corners {tt ss sf fs ff} -temps {-40 125} -vddh 3.6 \
     -lo 300 -hi 1320 -step 10 -window 20 -tstep 0.1 \
     -jobs 3 -root /tmp/contention/sweep -out ""]
-foreach {option value} $argv {
-    if {![dict exists $options $option]} {
-        puts stderr "unknown option $option, known: [dict keys $options]"
-        exit 2
-    }
-    dict set options $option $value
-}
+set options [contention::options $options $argv]
 dict with options {}
 
 # CANDIDATES

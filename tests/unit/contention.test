@@ -305,6 +305,23 @@ test pool-worst-both-orders {two searches through the pool, worst picked in eith
     list [contention::worst $entries] [contention::worst [lreverse $entries]]
 } -result {{a exact 870} {a exact 870}}
 
+# COMMAND LINE
+proc driver_status {args} {
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $::top benches contention hold.tcl] {*}$args 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    list $status [string trim $output]
+}
+
+test option-unknown {an unknown option stops a driver before any run} -body {
+    driver_status -bogus 1
+} -match glob -result {2 {unknown option -bogus, known: *}}
+
+test option-unpaired {an option without its value stops a driver} -body {
+    driver_status -only
+} -result {2 {options come in pairs: -only}}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 file delete -force $scratch
