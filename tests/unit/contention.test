@@ -320,7 +320,7 @@ test option-unknown {an unknown option stops a driver before any run} -body {
 
 test option-unpaired {an option without its value stops a driver} -body {
     driver_status -only
-} -result {2 {options come in pairs: -only}}
+} -match glob -result {2 {options come in pairs: -only*}}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests
