@@ -224,6 +224,16 @@ The pull-downs only see VDD on their gates while the PMOS they fight see VDDH, s
 
 The cell is 25 sites wide (12.00 by 7.56 um). Its layout script is layout/lsup_x1.tcl. The band ends at x = 1.74 um and the island spans x = 3.54 to 7.55 um, so by hand the island lies 1.80 um from the own band, 3.30 um from a left neighbour's reach and 4.21 um from a right neighbour's. The well-spacing measurement reports the same three figures for the built GDS.
 
+Rules for cells to come
+-----------------------
+
+These cells are not built yet. Their designs must keep to the rules below, which come from the reviews of the plan.
+
+- lsup_x4 has the same keepers as lsup_x1.
+- ulc_x1 uses sg13_hv devices for the up path's input inverter and for the down path's output inverter. A change of mode may pass through another code for a moment, or leave a load charged to 3.3 V on the down path's output, and thin oxide would not survive either.
+- rstsync_lsup_x1 has a core with a defined core-off state, in which it reads RST_B as asserted, so RST_SYNC_B falls when VDD is switched off.
+- lsup_en_x1 has EN-gated footers in both pull-down legs, so its clamp never fights a pull-down.
+
 Limits
 ------
 
