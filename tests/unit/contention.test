@@ -305,6 +305,38 @@ test pool-worst-both-orders {two searches through the pool, worst picked in eith
     list [contention::worst $entries] [contention::worst [lreverse $entries]]
 } -result {{a exact 870} {a exact 870}}
 
+# DRAWN CANDIDATE AGAINST THE SCHEMATIC
+proc schematic_devices {} {
+    set channel [open [file join $::top tests cases schematic lsup_x1_devices.txt] r]
+    set devices [dict create]
+    foreach line [lrange [split [string trim [read $channel]] \n] 1 end] {
+        lassign $line instance kind drain gate source bulk width length fingers
+        dict set devices $instance [list $width $length $fingers]
+    }
+    close $channel
+    return $devices
+}
+
+test drawn-matches-schematic {the study's drawn candidate has the schematic's sizes} -body {
+    set drawn {}
+    foreach candidate [source [file join $top benches contention candidates.tcl]] {
+        if {[dict get $candidate name] eq "drawn"} {
+            set drawn $candidate
+        }
+    }
+    set devices [schematic_devices]
+    set differences {}
+    foreach {instance keys} {MN1 {wn ln ngn} MP1 {wp lp ngp} MK1 {wk lk {}} MPO {wyp lyp ngyp} MNO {wyn lyn ngyn}} {
+        foreach key $keys value [dict get $devices $instance] {
+            set study [expr {$key eq "" ? 1 : [dict get $drawn $key]}]
+            if {abs($study - $value) > 1e-9} {
+                lappend differences "$instance $key $study against $value"
+            }
+        }
+    }
+    set differences
+} -result {}
+
 # COMMAND LINE
 proc driver_status {args} {
     set status 0
