@@ -25,18 +25,18 @@ The figures below come from one run of each step in a fresh clone, pinned to 2 c
      - 3
    * - Unit tests
      - ``tclsh tests/run.tcl``
-     - 94 tcltest cases in 3 files (96 since), with 17 small test layouts and no ngspice run
+     - 104 tcltest cases in 4 files, with 17 small test layouts and 3 Magic runs, and no ngspice run
      - 10
    * - Sign-off
      - ``signoff run signoff/crossing.toml``
      - DRC of 1 cell and of the abutment array, LVS and extraction of 1 cell, 2 runs of the well-spacing bench, 2 planted faults
-     - 48
+     - 35
    * - Total
      -
      -
-     - 66
+     - 53
 
-Within the sign-off run the kit's DRC of lsup_x1 took 30 s and the abutment array 43 s, and they ran side by side. The two faults took 3 s together. The whole of ``bash .ci/run`` took 40 s for ``make check`` on all 8 cores of the same machine.
+Within the sign-off run the kit's DRC of lsup_x1 took 19 s and the abutment array 32 s, side by side, and the two faults 3 s together. An earlier run of the same sign-off on 2 cores took 48 s, so we read these seconds as good to about a third. ``bash .ci/run`` on all 8 cores of the same machine spent 28 s in ``make check``.
 
 Runs to come
 ------------
