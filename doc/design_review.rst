@@ -92,7 +92,7 @@ Cases from the second reading
      - A VDD stripe's via stack has Metal2 and Metal3 pads over the VDD rail, and a crossing cell has Metal2 there. A cell under a stripe shorts VDD to a signal or to VDDH.
      - held for the plan
      - Crossing cells must not sit under a VDD stripe. The demo block keeps them out with placement blockages and checks the placed cells against the stripes.
-     - A layout query on lsup_x1 finds four Metal2 shapes between y = 3.56 and 4.00 um (A_B, N1, the VDDH join and N2). The block, its blockages and its check are pending.
+     - A one-off KLayout query of build/gds/lsup_x1.gds, not kept in the repository, finds four Metal2 shapes between y = 3.56 and 4.00 um (A_B, N1, the VDDH join and N2). The block, its blockages and its check are pending.
    * - 4
      - Changing ulc_x1 from pass to down mode passes through the up code or leaves a 3.3 V load on the down path's lv output inverter, overstressing thin oxide.
      - not built yet
