@@ -141,7 +141,6 @@ template::rect poly [expr {$out_p_x + 0.34}] 2.18 [expr {$out_p_x + 0.34 + $out_
 device::gate_contact $out_p_gate 2.03
 
 # Two fingers with the source between them, so the drains are the outer columns
-set out_n_gates {}
 set out_n_left [expr {$out_n_x + 0.15}]
 set out_n_source [expr {$out_n_x + 0.34 + $out_n_length + 0.19}]
 device::mos hvn $out_n_x $strip_y $out_n_finger $out_n_length 2

@@ -27,18 +27,7 @@ proc template::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc template::erase_rect {layer x0 y0 x1 y1} {
-    box [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
-    erase $layer
-}
-
-# Contact rows and columns
-
-proc template::contact_row {layer x0 x1 y} {
-    variable contact
-    set half [expr {$contact / 2.0}]
-    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-}
+# Contact columns
 
 proc template::contact_column {layer x y0 y1} {
     variable contact
