@@ -3,7 +3,7 @@ CONFIG := signoff/crossing.toml
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
-LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl
+LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl layout/lsup_core.tcl
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
@@ -28,7 +28,10 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 # LAYOUTS
 # Magic exits 0 after a script error, so the outputs are removed first and
-# their absence afterwards is the failure.
+# their absence afterwards is the failure. The abstract comes from Magic's
+# `lef write -pinonly` (in template::finish), which makes only each label's box
+# a pin and writes the rest of that net as OBS, so a router lands on the pin
+# shapes alone and never on internal Metal2 or poly.
 build/gds/%.gds build/lef/%.lef: layout/%.tcl $(LAYOUT_SOURCES)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p build/gds build/lef build/logs

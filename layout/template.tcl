@@ -1,8 +1,9 @@
 namespace eval template {
     variable site_width 0.48
     variable height 7.56
-    variable rail_half 0.22
     variable vdd_y 3.78
+    variable rail_half 0.22
+    variable rail_tie_half 0.15
     variable band_bottom 1.75
     variable band_top 5.81
     variable well_reach 0.24
@@ -11,8 +12,22 @@ namespace eval template {
     variable bar_half 0.10
     variable bar_inset 0.20
     variable width 0.0
-    variable contact 0.16
     variable grid 0.005
+
+    # RULE VALUES
+    variable contact 0.16 ;# Cnt.a
+    variable contact_enclosure 0.07 ;# Cnt.c
+    variable well_space 1.80 ;# NW.b1
+    variable thin_well_enclosure 0.31 ;# NW.c
+    variable thick_well_enclosure 0.62 ;# NW.c1, NW.d1, NW.e1
+    variable tie_well_enclosure 0.24 ;# NW.e
+    variable oxide_extension 0.27 ;# TGO.a
+    variable oxide_clearance 0.27 ;# TGO.b
+    variable oxide_space 0.86 ;# TGO.e
+    variable diffusion_space 0.21 ;# Act.b
+    variable metal1_space 0.18 ;# M1.b
+    variable metal2_space 0.21 ;# Mn.b
+    variable via 0.20
 }
 
 # GEOMETRY HELPERS
@@ -23,7 +38,8 @@ proc template::snap {value} {
 }
 
 proc template::rect {layer x0 y0 x1 y1} {
-    box [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    box [snap [expr {min($x0, $x1)}]]um [snap [expr {min($y0, $y1)}]]um \
+        [snap [expr {max($x0, $x1)}]]um [snap [expr {max($y0, $y1)}]]um
     paint $layer
 }
 
@@ -38,6 +54,7 @@ proc template::contact_column {layer x y0 y1} {
 # Via1 and Via2 with their metal pads
 
 proc template::via1 {x y {horizontal 1}} {
+    variable via
     set along 0.15
     set metal1_across 0.15
     set metal2_across 0.10
@@ -48,13 +65,16 @@ proc template::via1 {x y {horizontal 1}} {
         rect m1 [expr {$x - $metal1_across}] [expr {$y - $along}] [expr {$x + $metal1_across}] [expr {$y + $along}]
         rect m2 [expr {$x - $metal2_across}] [expr {$y - $along}] [expr {$x + $metal2_across}] [expr {$y + $along}]
     }
-    rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    set half [expr {$via / 2.0}]
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 proc template::via2 {x y} {
-    rect m2 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
-    rect m3 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
-    rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    variable via
+    set half [expr {$via / 2.0}]
+    rect m2 [expr {$x - 0.145}] [expr {$y - $half}] [expr {$x + 0.145}] [expr {$y + $half}]
+    rect m3 [expr {$x - 0.145}] [expr {$y - $half}] [expr {$x + 0.145}] [expr {$y + $half}]
+    rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # CELL FRAME
@@ -63,7 +83,6 @@ proc template::begin {cell sites} {
     variable site_width
     variable height
     variable width
-    variable grid
 
     set width [expr {$sites * $site_width}]
     load $cell -silent
@@ -82,6 +101,24 @@ proc template::begin {cell sites} {
     return $width
 }
 
+# Least distance from thick-oxide diffusion to the cell's sides, and to the
+# centre of a VSS rail, because the cell beyond may be this one mirrored. Magic
+# closes the ThickGateOx marker with a grow and shrink that leaves 5 nm steps,
+# so the diffusion keeps 0.01 um more than TGO.a.
+proc template::thick_margin {} {
+    variable oxide_extension
+    variable oxide_space
+    return [expr {$oxide_space / 2.0 + $oxide_extension + 0.01}]
+}
+
+# Lowest bottom of thick-oxide diffusion, clear of the rail's substrate tie too
+proc template::thick_bottom {} {
+    variable rail_tie_half
+    variable oxide_extension
+    variable oxide_clearance
+    return [expr {max($rail_tie_half + $oxide_clearance + $oxide_extension + 0.01, [thick_margin])}]
+}
+
 # Rails and substrate ties
 
 proc template::rails {} {
@@ -90,10 +127,9 @@ proc template::rails {} {
     variable rail_half
     variable vdd_y
 
-    foreach y [list 0.0 $height] {
+    foreach y [list 0.0 $height $vdd_y] {
         rect m1 0 [expr {$y - $rail_half}] $width [expr {$y + $rail_half}]
     }
-    rect m1 0 [expr {$vdd_y - $rail_half}] $width [expr {$vdd_y + $rail_half}]
 }
 
 # One contact a site, centred on it, as the kit's cells place them, so that
@@ -114,10 +150,12 @@ proc template::site_contacts {layer x0 x1 y} {
 proc template::substrate_ties {} {
     variable width
     variable height
+    variable rail_tie_half
+    variable contact_enclosure
 
     foreach y [list 0.0 $height] {
-        rect psd 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}]
-        site_contacts psc 0.07 [expr {$width - 0.07}] $y
+        rect psd 0 [expr {$y - $rail_tie_half}] $width [expr {$y + $rail_tie_half}]
+        site_contacts psc $contact_enclosure [expr {$width - $contact_enclosure}] $y
     }
 }
 
@@ -130,10 +168,14 @@ proc template::band {right} {
     variable band_top
     variable well_reach
     variable vdd_y
+    variable rail_tie_half
+    variable tie_well_enclosure
+    variable contact_enclosure
 
     rect nwell [expr {-$well_reach}] $band_bottom $right $band_top
-    rect nsd 0 [expr {$vdd_y - 0.15}] [expr {$right - 0.24}] [expr {$vdd_y + 0.15}]
-    site_contacts nsc 0.07 [expr {$right - 0.31}] $vdd_y
+    set tie_right [expr {$right - $tie_well_enclosure}]
+    rect nsd 0 [expr {$vdd_y - $rail_tie_half}] $tie_right [expr {$vdd_y + $rail_tie_half}]
+    site_contacts nsc $contact_enclosure [expr {$tie_right - $contact_enclosure}] $vdd_y
 }
 
 # 3.3 V NWELL ISLAND
@@ -142,11 +184,13 @@ proc template::island {x0 y0 x1 y1} {
     rect nwell $x0 $y0 $x1 $y1
 }
 
-# Ties inside the island, below and above the VDD rail
+# Tie inside the island, a contact column with its Metal1
 proc template::island_tie {x0 y0 x1 y1} {
+    variable contact_enclosure
+    set centre [expr {($x0 + $x1) / 2.0}]
     rect hvnsd $x0 $y0 $x1 $y1
-    contact_column hvnsc [expr {($x0 + $x1) / 2.0}] [expr {$y0 + 0.07}] [expr {$y1 - 0.07}]
-    rect m1 [expr {($x0 + $x1) / 2.0 - 0.08}] [expr {$y0 + 0.02}] [expr {($x0 + $x1) / 2.0 + 0.08}] [expr {$y1 - 0.02}]
+    contact_column hvnsc $centre [expr {$y0 + $contact_enclosure}] [expr {$y1 - $contact_enclosure}]
+    rect m1 [expr {$centre - 0.08}] [expr {$y0 + 0.02}] [expr {$centre + 0.08}] [expr {$y1 - 0.02}]
 }
 
 # VDDH BARS
@@ -165,6 +209,8 @@ proc template::bars {} {
 
 # PINS
 
+# The label's box is the pin that the abstract gets, so it must cover Metal1
+# (or the bars' Metal3) alone, clear of any via.
 proc template::pin {name layer x0 y0 x1 y1 class use} {
     box [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
     label $name c $layer
@@ -194,12 +240,14 @@ proc template::supply_pins {} {
 
 # OUTPUT
 
+# lef write -pinonly keeps only the labels' boxes as pins and writes the rest
+# of each pin's net as obstruction, so a router lands only on the pin shapes.
 proc template::finish {cell gds_folder lef_folder} {
     select top cell
     file mkdir $gds_folder $lef_folder
     gds write [file join $gds_folder $cell.gds]
     set lef [file join $lef_folder $cell.lef]
-    lef write $lef
+    lef write $lef -pinonly
 
     # Mark the abstract as generated
     set channel [open $lef r]

@@ -79,7 +79,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 80 0 2 0 {name=l1 sig_type=std_logic lab=A_B}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -80 0 0 {name=MP1
-l=0.7u
+l=0.6u
 w=0.3u
 ng=1
 m=1
@@ -107,7 +107,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 200 80 0 0 {name=l4 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 480 0 2 0 {name=l5 sig_type=std_logic lab=N1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 -80 0 1 {name=MP2
-l=0.7u
+l=0.6u
 w=0.3u
 ng=1
 m=1
@@ -136,16 +136,16 @@ C {devices/lab_pin.sym} 920 80 2 0 {name=l8 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l9 sig_type=std_logic lab=N2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -80 0 0 {name=MPO
 l=0.5u
-w=1u
-ng=1
+w=2u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 80 0 0 {name=MNO
 l=0.6u
-w=0.88u
-ng=2
+w=1.76u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

@@ -17,6 +17,16 @@ Cells still to come are listed in signoff/pending. The specification is doc/spec
 
 `make views` copies the built LEF files over the committed ones in lef/, after a layout change.
 
+## Adding a cell
+
+A new cell is added in these places:
+
+- Makefile: its name in `CELLS`.
+- signoff/crossing.toml: its name in `[library] cells`, with its own [[bench]], [[spec]], [[rebuilt]] and [[fault]] entries.
+- Device table: an xschem schematic and symbol in xschem/, its devices in tests/cases/schematic/CELL_devices.txt, and, for a cell with a level-up core, a row of sizes in the table of layout/lsup_core.tcl, which a short layout/CELL.tcl draws through `lsup::core`.
+- Tests: its cases in tests/unit/ and tests/cases/.
+- signoff/pending: its `irid:cell:` row goes, and a row comes for each of its figures not yet met.
+
 ## Sign-off
 
 The project is judged by the `signoff` command, which comes with the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, with its reason. No release is made while that list holds a row.
