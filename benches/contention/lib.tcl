@@ -114,8 +114,9 @@ proc contention::check_candidate {candidate} {
 }
 
 proc contention::instance {candidate copy} {
-    if {[dict get $candidate kind] eq "kit"} {
-        return "X$copy vdd vddh 0 a y$copy sg13g2_LevelUp"
+    switch -- [dict get $candidate kind] {
+        kit { return "X$copy vdd vddh 0 a y$copy sg13g2_LevelUp" }
+        extracted { return "X$copy a y$copy vdd vddh 0 lsup_x1" }
     }
     dict with candidate {
         set line "X$copy a y$copy vdd vddh 0 lsup_x1"
@@ -143,14 +144,24 @@ proc contention::seed {candidate copy high vddh} {
     return "v(x$copy.$near)=$vddh v(x$copy.$far)=0 v(y$copy)=0"
 }
 
+# A candidate may name its own netlists (io_netlist, cell_netlist), which then
+# replace the kit's IO netlist and the study's hand netlist in the deck.
 proc contention::common_mapping {candidate corner temp vdd vddh} {
     set paths [kit_paths]
     variable here
+    set io [dict get $paths io]
+    set cell [file join $here lsup_x1.spice]
+    if {[dict exists $candidate io_netlist]} {
+        set io [dict get $candidate io_netlist]
+    }
+    if {[dict exists $candidate cell_netlist]} {
+        set cell [dict get $candidate cell_netlist]
+    }
     return [list \
         @TITLE@ "[dict get $candidate name]" \
         @MODELS@ [dict get $paths models] \
-        @IO_NETLIST@ [dict get $paths io] \
-        @CELL_NETLIST@ [file join $here lsup_x1.spice] \
+        @IO_NETLIST@ $io \
+        @CELL_NETLIST@ $cell \
         @CORNER@ $corner @TEMP@ $temp \
         @VDD@ [format %.3f $vdd] @VDDH@ [format %.3f $vddh] \
         @LOAD@ 45f]
@@ -656,4 +667,148 @@ oo::class create contention::Single {
         }
         return $results
     }
+}
+
+# EXTRACTED CELLS
+
+namespace eval contention {
+    variable swing_high 0.99
+    variable swing_low 0.01
+    variable extracted_cells {
+        lsup_x1 {kind extracted ports {A Y VDD VDDH VSS}}
+        sg13g2_LevelUp {kind kit ports {vdd iovdd vss i o}}
+    }
+}
+
+proc contention::extracted_candidates {netlist kit} {
+    variable extracted_cells
+    set candidates {}
+    foreach cell {lsup_x1 sg13g2_LevelUp} {
+        lappend candidates [candidate $cell kind [dict get $extracted_cells $cell kind] \
+            cell_netlist $netlist io_netlist $kit]
+    }
+    return $candidates
+}
+
+# Names compare without case, as in SPICE. The latch nodes are checked too,
+# because ngspice only warns about an .ic on a node that does not exist.
+proc contention::check_netlist {path cell} {
+    variable extracted_cells
+    set expected [dict get $extracted_cells $cell ports]
+    if {![file isfile $path]} {
+        error "netlist $path not found"
+    }
+
+    # Join continuation lines
+    set lines {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set definitions {}
+    set body {}
+    set inside 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] >= 0 || [string equal -nocase $word params:]} {
+                    break
+                }
+                lappend ports $word
+            }
+            lappend definitions $ports
+            set inside 1
+        } elseif {$inside && $keyword eq ".ends"} {
+            set inside 0
+        } elseif {$inside} {
+            lappend body {*}[string tolower $words]
+        }
+    }
+
+    if {[llength $definitions] == 0} {
+        error "netlist $path holds no .subckt $cell"
+    }
+    if {[llength $definitions] > 1} {
+        error "netlist $path defines .subckt $cell [llength $definitions] times"
+    }
+    set ports [lindex $definitions 0]
+    if {[string tolower $ports] ne [string tolower $expected]} {
+        error "netlist $path: .subckt $cell has ports \"$ports\", expected \"$expected\""
+    }
+    foreach node [latch_nodes [dict get $extracted_cells $cell]] {
+        if {$node ni $body} {
+            error "netlist $path: .subckt $cell has no node $node"
+        }
+    }
+    return
+}
+
+# Both cells on one input, each on its own load, each starting in the state of A low
+proc contention::swing_deck {cells corner temp vdd vddh load} {
+    variable here
+    lassign $cells first second
+    set mapping [common_mapping $first $corner $temp $vdd $vddh]
+    dict set mapping @TITLE@ "[dict get $first name] and [dict get $second name]"
+    dict set mapping @LOAD@ ${load}f
+    lappend mapping \
+        @VDD_HALF@ [format %.4f [expr {$vdd / 2.0}]] \
+        @VDDH_HALF@ [format %.4f [expr {$vddh / 2.0}]] \
+        @VDDH_10@ [format %.4f [expr {0.1 * $vddh}]] \
+        @VDDH_90@ [format %.4f [expr {0.9 * $vddh}]] \
+        @INSTANCE0@ [instance $first 0] \
+        @INSTANCE1@ [instance $second 1] \
+        @SEED0@ [seed $first 0 0 $vddh] \
+        @SEED1@ [seed $second 1 0 $vddh]
+    return [fill [read_file [file join $here swing.cir]] $mapping]
+}
+
+proc contention::swing_names {} {
+    set names {}
+    foreach copy {0 1} {
+        foreach reading {high low rise fall rise_time} {
+            lappend names y${copy}_$reading
+        }
+    }
+    return $names
+}
+
+proc contention::swing_met {high low} {
+    variable swing_high
+    variable swing_low
+    if {![number $high] || ![number $low]} {
+        error "swing share '$high' or '$low' is not a number"
+    }
+    return [expr {$high >= $swing_high && $low <= $swing_low}]
+}
+
+# entries are {key value}, the first of equal values wins
+proc contention::pick {entries compare} {
+    if {[llength $entries] == 0} {
+        error "no readings to pick from"
+    }
+    set chosen [lindex $entries 0]
+    foreach entry $entries {
+        if {![number [lindex $entry 1]]} {
+            error "reading '[lindex $entry 1]' at [lindex $entry 0] is not a number"
+        }
+        if {[::tcl::mathop::$compare [lindex $entry 1] [lindex $chosen 1]]} {
+            set chosen $entry
+        }
+    }
+    return $chosen
+}
+
+proc contention::least {entries} {
+    return [pick $entries <]
+}
+
+proc contention::greatest {entries} {
+    return [pick $entries >]
 }
