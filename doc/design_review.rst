@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-A review of the plan before any design work found ten faults (R1 to R10), and a second reading of the plan and the specification raised five more cases. This note keeps one row for each finding: the case that fails, how bad it is, the fix, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part stands in signoff/pending.
+A review of the plan before any design work found ten faults (R1 to R10), and a second reading of the plan and the specification raised five more cases. A review of lsup_x1 once drawn found three faults in the cell itself (L1 to L3). This note keeps one row for each finding: the case that fails, how bad it is, the fix, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part stands in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -103,3 +103,31 @@ Cases from the second reading
      - held for the plan
      - The contention, swing, quiescent and input-threshold rows also run at sf and fs with VDD at 1.08 V.
      - The contention study runs tt, ss, sf, fs and ff at -40 and 125 °C. For the drawn sizes sf at -40 °C needs 0.85 V and ss at -40 °C 0.86 V. The rows on the extracted cell are pending.
+
+Findings of the review of lsup_x1
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The level-up core was drawn inside layout/lsup_x1.tcl with rule values repeated as bare numbers, so every later cell with a level-up core would have copied it.
+     - medium
+     - One core procedure, lsup::core in layout/lsup_core.tcl, driven by a size table. Rule values are named once in layout/template.tcl and layout/devices.tcl with their rule names, and the core places devices by the columns and gates that device::mos returns. layout/lsup_x1.tcl is a short script.
+     - signoff's drc, lvs, lef, abutment and rebuilt checks on the cell drawn through the core, and the layout unit tests for a cell one site too narrow, an output NMOS too long for the right margin and a cell with no row in the size table.
+   * - L2
+     - Extracted, the cell read 0.987 of VDDH 5 ns after A rose at ss, 125 °C, into 90 fF, which misses the swing row, and its fall delay grew by 0.3 ns with the wiring on N1.
+     - high
+     - The output inverter is doubled and split over both halves of the cell, and the loads are 0.6 um long instead of 0.7 um. The core is placed anew, so that N1 carries 4.7 fF of wiring instead of 5.4 fF although it now reaches both output halves. The contention limit and the cell's width are kept.
+     - The extracted run of the Contention and standby study for lsup_x1 (section Extracted cell) reads 0.9999 of VDDH at that point and meets the swing limits at every point it reads, with the lowest converting VDD at 0.87 V. Its driver has unit tests. The swing bench of the specification is still to be built and stands in signoff/pending.
+   * - L3
+     - The LEF put each pin net's whole geometry into its PIN, including GatPoly, a Metal2 strap across the cell for A and the Metal2 join of VDDH over the VDD rail, so a router could land anywhere on them.
+     - high
+     - The abstract is written with Magic's ``lef write -pinonly`` from pin labels that cover Metal1 alone, so A and Y are Metal1 rectangles with a Via1 landing on a 0.48 um track, VDDH is its Metal3 bars, and the rest is OBS.
+     - The layout unit tests read the built abstract (pin layers, one shape a pin, a landing on a track, Metal2 and poly only in OBS), and signoff's lef check passes. How a router uses the pins is not seen until the demo block is routed.

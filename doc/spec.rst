@@ -123,7 +123,13 @@ Cells
      - RST_B to VDD, the rest to VDDH
      - to come
 
-Every cell also has VDD, VDDH and VSS. Signal pins are on Metal1. Cell names carry no kit prefix.
+Every cell also has VDD, VDDH and VSS. Cell names carry no kit prefix. Signal pins are on Metal1, and a LEF PIN holds only the pin's own shapes:
+
+- A and Y are each one Metal1 rectangle, clear of vias, that holds a Via1 landing on a Metal2 track (a multiple of 0.48 um from the cell's origin).
+- VDDH is its two Metal3 bars.
+- VDD and VSS are their Metal1 rails.
+
+Every other shape of the cell, the rest of each pin's net included, is OBS. Magic writes the abstract with ``lef write -pinonly``, which makes each label's box the pin.
 
 The double-height template
 --------------------------
@@ -159,14 +165,14 @@ A double row is VSS, VDD and VSS, as two kit rows (R0 below, MX above) give, so 
 
 The spacing between a 1.2 V and a 3.3 V NWell is fixed at 1.80 um minimum (SG13G2 Layout Rules, NW.b1), measured from our layout with a kit neighbour's band included. A kit cell's well reaches 0.24 um past its side, so the island keeps at least 2.04 um from a side within the band's height. The cell's own band is on the side away from the island. Our measurement, layout/well_spacing.py, reports the spacing for every cell as a row of the sign-off run.
 
-Thick-oxide devices are covered by ThickGateOx with the TGO rules' margins, and kept at least 0.86 um from the cell's sides, so that neither a kit neighbour's thin Activ nor a flipped copy's ThickGateOx comes too close. Internal wiring is on Metal1 and Metal2, and Metal3 carries only the VDDH pin. Signals cross the VDD rail on Metal2.
+Thick-oxide devices are covered by ThickGateOx with the TGO rules' margins. Their diffusion keeps 0.71 um from the cell's sides and from the centre line of a VSS rail, which is half of TGO.e plus TGO.a and 0.01 um for Magic's rounding of the marker, so that a mirrored neighbour's ThickGateOx stays TGO.e away. Internal wiring is on Metal1 and Metal2, and Metal3 carries only the VDDH pin. Signals cross the VDD rail on Metal2.
 
-Every crossing cell has Metal2 over the VDD rail, between y = 3.56 and 4.00 um, where the platform's VDD via stacks have their Metal2 and Metal3 pads. lsup_x1 has four such crossings. A crossing cell must therefore never be placed under a VDD stripe. The block must keep the stripes' footprint free of crossing cells with placement blockages and check the placed cells against the stripes.
+Every crossing cell has Metal2 over the VDD rail, between y = 3.56 and 4.00 um, where the platform's VDD via stacks have their Metal2 and Metal3 pads. lsup_x1 has five such crossings, for A_B, N1, the join of the VDDH bars, N2 and Y. A crossing cell must therefore never be placed under a VDD stripe. The block must keep the stripes' footprint free of crossing cells with placement blockages and check the placed cells against the stripes.
 
 lsup_x1
 -------
 
-An lv inverter on VDD makes A_B from A. Two sg13_hv_nmos pull-downs, gated by A and A_B, discharge the two sides N1 and N2 of a cross-coupled sg13_hv_pmos pair on VDDH. A pair of weak cross-coupled sg13_hv_nmos keepers holds the low side at VSS. An hv inverter on VDDH drives Y from N1, so Y = A.
+An lv inverter on VDD makes A_B from A. Two sg13_hv_nmos pull-downs, gated by A and A_B, discharge the two sides N1 and N2 of a cross-coupled sg13_hv_pmos pair on VDDH. A pair of weak cross-coupled sg13_hv_nmos keepers holds the low side at VSS. An hv inverter on VDDH drives Y from N1, so Y = A. Its devices are split into two halves, one on each side of the VDD rail.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +205,7 @@ An lv inverter on VDD makes A_B from A. Two sg13_hv_nmos pull-downs, gated by A 
      - sg13_hv_pmos
      - N1, N2, VDDH and N2, N1, VDDH
      - 0.3
-     - 0.7
+     - 0.6
      - 1
    * - MK1, MK2
      - sg13_hv_nmos
@@ -210,19 +216,19 @@ An lv inverter on VDD makes A_B from A. Two sg13_hv_nmos pull-downs, gated by A 
    * - MNO
      - sg13_hv_nmos
      - Y, N1, VSS
-     - 0.88
+     - 1.76
      - 0.6
-     - 2
+     - 4
    * - MPO
      - sg13_hv_pmos
      - Y, N1, VDDH
-     - 1.0
+     - 2.0
      - 0.5
-     - 1
+     - 2
 
-The pull-downs only see VDD on their gates while the PMOS they fight see VDDH, so they are wide. The sizes were chosen in the Contention and standby study for lsup_x1 (section Chosen sizes). The keepers are there because, with VDD off, nothing else drives the low side of the latch. Without them that node drifts up and half opens the output NMOS, and the cell then leaks far more than the standby limit allows.
+The pull-downs only see VDD on their gates while the PMOS they fight see VDDH, so they are wide. The sizes were chosen in the Contention and standby study for lsup_x1 (sections Chosen sizes and Extracted cell). The keepers are there because, with VDD off, nothing else drives the low side of the latch. Without them that node drifts up and half opens the output NMOS. The study's standby probe reads that case at tt and 25 °C still inside the standby limit, and at sf and 25 °C at 8 uA from VDDH (section Standby).
 
-The cell is 25 sites wide (12.00 by 7.56 um). Its layout script is layout/lsup_x1.tcl. The band ends at x = 1.74 um and the island spans x = 3.54 to 7.55 um, so by hand the island lies 1.80 um from the own band, 3.30 um from a left neighbour's reach and 4.21 um from a right neighbour's. The well-spacing measurement reports the same three figures for the built GDS.
+The cell is 25 sites wide (12.00 by 7.56 um). layout/lsup_x1.tcl draws it through the shared level-up core in layout/lsup_core.tcl, whose size table holds the sizes above. From left to right the core holds the input inverter in the 1.2 V band, the pull-downs, the VDDH island with the loads and the output PMOS, and the keepers and output NMOS in the strips below and above the island. The band ends at x = 1.72 um and the island spans x = 5.75 to 9.66 um, so by hand the island lies 4.03 um from the own band, 5.51 um from a left neighbour's reach and 2.10 um from a right neighbour's. The well-spacing measurement reports the same three figures for the built GDS.
 
 Rules for cells to come
 -----------------------

@@ -25,7 +25,7 @@ Without keepers the latch has a DC barrier too, but a low one, and above it a we
 Method
 ------
 
-Every figure in this study is schematic-level. The decks hold the cell's devices and a 45 fF load and nothing else, so there are no wiring capacitances or resistances, no well or substrate parasitics and no mismatch. The extracted cell will be characterised separately.
+The sweep, the static cross-check and the standby probe are schematic-level. Their decks hold the cell's devices and a 45 fF load and nothing else, so there are no wiring capacitances or resistances, no well or substrate parasitics and no mismatch. The section Extracted cell runs the drawn cell from its extracted netlist.
 
 Sweep
 ~~~~~
@@ -55,7 +55,7 @@ Runs and failures
 
 Runs are spread over at most 3 workers with one ngspice thread each. Each worker has its own run folder under ``/tmp/contention`` with a copy of the kit's ``.spiceinit`` that sets ``num_threads=1``. Every deck ends with ``RESULT name value`` lines. The sweep stops with an error naming the deck when ngspice exits non-zero, prints an error line, leaves a reading missing, empty or duplicated, or prints a reading that is not a plain decimal number. It never substitutes a value. The total run count is bounded before the sweep starts (9 runs per search and one per delay deck) and is printed at the end with the seconds per run.
 
-The whole sweep, run before drawn was added to the list with its 9 other candidates at 10 points, made 706 runs of at most 819 in 166 s on 3 workers, 0.70 s per run.
+The whole sweep, 10 candidates at 10 points, made 786 runs of at most 910 in 215 s on 3 workers, 0.81 s per run.
 
 Results
 -------
@@ -76,16 +76,16 @@ n6_p07      6.0 um / 6      0.7 um      none
 n6_p07_k06  6.0 um / 6      0.7 um      0.3/0.6 um
 n6_p07_k20  6.0 um / 6      0.7 um      0.3/2.0 um
 n6_p10_k06  6.0 um / 6      1.0 um      0.3/0.6 um
-drawn       6.0 um / 3      0.7 um      0.3/1.0 um
+drawn       6.0 um / 3      0.6 um      0.3/1.0 um
 kit         1.9 um / 1      0.3/0.45    none
 ==========  ==============  ==========  ============
 
-n4_p05 is the plan's starting point. drawn is lsup_x1 as it is drawn, with 2.0 um pull-down fingers and a smaller output inverter (PMOS 1.0/0.5 um in one finger, NMOS 0.88/0.6 um in two fingers). For the kit, the load column gives w/l, and its pull-downs are at L 0.45 um.
+n4_p05 is the plan's starting point. drawn is lsup_x1 as it is drawn, with 2.0 um pull-down fingers and its own output inverter (PMOS 2.0/0.5 um in two fingers, NMOS 1.76/0.6 um in four fingers). For the kit, the load column gives w/l, and its pull-downs are at L 0.45 um.
 
 Lowest VDD that converts
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Made by ``tclsh benches/contention/sweep.tcl``, and for drawn by ``tclsh benches/contention/sweep.tcl -only drawn``. Voltages are in V. The delay and charge columns are at tt, 1.2 V, 3.3 V and 25 °C into 45 fF.
+Made by ``tclsh benches/contention/sweep.tcl``. Voltages are in V. The delay and charge columns are at tt, 1.2 V, 3.3 V and 25 °C into 45 fF.
 
 ==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====  ========  =======  =======  ====
 candidate   tt/-40  tt/125  ss/-40  ss/125  sf/-40  sf/125  fs/-40  fs/125  ff/-40  ff/125  worst  worst at  rise ns  fall ns  Q fC
@@ -98,7 +98,7 @@ n6_p07      0.76    0.67    0.82    0.74    0.80    0.71    0.72    0.63    0.69
 n6_p07_k06  0.82    0.75    0.88    0.81    0.86    0.79    0.77    0.71    0.76    0.69    0.88   ss/-40    0.327    1.013    261
 n6_p07_k20  0.80    0.73    0.86    0.79    0.85    0.77    0.76    0.68    0.74    0.66    0.86   ss/-40    0.341    1.181    292
 n6_p10_k06  0.79    0.71    0.85    0.78    0.83    0.75    0.75    0.67    0.73    0.65    0.85   ss/-40    0.326    1.317    270
-drawn       0.81    0.74    0.86    0.80    0.85    0.78    0.76    0.70    0.74    0.68    0.86   ss/-40    0.526    0.969    252
+drawn       0.82    0.76    0.87    0.81    0.86    0.80    0.77    0.71    0.76    0.70    0.87   ss/-40    0.355    0.924    290
 kit         0.94    0.89    0.99    0.95    0.99    0.94    0.88    0.84    0.88    0.83    0.99   ss/-40    0.626    0.731    327
 ==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====  ========  =======  =======  ====
 
@@ -129,7 +129,7 @@ Without keepers the figure is a speed limit and falls as the window grows. With 
 Static cross-check
 ~~~~~~~~~~~~~~~~~~
 
-``tclsh benches/contention/hold.tcl`` (and ``-only drawn`` for drawn) holds A at VDD, seeds the state with Y low and sweeps VDD upward in 1 mV steps at DC, each point starting from the last. It reports the VDD at which the seeded state vanishes and Y rises through VDDH/2. For the keeper candidates this is the same static barrier that the transient bisection finds, and it lands within the 10 mV grid step of the sweep.
+``tclsh benches/contention/hold.tcl`` holds A at VDD, seeds the state with Y low and sweeps VDD upward in 1 mV steps at DC, each point starting from the last. It reports the VDD at which the seeded state vanishes and Y rises through VDDH/2. For the keeper candidates this is the same static barrier that the transient bisection finds, and it lands within the 10 mV grid step of the sweep.
 
 ==========  ======  ======  ===========
 Candidate   Corner  DC (V)  Sweep (V)
@@ -140,8 +140,8 @@ n6_p07_k06  ss/-40  0.873   0.88
 n6_p07_k06  sf/-40  0.858   0.86
 n6_p07_k20  ss/-40  0.857   0.86
 n6_p10_k06  ss/-40  0.848   0.85
-drawn       ss/-40  0.859   0.86
-drawn       sf/-40  0.844   0.85
+drawn       ss/-40  0.868   0.87
+drawn       sf/-40  0.856   0.86
 n6_p07      ss/-40  0.678   0.82
 kit         ss/-40  0.718   0.99
 ==========  ======  ======  ===========
@@ -151,7 +151,7 @@ Without keepers the DC barrier is 140 to 270 mV below the transient figure, so t
 Chosen sizes
 ------------
 
-We draw the candidate named drawn. It is n6_p07 with keepers, fitted to the double-height row.
+We draw the candidate named drawn. It is n6_p07 with keepers, a 0.6 um load and a doubled output inverter, fitted to the double-height row.
 
 =============  =============  =======  ======  ==
 Device         Model          w (um)   l (um)  ng
@@ -159,21 +159,57 @@ Device         Model          w (um)   l (um)  ng
 Input PMOS     sg13_lv_pmos   1.12     0.13    1
 Input NMOS     sg13_lv_nmos   0.74     0.13    1
 MN1, MN2       sg13_hv_nmos   6.0      0.45    3
-MP1, MP2       sg13_hv_pmos   0.3      0.7     1
+MP1, MP2       sg13_hv_pmos   0.3      0.6     1
 MK1, MK2       sg13_hv_nmos   0.3      1.0     1
-Output PMOS    sg13_hv_pmos   1.0      0.5     1
-Output NMOS    sg13_hv_nmos   0.88     0.6     2
+Output PMOS    sg13_hv_pmos   2.0      0.5     2
+Output NMOS    sg13_hv_nmos   1.76     0.6     4
 =============  =============  =======  ======  ==
 
 The kit's model subcircuits take w, l and ng, with w the total width over all fingers, so each pull-down finger is 2.0 um. The sg13_hv model cards are valid from L 0.45 um (NMOS) and 0.40 um (PMOS) and from W 0.30 um, and the sg13_lv cards from L 0.13 um and W 0.15 um. Every device above is inside those ranges.
 
-- With keepers, lsup_x1 converts down to 0.86 V at its worst point, ss at -40 °C, 40 mV inside the 0.90 V limit. The 6 um pull-down and the 0.7 um load pay back what the keeper costs.
+- With keepers, lsup_x1 converts down to 0.87 V at its worst point, ss at -40 °C, 30 mV inside the 0.90 V limit. The 6 um pull-down pays back what the keeper costs.
 - The pull-down is the widest that the study allows. Drawn as three 2.0 um fingers it fits one half of the double-height row each, MN1 below the VDD rail and MN2 above it.
-- A 0.7 um load rather than 1.0 um keeps the fall delay near 1 ns. n6_p10_k06 would gain about 30 mV for 0.30 ns more fall delay.
-- The keepers are 1.0 um long, where 0.6 um would do to hold the node. The longer keeper is weaker in the fight and gives the 20 mV between n6_p07_k06 and drawn. It fits the gap between the two wells, where its length costs no area.
-- The output inverter is half the size first planned, so that the VDDH island stays narrow enough for the cell to be 25 sites wide. The rise delay into 45 fF grows from 0.33 to 0.53 ns, still below the kit's 0.63 ns.
-- The threshold with keepers is a DC barrier, so wiring capacitance in the extracted cell should move it little, although it will slow the delay.
+- The load is 0.6 um long. It costs 10 mV at the worst point against 0.7 um (0.868 against 0.859 V in the static cross-check) and pulls N1 up faster, which shortens the fall delay. n6_p05_k06 shows that 0.5 um would leave no margin (0.90 V).
+- The keepers are 1.0 um long, where 0.6 um would do to hold the node. A longer keeper is weaker in the fight, as n6_p07_k20 against n6_p07_k06 shows (20 mV). drawn also differs from n6_p07_k06 in its fingering, its load and its output inverter, so the gap between the two is not the keeper's alone. Each keeper lies in the strip below or above the VDDH island, beside its load, and shares the load's gate.
+- The output inverter is twice the size that was first drawn (PMOS 1.0/0.5 um, NMOS 0.88/0.6 um), which missed the swing row once extracted (section Extracted cell). Each half of the cell holds one PMOS finger and two NMOS fingers, so the VDDH island stays narrow enough for the cell to be 25 sites wide. The rise delay into 45 fF is 0.36 ns against the kit's 0.63 ns, and the fall delay 0.92 ns against 0.73 ns.
 - The stretch goal of 0.75 V is met only at the fast and hot points. We see no way to reach it at ss and -40 °C within 6 um of pull-down and the 0.5 um floor on the load's length.
+
+Extracted cell
+--------------
+
+``tclsh benches/contention/extracted.tcl`` runs the drawn cell from the netlist that ``signoff extract signoff/crossing.toml lsup_x1`` writes, beside the kit's sg13g2_LevelUp extracted in the same way from the kit's own layout by ``signoff extract benches/contention/kit_reference.toml sg13g2_LevelUp``. Both netlists carry Magic's wiring capacitance and no wire resistance. The driver checks each netlist's subcircuit, its ports and the latch nodes that it seeds before any run.
+
+- Swing and delay: one deck per point holds both cells on one input A with 20 ps edges, each cell on its own load and seeded in the state of A low. Y is read 5 ns after each edge of A as a share of VDDH, against the swing row of the specification (at least 0.99 and at most 0.01). The delay runs from 50% of VDD on A to 50% of VDDH on Y.
+- The points are tt at 1.20 V and ss, sf and fs at 1.08 V, each at -40, 25 and 125 °C with VDDH at 3.0 and 3.6 V, and tt at 25 °C with 3.3 V. Each point runs into 10, 45 and 90 fF.
+- Contention: the bisection of the sweep, with the same definition of converting, at VDDH 3.6 V.
+
+Results
+~~~~~~~
+
+The figures below were made by ``tclsh benches/contention/extracted.tcl`` on the cell as now drawn, 228 runs of at most 255 in 121 s on 3 workers. The cell as first drawn, with the output inverter at half this size and 0.7 um loads, is shown beside it from the same driver on the netlist that ``signoff extract`` wrote from its layout at commit dfe6ece.
+
+==================================================  ==============  =============  ==============
+Figure                                              lsup_x1 first   lsup_x1 now    sg13g2_LevelUp
+==================================================  ==============  =============  ==============
+Least V_OH share, ss, at 125 °C, 3.0 V, 90 fF       0.9870          0.9999         1.0000
+Least V_OH share, tt, sf and fs                     0.9940          1.0000         1.0000
+Greatest V_OL share, any corner                     0.0011          0.0000         0.0000
+Rise delay, tt, 25 °C, 45 fF                        0.565 ns        0.375 ns       0.617 ns
+Fall delay, tt, 25 °C, 45 fF                        1.275 ns        1.050 ns       0.711 ns
+Y rise time 10 to 90%, tt, 25 °C, 45 fF             0.876 ns        0.452 ns       0.320 ns
+Rise delay, ss, 125 °C, 45 fF                       0.974 ns        0.691 ns       1.512 ns
+Fall delay, ss, 125 °C, 45 fF                       2.186 ns        1.798 ns       1.431 ns
+Lowest VDD that converts, ss, -40 °C                0.87 V          0.87 V         0.98 V
+Lowest VDD that converts, sf, -40 °C                0.85 V          0.86 V         0.99 V
+==================================================  ==============  =============  ==============
+
+- The cell as first drawn missed the swing row at exactly one point, ss at 125 °C with VDDH at 3.0 V into 90 fF, where its output PMOS of 1.0 um charged 90 fF too slowly. The worst point is the same for every corner, the hottest with the lowest VDDH and the largest load.
+- As now drawn, the cell meets the swing row at every point read, with 0.9999 of VDDH at that worst point.
+- Its worst lowest converting VDD is 0.87 V at ss and -40 °C, the same as at schematic level. The keepers make the threshold a DC barrier, which wiring capacitance hardly moves.
+- The rise delay is 0.6 of the kit's at tt and 0.5 of it at ss. The fall is slower than the kit's, by 0.34 ns at tt and 0.37 ns at ss, because N1 rises through the weak 0.3 um load against the output inverter's gates and N1's wiring. The extracted fall is 0.13 ns longer than at schematic level.
+- We kept the cell 25 sites wide. The output inverter's second half takes the place that the island tie had above the VDD rail, and each half of the island now has its own tie between its load and the rail.
+
+The review that found the swing miss read 0.58, 1.28 and 0.88 ns for the first cell's rise delay, fall delay and rise time at tt, and 0.63 and 0.72 ns for the kit's delays, with 0.987 and 1.000 of VDDH at the worst point. Our driver lands within 15 ps and 0.001 of each, which is the second simulation for the swing and delay figures. A one-off run of the sweep's ``delay.cir`` on the two extracted netlists of the cell as now drawn, not kept as a script, gave the driver's delays at tt to the picosecond.
 
 Standby
 -------
@@ -197,30 +233,30 @@ Made by ``tclsh benches/contention/standby.tcl``. Voltages are in V.
 ======  ====  =======  ====  ======  ========  ======  =======  =====  ========  =======  =======  =======  =======  ======  =====
 corner  temp  keeper   A     N1@1us  N1@100us  N1@1ms  N1@10ms  N1@op  I@1us     I@100us  I@1ms    I@10ms   I@op     Y@10ms  limit
 ======  ====  =======  ====  ======  ========  ======  =======  =====  ========  =======  =======  =======  =======  ======  =====
-tt      25    none     high  -0.071  -0.056    -0.016  0.019    0.020  -5.33 pA  429 fA   717 fA   806 fA   809 fA   3.300   met
-tt      25    none     low   3.300   3.300     3.300   3.300    3.300  9.32 pA   753 fA   980 fA   1 pA     1 pA     0.000   met
-tt      25    0.3/1.0  high  0.000   0.000     0.000   0.000    0.000  -4.5 pA   875 fA   809 fA   809 fA   809 fA   3.300   met
-tt      25    0.3/1.0  low   3.300   3.300     3.300   3.300    3.300  1.01 pA   1.01 pA  1.01 pA  1.01 pA  1.01 pA  0.000   met
-ff      125   none     high  -0.007  0.005     0.005   0.005    0.005  1.02 nA   1.07 nA  1.07 nA  1.07 nA  1.07 nA  3.300   -
-ff      125   none     low   3.300   3.300     3.300   3.300    3.300  1.13 nA   1.15 nA  1.15 nA  1.15 nA  1.15 nA  0.000   -
-ff      125   0.3/1.0  high  0.000   0.000     0.000   0.000    0.000  1.08 nA   1.07 nA  1.07 nA  1.07 nA  1.07 nA  3.300   -
-ff      125   0.3/1.0  low   3.300   3.300     3.300   3.300    3.300  1.15 nA   1.15 nA  1.15 nA  1.15 nA  1.15 nA  0.000   -
-sf      25    none     high  -0.082  -0.070    -0.021  0.162    0.674  -7.66 pA  158 fA   400 fA   869 fA   775 nA   3.300   -
-sf      25    none     low   3.300   3.300     3.300   3.300    3.300  9.6 pA    1.06 pA  1.25 pA  1.19 pA  1.14 pA  0.000   -
-sf      25    0.3/1.0  high  0.000   0.000     0.000   0.000    0.000  -7.09 pA  538 fA   546 fA   546 fA   546 fA   3.300   -
-sf      25    0.3/1.0  low   3.300   3.300     3.300   3.300    3.300  1.33 pA   1.32 pA  1.32 pA  1.32 pA  1.32 pA  0.000   -
-sf      125   none     high  -0.036  0.039     0.038   0.038    0.038  129 pA    151 pA   151 pA   151 pA   151 pA   3.300   -
-sf      125   none     low   3.300   3.300     3.300   3.300    3.300  173 pA    210 pA   210 pA   210 pA   210 pA   0.000   -
-sf      125   0.3/1.0  high  0.000   0.000     0.000   0.000    0.000  174 pA    146 pA   146 pA   146 pA   146 pA   3.300   -
-sf      125   0.3/1.0  low   3.300   3.300     3.300   3.300    3.300  211 pA    211 pA   211 pA   211 pA   211 pA   0.000   -
+tt      25    none     high  -0.054  -0.048    -0.020  0.019    0.024  -5.02 pA  515 fA   699 fA   833 fA   844 fA   3.300   met
+tt      25    none     low   3.300   3.300     3.300   3.300    3.300  8.55 pA   1 pA     1.21 pA  1.23 pA  1.23 pA  0.000   met
+tt      25    0.3/1.0  high  0.000   0.000     0.000   0.000    0.000  -4.48 pA  897 fA   832 fA   832 fA   832 fA   3.300   met
+tt      25    0.3/1.0  low   3.300   3.300     3.300   3.300    3.300  1.24 pA   1.24 pA  1.24 pA  1.24 pA  1.24 pA  0.000   met
+ff      125   none     high  -0.007  0.007     0.007   0.007    0.007  1.06 nA   1.13 nA  1.13 nA  1.13 nA  1.13 nA  3.300   -
+ff      125   none     low   3.300   3.300     3.300   3.300    3.300  1.27 nA   1.29 nA  1.29 nA  1.29 nA  1.29 nA  0.000   -
+ff      125   0.3/1.0  high  0.000   0.000     0.000   0.000    0.000  1.14 nA   1.13 nA  1.13 nA  1.13 nA  1.13 nA  3.300   -
+ff      125   0.3/1.0  low   3.300   3.300     3.300   3.300    3.300  1.29 nA   1.29 nA  1.29 nA  1.29 nA  1.29 nA  0.000   -
+sf      25    none     high  -0.061  -0.056    -0.023  0.129    0.802  -7.44 pA  249 fA   389 fA   784 fA   8.23 uA  3.300   -
+sf      25    none     low   3.300   3.300     3.300   3.300    3.300  9.39 pA   1.89 pA  2.05 pA  1.99 pA  1.93 pA  0.000   -
+sf      25    0.3/1.0  high  0.000   0.000     0.000   0.000    0.000  -7.06 pA  566 fA   574 fA   574 fA   574 fA   3.300   -
+sf      25    0.3/1.0  low   3.300   3.300     3.300   3.300    3.300  2.13 pA   2.13 pA  2.13 pA  2.13 pA  2.13 pA  0.000   -
+sf      125   none     high  -0.029  0.066     0.081   0.081    0.081  140 pA    191 pA   207 pA   207 pA   207 pA   3.300   -
+sf      125   none     low   3.300   3.300     3.300   3.300    3.300  256 pA    290 pA   290 pA   290 pA   290 pA   0.000   -
+sf      125   0.3/1.0  high  0.000   0.000     0.000   0.000    0.000  189 pA    161 pA   161 pA   161 pA   161 pA   3.300   -
+sf      125   0.3/1.0  low   3.300   3.300     3.300   3.300    3.300  292 pA    292 pA   292 pA   292 pA   292 pA   0.000   -
 ======  ====  =======  ====  ======  ========  ======  =======  =====  ========  =======  =======  =======  =======  ======  =====
 
 The readings at 1 us still carry the discharge of the ramp, which is why some are negative.
 
-- With the keepers, N1 stays at 0.000 V in every case from 1 us on, and the current is within 10% of its settled value by 100 us. At tt and 25 °C the cell draws 0.81 pA with A high and 1.01 pA with A low, far inside 1 nA.
-- Without the keepers, N1 floats up slowly at 25 °C and is still rising at 10 ms. At sf and 25 °C it settles at 0.67 V, which half opens the output NMOS and draws 0.78 uA. At tt and 25 °C our 6 um pull-down leaks enough to hold N1 at 20 mV. A narrower pull-down floats higher. The plan's 4 um core without keepers settles at 0.12 V at tt and at 1.76 V and 67 uA at sf, both at 25 °C (``tclsh benches/contention/standby.tcl -candidate n4_p05 -points "tt 25 sf 25"``).
-- Rerunning to 3 s (``tclsh benches/contention/standby.tcl -candidate n6_p07_k06 -points "tt 25 sf 25" -last 3``, on the first choice of keeper) reaches the settled values of the table at both points, so the seeded operating point is the state the transient ends in.
-- At 125 °C the current is set by the other off devices, not by N1. The keepers leave it within 0.01 nA of the figure without them, both at ff (1.07 to 1.15 nA) and at sf.
+- With the keepers and A high, N1 is the low node and stays at 0.000 V at every point from 1 us on. With A low, N1 stays at VDDH and the low node is N2, which the probe does not read. The current is within 10% of its settled value by 100 us. At tt and 25 °C the cell draws 0.83 pA with A high and 1.24 pA with A low, far inside 1 nA.
+- Without the keepers, N1 floats up slowly at 25 °C and is still rising at 10 ms. At sf and 25 °C it settles at 0.80 V, which half opens the output NMOS and draws 8.2 uA. At tt and 25 °C our 6 um pull-down leaks enough to hold N1 at 20 mV. A narrower pull-down floats higher. The plan's 4 um core without keepers settles at 0.12 V at tt and at 1.76 V and 67 uA at sf, both at 25 °C (``tclsh benches/contention/standby.tcl -candidate n4_p05 -points "tt 25 sf 25"``).
+- Rerunning to 3 s (``tclsh benches/contention/standby.tcl -candidate n6_p07_k06 -points "tt 25 sf 25" -last 3``) on n6_p07_k06, the first choice of keeper, not on drawn, reached the settled values of that candidate's table at both points, so the seeded operating point is the state the transient ends in. That rerun was made before drawn's output inverter grew and was not repeated.
+- At 125 °C the current is set by the other off devices, not by N1. The keepers leave it within 0.01 nA of the figure without them, both at ff (1.13 to 1.29 nA) and at sf.
 - With A low the far node N2 floats instead. It only drives MP1's gate further on, so N1 and Y stay put with or without keepers.
 
 Keeper choice
@@ -231,15 +267,15 @@ Keeper choice
 Running the study
 -----------------
 
-==================================================  ===================================  ================
-Command                                             Runs                                 Time on 3 cores
-==================================================  ===================================  ================
-``tclsh benches/contention/sweep.tcl``              706 of at most 819, before drawn     166 s
-``tclsh benches/contention/sweep.tcl -only drawn``  80 of at most 91                     23 s
-``tclsh benches/contention/hold.tcl``               18, before drawn                     4 s
-``tclsh benches/contention/hold.tcl -only drawn``   2                                    under 1 s
-``tclsh benches/contention/standby.tcl``            16                                   3 s
-``tclsh tests/unit/contention.test``                no simulation                        under 1 s
-==================================================  ===================================  ================
+=============================================  ==============================  ================
+Command                                        Runs                            Time on 3 cores
+=============================================  ==============================  ================
+``tclsh benches/contention/sweep.tcl``         786 of at most 910              215 s
+``tclsh benches/contention/hold.tcl``          20                              5 s
+``tclsh benches/contention/standby.tcl``       16                              3 s
+``tclsh benches/contention/extracted.tcl``     228 of at most 255              121 s
+``tclsh tests/unit/contention.test``           no simulation                   under 1 s
+``tclsh tests/unit/extracted.test``            no simulation                   under 1 s
+=============================================  ==============================  ================
 
-The drivers need ``PDK_ROOT`` set and ngspice on the path, and they write only under ``/tmp/contention``. ``-out FILE`` writes the sweep's table as CSV, ``-only``, ``-corners`` and ``-temps`` narrow it, and ``-candidates FILE`` reads another list in the form of ``benches/contention/candidates.tcl``. The unit tests replace ngspice with a stand-in script and read kept ngspice output from ``tests/cases/contention``.
+The drivers need ``PDK_ROOT`` set and ngspice on the path. sweep.tcl, hold.tcl and standby.tcl write only under ``/tmp/contention``, and extracted.tcl under ``build/contention/extracted``. extracted.tcl needs both extracted netlists first, from ``make extracted`` and ``signoff extract benches/contention/kit_reference.toml sg13g2_LevelUp``. ``-out FILE`` writes the sweep's table as CSV, ``-only``, ``-corners`` and ``-temps`` narrow it, and ``-candidates FILE`` reads another list in the form of ``benches/contention/candidates.tcl``. The unit tests replace ngspice with a stand-in script and read kept ngspice output from ``tests/cases/contention``.
