@@ -6,7 +6,7 @@ CI must end within 60 minutes on a machine that may have only 2 cores. We keep t
 Measured steps
 --------------
 
-The figures below come from one run of each step in a fresh clone, pinned to 2 cores with ``taskset -c 0,1`` on an 8-core machine, with an empty HOME. The package step was timed on its own on the same machine, where the packages were already installed.
+The figures below come from one run of each step in a fresh clone at commit f8d6635, pinned to 2 cores with ``taskset -c 0,1`` on an 8-core machine, with an empty HOME. The package step was timed on its own on the same machine, where the packages were already installed.
 
 .. list-table::
    :header-rows: 1
@@ -18,27 +18,27 @@ The figures below come from one run of each step in a fresh clone, pinned to 2 c
    * - Packages
      - ``apt-get update`` and ``apt-get install`` in .ci/run
      - tcl, tcllib, make, patch
-     - 5
+     - 4
    * - Views
      - ``make all``
      - 1 xschem netlist, 1 Magic layout, 1 ``signoff extract``
      - 3
    * - Unit tests
      - ``tclsh tests/run.tcl``
-     - 104 tcltest cases in 4 files, with 17 small test layouts and 3 Magic runs, and no ngspice run
-     - 10
+     - 147 tcltest cases in 5 files, with 17 small test layouts, 9 Magic runs and no ngspice run
+     - 16
    * - Sign-off
      - ``signoff run signoff/crossing.toml``
      - DRC of 1 cell and of the abutment array, LVS and extraction of 1 cell, 2 runs of the well-spacing bench, 2 planted faults
-     - 35
+     - 40
    * - Total
      -
      -
-     - 53
+     - 63
 
-Within the sign-off run the kit's DRC of lsup_x1 took 19 s and the abutment array 32 s, side by side, and the two faults 3 s together. An earlier run of the same sign-off on 2 cores took 48 s, so we read these seconds as good to about a third. ``bash .ci/run`` on all 8 cores of the same machine spent 28 s in ``make check``.
+Within the sign-off run the kit's DRC of lsup_x1 took 27 s and the abutment array 36 s, side by side, and the two faults 3 s together. ``bash .ci/run`` in another fresh clone of the same commit, pinned to the same 2 cores, spent 70 s in ``make check`` and 77 s in all.
 
 Runs to come
 ------------
 
-The plan's estimate for the whole library is 60 minutes on 2 cores with no margin, of which characterisation at two corners takes 20 minutes (about 1,050 delay decks and 4 sequential cells with 20 searches of about 6 runs each) and the sign-off run 30 minutes. The contention study is not run in CI. On 3 cores its full sweep made 706 ngspice runs in 186 s, 0.78 s per schematic-level run, which is the floor for the characteriser's runs. We add each step's run count and time here as it arrives, and look for repeated work once the total nears 50 minutes.
+The plan's estimate for the whole library is 60 minutes on 2 cores with no margin, of which characterisation at two corners takes 20 minutes (about 1,050 delay decks and 4 sequential cells with 20 searches of about 6 runs each) and the sign-off run 30 minutes. The contention study is not run in CI. On 3 cores its full sweep made 786 schematic-level ngspice runs in 215 s, 0.81 s per run, and its run on the extracted cell made 228 runs in 121 s, 1.55 s per run with two extracted cells in each deck (Contention and standby study for lsup_x1, section Running the study). The second figure is the nearer floor for the characteriser, whose decks hold one extracted cell. We add each step's run count and time here as it arrives, and look for repeated work once the total nears 50 minutes.

@@ -113,6 +113,10 @@ proc lsup::floorplan {cell width} {
     set strip_top [expr {$strip_bottom + max($output_n_finger, $keeper_width)}]
     set island_bottom [expr {max($template::band_bottom, $strip_top + $thick)}]
     set load_y [expr {$island_bottom + $thick}]
+    set output_p_metal [expr {$load_y + $output_p_width - $template::contact_enclosure + 0.05}]
+    if {$output_p_metal + $template::metal1_space > $template::vdd_y - $template::rail_half + 1e-6} {
+        error "lsup: the output PMOS's Metal1 reaches the VDD rail, narrow its fingers"
+    }
     foreach name {band_right pull_x pull_right island_left load_x load_right keeper_right
             output_p_x output_p_right island_right output_y_x output_n_x output_n_right
             strip_bottom island_bottom load_y} {
@@ -139,8 +143,8 @@ proc lsup::inverter {} {
     set drain_x [expr {$inverter_x + [device::width 1 0.13] - $column_offset}]
     set gate_left [expr {$inverter_x + [device::end_extension]}]
 
-    set nmos [device::mos lvn $inverter_x 0.50 0.74 0.13 1]
-    set pmos [device::mos lvp $inverter_x 2.10 1.12 0.13 1]
+    device::mos lvn $inverter_x 0.50 0.74 0.13 1
+    device::mos lvp $inverter_x 2.10 1.12 0.13 1
     template::rect poly $gate_left 1.24 [expr {$gate_left + 0.13}] 2.10
     device::gate_contact $source_x 1.62
     template::rect poly [expr {$source_x + 0.15}] 1.47 $gate_left 1.77
@@ -270,7 +274,7 @@ proc lsup::core {cell width} {
     template::bars
     set inverter [inverter]
     set lower [half lower $plan $sizes]
-    set upper [half upper $plan $sizes]
+    half upper $plan $sizes
     set output [output_half lower $plan $sizes]
     output_half upper $plan $sizes
 
