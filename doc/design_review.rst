@@ -92,7 +92,7 @@ Cases from the second reading
      - A VDD stripe's via stack has Metal2 and Metal3 pads over the VDD rail, and a crossing cell has Metal2 there. A cell under a stripe shorts VDD to a signal or to VDDH.
      - held for the plan
      - Crossing cells must not sit under a VDD stripe. The demo block keeps them out with placement blockages and checks the placed cells against the stripes.
-     - A one-off KLayout query of build/gds/lsup_x1.gds, not kept in the repository, finds four Metal2 shapes between y = 3.56 and 4.00 um (A_B, N1, the VDDH join and N2). The block, its blockages and its check are pending.
+     - A one-off KLayout query of the built GDS of lsup_x1 as now drawn, not kept in the repository, finds five Metal2 shapes between y = 3.56 and 4.00 um (A_B, N1, the VDDH join, N2 and Y). The block, its blockages and its check are pending.
    * - 4
      - Changing ulc_x1 from pass to down mode passes through the up code or leaves a 3.3 V load on the down path's lv output inverter, overstressing thin oxide.
      - not built yet
@@ -102,7 +102,7 @@ Cases from the second reading
      - The contention row never ran at sf, the corner with slow NMOS and fast PMOS.
      - held for the plan
      - The contention, swing, quiescent and input-threshold rows also run at sf and fs with VDD at 1.08 V.
-     - The contention study runs tt, ss, sf, fs and ff at -40 and 125 °C. For the drawn sizes sf at -40 °C needs 0.85 V and ss at -40 °C 0.86 V. The rows on the extracted cell are pending.
+     - The contention study runs tt, ss, sf, fs and ff at -40 and 125 °C. For the drawn sizes sf at -40 °C needs 0.86 V and ss at -40 °C 0.87 V, at schematic level and on the extracted cell alike. The rows of the sign-off run are pending.
 
 Findings of the review of lsup_x1
 ---------------------------------
@@ -130,4 +130,4 @@ Findings of the review of lsup_x1
      - The LEF put each pin net's whole geometry into its PIN, including GatPoly, a Metal2 strap across the cell for A and the Metal2 join of VDDH over the VDD rail, so a router could land anywhere on them.
      - high
      - The abstract is written with Magic's ``lef write -pinonly`` from pin labels that cover Metal1 alone, so A and Y are Metal1 rectangles with a Via1 landing on a 0.48 um track, VDDH is its Metal3 bars, and the rest is OBS.
-     - The layout unit tests read the built abstract (pin layers, one shape a pin, a landing on a track, Metal2 and poly only in OBS), and signoff's lef check passes. How a router uses the pins is not seen until the demo block is routed.
+     - The layout unit tests read the built abstract (pin layers, one shape a pin, a landing on a track, Metal2 and poly only in OBS), and signoff's lef check passes. A one-off OpenROAD probe, not kept, placed two lsup_x1 (R0 and MX) among the platform's tracks and routed A and Y to die pins with no detailed-routing violation. The demo block is the lasting cover.
