@@ -6,7 +6,7 @@ CI must end within 60 minutes on a machine that may have only 2 cores. We keep t
 Measured steps
 --------------
 
-The figures below come from one run of each step in a fresh clone at commit f8d6635, pinned to 2 cores with ``taskset -c 0,1`` on an 8-core machine, with an empty HOME. The package step was timed on its own on the same machine, where the packages were already installed.
+The figures below come from one run of each step in a fresh clone at commit 95d713d, pinned to 2 cores with ``taskset -c 0,1`` on an 8-core machine, with an empty HOME. The package step was timed on its own on the same machine, where the packages were already installed.
 
 .. list-table::
    :header-rows: 1
@@ -25,18 +25,18 @@ The figures below come from one run of each step in a fresh clone at commit f8d6
      - 3
    * - Unit tests
      - ``tclsh tests/run.tcl``
-     - 147 tcltest cases in 5 files, with 17 small test layouts, 9 Magic runs and no ngspice run
-     - 16
+     - 148 tcltest cases in 5 files, with 17 small test layouts, 6 Magic runs and no ngspice run
+     - 19
    * - Sign-off
      - ``signoff run signoff/crossing.toml``
      - DRC of 1 cell and of the abutment array, LVS and extraction of 1 cell, 2 runs of the well-spacing bench, 2 planted faults
-     - 40
+     - 49
    * - Total
      -
      -
-     - 63
+     - 75
 
-Within the sign-off run the kit's DRC of lsup_x1 took 27 s and the abutment array 36 s, side by side, and the two faults 3 s together. ``bash .ci/run`` in another fresh clone of the same commit, pinned to the same 2 cores, spent 70 s in ``make check`` and 77 s in all.
+Within the sign-off run the kit's DRC of lsup_x1 took 29 s and the abutment array 44 s, side by side, and the two faults 3 s together. ``bash .ci/run`` in the same fresh clone before these steps, pinned to the same 2 cores, spent 71 s in ``make check``.
 
 Runs to come
 ------------
