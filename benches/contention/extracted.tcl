@@ -199,18 +199,7 @@ if {$contention_part} {
     set rows {}
     foreach cell $cells {
         set name [dict get $cell name]
-        set entries {}
-        set row [list $name]
-        foreach search $searches {
-            lassign [$search key] owner corner temp
-            if {$owner eq $name} {
-                lassign [$search result] outcome millivolts
-                lappend entries [list "$corner/$temp" $outcome $millivolts]
-                lappend row [contention::show $outcome $millivolts]
-            }
-        }
-        lassign [contention::worst $entries] worst_key worst_outcome worst_mv
-        lappend rows [list {*}$row [contention::show $worst_outcome $worst_mv] $worst_key]
+        lappend rows [list $name {*}[contention::search_row $name $searches]]
     }
     puts "Lowest VDD that converts (V) for the extracted cells at VDDH $contention_vddh V, Y read 20 ns after each edge"
     puts ""

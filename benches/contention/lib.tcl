@@ -418,6 +418,22 @@ proc contention::worst {entries} {
     return $chosen
 }
 
+# One candidate's readings over its searches, then its worst and where
+proc contention::search_row {name searches} {
+    set entries {}
+    set cells {}
+    foreach search $searches {
+        lassign [$search key] owner corner temp
+        if {$owner eq $name} {
+            lassign [$search result] outcome millivolts
+            lappend entries [list "$corner/$temp" $outcome $millivolts]
+            lappend cells [show $outcome $millivolts]
+        }
+    }
+    lassign [worst $entries] worst_key worst_outcome worst_mv
+    return [list {*}$cells [show $worst_outcome $worst_mv] $worst_key]
+}
+
 proc contention::show {outcome millivolts} {
     set volts [format %.2f [expr {$millivolts / 1000.0}]]
     switch -- $outcome {

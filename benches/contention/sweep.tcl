@@ -63,24 +63,12 @@ foreach corner ${-corners} {
 set rows {}
 foreach candidate $candidates delay $delays {
     set name [dict get $candidate name]
-    set entries {}
-    set cells {}
-    foreach search $searches {
-        lassign [$search key] owner corner temp
-        if {$owner eq $name} {
-            lassign [$search result] outcome millivolts
-            lappend entries [list "$corner/$temp" $outcome $millivolts]
-            lappend cells [contention::show $outcome $millivolts]
-        }
-    }
-    lassign [contention::worst $entries] worst_key worst_outcome worst_mv
-
     set results [$delay results]
     if {[dict get $results high] < 0.9 * 3.3 || [dict get $results low] > 0.1 * 3.3} {
         puts stderr "delay deck ${name}_delay_tt_25.cir: Y did not reach both rails"
         exit 1
     }
-    lappend rows [list $name {*}$cells [contention::show $worst_outcome $worst_mv] $worst_key \
+    lappend rows [list $name {*}[contention::search_row $name $searches] \
         [format %.3f [expr {[dict get $results rise] * 1e9}]] \
         [format %.3f [expr {[dict get $results fall] * 1e9}]] \
         [format %.0f [expr {-[dict get $results charge] * 1e15}]]]
