@@ -119,7 +119,7 @@ Findings of the review of lsup_x1
    * - L1
      - The level-up core was drawn inside layout/lsup_x1.tcl with rule values repeated as bare numbers, so every later cell with a level-up core would have copied it.
      - medium
-     - One core procedure, lsup::core in layout/lsup_core.tcl, driven by a size table. Rule values are named once in layout/template.tcl and layout/devices.tcl with their rule names, and the core places devices by the columns and gates that device::mos returns. layout/lsup_x1.tcl is a short script.
+     - One core procedure, lsup::core in layout/lsup_core.tcl, driven by a size table, with the output inverter in lsup::output for the cells that have it. Rule values are named once in layout/template.tcl and layout/devices.tcl with their rule names, and the core places devices by the columns and gates that device::mos returns. layout/lsup_x1.tcl is a short script.
      - signoff's drc, lvs, lef, abutment and rebuilt checks on the cell drawn through the core, and the layout unit tests for a cell one site too narrow, an output NMOS too long for the right margin and a cell with no row in the size table.
    * - L2
      - Extracted, the cell read 0.987 of VDDH 5 ns after A rose at ss, 125 °C, into 90 fF, which misses the swing row, and its fall delay grew by 0.3 ns with the wiring on N1.

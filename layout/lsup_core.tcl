@@ -262,8 +262,8 @@ proc lsup::output_half {side plan sizes} {
 
 # WHOLE CORE
 
-# Draws the level-up core and its output inverter into the open cell and
-# returns the boxes of the A and Y pins.
+# Draws the level-up core into the open cell and returns its plan, with the
+# box of the A pin and N1's ends at the output gates.
 proc lsup::core {cell width} {
     set sizes [size $cell]
     set plan [floorplan $cell $width]
@@ -275,8 +275,6 @@ proc lsup::core {cell width} {
     set inverter [inverter]
     set lower [half lower $plan $sizes]
     half upper $plan $sizes
-    set output [output_half lower $plan $sizes]
-    output_half upper $plan $sizes
 
     # A to MN1, A_B across the rail to MN2
     lassign [dict get $inverter a_via] a_x a_y
@@ -293,11 +291,9 @@ proc lsup::core {cell width} {
     # N1 runs along the lower drains, up the left crossing and along the upper gates
     set run_left [expr {[lindex [dict get $lower drains] 0] - 0.10}]
     template::rect m2 $run_left [expr {$run_y - 0.10}] [expr {$output_gate_x + 0.10}] [expr {$run_y + 0.10}]
-    template::rect m2 [expr {$output_gate_x - 0.10}] $run_y [expr {$output_gate_x + 0.10}] $output_gate_y
     set upper_cross_y [y upper $cross_y]
     template::rect m2 [expr {$left_crossing_x - 0.10}] [expr {$run_y - 0.10}] [expr {$left_crossing_x + 0.10}] [expr {$upper_cross_y + 0.10}]
     template::rect m2 [expr {$left_crossing_x - 0.10}] [expr {$upper_cross_y - 0.10}] [expr {$output_gate_x + 0.10}] [expr {$upper_cross_y + 0.10}]
-    template::rect m2 [expr {$output_gate_x - 0.10}] $upper_cross_y [expr {$output_gate_x + 0.10}] [y upper $output_gate_y]
 
     # N2 runs along the upper drains, down the right crossing and to the lower gates
     set upper_run_y [y upper $run_y]
@@ -310,8 +306,24 @@ proc lsup::core {cell width} {
     set spine_x [dict get $lower spine_x]
     template::rect m2 [expr {$spine_x - 0.10}] 2.60 [expr {$spine_x + 0.10}] [y upper 2.60]
 
+    dict set plan a_pin [dict get $inverter a_pin]
+    dict set plan n1_ends [list [list $output_gate_x $run_y] [list $output_gate_x $upper_cross_y]]
+    return $plan
+}
+
+# Draws the output inverter on N1's ends and returns the box of the Y pin.
+proc lsup::output {cell plan} {
+    set sizes [size $cell]
+    dict with plan {}
+    set pin [dict get [output_half lower $plan $sizes] pin]
+    output_half upper $plan $sizes
+
+    # N1 up to the lower gates and down to the upper ones
+    lassign $n1_ends lower upper
+    template::rect m2 [expr {$output_gate_x - 0.10}] [lindex $lower 1] [expr {$output_gate_x + 0.10}] $output_gate_y
+    template::rect m2 [expr {$output_gate_x - 0.10}] [y upper $output_gate_y] [expr {$output_gate_x + 0.10}] [lindex $upper 1]
+
     # Y's halves joined across the rail
     template::rect m2 [expr {$output_y_x - 0.10}] 3.15 [expr {$output_y_x + 0.10}] [y upper 3.15]
-
-    return [dict create a_pin [dict get $inverter a_pin] y_pin [dict get $output pin] plan $plan]
+    return $pin
 }

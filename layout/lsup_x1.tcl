@@ -8,10 +8,11 @@ set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build"}]
 
 set width [template::begin $cell [dict get [lsup::size $cell] sites]]
 set core [lsup::core $cell $width]
+set y_pin [lsup::output $cell $core]
 
 # PINS
 template::pin A m1 {*}[dict get $core a_pin] input signal
-template::pin Y m1 {*}[dict get $core y_pin] output signal
+template::pin Y m1 {*}$y_pin output signal
 template::supply_pins
 
 template::finish $cell [file join $out gds] [file join $out lef]

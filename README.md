@@ -23,7 +23,7 @@ A new cell is added in these places:
 
 - Makefile: its name in `CELLS`.
 - signoff/crossing.toml: its name in `[library] cells`, with its own [[bench]], [[spec]], [[rebuilt]] and [[fault]] entries.
-- Device table: an xschem schematic and symbol in xschem/, its devices in tests/cases/schematic/CELL_devices.txt, and, for a cell with a level-up core, a row of sizes in the table of layout/lsup_core.tcl, which a short layout/CELL.tcl draws through `lsup::core`.
+- Device table: an xschem schematic and symbol in xschem/, its devices in tests/cases/schematic/CELL_devices.txt, and, for a cell with a level-up core, a row of sizes in the table of layout/lsup_core.tcl, which a short layout/CELL.tcl draws through `lsup::core`, and through `lsup::output` where the cell has the core's output inverter.
 - Tests: its cases in tests/unit/ and tests/cases/.
 - signoff/pending: its `irid:cell:` row goes, and a row comes for each of its figures not yet met.
 
