@@ -3,7 +3,6 @@ namespace eval device {
     variable poly_contact_to_diffusion 0.14 ;# Cnt.e
     variable endcap 0.18 ;# Gat.c
     variable poly_to_diffusion 0.07 ;# Gat.d
-    variable poly_space 0.18 ;# Gat.b
     variable layers {
         lvn {ndiff ndc}
         lvp {pdiff pdc}

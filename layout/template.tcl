@@ -26,7 +26,6 @@ namespace eval template {
     variable oxide_space 0.86 ;# TGO.e
     variable diffusion_space 0.21 ;# Act.b
     variable metal1_space 0.18 ;# M1.b
-    variable metal2_space 0.21 ;# Mn.b
     variable via 0.20
 }
 
@@ -240,8 +239,6 @@ proc template::supply_pins {} {
 
 # OUTPUT
 
-# lef write -pinonly keeps only the labels' boxes as pins and writes the rest
-# of each pin's net as obstruction, so a router lands only on the pin shapes.
 proc template::finish {cell gds_folder lef_folder} {
     select top cell
     file mkdir $gds_folder $lef_folder
