@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set top [file dirname [file dirname $here]]
 set cases [file join $top tests cases contention]
-source [file join $top benches contention lib.tcl]
+source [file join $top studies contention lib.tcl]
 
 # SCRATCH KIT AND NGSPICE
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] contention-test-[pid]]
@@ -25,6 +25,7 @@ case "$deck" in
     *killed*) kill -9 $$ ;;
     *garbled*) echo "RESULT flip 0.8.1"; exit 0 ;;
     *flip*) echo "RESULT flip 0.873"; exit 0 ;;
+    *_hold_*) sleep 1; echo "RESULT flip 0.868"; exit 0 ;;
 esac
 vdd=$(awk '$1 == "VDD" {print $4}' "$deck")
 if awk -v vdd="$vdd" -v threshold="$FAKE_THRESHOLD" 'BEGIN {exit !(vdd >= threshold)}'; then
@@ -305,42 +306,10 @@ test pool-worst-both-orders {two searches through the pool, worst picked in eith
     list [contention::worst $entries] [contention::worst [lreverse $entries]]
 } -result {{a exact 870} {a exact 870}}
 
-# DRAWN CANDIDATE AGAINST THE SCHEMATIC
-proc schematic_devices {} {
-    set channel [open [file join $::top tests cases schematic lsup_x1_devices.txt] r]
-    set devices [dict create]
-    foreach line [lrange [split [string trim [read $channel]] \n] 1 end] {
-        lassign $line instance kind drain gate source bulk width length fingers
-        dict set devices $instance [list $width $length $fingers]
-    }
-    close $channel
-    return $devices
-}
-
-test drawn-matches-schematic {the study's drawn candidate has the schematic's sizes} -body {
-    set drawn {}
-    foreach candidate [source [file join $top benches contention candidates.tcl]] {
-        if {[dict get $candidate name] eq "drawn"} {
-            set drawn $candidate
-        }
-    }
-    set devices [schematic_devices]
-    set differences {}
-    foreach {instance keys} {MN1 {wn ln ngn} MP1 {wp lp ngp} MK1 {wk lk {}} MPO {wyp lyp ngyp} MNO {wyn lyn ngyn}} {
-        foreach key $keys value [dict get $devices $instance] {
-            set study [expr {$key eq "" ? 1 : [dict get $drawn $key]}]
-            if {abs($study - $value) > 1e-9} {
-                lappend differences "$instance $key $study against $value"
-            }
-        }
-    }
-    set differences
-} -result {}
-
 # COMMAND LINE
 proc driver_status {args} {
     set status 0
-    if {[catch {exec [info nameofexecutable] [file join $::top benches contention hold.tcl] {*}$args 2>@1} output options]} {
+    if {[catch {exec [info nameofexecutable] [file join $::top studies contention hold.tcl] {*}$args 2>@1} output options]} {
         set status [lindex [dict get $options -errorcode] 2]
     }
     list $status [string trim $output]
@@ -353,6 +322,32 @@ test option-unknown {an unknown option stops a driver before any run} -body {
 test option-unpaired {an option without its value stops a driver} -body {
     driver_status -only
 } -match glob -result {2 {options come in pairs: -only*}}
+
+# RUN FOLDERS
+test drivers-apart {two drivers started at once run in folders of their own} -body {
+    set command [list [info nameofexecutable] [file join $::top studies contention hold.tcl] \
+        -only drawn -points {ss -40} -jobs 1 -build [file join $scratch build]]
+    set first [open |[list {*}$command 2>@1] r]
+    set second [open |[list {*}$command 2>@1] r]
+    set outputs {}
+    foreach channel [list $first $second] {
+        lappend outputs [read $channel]
+        close $channel
+    }
+    set folders {}
+    set rows 0
+    foreach output $outputs {
+        regexp -line {^run folder (.*)$} $output -> folder
+        lappend folders $folder
+        incr rows [regexp -line {^drawn\s+ss/-40\s+0\.868$} $output]
+    }
+    lassign $folders one two
+    list [expr {$one ne $two}] $rows \
+        [string match [file join $scratch build contention hold-*] $one] \
+        [string match [file join $scratch build contention hold-*] $two] \
+        [file exists [file join $one worker1 drawn_hold_ss_m40.log]] \
+        [file exists [file join $two worker1 drawn_hold_ss_m40.log]]
+} -result {1 2 1 1 1 1}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests

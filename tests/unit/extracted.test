@@ -4,8 +4,8 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set top [file dirname [file dirname $here]]
 set cases [file join $top tests cases contention]
-set driver [file join $top benches contention extracted.tcl]
-source [file join $top benches contention lib.tcl]
+set driver [file join $top studies contention extracted.tcl]
+source [file join $top studies contention lib.tcl]
 
 # SCRATCH KIT AND NGSPICE
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] extracted-test-[pid]]
@@ -68,7 +68,7 @@ proc driver {high low mode args} {
     set ::env(FAKE_THRESHOLD) 0.861
     set status 0
     set command [list [info nameofexecutable] $::driver -netlist $::netlist -kit $::kit_netlist \
-        -root [file join $::scratch runs] {*}$args]
+        -build [file join $::scratch build] {*}$args]
     if {[catch {exec {*}$command 2>@1} output options]} {
         set status [lindex [dict get $options -errorcode] 2]
     }
@@ -127,11 +127,11 @@ test conversion-deck-extracted {a conversion deck of the extracted lsup_x1} -bod
     list [includes $deck] [regexp -line {^X1 a y1 vdd vddh 0 lsup_x1$} $deck]
 } -result [list [list $kit_netlist $netlist] 1]
 
-test conversion-deck-study {a study candidate keeps the hand netlist and the kit's IO netlist} -body {
+test conversion-deck-study {a study candidate keeps the study's netlist and the kit's IO netlist} -body {
     lmap path [includes [contention::conversion_deck [contention::candidate probe] tt 25 0.9 3.6]] {
         file tail $path
     }
-} -result {sg13g2_io.spi lsup_x1.spice}
+} -result {sg13g2_io.spi lsup_study.spice}
 
 # SWING JUDGEMENT
 test swing-high-missed {V_OH share just under 0.99} -body {
@@ -197,15 +197,18 @@ test driver-csv {the CSV holds both cells at every point} -body {
 test driver-missing-reading {a reading left out stops the run, naming the deck} -body {
     set out [file join $scratch missing.csv]
     list {*}[driver 1 0 missing -parts swing -out $out] [file exists $out]
-} -match glob -result {1 {extracted run stopped: deck */worker?/swing_*.cir: missing result y1_rise_time*} 0}
+} -match glob -result {1 {run folder */build/contention/extracted-*
+extracted run stopped: deck */worker?/swing_*.cir: missing result y1_rise_time*} 0}
 
 test driver-garbled-reading {a garbled reading stops the run, naming the deck} -body {
     driver 1 0 garbled -parts swing
-} -match glob -result {1 {extracted run stopped: deck */worker?/swing_*.cir: unparsed result line * "RESULT y0_high 3V"*}}
+} -match glob -result {1 {run folder */build/contention/extracted-*
+extracted run stopped: deck */worker?/swing_*.cir: unparsed result line * "RESULT y0_high 3V"*}}
 
 test driver-error-line {an ngspice error line stops the run, naming the deck} -body {
     driver 1 0 error -parts swing
-} -match glob -result {1 {extracted run stopped: deck */worker?/swing_*.cir: ngspice reported "Error: measure*}}
+} -match glob -result {1 {run folder */build/contention/extracted-*
+extracted run stopped: deck */worker?/swing_*.cir: ngspice reported "Error: measure*}}
 
 test driver-bound {both parts stay inside a bound of 75 swing runs and 9 runs per search} -body {
     lassign [driver 1 0 "" -jobs 3] status output
@@ -216,7 +219,8 @@ test driver-bound {both parts stay inside a bound of 75 swing runs and 9 runs pe
 
 test driver-jobs {more than three workers is refused} -body {
     driver 1 0 "" -jobs 4
-} -result {2 {extracted run stopped: worker count 4 is outside 1 to 3}}
+} -match glob -result {2 {run folder */build/contention/extracted-*
+extracted run stopped: worker count 4 is outside 1 to 3}}
 
 test driver-parts {an unknown part is refused} -body {
     driver 1 0 "" -parts delay

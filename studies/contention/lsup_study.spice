@@ -1,5 +1,5 @@
-.subckt lsup_x1 A Y VDD VDDH VSS w_down=4u ng_down=4 l_down=0.45u w_load=0.3u ng_load=1 l_load=0.5u
-+ keeper=0 w_keep=0.3u l_keep=0.6u w_outp=2u ng_outp=2 l_outp=0.5u w_outn=1u ng_outn=1 l_outn=0.6u
+.subckt lsup_study A Y VDD VDDH VSS w_down=6u ng_down=3 l_down=0.45u w_load=0.3u ng_load=1 l_load=0.6u
++ keeper=1 w_keep=0.3u l_keep=1u w_outp=2u ng_outp=2 l_outp=0.5u w_outn=1.76u ng_outn=4 l_outn=0.6u
 
 * INPUT INVERTER
 XMPI A_B A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
@@ -22,4 +22,4 @@ XMK2 N2 N1 VSS VSS sg13_hv_nmos w={w_keep} l={l_keep} ng=1
 * OUTPUT INVERTER
 XMPO Y N1 VDDH VDDH sg13_hv_pmos w={w_outp} l={l_outp} ng={ng_outp}
 XMNO Y N1 VSS VSS sg13_hv_nmos w={w_outn} l={l_outn} ng={ng_outn}
-.ends lsup_x1
+.ends lsup_study

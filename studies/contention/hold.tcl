@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set options [dict create \
     -candidates [file join $contention::here candidates.tcl] -only "" \
     -points {ss -40 sf -40} -vddh 3.6 -bottom 0.3 -top 1.32 \
-    -jobs 3 -root /tmp/contention/hold]
+    -jobs 3 -build [file join $contention::top build]]
 set options [contention::options $options $argv]
 dict with options {}
 
@@ -30,7 +30,9 @@ if {[llength $tasks] == 0} {
 }
 
 # RUN
-set folders [contention::prepare_workers ${-root} ${-jobs}]
+set root [contention::run_folder ${-build} hold]
+puts "run folder $root"
+set folders [contention::prepare_workers $root ${-jobs}]
 if {[catch {contention::run_pool $tasks $folders [llength $tasks]} counts]} {
     puts stderr "hold check stopped: $counts"
     exit 1

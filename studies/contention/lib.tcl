@@ -2,14 +2,19 @@ package require Tcl 8.6
 
 namespace eval contention {
     variable here [file dirname [file normalize [info script]]]
+    variable top [file dirname [file dirname $here]]
     variable rail_fraction 0.1
     variable max_workers 3
     variable io_netlist libs.ref/sg13g2_io/spice/sg13g2_io.spi
     variable models libs.tech/ngspice/models
 
+    variable study_netlist lsup_study.spice
+    variable study_cell lsup_study
+
+    # The drawn sizes, which are also the defaults of the study's netlist
     variable cell_defaults {
-        kind lsup wn 4.0 ngn 4 ln 0.45 wp 0.3 ngp 1 lp 0.5 keeper 0 wk 0.3 lk 0.6
-        wyp 2.0 ngyp 2 lyp 0.5 wyn 1.0 ngyn 1 lyn 0.6
+        kind lsup wn 6.0 ngn 3 ln 0.45 wp 0.3 ngp 1 lp 0.6 keeper 1 wk 0.3 lk 1.0
+        wyp 2.0 ngyp 2 lyp 0.5 wyn 1.76 ngyn 4 lyn 0.6
     }
 }
 
@@ -114,18 +119,236 @@ proc contention::check_candidate {candidate} {
 }
 
 proc contention::instance {candidate copy} {
+    variable study_cell
     switch -- [dict get $candidate kind] {
         kit { return "X$copy vdd vddh 0 a y$copy sg13g2_LevelUp" }
         extracted { return "X$copy a y$copy vdd vddh 0 lsup_x1" }
     }
     dict with candidate {
-        set line "X$copy a y$copy vdd vddh 0 lsup_x1"
+        set line "X$copy a y$copy vdd vddh 0 $study_cell"
         append line " w_down=${wn}u ng_down=$ngn l_down=${ln}u"
         append line " w_load=${wp}u ng_load=$ngp l_load=${lp}u"
         append line " keeper=$keeper w_keep=${wk}u l_keep=${lk}u"
         append line " w_outp=${wyp}u ng_outp=$ngyp l_outp=${lyp}u w_outn=${wyn}u ng_outn=$ngyn l_outn=${lyn}u"
     }
     return $line
+}
+
+# STUDY NETLIST
+
+proc contention::logical_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# A size in um, from a number with a u suffix or a bare number in metres
+proc contention::microns {text} {
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([uU]?)$} $text -> number suffix]} {
+        error "size '$text' is not a plain number in um or m"
+    }
+    return [expr {$suffix eq "" ? $number * 1e6 : double($number)}]
+}
+
+proc contention::count {text} {
+    if {![regexp {^[0-9]+$} $text] || $text == 0} {
+        error "count '$text' is not a whole number above 0"
+    }
+    return [scan $text %d]
+}
+
+# Key=value words after an instance's or a header's positional words
+proc contention::assignments {words where} {
+    set values [dict create]
+    foreach word $words {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $word -> key value]} {
+            error "$where: '$word' is not key=value"
+        }
+        if {[dict exists $values [string tolower $key]]} {
+            error "$where: $key is given twice"
+        }
+        dict set values [string tolower $key] $value
+    }
+    return $values
+}
+
+proc contention::instance_overrides {line} {
+    set words [regexp -all -inline {\S+} $line]
+    set first [lsearch -glob $words *=*]
+    if {$first < 0} {
+        return {}
+    }
+    return [assignments [lrange $words $first end] "instance line"]
+}
+
+# The devices of one subcircuit as rows of instance, model, drain, gate,
+# source, bulk, w and l in um, ng and m. {name} values and .if (name == value)
+# blocks are resolved against the header's defaults with the overrides on top.
+proc contention::device_rows {text cell {overrides {}}} {
+    set state outside
+    set skipping 0
+    set open_if 0
+    set rows {}
+    foreach line [logical_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
+            continue
+        }
+        set keyword [string tolower [lindex $words 0]]
+        set is_header [expr {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]}]
+        if {$state ne "inside"} {
+            if {$is_header && $state eq "done"} {
+                error "netlist holds .subckt $cell twice"
+            }
+            if {$is_header} {
+                set first [lsearch -glob $words *=*]
+                if {$first < 0} {
+                    set first [llength $words]
+                }
+                set ports [string tolower [lrange $words 2 [expr {$first - 1}]]]
+                set parameters [assignments [lrange $words $first end] ".subckt $cell"]
+                dict for {key value} $overrides {
+                    if {![dict exists $parameters [string tolower $key]]} {
+                        error "instance sets $key, which .subckt $cell does not take"
+                    }
+                    dict set parameters [string tolower $key] $value
+                }
+                set state inside
+            }
+            continue
+        }
+
+        switch -glob -- $keyword {
+            .ends {
+                if {$open_if} {
+                    error ".subckt $cell ends inside an .if block"
+                }
+                set state done
+            }
+            .if {
+                if {$open_if} {
+                    error ".subckt $cell nests .if blocks: $line"
+                }
+                if {![regexp {^\s*\.if\s*\(\s*([A-Za-z_][A-Za-z0-9_]*)\s*==\s*([0-9]+)\s*\)\s*$} $line -> key value]} {
+                    error ".subckt $cell: unread condition '$line'"
+                }
+                set key [string tolower $key]
+                if {![dict exists $parameters $key]} {
+                    error ".subckt $cell: condition on unknown parameter $key"
+                }
+                set open_if 1
+                set skipping [expr {[dict get $parameters $key] != $value}]
+            }
+            .endif {
+                if {!$open_if} {
+                    error ".subckt $cell: .endif without .if"
+                }
+                set open_if 0
+                set skipping 0
+            }
+            x* {
+                if {$skipping} {
+                    continue
+                }
+                lappend rows [device_row $words $parameters $cell]
+            }
+            default {
+                error ".subckt $cell: unread line '$line'"
+            }
+        }
+    }
+    switch -- $state {
+        outside { error "netlist holds no .subckt $cell" }
+        inside { error ".subckt $cell has no .ends" }
+    }
+    return [dict create ports $ports rows $rows]
+}
+
+proc contention::device_row {words parameters cell} {
+    set name [string tolower [lindex $words 0]]
+    if {[llength $words] < 6 || [string first = [join [lrange $words 0 5]]] >= 0} {
+        error ".subckt $cell: $name does not have four terminals and a model"
+    }
+    set values [assignments [lrange $words 6 end] "$cell $name"]
+    foreach key [dict keys $values] {
+        if {$key ni {w l ng m}} {
+            error "$cell $name: unknown device parameter $key"
+        }
+        set value [dict get $values $key]
+        if {[regexp {^\{([A-Za-z_][A-Za-z0-9_]*)\}$} $value -> parameter]} {
+            set parameter [string tolower $parameter]
+            if {![dict exists $parameters $parameter]} {
+                error "$cell $name: $key takes unknown parameter $parameter"
+            }
+            dict set values $key [dict get $parameters $parameter]
+        }
+    }
+    foreach key {w l ng} {
+        if {![dict exists $values $key]} {
+            error "$cell $name: no $key"
+        }
+    }
+    if {![dict exists $values m]} {
+        dict set values m 1
+    }
+    return [list $name [string tolower [lindex $words 5]] {*}[string tolower [lrange $words 1 4]] \
+        [microns [dict get $values w]] [microns [dict get $values l]] \
+        [count [dict get $values ng]] [count [dict get $values m]]]
+}
+
+proc contention::device_differences {study schematic} {
+    set differences {}
+    if {[dict get $study ports] ne [dict get $schematic ports]} {
+        lappend differences "ports [dict get $study ports] against [dict get $schematic ports]"
+    }
+    foreach side {study schematic} {
+        set devices($side) [dict create]
+        foreach row [dict get [set $side] rows] {
+            set name [lindex $row 0]
+            if {[dict exists $devices($side) $name]} {
+                error "the $side netlist has $name twice"
+            }
+            dict set devices($side) $name [lrange $row 1 end]
+        }
+    }
+    set fields {model drain gate source bulk w l ng m}
+    dict for {name row} $devices(schematic) {
+        if {![dict exists $devices(study) $name]} {
+            lappend differences "$name missing"
+            continue
+        }
+        foreach field $fields ours [dict get $devices(study) $name] theirs $row {
+            if {$field in {w l} ? abs($ours - $theirs) > 1e-6 : $ours ne $theirs} {
+                lappend differences "$name $field $ours against $theirs"
+            }
+        }
+    }
+    foreach name [dict keys $devices(study)] {
+        if {![dict exists $devices(schematic) $name]} {
+            lappend differences "$name extra"
+        }
+    }
+    return $differences
+}
+
+# How a candidate as the study runs it differs from the schematic's netlist
+proc contention::study_differences {study_path schematic_path schematic_cell candidate} {
+    variable study_cell
+    foreach path [list $study_path $schematic_path] {
+        if {![file isfile $path]} {
+            error "netlist $path not found"
+        }
+    }
+    set study [device_rows [read_file $study_path] $study_cell \
+        [instance_overrides [instance $candidate 0]]]
+    set schematic [device_rows [read_file $schematic_path] $schematic_cell]
+    return [device_differences $study $schematic]
 }
 
 # Latch nodes seen from Y: the first one is the output inverter's input.
@@ -145,12 +368,13 @@ proc contention::seed {candidate copy high vddh} {
 }
 
 # A candidate may name its own netlists (io_netlist, cell_netlist), which then
-# replace the kit's IO netlist and the study's hand netlist in the deck.
+# replace the kit's IO netlist and the study's netlist in the deck.
 proc contention::common_mapping {candidate corner temp vdd vddh} {
     set paths [kit_paths]
     variable here
+    variable study_netlist
     set io [dict get $paths io]
-    set cell [file join $here lsup_x1.spice]
+    set cell [file join $here $study_netlist]
     if {[dict exists $candidate io_netlist]} {
         set io [dict get $candidate io_netlist]
     }
@@ -485,6 +709,15 @@ namespace eval contention {
     variable pool
 }
 
+# Each run of a driver has a folder of its own, named by its process id, so
+# that two drivers started at once never share a worker folder.
+proc contention::run_folder {build driver} {
+    set folder [file join [file normalize $build] contention $driver-[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
 proc contention::prepare_workers {root count} {
     variable max_workers
     if {$count < 1 || $count > $max_workers} {
@@ -715,16 +948,7 @@ proc contention::check_netlist {path cell} {
         error "netlist $path not found"
     }
 
-    # Join continuation lines
-    set lines {}
-    foreach line [split [read_file $path] \n] {
-        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] $rest"
-        } else {
-            lappend lines $line
-        }
-    }
-
+    set lines [logical_lines [read_file $path]]
     set definitions {}
     set body {}
     set inside 0

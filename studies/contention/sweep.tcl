@@ -4,7 +4,7 @@ set options [dict create \
     -candidates [file join $contention::here candidates.tcl] -only "" \
     -corners {tt ss sf fs ff} -temps {-40 125} -vddh 3.6 \
     -lo 300 -hi 1320 -step 10 -window 20 -tstep 0.1 \
-    -jobs 3 -root /tmp/contention/sweep -out ""]
+    -jobs 3 -build [file join $contention::top build] -out ""]
 set options [contention::options $options $argv]
 dict with options {}
 
@@ -46,7 +46,9 @@ foreach candidate $candidates {
 set bound [expr {[llength $searches] * [contention::bisect_bound ${-lo} ${-hi} ${-step}] + [llength $delays]}]
 
 # RUN
-set folders [contention::prepare_workers ${-root} ${-jobs}]
+set root [contention::run_folder ${-build} sweep]
+puts "run folder $root"
+set folders [contention::prepare_workers $root ${-jobs}]
 if {[catch {contention::run_pool [concat $delays $searches] $folders $bound} counts]} {
     puts stderr "contention sweep stopped: $counts"
     exit 1

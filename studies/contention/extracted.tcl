@@ -1,10 +1,10 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-set top [file dirname [file dirname $contention::here]]
+set top $contention::top
 set options [dict create \
     -netlist [file join $top build extracted lsup_x1.spice] \
     -kit [file join $top build extracted sg13g2_LevelUp.spice] \
-    -parts both -jobs 3 -root [file join $top build contention extracted] -out ""]
+    -parts both -jobs 3 -build [file join $top build] -out ""]
 set options [contention::options $options $argv]
 dict with options {}
 
@@ -85,7 +85,11 @@ if {$contention_part} {
 set bound [expr {[dict size $swings] + [llength $searches] * [contention::bisect_bound $lo $hi $step]}]
 
 # RUN
-if {[catch {contention::prepare_workers ${-root} ${-jobs}} folders]} {
+if {[catch {
+    set root [contention::run_folder ${-build} extracted]
+    puts "run folder $root"
+    contention::prepare_workers $root ${-jobs}
+} folders]} {
     puts stderr "extracted run stopped: $folders"
     exit 2
 }

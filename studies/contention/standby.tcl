@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 set options [dict create \
     -candidates [file join $contention::here candidates.tcl] -candidate drawn \
-    -lengths "" -jobs 3 -root /tmp/contention/standby -limit 1e-9 \
+    -lengths "" -jobs 3 -build [file join $contention::top build] -limit 1e-9 \
     -points {tt 25 ff 125 sf 25 sf 125} -last 10e-3 -out ""]
 set options [contention::options $options $argv]
 dict with options {}
@@ -45,7 +45,9 @@ foreach {corner temp} ${-points} {
 }
 
 # RUN
-set folders [contention::prepare_workers ${-root} ${-jobs}]
+set root [contention::run_folder ${-build} standby]
+puts "run folder $root"
+set folders [contention::prepare_workers $root ${-jobs}]
 if {[catch {contention::run_pool $tasks $folders [llength $tasks]} counts]} {
     puts stderr "standby probe stopped: $counts"
     exit 1
