@@ -41,4 +41,4 @@ Within the sign-off run the kit's DRC of lsup_x1 took 29 s and the abutment arra
 Runs to come
 ------------
 
-The plan's estimate for the whole library is 60 minutes on 2 cores with no margin, of which characterisation at two corners takes 20 minutes (about 1,050 delay decks and 4 sequential cells with 20 searches of about 6 runs each) and the sign-off run 30 minutes. The contention study is not run in CI. On 3 cores its full sweep made 786 schematic-level ngspice runs in 215 s, 0.81 s per run, and its run on the extracted cell made 228 runs in 121 s, 1.55 s per run with two extracted cells in each deck (Contention and standby study for lsup_x1, section Running the study). The second figure is the nearer floor for the characteriser, whose decks hold one extracted cell. We add each step's run count and time here as it arrives, and look for repeated work once the total nears 50 minutes.
+The plan's estimate for the whole library is 60 minutes on 2 cores with no margin, of which characterisation at two corners takes 20 minutes (about 1,050 delay decks and 4 sequential cells with 20 searches of about 6 runs each) and the sign-off run 30 minutes. The contention study is not run in CI. On 3 cores at commit 975a153 its full sweep made 786 schematic-level ngspice runs in 199 s, 0.74 s per run, and its run on the extracted cell made 228 runs in 116 s, 1.51 s per run with two extracted cells in each deck (Contention and standby study for lsup_x1, section Running the study). The second figure is the nearer floor for the characteriser, whose decks hold one extracted cell. We add each step's run count and time here as it arrives, and look for repeated work once the total nears 50 minutes.

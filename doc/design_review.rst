@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-A review of the plan before any design work found ten faults (R1 to R10), and a second reading of the plan and the specification raised five more cases. A review of lsup_x1 once drawn found three faults in the cell itself (L1 to L3). This note keeps one row for each finding: the case that fails, how bad it is, the fix, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part stands in signoff/pending.
+A review of the plan before any design work found ten faults (R1 to R10), and a second reading of the plan and the specification raised five more cases. A review of lsup_x1 once drawn found three faults in the cell itself (L1 to L3), and a review of the contention study found two in the study (S1 and S2). This note keeps one row for each finding: the case that fails, how bad it is, the fix, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part stands in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -19,7 +19,7 @@ Findings of the first review
      - A VDDH pin on Metal3 above the VDD rail would meet the Metal3 pads of the platform's VDD via stacks, so pdngen would short VDD to VDDH or drop the VDD stacks.
      - high
      - VDDH is two Metal3 bars at y = 2.94 and 4.62 um, clear of the stack pads. Drawn in layout/template.tcl and used by lsup_x1.
-     - The cell's own placement of the bars is judged by signoff's drc, lef and abutment checks, which pass. The block-level cover (pdngen with no PDN-0195 warning, check_power_grid on all three nets, and signoff's routed check) does not exist yet, because the demo block is not built.
+     - Not covered yet. signoff's drc, lef and abutment checks pass on the cell, but none of them looks at the clearance between the bars and the platform's VDD via stacks. The cover is the demo block (pdngen with no PDN-0195 warning, check_power_grid on all three nets, and signoff's routed check), which stands in signoff/pending until it is built.
    * - R2
      - In lsup_en_x1 the clamp fights a live pull-down whenever EN is low with VDD up and A high.
      - high
@@ -87,7 +87,7 @@ Cases from the second reading
      - With VDD off and A high, nothing drives N1, which floats up and opens the output NMOS, and an early reading would hide it.
      - held for the plan
      - Weak cross-coupled hv NMOS keepers in lsup_x1 hold the low node at VSS. The standby row reads only after the nodes have settled.
-     - The standby probe of the Contention and standby study for lsup_x1 shows N1 settling at 0.67 V and 0.78 uA at sf and 25 °C without keepers, and at 0.000 V with them. The standby bench on the extracted cell is pending.
+     - The standby probe of the Contention and standby study for lsup_x1 shows N1 settling at 0.80 V and 8.2 uA at sf and 25 °C without keepers, and at 0.000 V with them. The specification's standby row therefore also reads sf at 25 °C. The standby bench on the extracted cell is pending.
    * - 3
      - A VDD stripe's via stack has Metal2 and Metal3 pads over the VDD rail, and a crossing cell has Metal2 there. A cell under a stripe shorts VDD to a signal or to VDDH.
      - held for the plan
@@ -102,7 +102,7 @@ Cases from the second reading
      - The contention row never ran at sf, the corner with slow NMOS and fast PMOS.
      - held for the plan
      - The contention, swing, quiescent and input-threshold rows also run at sf and fs with VDD at 1.08 V.
-     - The contention study runs tt, ss, sf, fs and ff at -40 and 125 °C. For the drawn sizes sf at -40 °C needs 0.86 V and ss at -40 °C 0.87 V, at schematic level and on the extracted cell alike. The rows of the sign-off run are pending.
+     - The contention study runs tt, ss, sf, fs and ff at -40 and 125 °C. For the drawn sizes sf at -40 °C needs 0.86 V and ss at -40 °C 0.87 V, at schematic level and on the extracted cell alike, so the worst point is ss and cold, not sf. The rows of the sign-off run are pending.
 
 Findings of the review of lsup_x1
 ---------------------------------
@@ -131,3 +131,26 @@ Findings of the review of lsup_x1
      - high
      - The abstract is written with Magic's ``lef write -pinonly`` from pin labels that cover Metal1 alone, so A and Y are Metal1 rectangles with a Via1 landing on a 0.48 um track, VDDH is its Metal3 bars, and the rest is OBS.
      - The layout unit tests read the built abstract (pin layers, one shape a pin, a landing on a track, Metal2 and poly only in OBS), and signoff's lef check passes. A one-off OpenROAD probe, not kept, placed two lsup_x1 (R0 and MX) among the platform's tracks and routed A and Y to die pins with no detailed-routing violation. The demo block is the lasting cover.
+
+Findings of the review of the contention study
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The study's cell netlist was a hand copy of the schematic whose default sizes were the first estimate without keepers and whose subcircuit had the cell's own name. A unit test tied only five devices' sizes to the device table, so a copy that drifted from the schematic could go unseen.
+     - medium
+     - The copy is studies/contention/lsup_study.spice with the subcircuit lsup_study, and its defaults are the drawn sizes. The study's candidate drawn takes the defaults, and the other candidates start from the first estimate named in the candidate list.
+     - The study cases of tests/unit/schematic.test netlist the schematic with xschem and compare every device line of the copy (model, terminals, W, L, fingers and multiplier), both as the study runs the drawn candidate and from the defaults alone. Copies with one width, length, finger count, model or terminal changed, a device added or removed, and the ports reordered each fail, and so do a garbled size and a missing netlist.
+   * - S2
+     - The study drivers wrote under fixed folders in /tmp, so two runs of the same driver deleted each other's decks.
+     - low
+     - Each run of a driver makes its own folder, build/contention/DRIVER-PID, and its workers run inside it.
+     - The case drivers-apart of tests/unit/contention.test starts two runs of hold.tcl at once on a stand-in ngspice and finds two folders, each with its own decks and a full report. It fails when both runs are given the same folder.

@@ -30,14 +30,14 @@ The sweep, the static cross-check and the standby probe are schematic-level. The
 Sweep
 ~~~~~
 
-``benches/contention/sweep.tcl`` fills the deck template ``convert.cir`` for each candidate, corner, temperature and VDD, runs ngspice in batch, and bisects for the lowest VDD that converts. The cell netlist used by the study is ``benches/contention/lsup_x1.spice``, whose core sizes and keepers are subcircuit parameters. The kit's sg13g2_LevelUp is taken from the kit's IO library netlist, included unchanged, and runs in the same sweep as the candidate ``kit``.
+``studies/contention/sweep.tcl`` fills the deck template ``convert.cir`` for each candidate, corner, temperature and VDD, runs ngspice in batch, and bisects for the lowest VDD that converts. The study's cell is the subcircuit lsup_study in ``studies/contention/lsup_study.spice``, whose core sizes and keepers are parameters with the drawn sizes as defaults. The study cases of ``tests/unit/schematic.test`` compare each of its device lines (model, terminals, W, L and fingers) with the netlist that xschem writes from the schematic of lsup_x1, both as the candidate drawn runs it and from the defaults alone. The kit's sg13g2_LevelUp is taken from the kit's IO library netlist, included unchanged, and runs in the same sweep as the candidate ``kit``.
 
 - Process corners tt, ss, sf, fs and ff for both the sg13_lv and sg13_hv models, at -40 °C and 125 °C.
 - VDDH is 3.6 V and each copy of the cell drives 45 fF.
 - VDD is bisected on a 10 mV grid from 0.30 V to 1.32 V. The top point is tried first, and the bottom only when every point above it converted. The result is the lowest grid point that converts, with the point 10 mV below it failing. A corner that fails at 1.32 V is reported as >1.32 and one that converts at 0.30 V as <=0.30.
 - The worst figure of a candidate is the highest lowest VDD over its ten corner and temperature points.
 - The delay and the VDDH charge per cycle are measured at tt, VDD 1.2 V, VDDH 3.3 V and 25 °C into 45 fF, from 50% of A to 50% of Y, with 20 ps input edges (``delay.cir``).
-- The transient's largest step is 0.1 ns. Rerunning ss at -40 °C with a 0.02 ns step (``-tstep 0.02``) gave the same lowest VDD for every candidate tried.
+- The transient's largest step is 0.1 ns. Rerunning ss at -40 °C with a 0.02 ns step (``-corners ss -temps -40 -tstep 0.02``, at commit 975a153) gave the same lowest VDD for every candidate.
 
 Definition of converting
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -53,17 +53,19 @@ So each copy makes both a rising and a falling flip, and between them the two co
 Runs and failures
 ~~~~~~~~~~~~~~~~~
 
-Runs are spread over at most 3 workers with one ngspice thread each. Each worker has its own run folder under ``/tmp/contention`` with a copy of the kit's ``.spiceinit`` that sets ``num_threads=1``. Every deck ends with ``RESULT name value`` lines. The sweep stops with an error naming the deck when ngspice exits non-zero, prints an error line, leaves a reading missing, empty or duplicated, or prints a reading that is not a plain decimal number. It never substitutes a value. The total run count is bounded before the sweep starts (9 runs per search and one per delay deck) and is printed at the end with the seconds per run.
+Runs are spread over at most 3 workers with one ngspice thread each. Each run of a driver makes its own folder, ``build/contention/DRIVER-PID``, and each worker has a folder inside it with a copy of the kit's ``.spiceinit`` that sets ``num_threads=1``. Two drivers started at once therefore never share a folder. Every deck ends with ``RESULT name value`` lines. The sweep stops with an error naming the deck when ngspice exits non-zero, prints an error line, leaves a reading missing, empty or duplicated, or prints a reading that is not a plain decimal number. It never substitutes a value. The total run count is bounded before the sweep starts (9 runs per search and one per delay deck) and is printed at the end with the seconds per run.
 
-The whole sweep, 10 candidates at 10 points, made 786 runs of at most 910 in 215 s on 3 workers, 0.81 s per run.
+The whole sweep, 10 candidates at 10 points, made 786 runs of at most 910 in 199 s on 3 workers, 0.74 s per run.
 
 Results
 -------
 
+Every table of this section and of the sections Extracted cell and Standby comes from runs of the named commands at commit 975a153, on 3 workers of an 8-core machine. They repeat, figure for figure, the tables of the runs made before the study moved to studies/contention.
+
 Candidates
 ~~~~~~~~~~
 
-The names give the pull-down width, the load length and the keeper length. Every pull-down but drawn's is made of 1.0 um fingers at L 0.45 um, every load is 0.3 um wide, and every keeper is 0.3 um wide. The input inverter (1.12/0.13 um and 0.74/0.13 um) is the same in every candidate, and so is the output inverter (PMOS 2.0/0.5 um in two fingers, NMOS 1.0/0.6 um) in every candidate but drawn.
+The names give the pull-down width, the load length and the keeper length. Every candidate but drawn starts from the plan's first estimate, which the candidate list names. Every pull-down but drawn's is made of 1.0 um fingers at L 0.45 um, every load is 0.3 um wide, and every keeper is 0.3 um wide. The input inverter (1.12/0.13 um and 0.74/0.13 um) is the same in every candidate, and so is the output inverter (PMOS 2.0/0.5 um in two fingers, NMOS 1.0/0.6 um) in every candidate but drawn.
 
 ==========  ==============  ==========  ============
 Candidate   MN1, MN2 w/ng   MP1, MP2 l  MK1, MK2 w/l
@@ -85,7 +87,7 @@ n4_p05 is the plan's starting point. drawn is lsup_x1 as it is drawn, with 2.0 u
 Lowest VDD that converts
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Made by ``tclsh benches/contention/sweep.tcl``. Voltages are in V. The delay and charge columns are at tt, 1.2 V, 3.3 V and 25 °C into 45 fF.
+Made by ``tclsh studies/contention/sweep.tcl``. Voltages are in V. The delay and charge columns are at tt, 1.2 V, 3.3 V and 25 °C into 45 fF.
 
 ==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====  ========  =======  =======  ====
 candidate   tt/-40  tt/125  ss/-40  ss/125  sf/-40  sf/125  fs/-40  fs/125  ff/-40  ff/125  worst  worst at  rise ns  fall ns  Q fC
@@ -113,7 +115,7 @@ The limit is a lowest VDD of at most 0.90 V at every corner, with a stretch goal
 Window
 ~~~~~~
 
-The lowest VDD at ss and -40 °C for three read windows. Made by ``tclsh benches/contention/sweep.tcl -only "n4_p05 n6_p07 n6_p07_k06 kit" -corners ss -temps -40 -window W`` with W = 5, 20 and 100.
+The lowest VDD at ss and -40 °C for three read windows. Made by ``tclsh studies/contention/sweep.tcl -only "n4_p05 n6_p07 n6_p07_k06 kit" -corners ss -temps -40 -window W`` with W = 5, 20 and 100.
 
 ==========  ====  =====  ======
 Candidate   5 ns  20 ns  100 ns
@@ -129,7 +131,7 @@ Without keepers the figure is a speed limit and falls as the window grows. With 
 Static cross-check
 ~~~~~~~~~~~~~~~~~~
 
-``tclsh benches/contention/hold.tcl`` holds A at VDD, seeds the state with Y low and sweeps VDD upward in 1 mV steps at DC, each point starting from the last. It reports the VDD at which the seeded state vanishes and Y rises through VDDH/2. For the keeper candidates this is the same static barrier that the transient bisection finds, and it lands within the 10 mV grid step of the sweep.
+``tclsh studies/contention/hold.tcl`` holds A at VDD, seeds the state with Y low and sweeps VDD upward in 1 mV steps at DC, each point starting from the last. It reports the VDD at which the seeded state vanishes and Y rises through VDDH/2. For the keeper candidates this is the same static barrier that the transient bisection finds, and it lands within the 10 mV grid step of the sweep.
 
 ==========  ======  ======  ===========
 Candidate   Corner  DC (V)  Sweep (V)
@@ -177,7 +179,7 @@ The kit's model subcircuits take w, l and ng, with w the total width over all fi
 Extracted cell
 --------------
 
-``tclsh benches/contention/extracted.tcl`` runs the drawn cell from the netlist that ``signoff extract signoff/crossing.toml lsup_x1`` writes, beside the kit's sg13g2_LevelUp extracted in the same way from the kit's own layout by ``signoff extract benches/contention/kit_reference.toml sg13g2_LevelUp``. Both netlists carry Magic's wiring capacitance and no wire resistance. The driver checks each netlist's subcircuit, its ports and the latch nodes that it seeds before any run.
+``tclsh studies/contention/extracted.tcl`` runs the drawn cell from the netlist that ``signoff extract signoff/crossing.toml lsup_x1`` writes, beside the kit's sg13g2_LevelUp extracted in the same way from the kit's own layout by ``signoff extract studies/contention/kit_reference.toml sg13g2_LevelUp``. Both netlists carry Magic's wiring capacitance and no wire resistance. The driver checks each netlist's subcircuit, its ports and the latch nodes that it seeds before any run.
 
 - Swing and delay: one deck per point holds both cells on one input A with 20 ps edges, each cell on its own load and seeded in the state of A low. Y is read 5 ns after each edge of A as a share of VDDH, against the swing row of the specification (at least 0.99 and at most 0.01). The delay runs from 50% of VDD on A to 50% of VDDH on Y.
 - The points are tt at 1.20 V and ss, sf and fs at 1.08 V, each at -40, 25 and 125 °C with VDDH at 3.0 and 3.6 V, and tt at 25 °C with 3.3 V. Each point runs into 10, 45 and 90 fF.
@@ -186,7 +188,7 @@ Extracted cell
 Results
 ~~~~~~~
 
-The figures below were made by ``tclsh benches/contention/extracted.tcl`` on the cell as now drawn, 228 runs of at most 255 in 121 s on 3 workers. The cell as first drawn, with the output inverter at half this size and 0.7 um loads, is shown beside it from the same driver on the netlist that ``signoff extract`` wrote from its layout at commit dfe6ece.
+The figures below were made by ``tclsh studies/contention/extracted.tcl`` on the cell as now drawn, 228 runs of at most 255 in 116 s on 3 workers. The cell as first drawn, with the output inverter at half this size and 0.7 um loads, is shown beside it from the same driver on the netlist that ``signoff extract`` wrote from its layout at commit dfe6ece.
 
 ==================================================  ==============  =============  ==============
 Figure                                              lsup_x1 first   lsup_x1 now    sg13g2_LevelUp
@@ -217,7 +219,7 @@ Standby
 Probe
 ~~~~~
 
-``benches/contention/standby.tcl`` holds the drawn cell in each state at nominal supplies, then ramps VDD from 1.2 V to 0 V between 100 ns and 200 ns, with A following VDD (``standby.cir``). A long transient reads N1 and the current drawn from VDDH at 1 us, 100 us, 1 ms and 10 ms. The same deck also solves the operating point with VDD at 0 V, seeded with the held state, to give the settled values. It runs with the keepers removed and with the chosen keepers.
+``studies/contention/standby.tcl`` holds the drawn cell in each state at nominal supplies, then ramps VDD from 1.2 V to 0 V between 100 ns and 200 ns, with A following VDD (``standby.cir``). A long transient reads N1 and the current drawn from VDDH at 1 us, 100 us, 1 ms and 10 ms. The same deck also solves the operating point with VDD at 0 V, seeded with the held state, to give the settled values. It runs with the keepers removed and with the chosen keepers.
 
 - A high before power-down leaves N1 low, N2 high and Y high. This is the state in which N1 floats.
 - A low before power-down leaves N1 high, N2 low and Y low.
@@ -228,7 +230,7 @@ The limit is 1 nA from VDDH at tt and 25 °C after settling, judged on the large
 Readings
 ~~~~~~~~
 
-Made by ``tclsh benches/contention/standby.tcl``. Voltages are in V.
+Made by ``tclsh studies/contention/standby.tcl``. Voltages are in V.
 
 ======  ====  =======  ====  ======  ========  ======  =======  =====  ========  =======  =======  =======  =======  ======  =====
 corner  temp  keeper   A     N1@1us  N1@100us  N1@1ms  N1@10ms  N1@op  I@1us     I@100us  I@1ms    I@10ms   I@op     Y@10ms  limit
@@ -254,15 +256,15 @@ sf      125   0.3/1.0  low   3.300   3.300     3.300   3.300    3.300  292 pA   
 The readings at 1 us still carry the discharge of the ramp, which is why some are negative.
 
 - With the keepers and A high, N1 is the low node and stays at 0.000 V at every point from 1 us on. With A low, N1 stays at VDDH and the low node is N2, which the probe does not read. The current is within 10% of its settled value by 100 us. At tt and 25 °C the cell draws 0.83 pA with A high and 1.24 pA with A low, far inside 1 nA.
-- Without the keepers, N1 floats up slowly at 25 °C and is still rising at 10 ms. At sf and 25 °C it settles at 0.80 V, which half opens the output NMOS and draws 8.2 uA. At tt and 25 °C our 6 um pull-down leaks enough to hold N1 at 20 mV. A narrower pull-down floats higher. The plan's 4 um core without keepers settles at 0.12 V at tt and at 1.76 V and 67 uA at sf, both at 25 °C (``tclsh benches/contention/standby.tcl -candidate n4_p05 -points "tt 25 sf 25"``).
-- Rerunning to 3 s (``tclsh benches/contention/standby.tcl -candidate n6_p07_k06 -points "tt 25 sf 25" -last 3``) on n6_p07_k06, the first choice of keeper, not on drawn, reached the settled values of that candidate's table at both points, so the seeded operating point is the state the transient ends in. That rerun was made before drawn's output inverter grew and was not repeated.
+- Without the keepers, N1 floats up slowly at 25 °C and is still rising at 10 ms. At sf and 25 °C it settles at 0.80 V, which half opens the output NMOS and draws 8.2 uA. At tt and 25 °C our 6 um pull-down leaks enough to hold N1 at 20 mV. A narrower pull-down floats higher. The plan's 4 um core without keepers settles at 0.12 V at tt and at 1.76 V and 67 uA at sf, both at 25 °C (``tclsh studies/contention/standby.tcl -candidate n4_p05 -points "tt 25 sf 25"``).
+- Rerunning to 3 s (``tclsh studies/contention/standby.tcl -points "tt 25 sf 25" -last 3``) reached the settled values of the table at both points, with and without keepers, so the seeded operating point is the state the transient ends in. Without keepers at sf and 25 °C, N1 has reached 0.802 V and the current 8.23 uA by 3 s, and Y has sagged to 3.275 V.
 - At 125 °C the current is set by the other off devices, not by N1. The keepers leave it within 0.01 nA of the figure without them, both at ff (1.13 to 1.29 nA) and at sf.
 - With A low the far node N2 floats instead. It only drives MP1's gate further on, so N1 and Y stay put with or without keepers.
 
 Keeper choice
 ~~~~~~~~~~~~~
 
-0.3/0.6 um is the smallest keeper allowed. 0.3 um is the lower end of the sg13_hv model's width range and 0.6 um the shortest L with VDDH on an hv NMOS gate. It holds the low node at 0.000 V at every point probed (``tclsh benches/contention/standby.tcl -candidate n6_p07_k06``), and so does the drawn 0.3/1.0 um keeper in the table above. A longer keeper holds the same and wins back part of the contention margin that the keeper costs, against more fall delay and charge. We draw 1.0 um, which costs no area in the cell.
+0.3/0.6 um is the smallest keeper allowed. 0.3 um is the lower end of the sg13_hv model's width range and 0.6 um the shortest L with VDDH on an hv NMOS gate. It holds the low node at 0.000 V at every point probed (``tclsh studies/contention/standby.tcl -candidate n6_p07_k06``), and so does the drawn 0.3/1.0 um keeper in the table above. A longer keeper holds the same and wins back part of the contention margin that the keeper costs, against more fall delay and charge. We draw 1.0 um, which costs no area in the cell.
 
 Running the study
 -----------------
@@ -270,12 +272,12 @@ Running the study
 =============================================  ==============================  ================
 Command                                        Runs                            Time on 3 cores
 =============================================  ==============================  ================
-``tclsh benches/contention/sweep.tcl``         786 of at most 910              215 s
-``tclsh benches/contention/hold.tcl``          20                              5 s
-``tclsh benches/contention/standby.tcl``       16                              3 s
-``tclsh benches/contention/extracted.tcl``     228 of at most 255              121 s
-``tclsh tests/unit/contention.test``           no simulation                   under 1 s
-``tclsh tests/unit/extracted.test``            no simulation                   under 1 s
+``tclsh studies/contention/sweep.tcl``         786 of at most 910              199 s
+``tclsh studies/contention/hold.tcl``          20                              4 s
+``tclsh studies/contention/standby.tcl``       16                              3 s
+``tclsh studies/contention/extracted.tcl``     228 of at most 255              116 s
+``tclsh tests/unit/contention.test``           no simulation                   1 s
+``tclsh tests/unit/extracted.test``            no simulation                   3 s
 =============================================  ==============================  ================
 
-The drivers need ``PDK_ROOT`` set and ngspice on the path. sweep.tcl, hold.tcl and standby.tcl write only under ``/tmp/contention``, and extracted.tcl under ``build/contention/extracted``. extracted.tcl needs both extracted netlists first, from ``make extracted`` and ``signoff extract benches/contention/kit_reference.toml sg13g2_LevelUp``. ``-out FILE`` writes the sweep's table as CSV, ``-only``, ``-corners`` and ``-temps`` narrow it, and ``-candidates FILE`` reads another list in the form of ``benches/contention/candidates.tcl``. The unit tests replace ngspice with a stand-in script and read kept ngspice output from ``tests/cases/contention``.
+The drivers need ``PDK_ROOT`` set and ngspice on the path. Each driver writes only in its own run folder under ``build/contention``, or under ``DIR/contention`` with ``-build DIR``, and prints the folder's name first. extracted.tcl needs both extracted netlists first, from ``make extracted`` and ``signoff extract studies/contention/kit_reference.toml sg13g2_LevelUp``. ``-out FILE`` writes the sweep's table as CSV, ``-only``, ``-corners`` and ``-temps`` narrow it, and ``-candidates FILE`` reads another list in the form of ``studies/contention/candidates.tcl``. The unit tests replace ngspice with a stand-in script and read kept ngspice output from ``tests/cases/contention``.

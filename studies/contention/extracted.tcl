@@ -211,7 +211,4 @@ if {$contention_part} {
     puts ""
 }
 
-dict with counts {
-    puts [format "runs %d of at most %d on %d workers, %.1f s wall, %.2f s per run" \
-        $runs $bound ${-jobs} $wall [expr {$busy / $runs}]]
-}
+puts [contention::run_summary $counts ${-jobs}]

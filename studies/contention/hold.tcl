@@ -30,10 +30,7 @@ if {[llength $tasks] == 0} {
 }
 
 # RUN
-set root [contention::run_folder ${-build} hold]
-puts "run folder $root"
-set folders [contention::prepare_workers $root ${-jobs}]
-if {[catch {contention::run_pool $tasks $folders [llength $tasks]} counts]} {
+if {[catch {contention::run_in_folder hold ${-build} ${-jobs} $tasks [llength $tasks]} counts]} {
     puts stderr "hold check stopped: $counts"
     exit 1
 }
@@ -48,7 +45,4 @@ puts "VDD (V) at which the state with Y low vanishes with A high, VDDH ${-vddh} 
 puts ""
 puts [contention::table {candidate corner flip} $table]
 puts ""
-dict with counts {
-    puts [format "runs %d of at most %d on %d workers, %.1f s wall, %.2f s per run" \
-        $runs $bound ${-jobs} $wall [expr {$busy / $runs}]]
-}
+puts [contention::run_summary $counts ${-jobs}]

@@ -718,6 +718,19 @@ proc contention::run_folder {build driver} {
     return $folder
 }
 
+proc contention::run_in_folder {driver build jobs tasks bound} {
+    set root [run_folder $build $driver]
+    puts "run folder $root"
+    return [run_pool $tasks [prepare_workers $root $jobs] $bound]
+}
+
+proc contention::run_summary {counts jobs} {
+    dict with counts {
+        return [format "runs %d of at most %d on %d workers, %.1f s wall, %.2f s per run" \
+            $runs $bound $jobs $wall [expr {$busy / $runs}]]
+    }
+}
+
 proc contention::prepare_workers {root count} {
     variable max_workers
     if {$count < 1 || $count > $max_workers} {

@@ -45,10 +45,7 @@ foreach {corner temp} ${-points} {
 }
 
 # RUN
-set root [contention::run_folder ${-build} standby]
-puts "run folder $root"
-set folders [contention::prepare_workers $root ${-jobs}]
-if {[catch {contention::run_pool $tasks $folders [llength $tasks]} counts]} {
+if {[catch {contention::run_in_folder standby ${-build} ${-jobs} $tasks [llength $tasks]} counts]} {
     puts stderr "standby probe stopped: $counts"
     exit 1
 }
@@ -103,7 +100,4 @@ puts ""
 if {${-out} ne ""} {
     contention::write_file ${-out} "[contention::table $header $table]\n"
 }
-dict with counts {
-    puts [format "runs %d of at most %d on %d workers, %.1f s wall, %.2f s per run" \
-        $runs $bound ${-jobs} $wall [expr {$busy / $runs}]]
-}
+puts [contention::run_summary $counts ${-jobs}]

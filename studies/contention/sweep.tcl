@@ -46,10 +46,7 @@ foreach candidate $candidates {
 set bound [expr {[llength $searches] * [contention::bisect_bound ${-lo} ${-hi} ${-step}] + [llength $delays]}]
 
 # RUN
-set root [contention::run_folder ${-build} sweep]
-puts "run folder $root"
-set folders [contention::prepare_workers $root ${-jobs}]
-if {[catch {contention::run_pool [concat $delays $searches] $folders $bound} counts]} {
+if {[catch {contention::run_in_folder sweep ${-build} ${-jobs} [concat $delays $searches] $bound} counts]} {
     puts stderr "contention sweep stopped: $counts"
     exit 1
 }
@@ -91,7 +88,4 @@ if {${-out} ne ""} {
     contention::write_file ${-out} "[join $lines \n]\n"
 }
 
-dict with counts {
-    puts [format "runs %d of at most %d on %d workers, %.1f s wall, %.2f s per run" \
-        $runs $bound ${-jobs} $wall [expr {$busy / $runs}]]
-}
+puts [contention::run_summary $counts ${-jobs}]

@@ -17,6 +17,8 @@ Cells still to come are listed in signoff/pending. The specification is doc/spec
 
 `make views` copies the built LEF files over the committed ones in lef/, after a layout change.
 
+studies/ holds the design studies, whose drivers run ngspice outside `make check` and write only under build/. Their reports are in doc/studies/.
+
 ## Adding a cell
 
 A new cell is added in these places:
