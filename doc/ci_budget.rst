@@ -6,7 +6,7 @@ CI must end within 60 minutes on a machine that may have only 2 cores. We keep t
 Measured steps
 --------------
 
-The figures below come from one run of each step in a fresh clone at commit 95d713d, pinned to 2 cores with ``taskset -c 0,1`` on an 8-core machine, with an empty HOME. The package step was timed on its own on the same machine, where the packages were already installed.
+The figures below come from one run of each step in a fresh clone at commit bf03579, pinned to 2 cores with ``taskset -c 0,1`` on an 8-core machine, with an empty HOME. The package step was timed on its own on the same machine, where the packages were already installed.
 
 .. list-table::
    :header-rows: 1
@@ -18,25 +18,25 @@ The figures below come from one run of each step in a fresh clone at commit 95d7
    * - Packages
      - ``apt-get update`` and ``apt-get install`` in .ci/run
      - tcl, tcllib, make, patch
-     - 4
+     - 6
    * - Views
      - ``make all``
      - 1 xschem netlist, 1 Magic layout, 1 ``signoff extract``
      - 3
    * - Unit tests
      - ``tclsh tests/run.tcl``
-     - 148 tcltest cases in 5 files, with 17 small test layouts, 6 Magic runs and no ngspice run
-     - 19
+     - 169 tcltest cases in 5 files, with 17 small test layouts, 6 Magic runs, 3 xschem runs and a stand-in for ngspice
+     - 18
    * - Sign-off
      - ``signoff run signoff/crossing.toml``
      - DRC of 1 cell and of the abutment array, LVS and extraction of 1 cell, 2 runs of the well-spacing bench, 2 planted faults
-     - 49
+     - 54
    * - Total
      -
      -
-     - 75
+     - 81
 
-Within the sign-off run the kit's DRC of lsup_x1 took 29 s and the abutment array 44 s, side by side, and the two faults 3 s together. ``bash .ci/run`` in the same fresh clone before these steps, pinned to the same 2 cores, spent 71 s in ``make check``.
+Within the sign-off run the kit's DRC of lsup_x1 took 35 s and the abutment array 49 s, side by side, and the two faults 3 s together. ``bash .ci/run`` in the same fresh clone before these steps, pinned to the same 2 cores, spent 67 s in ``make check``.
 
 Runs to come
 ------------
