@@ -148,7 +148,7 @@ Findings of the review of the contention study
      - The study's cell netlist was a hand copy of the schematic whose default sizes were the first estimate without keepers and whose subcircuit had the cell's own name. A unit test tied only five devices' sizes to the device table, so a copy that drifted from the schematic could go unseen.
      - medium
      - The copy is studies/contention/lsup_study.spice with the subcircuit lsup_study, and its defaults are the drawn sizes. The study's candidate drawn takes the defaults, and the other candidates start from the first estimate named in the candidate list.
-     - The study cases of tests/unit/schematic.test netlist the schematic with xschem and compare every device line of the copy (model, terminals, W, L, fingers and multiplier), both as the study runs the drawn candidate and from the defaults alone. Copies with one width, length, finger count, model or terminal changed, a device added or removed, and the ports reordered each fail, and so do a garbled size and a missing netlist.
+     - The study cases of tests/unit/schematic.test resolve the copy's parameters and run every device line (model, terminals, W, L, fingers and multiplier) through the check that holds the schematic's xschem netlist to lsup_x1's device table, both as the study runs the drawn candidate and from the defaults alone. Copies with one width, length, finger count, model, terminal or multiplier changed, a device added or removed, and the ports reordered each fail, and so do a garbled size and a missing netlist.
    * - S2
      - The study drivers wrote under fixed folders in /tmp, so two runs of the same driver deleted each other's decks.
      - low

@@ -30,7 +30,7 @@ The sweep, the static cross-check and the standby probe are schematic-level. The
 Sweep
 ~~~~~
 
-``studies/contention/sweep.tcl`` fills the deck template ``convert.cir`` for each candidate, corner, temperature and VDD, runs ngspice in batch, and bisects for the lowest VDD that converts. The study's cell is the subcircuit lsup_study in ``studies/contention/lsup_study.spice``, whose core sizes and keepers are parameters with the drawn sizes as defaults. The study cases of ``tests/unit/schematic.test`` compare each of its device lines (model, terminals, W, L and fingers) with the netlist that xschem writes from the schematic of lsup_x1, both as the candidate drawn runs it and from the defaults alone. The kit's sg13g2_LevelUp is taken from the kit's IO library netlist, included unchanged, and runs in the same sweep as the candidate ``kit``.
+``studies/contention/sweep.tcl`` fills the deck template ``convert.cir`` for each candidate, corner, temperature and VDD, runs ngspice in batch, and bisects for the lowest VDD that converts. The study's cell is the subcircuit lsup_study in ``studies/contention/lsup_study.spice``, whose core sizes and keepers are parameters with the drawn sizes as defaults. The study cases of ``tests/unit/schematic.test`` check each of its device lines (model, terminals, W, L, fingers and multiplier) against lsup_x1's device table with the same check that holds the netlist xschem writes from the schematic to that table, both as the candidate drawn runs it and from the defaults alone. The kit's sg13g2_LevelUp is taken from the kit's IO library netlist, included unchanged, and runs in the same sweep as the candidate ``kit``.
 
 - Process corners tt, ss, sf, fs and ff for both the sg13_lv and sg13_hv models, at -40 °C and 125 °C.
 - VDDH is 3.6 V and each copy of the cell drives 45 fF.

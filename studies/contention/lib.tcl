@@ -148,21 +148,6 @@ proc contention::logical_lines {text} {
     return $lines
 }
 
-# A size in um, from a number with a u suffix or a bare number in metres
-proc contention::microns {text} {
-    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([uU]?)$} $text -> number suffix]} {
-        error "size '$text' is not a plain number in um or m"
-    }
-    return [expr {$suffix eq "" ? $number * 1e6 : double($number)}]
-}
-
-proc contention::count {text} {
-    if {![regexp {^[0-9]+$} $text] || $text == 0} {
-        error "count '$text' is not a whole number above 0"
-    }
-    return [scan $text %d]
-}
-
 # Key=value words after an instance's or a header's positional words
 proc contention::assignments {words where} {
     set values [dict create]
@@ -187,14 +172,14 @@ proc contention::instance_overrides {line} {
     return [assignments [lrange $words $first end] "instance line"]
 }
 
-# The devices of one subcircuit as rows of instance, model, drain, gate,
-# source, bulk, w and l in um, ng and m. {name} values and .if (name == value)
-# blocks are resolved against the header's defaults with the overrides on top.
-proc contention::device_rows {text cell {overrides {}}} {
+# One subcircuit as plain SPICE, with its {name} values and .if (name == value)
+# blocks resolved against the header's defaults and the overrides on top, so
+# that the schematic's netlist check can read it
+proc contention::resolved_netlist {text cell {overrides {}}} {
     set state outside
     set skipping 0
     set open_if 0
-    set rows {}
+    set lines {}
     foreach line [logical_lines $text] {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
@@ -211,7 +196,6 @@ proc contention::device_rows {text cell {overrides {}}} {
                 if {$first < 0} {
                     set first [llength $words]
                 }
-                set ports [string tolower [lrange $words 2 [expr {$first - 1}]]]
                 set parameters [assignments [lrange $words $first end] ".subckt $cell"]
                 dict for {key value} $overrides {
                     if {![dict exists $parameters [string tolower $key]]} {
@@ -219,16 +203,18 @@ proc contention::device_rows {text cell {overrides {}}} {
                     }
                     dict set parameters [string tolower $key] $value
                 }
+                lappend lines [join [lrange $words 0 [expr {$first - 1}]]]
                 set state inside
             }
             continue
         }
 
-        switch -glob -- $keyword {
+        switch -- $keyword {
             .ends {
                 if {$open_if} {
                     error ".subckt $cell ends inside an .if block"
                 }
+                lappend lines .ends
                 set state done
             }
             .if {
@@ -252,14 +238,22 @@ proc contention::device_rows {text cell {overrides {}}} {
                 set open_if 0
                 set skipping 0
             }
-            x* {
+            default {
                 if {$skipping} {
                     continue
                 }
-                lappend rows [device_row $words $parameters $cell]
-            }
-            default {
-                error ".subckt $cell: unread line '$line'"
+                set resolved {}
+                foreach word $words {
+                    if {[regexp {^([A-Za-z_]+)=\{([A-Za-z_][A-Za-z0-9_]*)\}$} $word -> key parameter]} {
+                        set parameter [string tolower $parameter]
+                        if {![dict exists $parameters $parameter]} {
+                            error ".subckt $cell: $key takes unknown parameter $parameter"
+                        }
+                        set word $key=[dict get $parameters $parameter]
+                    }
+                    lappend resolved $word
+                }
+                lappend lines [join $resolved]
             }
         }
     }
@@ -267,88 +261,21 @@ proc contention::device_rows {text cell {overrides {}}} {
         outside { error "netlist holds no .subckt $cell" }
         inside { error ".subckt $cell has no .ends" }
     }
-    return [dict create ports $ports rows $rows]
+    return "[join $lines \n]\n"
 }
 
-proc contention::device_row {words parameters cell} {
-    set name [string tolower [lindex $words 0]]
-    if {[llength $words] < 6 || [string first = [join [lrange $words 0 5]]] >= 0} {
-        error ".subckt $cell: $name does not have four terminals and a model"
-    }
-    set values [assignments [lrange $words 6 end] "$cell $name"]
-    foreach key [dict keys $values] {
-        if {$key ni {w l ng m}} {
-            error "$cell $name: unknown device parameter $key"
-        }
-        set value [dict get $values $key]
-        if {[regexp {^\{([A-Za-z_][A-Za-z0-9_]*)\}$} $value -> parameter]} {
-            set parameter [string tolower $parameter]
-            if {![dict exists $parameters $parameter]} {
-                error "$cell $name: $key takes unknown parameter $parameter"
-            }
-            dict set values $key [dict get $parameters $parameter]
-        }
-    }
-    foreach key {w l ng} {
-        if {![dict exists $values $key]} {
-            error "$cell $name: no $key"
-        }
-    }
-    if {![dict exists $values m]} {
-        dict set values m 1
-    }
-    return [list $name [string tolower [lindex $words 5]] {*}[string tolower [lrange $words 1 4]] \
-        [microns [dict get $values w]] [microns [dict get $values l]] \
-        [count [dict get $values ng]] [count [dict get $values m]]]
-}
-
-proc contention::device_differences {study schematic} {
-    set differences {}
-    if {[dict get $study ports] ne [dict get $schematic ports]} {
-        lappend differences "ports [dict get $study ports] against [dict get $schematic ports]"
-    }
-    foreach side {study schematic} {
-        set devices($side) [dict create]
-        foreach row [dict get [set $side] rows] {
-            set name [lindex $row 0]
-            if {[dict exists $devices($side) $name]} {
-                error "the $side netlist has $name twice"
-            }
-            dict set devices($side) $name [lrange $row 1 end]
-        }
-    }
-    set fields {model drain gate source bulk w l ng m}
-    dict for {name row} $devices(schematic) {
-        if {![dict exists $devices(study) $name]} {
-            lappend differences "$name missing"
-            continue
-        }
-        foreach field $fields ours [dict get $devices(study) $name] theirs $row {
-            if {$field in {w l} ? abs($ours - $theirs) > 1e-6 : $ours ne $theirs} {
-                lappend differences "$name $field $ours against $theirs"
-            }
-        }
-    }
-    foreach name [dict keys $devices(study)] {
-        if {![dict exists $devices(schematic) $name]} {
-            lappend differences "$name extra"
-        }
-    }
-    return $differences
-}
-
-# How a candidate as the study runs it differs from the schematic's netlist
-proc contention::study_differences {study_path schematic_path schematic_cell candidate} {
+# A candidate's cell as the study runs it
+proc contention::study_subcircuit {candidate {path ""}} {
+    variable here
+    variable study_netlist
     variable study_cell
-    foreach path [list $study_path $schematic_path] {
-        if {![file isfile $path]} {
-            error "netlist $path not found"
-        }
+    if {$path eq ""} {
+        set path [file join $here $study_netlist]
     }
-    set study [device_rows [read_file $study_path] $study_cell \
-        [instance_overrides [instance $candidate 0]]]
-    set schematic [device_rows [read_file $schematic_path] $schematic_cell]
-    return [device_differences $study $schematic]
+    if {![file isfile $path]} {
+        error "netlist $path not found"
+    }
+    return [resolved_netlist [read_file $path] $study_cell [instance_overrides [instance $candidate 0]]]
 }
 
 # Latch nodes seen from Y: the first one is the output inverter's input.

@@ -380,13 +380,11 @@ test schematic-3.4 {a missing device table fails} -body {
     catch {read_devices [file join $scratch no_such_table.txt]}
 } -result 1
 
-# STUDY NETLIST AGAINST THE SCHEMATIC
+# STUDY NETLIST AGAINST THE DEVICE TABLE
+# schematic-1.1 ties the device table to the schematic's netlist, so a study
+# netlist that meets the table has the schematic's devices.
 source [file join $root studies contention lib.tcl]
 set study [file join $root studies contention lsup_study.spice]
-set schematic_file [file join $scratch schematic.spice]
-set channel [open $schematic_file w]
-puts -nonewline $channel $good
-close $channel
 foreach candidate [source [file join $root studies contention candidates.tcl]] {
     set candidates([dict get $candidate name]) $candidate
 }
@@ -402,24 +400,25 @@ proc study_copy {name pattern replacement} {
     return $path
 }
 
-proc against_schematic {path {candidate drawn}} {
+proc study_problems {text} {
     good_netlist
-    contention::study_differences $path $::schematic_file $::cell $::candidates($candidate)
+    netlist_problems $text lsup_study $::ports $::devices
 }
 
-proc defaults_against_schematic {path} {
-    good_netlist
-    contention::device_differences \
-        [contention::device_rows [contention::read_file $path] lsup_study] \
-        [contention::device_rows [contention::read_file $::schematic_file] $::cell]
+proc as_run {path {candidate drawn}} {
+    study_problems [contention::study_subcircuit $::candidates($candidate) $path]
+}
+
+proc by_default {path} {
+    study_problems [contention::resolved_netlist [contention::read_file $path] lsup_study]
 }
 
 test study-1.1 {the drawn candidate as the study runs it has the schematic's devices} -body {
-    against_schematic $study
+    as_run $study
 } -result {}
 
 test study-1.2 {the study netlist's defaults are the schematic's devices} -body {
-    defaults_against_schematic $study
+    by_default $study
 } -result {}
 
 test study-1.3 {the study's subcircuit does not take the cell's name} -body {
@@ -428,82 +427,80 @@ test study-1.3 {the study's subcircuit does not take the cell's name} -body {
 } -result {1 0}
 
 test study-1.4 {a first-estimate candidate differs where its sizes do} -body {
-    against_schematic $study n6_p07
-} -result {{xmp1 l 0.7 against 0.6} {xmn1 ng 6 against 3} {xmk1 missing} {xmp2 l 0.7 against 0.6} {xmn2 ng 6 against 3} {xmk2 missing} {xmno w 1.0 against 1.76} {xmno ng 1 against 4}}
+    as_run $study n6_p07
+} -result {{MN1: ng=6, expected 3} {MN2: ng=6, expected 3} {MP1: l=0.7u, expected 0.6u} {MP2: l=0.7u, expected 0.6u} {MK1: missing} {MK2: missing} {MNO: w=1.0u, expected 1.76u} {MNO: ng=1, expected 4}}
 
 test study-2.1 {a copy with one width changed fails} -body {
-    against_schematic [study_copy width {^(XMNI .* w=)0\.74u} {\10.75u}]
-} -result {{xmni w 0.75 against 0.74}}
+    as_run [study_copy width {^(XMNI .* w=)0\.74u} {\10.75u}]
+} -result {{MNI: w=0.75u, expected 0.74u}}
 
 test study-2.2 {a drawn candidate with a width 1 nm off fails} -body {
-    good_netlist
-    contention::study_differences $study $schematic_file $cell [contention::candidate drawn wyn 1.761]
-} -result {{xmno w 1.761 against 1.76}}
+    study_problems [contention::study_subcircuit [contention::candidate drawn wyn 1.761]]
+} -result {{MNO: w=1.761u, expected 1.76u}}
 
 test study-2.3 {a changed default length fails on both devices that take it} -body {
-    defaults_against_schematic [study_copy length {l_keep=1u} {l_keep=1.1u}]
-} -result {{xmk1 l 1.1 against 1.0} {xmk2 l 1.1 against 1.0}}
+    by_default [study_copy length {l_keep=1u} {l_keep=1.1u}]
+} -result {{MK1: l=1.1u, expected 1u} {MK2: l=1.1u, expected 1u}}
 
 test study-2.4 {a load with drain and gate swapped fails} -body {
-    against_schematic [study_copy swapped {^XMP1 N1 N2 } {XMP1 N2 N1 }]
-} -result {{xmp1 drain n2 against n1} {xmp1 gate n1 against n2}}
+    as_run [study_copy swapped {^XMP1 N1 N2 } {XMP1 N2 N1 }]
+} -result {{MP1: terminals N2 N1 VDDH VDDH, expected N1 N2 VDDH VDDH}}
 
 test study-2.5 {a thin-oxide keeper fails} -body {
-    against_schematic [study_copy model {^(XMK1 .*) sg13_hv_nmos} {\1 sg13_lv_nmos}]
-} -result {{xmk1 model sg13_lv_nmos against sg13_hv_nmos}}
+    as_run [study_copy model {^(XMK1 .*) sg13_hv_nmos} {\1 sg13_lv_nmos}]
+} -result {{MK1: device sg13_lv_nmos, expected sg13_hv_nmos}}
 
 test study-2.6 {a changed finger count fails} -body {
-    defaults_against_schematic [study_copy fingers {ng_outp=2} {ng_outp=1}]
-} -result {{xmpo ng 1 against 2}}
+    by_default [study_copy fingers {ng_outp=2} {ng_outp=1}]
+} -result {{MPO: ng=1, expected 2}}
 
 test study-2.7 {keepers switched off by default fail} -body {
-    defaults_against_schematic [study_copy keepers {keeper=1} {keeper=0}]
-} -result {{xmk1 missing} {xmk2 missing}}
+    by_default [study_copy keepers {keeper=1} {keeper=0}]
+} -result {{MK1: missing} {MK2: missing}}
 
 test study-2.8 {an extra device fails} -body {
-    against_schematic [study_copy extra {^(\.ends.*)$} "XMX Y Y VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1\n\\1"]
-} -result {{xmx extra}}
+    as_run [study_copy extra {^(\.ends.*)$} "XMX Y Y VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1\n\\1"]
+} -result {{MX: unexpected device}}
 
 test study-2.9 {ports in another order fail} -body {
-    against_schematic [study_copy ports {lsup_study A Y VDD VDDH} {lsup_study A Y VDDH VDD}]
-} -result {{ports a y vddh vdd vss against a y vdd vddh vss}}
+    as_run [study_copy ports {lsup_study A Y VDD VDDH} {lsup_study A Y VDDH VDD}]
+} -result {{ports A Y VDDH VDD VSS, expected A Y VDD VDDH VSS}}
 
-test study-2.10 {a multiplier on either side fails} -body {
-    set multiplied [file join $scratch multiplied.spice]
-    contention::write_file $multiplied [set_parameter MNO m 2]
-    list \
-        [contention::study_differences $study $multiplied $cell $candidates(drawn)] \
-        [contention::study_differences [study_copy multiplier {^(XMNO .*)$} {\1 m=2}] $schematic_file $cell $candidates(drawn)]
-} -result {{{xmno m 1 against 2}} {{xmno m 2 against 1}}}
+test study-2.10 {a multiplier fails} -body {
+    as_run [study_copy multiplier {^(XMNO .*)$} {\1 m=2}]
+} -result {{MNO: m=2, expected 1}}
 
 test study-3.1 {a garbled size fails} -body {
-    defaults_against_schematic [study_copy garbled {w_down=6u} {w_down=6uu}]
-} -returnCodes error -result {size '6uu' is not a plain number in um or m}
+    by_default [study_copy garbled {w_down=6u} {w_down=6uu}]
+} -result {{MN1: garbled w=6uu} {MN2: garbled w=6uu}}
 
 test study-3.2 {a netlist without .ends fails} -body {
-    against_schematic [study_copy no_ends {^\.ends.*$} {}]
+    as_run [study_copy no_ends {^\.ends.*$} {}]
 } -returnCodes error -result {.subckt lsup_study has no .ends}
 
 test study-3.3 {a device on an unknown parameter fails} -body {
-    against_schematic [study_copy unknown {w=\{w_outn\}} {w={w_output}}]
-} -returnCodes error -result {lsup_study xmno: w takes unknown parameter w_output}
+    as_run [study_copy unknown {w=\{w_outn\}} {w={w_output}}]
+} -returnCodes error -result {.subckt lsup_study: w takes unknown parameter w_output}
 
 test study-3.4 {a missing study netlist fails} -body {
-    against_schematic [file join $scratch no_such_study.spice]
+    as_run [file join $scratch no_such_study.spice]
 } -returnCodes error -match glob -result {netlist */no_such_study.spice not found}
 
 test study-3.5 {an instance setting a parameter the netlist lacks fails} -body {
-    good_netlist
-    contention::study_differences [study_copy no_keeper_length {l_keep=1u } {}] $schematic_file $cell $candidates(drawn)
+    as_run [study_copy no_keeper_length {l_keep=1u } {}]
 } -returnCodes error -result {instance sets l_keep, which .subckt lsup_study does not take}
 
 test study-3.6 {a line of another kind fails} -body {
-    against_schematic [study_copy resistor {^(\.ends.*)$} "R1 N1 VSS 1k\n\\1"]
-} -returnCodes error -result {.subckt lsup_study: unread line 'R1 N1 VSS 1k'}
+    as_run [study_copy resistor {^(\.ends.*)$} "R1 N1 VSS 1k\n\\1"]
+} -result {{not a kit device call: R1 N1 VSS 1k}}
 
 test study-3.7 {an empty netlist fails} -body {
-    against_schematic [study_copy empty {(?s).*} {}]
+    as_run [study_copy empty {(?s).*} {}]
 } -returnCodes error -result {netlist holds no .subckt lsup_study}
+
+test study-3.8 {nested .if blocks fail} -body {
+    as_run [study_copy nested {^(\.if .*)$} "\\1\n\\1"]
+} -returnCodes error -result {.subckt lsup_study nests .if blocks: .if (keeper == 1)}
 
 # RESULT
 set failed $::tcltest::numTests(Failed)
