@@ -8,15 +8,22 @@ LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl layout/lsup_core.tcl
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+KIT_EXTRACTED := build/extracted/sg13g2_LevelUp.spice
+CHAR_SOURCES := char/characterise.tcl char/char.tcl char/cells.tcl char/liberty.tcl char/runs.tcl
+TYPICAL := build/lib/irid_crossing_typ_1p20V_3p30V_25C.lib
+SLOW := build/lib/irid_crossing_slow_1p08V_3p00V_125C.lib
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all netlists layouts extracted views check unit signoff clean
+.PHONY: all netlists layouts extracted liberty verilog views check unit signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists layouts extracted
+all: netlists layouts extracted liberty verilog
 
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
-extracted: $(EXTRACTED)
+extracted: $(EXTRACTED) $(KIT_EXTRACTED)
+liberty: $(TYPICAL) $(SLOW)
+verilog: $(VERILOG)
 
 # SCHEMATICS
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
@@ -43,9 +50,28 @@ build/gds/%.gds build/lef/%.lef: layout/%.tcl $(LAYOUT_SOURCES)
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
 	signoff extract $(CONFIG) $*
 
+# The kit's level shifter, for the kit comparison bench
+$(KIT_EXTRACTED): signoff/kit_reference.toml
+	signoff extract signoff/kit_reference.toml sg13g2_LevelUp
+
+# CHARACTERISATION
+# The Liberty area comes from the committed LEF, which [[rebuilt]] holds equal
+# to the built one.
+$(TYPICAL): $(EXTRACTED) $(CELLS:%=lef/%.lef) $(CHAR_SOURCES)
+	tclsh char/characterise.tcl -corner tt
+
+$(SLOW): $(EXTRACTED) $(CELLS:%=lef/%.lef) $(CHAR_SOURCES)
+	tclsh char/characterise.tcl -corner ss
+
+$(VERILOG): $(TYPICAL) char/verilog.tcl char/liberty_read.tcl char/runs.tcl
+	tclsh char/verilog.tcl $(TYPICAL) build/verilog
+
 # Committed views are copied from the built ones on purpose, never by `make`
-views: $(CELLS:%=build/lef/%.lef)
-	cp $^ lef/
+views: $(CELLS:%=build/lef/%.lef) $(TYPICAL) $(SLOW) $(VERILOG)
+	cp $(CELLS:%=build/lef/%.lef) lef/
+	mkdir -p lib verilog
+	cp $(TYPICAL) $(SLOW) lib/
+	cp $(VERILOG) verilog/
 
 # CHECKS
 check: all

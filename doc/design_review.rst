@@ -29,12 +29,12 @@ Findings of the first review
      - Standby leakage depends on which state the latch held when VDD fell, and an unseeded operating point gives neither.
      - high
      - Standby is read after a transient power-down from each held state. lsup_x1 now also has keepers, so the low node no longer floats (see case 2 below).
-     - The schematic-level probe in the Contention and standby study for lsup_x1 (section Standby) covers both states at tt, ff and sf. The standby bench on the extracted cell and its tests with the two states in both orders do not exist yet.
+     - The standby bench reads each state of the extracted cell on its own VDDH source, after VDD falls, at tt and sf and 25 °C, and stops unless the latch nodes and the current have settled between 1 ms and 10 ms. Its tests feed the two states in both orders, and a second simulation seeded with ``.nodeset`` from the transient's end state gives the same currents (Characterisation and benches of lsup_x1, section Tests and second simulations).
    * - R4
      - A shared input on ulc_x1 puts up to 3.6 V on thin oxide and draws a crowbar current in the VDDH inverter.
      - high
      - A demultiplexer of hv transmission gates in front of the paths, with unselected inputs held at 0.
-     - Not covered yet. ulc_x1 and the device-voltage bench are still to be built.
+     - Partly covered. The device-voltage bench reads every device of lsup_x1's extracted netlist in both input states and after a power-down from each, and its rows limit sg13_lv devices to 1.65 V and sg13_hv devices to 3.6 V. ulc_x1 and its modes are still to be built.
    * - R5
      - The demo block fed 1.2 V levels to VDDH inputs and a 3.3 V output into core cells, and neither signoff nor OpenSTA compares levels.
      - high
@@ -44,7 +44,7 @@ Findings of the first review
      - With the cross-coupled PMOS gates swapped both PMOS are diode-connected, Y still swings fully, and the swing row cannot catch it.
      - medium to high
      - A quiescent-current row for every cell, which the swapped copy fails.
-     - The layout-only swap is a planted fault (tests/faults/lsup_x1_pmos_gates_swapped_layout.patch) that signoff's lvs catches. The schematic-and-layout swap and the quiescent row do not exist yet.
+     - The layout-only swap is a planted fault (tests/faults/lsup_x1_pmos_gates_swapped_layout.patch) that signoff's lvs catches. The schematic-and-layout swap (tests/faults/lsup_x1_pmos_gates_swapped_both.patch) passes lvs and fails the quiescent row in signoff's faults check. By hand on a scratch netlist that copy draws 29 to 79 uA with A held, against at most 0.0062 uA for the cell.
    * - R7
      - An operating-point clamp bench passes with the clamp removed, and a floating clamp gate crashes ngspice.
      - medium
@@ -54,7 +54,7 @@ Findings of the first review
      - Characterisation and sign-off overran the 60-minute CI budget on 2 cores.
      - high
      - 2 by 2 constraint tables, warm-started searches, runs stopped once resolved, mismatch only in separate nominal rows.
-     - The CI budget note keeps each step's measured time. The characteriser does not exist yet, so the larger part of the budget is unmeasured.
+     - The CI budget note keeps each step's measured time, with the characteriser's run count and seconds per run. Constraint tables and the sequential part of the characteriser are still to be built.
    * - R9
      - A 2 ps bisection cannot pass signoff's 30% disturbance test for constraints under 7 ps.
      - medium
@@ -87,7 +87,7 @@ Cases from the second reading
      - With VDD off and A high, nothing drives N1, which floats up and opens the output NMOS, and an early reading would hide it.
      - held for the plan
      - Weak cross-coupled hv NMOS keepers in lsup_x1 hold the low node at VSS. The standby row reads only after the nodes have settled.
-     - The standby probe of the Contention and standby study for lsup_x1 shows N1 settling at 0.80 V and 8.2 uA at sf and 25 °C without keepers, and at 0.000 V with them. The specification's standby row therefore also reads sf at 25 °C. The standby bench on the extracted cell is pending.
+     - The standby probe of the Contention and standby study for lsup_x1 shows N1 settling at 0.80 V and 8.2 uA at sf and 25 °C without keepers, and at 0.000 V with them. The specification's standby row therefore also reads sf at 25 °C. The standby bench on the extracted cell reads 0.81 pA with A high and 1.06 pA with A low, the worst of tt and sf.
    * - 3
      - A VDD stripe's via stack has Metal2 and Metal3 pads over the VDD rail, and a crossing cell has Metal2 there. A cell under a stripe shorts VDD to a signal or to VDDH.
      - held for the plan
@@ -102,7 +102,7 @@ Cases from the second reading
      - The contention row never ran at sf, the corner with slow NMOS and fast PMOS.
      - held for the plan
      - The contention, swing, quiescent and input-threshold rows also run at sf and fs with VDD at 1.08 V.
-     - The contention study runs tt, ss, sf, fs and ff at -40 and 125 °C. For the drawn sizes sf at -40 °C needs 0.86 V and ss at -40 °C 0.87 V, at schematic level and on the extracted cell alike, so the worst point is ss and cold, not sf. The rows of the sign-off run are pending.
+     - The contention study runs tt, ss, sf, fs and ff at -40 and 125 °C. For the drawn sizes sf at -40 °C needs 0.86 V and ss at -40 °C 0.87 V, at schematic level and on the extracted cell alike, so the worst point is ss and cold, not sf. The sign-off run's contention row reads 0.87 V at ss and -40 °C and 0.86 V at sf and -40 °C, and the swing and quiescent rows run at sf and fs too.
 
 Findings of the review of lsup_x1
 ---------------------------------
@@ -125,7 +125,7 @@ Findings of the review of lsup_x1
      - Extracted, the cell read 0.987 of VDDH 5 ns after A rose at ss, 125 °C, into 90 fF, which misses the swing row, and its fall delay grew by 0.3 ns with the wiring on N1.
      - high
      - The output inverter is doubled and split over both halves of the cell, and the loads are 0.6 um long instead of 0.7 um. The core is placed anew, so that N1 carries 4.7 fF of wiring instead of 5.4 fF although it now reaches both output halves. The contention limit and the cell's width are kept.
-     - The extracted run of the Contention and standby study for lsup_x1 (section Extracted cell) reads 0.9999 of VDDH at that point and meets the swing limits at every point it reads, with the lowest converting VDD at 0.87 V. Its driver has unit tests. The swing bench of the specification is still to be built and stands in signoff/pending.
+     - The extracted run of the Contention and standby study for lsup_x1 (section Extracted cell) reads 0.9999 of VDDH at that point and meets the swing limits at every point it reads, with the lowest converting VDD at 0.87 V. Its driver has unit tests. The swing bench of the sign-off run reads 0.99995 of VDDH at that point.
    * - L3
      - The LEF put each pin net's whole geometry into its PIN, including GatPoly, a Metal2 strap across the cell for A and the Metal2 join of VDDH over the VDD rail, so a router could land anywhere on them.
      - high

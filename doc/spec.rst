@@ -67,7 +67,7 @@ Cells
      - A
      - Y
      - A to VDD, Y to VDDH
-     - drawn
+     - characterised
    * - lsdn_x1
      - Y = A
      - A
@@ -226,7 +226,7 @@ An lv inverter on VDD makes A_B from A. Two sg13_hv_nmos pull-downs, gated by A 
      - 0.5
      - 2
 
-The pull-downs only see VDD on their gates while the PMOS they fight see VDDH, so they are wide. The sizes were chosen in the Contention and standby study for lsup_x1 (sections Chosen sizes and Extracted cell). The keepers are there because, with VDD off, nothing else drives the low side of the latch. Without them that node drifts up and half opens the output NMOS. The study's standby probe reads the cell without keepers at 0.84 pA from VDDH at tt and 25 °C, inside the standby limit, and at 8.2 uA at sf and 25 °C, where the node settles at 0.80 V (section Standby). A standby row at tt alone would therefore pass a cell that has lost its keepers, so the standby row also reads sf at 25 °C against the same limit. With the keepers the probe reads 2.1 pA there.
+The pull-downs only see VDD on their gates while the PMOS they fight see VDDH, so they are wide. The sizes were chosen in the Contention and standby study for lsup_x1 (sections Chosen sizes and Extracted cell). The keepers are there because, with VDD off, nothing else drives the low side of the latch. Without them that node drifts up and half opens the output NMOS. The study's standby probe reads the cell without keepers at 0.84 pA from VDDH at tt and 25 °C, inside the standby limit, and at 8.2 uA at sf and 25 °C, where the node settles at 0.80 V (section Standby). A standby figure at tt alone would therefore pass a cell that has lost its keepers, so the standby row also reads sf at 25 °C against the same limit. With the keepers the probe reads 2.1 pA there. The standby bench of the sign-off run also refuses such a cell at tt, because its low node is still moving at 10 ms.
 
 The cell is 25 sites wide (12.00 by 7.56 um). layout/lsup_x1.tcl draws it through the shared level-up core in layout/lsup_core.tcl, whose size table holds the sizes above. From left to right the core holds the input inverter in the 1.2 V band, the pull-downs, the VDDH island with the loads and the output PMOS, and the keepers and output NMOS in the strips below and above the island. The band ends at x = 1.72 um and the island spans x = 5.75 to 9.66 um, so by hand the island lies 4.03 um from the own band, 5.51 um from a left neighbour's reach and 2.10 um from a right neighbour's. The well-spacing measurement reports the same three figures for the built GDS.
 
@@ -305,7 +305,7 @@ Each row holds at every corner, on the extracted netlist, unless it says otherwi
      - area, delay and power beside the kit's nearest cell in the same run
      - goals, not limits
 
-The functional rows also sweep temperature over -40, 25 and 125 °C and VDDH over 3.0 and 3.6 V. Mismatch has rows of its own with 30 samples at tt and nominal supplies, with fixed seeds.
+The functional rows also sweep temperature over -40, 25 and 125 °C and VDDH over 3.0 and 3.6 V. Mismatch has rows of its own with 30 samples at tt and 25 °C, with fixed seeds. The contention margin's mismatch row keeps VDDH at 3.6 V, as the figure is defined there.
 
 A cell converts at a given VDD when Y, read 20 ns after each edge of A, is at least 90% of VDDH after a rising edge and at most 10% of VDDH after a falling edge, from either latch state at the start. The read window is part of the definition, because the Contention and standby study for lsup_x1 finds the lowest converting VDD up to 60 mV apart between windows of 5 ns and 100 ns (section Window).
 
@@ -330,7 +330,17 @@ Corners
      - 1.08 V
      - 3.00 V
      - 125 °C
+   * - sf
+     - sf
+     - 1.08 V
+     - 3.30 V
+     - 25 °C
+   * - fs
+     - fs
+     - 1.08 V
+     - 3.30 V
+     - 25 °C
 
-Both corners have Liberty files. The contention, swing, quiescent and input-threshold rows also run at sf and fs with VDD at 1.08 V. These extra corners need no Liberty file.
+tt and ss have Liberty files. sf and fs need none, and every row runs at all four corners unless it names fewer. The standby row reads tt and sf only.
 
 The Liberty ss corner is hot, but the worst point for contention is cold. The Contention and standby study for lsup_x1 finds the lowest converting VDD highest at ss and -40 °C for every candidate, with sf at -40 °C within 20 mV of it (section Lowest VDD that converts). The functional rows reach that point through their temperature sweep.

@@ -179,7 +179,7 @@ The kit's model subcircuits take w, l and ng, with w the total width over all fi
 Extracted cell
 --------------
 
-``tclsh studies/contention/extracted.tcl`` runs the drawn cell from the netlist that ``signoff extract signoff/crossing.toml lsup_x1`` writes, beside the kit's sg13g2_LevelUp extracted in the same way from the kit's own layout by ``signoff extract studies/contention/kit_reference.toml sg13g2_LevelUp``. Both netlists carry Magic's wiring capacitance and no wire resistance. The driver checks each netlist's subcircuit, its ports and the latch nodes that it seeds before any run.
+``tclsh studies/contention/extracted.tcl`` runs the drawn cell from the netlist that ``signoff extract signoff/crossing.toml lsup_x1`` writes, beside the kit's sg13g2_LevelUp extracted in the same way from the kit's own layout by ``signoff extract signoff/kit_reference.toml sg13g2_LevelUp``. Both netlists carry Magic's wiring capacitance and no wire resistance. The driver checks each netlist's subcircuit, its ports and the latch nodes that it seeds before any run.
 
 - Swing and delay: one deck per point holds both cells on one input A with 20 ps edges, each cell on its own load and seeded in the state of A low. Y is read 5 ns after each edge of A as a share of VDDH, against the swing row of the specification (at least 0.99 and at most 0.01). The delay runs from 50% of VDD on A to 50% of VDDH on Y.
 - The points are tt at 1.20 V and ss, sf and fs at 1.08 V, each at -40, 25 and 125 °C with VDDH at 3.0 and 3.6 V, and tt at 25 °C with 3.3 V. Each point runs into 10, 45 and 90 fF.
@@ -280,4 +280,4 @@ Command                                        Runs                            T
 ``tclsh tests/unit/extracted.test``            no simulation                   3 s
 =============================================  ==============================  ================
 
-The drivers need ``PDK_ROOT`` set and ngspice on the path. Each driver writes only in its own run folder under ``build/contention``, or under ``DIR/contention`` with ``-build DIR``, and prints the folder's name first. extracted.tcl needs both extracted netlists first, from ``make extracted`` and ``signoff extract studies/contention/kit_reference.toml sg13g2_LevelUp``. ``-out FILE`` writes the sweep's table as CSV, ``-only``, ``-corners`` and ``-temps`` narrow it, and ``-candidates FILE`` reads another list in the form of ``studies/contention/candidates.tcl``. The unit tests replace ngspice with a stand-in script and read kept ngspice output from ``tests/cases/contention``.
+The drivers need ``PDK_ROOT`` set and ngspice on the path. Each driver writes only in its own run folder under ``build/contention``, or under ``DIR/contention`` with ``-build DIR``, and prints the folder's name first. extracted.tcl needs both extracted netlists first, which ``make extracted`` builds. ``-out FILE`` writes the sweep's table as CSV, ``-only``, ``-corners`` and ``-temps`` narrow it, and ``-candidates FILE`` reads another list in the form of ``studies/contention/candidates.tcl``. The unit tests replace ngspice with a stand-in script and read kept ngspice output from ``tests/cases/contention``.

@@ -5,7 +5,7 @@ set options [dict create \
     -netlist [file join $top build extracted lsup_x1.spice] \
     -kit [file join $top build extracted sg13g2_LevelUp.spice] \
     -parts both -jobs 3 -build [file join $top build] -out ""]
-set options [contention::options $options $argv]
+set options [runs::options $options $argv]
 dict with options {}
 
 if {${-parts} ni {swing contention both}} {
@@ -64,7 +64,7 @@ if {$swing_part} {
         lassign $point corner temp vdd vddh
         foreach load $loads {
             set deck [format swing_%s_%s_%s_%sf.cir $corner [string map {- m} $temp] [string map {. v} $vddh] $load]
-            dict set swings [list {*}$point $load] [contention::Single new [dict create \
+            dict set swings [list {*}$point $load] [runs::Single new [dict create \
                 deck $deck \
                 text [contention::swing_deck $cells $corner $temp $vdd $vddh $load] \
                 names [contention::swing_names]]]
@@ -88,12 +88,12 @@ set bound [expr {[dict size $swings] + [llength $searches] * [contention::bisect
 if {[catch {
     set root [contention::run_folder ${-build} extracted]
     puts "run folder $root"
-    contention::prepare_workers $root ${-jobs}
+    runs::prepare_workers $root ${-jobs}
 } folders]} {
     puts stderr "extracted run stopped: $folders"
     exit 2
 }
-if {[catch {contention::run_pool [concat [dict values $swings] $searches] $folders $bound} counts]} {
+if {[catch {runs::run_pool [concat [dict values $swings] $searches] $folders $bound} counts]} {
     puts stderr "extracted run stopped: $counts"
     exit 1
 }
@@ -188,7 +188,7 @@ if {$swing_part} {
                 lappend lines [join $line ,]
             }
         }
-        contention::write_file ${-out} "[join $lines \n]\n"
+        runs::write_file ${-out} "[join $lines \n]\n"
     }
 }
 
@@ -211,4 +211,4 @@ if {$contention_part} {
     puts ""
 }
 
-puts [contention::run_summary $counts ${-jobs}]
+puts [runs::run_summary $counts ${-jobs}]

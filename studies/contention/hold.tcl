@@ -4,7 +4,7 @@ set options [dict create \
     -candidates [file join $contention::here candidates.tcl] -only "" \
     -points {ss -40 sf -40} -vddh 3.6 -bottom 0.3 -top 1.32 \
     -jobs 3 -build [file join $contention::top build]]
-set options [contention::options $options $argv]
+set options [runs::options $options $argv]
 dict with options {}
 
 # TASKS
@@ -16,7 +16,7 @@ foreach candidate [source ${-candidates}] {
         continue
     }
     foreach {corner temp} ${-points} {
-        set task [contention::Single new [dict create \
+        set task [runs::Single new [dict create \
             deck [format %s_hold_%s_%s.cir $name $corner [string map {- m} $temp]] \
             text [contention::hold_deck $candidate $corner $temp ${-bottom} ${-top} ${-vddh}] \
             names {flip}]]
@@ -45,4 +45,4 @@ puts "VDD (V) at which the state with Y low vanishes with A high, VDDH ${-vddh} 
 puts ""
 puts [contention::table {candidate corner flip} $table]
 puts ""
-puts [contention::run_summary $counts ${-jobs}]
+puts [runs::run_summary $counts ${-jobs}]

@@ -1,12 +1,12 @@
 package require Tcl 8.6
 
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] char runs.tcl]
+set runs::max_workers 3
+
 namespace eval contention {
     variable here [file dirname [file normalize [info script]]]
     variable top [file dirname [file dirname $here]]
     variable rail_fraction 0.1
-    variable max_workers 3
-    variable io_netlist libs.ref/sg13g2_io/spice/sg13g2_io.spi
-    variable models libs.tech/ngspice/models
 
     variable study_netlist lsup_study.spice
     variable study_cell lsup_study
@@ -20,63 +20,7 @@ namespace eval contention {
 
 # COMMAND LINE
 
-proc contention::options {defaults arguments} {
-    set options $defaults
-    if {[llength $arguments] % 2} {
-        puts stderr "options come in pairs: $arguments"
-        exit 2
-    }
-    foreach {option value} $arguments {
-        if {![dict exists $options $option]} {
-            puts stderr "unknown option $option, known: [dict keys $options]"
-            exit 2
-        }
-        dict set options $option $value
-    }
-    return $options
-}
-
 # TEMPLATES
-
-proc contention::fill {template mapping} {
-    set text [string map $mapping $template]
-    if {[regexp {@[A-Z0-9_]+@} $text left]} {
-        error "template placeholder $left left unfilled"
-    }
-    return $text
-}
-
-proc contention::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc contention::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc contention::kit_paths {} {
-    variable io_netlist
-    variable models
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
-    set paths [dict create \
-        models [file join $kit $models] \
-        io [file join $kit $io_netlist] \
-        spiceinit [file join $kit libs.tech/ngspice/.spiceinit]]
-    foreach key {models io spiceinit} {
-        if {![file exists [dict get $paths $key]]} {
-            error "kit file [dict get $paths $key] not found"
-        }
-    }
-    return $paths
-}
 
 # CANDIDATES
 
@@ -136,18 +80,6 @@ proc contention::instance {candidate copy} {
 
 # STUDY NETLIST
 
-proc contention::logical_lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] $rest"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
 # Key=value words after an instance's or a header's positional words
 proc contention::assignments {words where} {
     set values [dict create]
@@ -180,7 +112,7 @@ proc contention::resolved_netlist {text cell {overrides {}}} {
     set skipping 0
     set open_if 0
     set lines {}
-    foreach line [logical_lines $text] {
+    foreach line [runs::logical_lines $text] {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
             continue
@@ -275,7 +207,7 @@ proc contention::study_subcircuit {candidate {path ""}} {
     if {![file isfile $path]} {
         error "netlist $path not found"
     }
-    return [resolved_netlist [read_file $path] $study_cell [instance_overrides [instance $candidate 0]]]
+    return [resolved_netlist [runs::read_file $path] $study_cell [instance_overrides [instance $candidate 0]]]
 }
 
 # Latch nodes seen from Y: the first one is the output inverter's input.
@@ -297,7 +229,7 @@ proc contention::seed {candidate copy high vddh} {
 # A candidate may name its own netlists (io_netlist, cell_netlist), which then
 # replace the kit's IO netlist and the study's netlist in the deck.
 proc contention::common_mapping {candidate corner temp vdd vddh} {
-    set paths [kit_paths]
+    set paths [runs::kit_paths]
     variable here
     variable study_netlist
     set io [dict get $paths io]
@@ -336,7 +268,7 @@ proc contention::conversion_deck {candidate corner temp vdd vddh {window 20} {st
         @INSTANCE1@ [instance $candidate 1] \
         @SEED0@ [seed $candidate 0 0 $vddh] \
         @SEED1@ [seed $candidate 1 1 $vddh]
-    return [fill [read_file [file join $here convert.cir]] $mapping]
+    return [runs::fill [runs::read_file [file join $here convert.cir]] $mapping]
 }
 
 proc contention::delay_deck {candidate {corner tt} {temp 25} {vdd 1.2} {vddh 3.3}} {
@@ -347,7 +279,7 @@ proc contention::delay_deck {candidate {corner tt} {temp 25} {vdd 1.2} {vddh 3.3
         @VDD_HALF@ [expr {$vdd / 2.0}] @VDDH_HALF@ [expr {$vddh / 2.0}] \
         @INSTANCE0@ [instance $candidate 0] \
         @SEED0@ [seed $candidate 0 0 $vddh]
-    return [fill [read_file [file join $here delay.cir]] $mapping]
+    return [runs::fill [runs::read_file [file join $here delay.cir]] $mapping]
 }
 
 # A follows VDD down, so the held state is set by state (high or low) alone.
@@ -364,7 +296,7 @@ proc contention::standby_deck {candidate state corner temp {last 10e-3} {vdd 1.2
         @LAST@ $last @STOP@ [expr {$last * 1.001}] @MAXSTEP@ [expr {$last / 500.0}] \
         @INSTANCE0@ [instance $candidate 0] \
         @SEED0@ [seed $candidate 0 $seeded $vddh]
-    return [fill [read_file [file join $here standby.cir]] $mapping]
+    return [runs::fill [runs::read_file [file join $here standby.cir]] $mapping]
 }
 
 proc contention::standby_names {} {
@@ -372,7 +304,7 @@ proc contention::standby_names {} {
 }
 
 proc contention::within_limit {current limit} {
-    if {![number $current] || ![number $limit]} {
+    if {![runs::number $current] || ![runs::number $limit]} {
         error "standby current '$current' or limit '$limit' is not a number"
     }
     return [expr {$current <= $limit}]
@@ -386,7 +318,7 @@ proc contention::hold_deck {candidate corner temp bottom top vddh} {
         @TOP@ [format %.3f $top] @VDDH_HALF@ [expr {$vddh / 2.0}] \
         @INSTANCE0@ [instance $candidate 0] \
         @SEED0@ [seed $candidate 0 0 $vddh]
-    return [fill [read_file [file join $here hold.cir]] $mapping]
+    return [runs::fill [runs::read_file [file join $here hold.cir]] $mapping]
 }
 
 proc contention::conversion_names {} {
@@ -398,44 +330,6 @@ proc contention::delay_names {} {
 }
 
 # NGSPICE OUTPUT
-
-# Plain decimal only, because string is double also takes nan, inf and hex.
-proc contention::number {text} {
-    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-        && abs(double($text)) < 1e30}
-}
-
-# Any error text, a RESULT line that does not read as a name and a number,
-# a duplicate and a missing name each stop the caller.
-proc contention::parse_log {text names deck} {
-    set results [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[regexp -nocase {^\s*error\y|simulation\(s\) aborted|timestep too small|singular matrix} $line]} {
-            error "deck $deck: ngspice reported \"[string trim $line]\" (line $number)"
-        }
-        if {![string match RESULT* $line]} {
-            continue
-        }
-        if {![regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} $line -> name value] || ![number $value]} {
-            error "deck $deck: unparsed result line $number \"$line\""
-        }
-        if {$name ni $names} {
-            error "deck $deck: unexpected result $name"
-        }
-        if {[dict exists $results $name]} {
-            error "deck $deck: result $name given twice"
-        }
-        dict set results $name $value
-    }
-    foreach name $names {
-        if {![dict exists $results $name]} {
-            error "deck $deck: missing result $name"
-        }
-    }
-    return $results
-}
 
 # CONVERSION
 
@@ -628,13 +522,7 @@ proc contention::table {header rows} {
     return [join $lines \n]
 }
 
-# RUN POOL
-
-# Each task is an object with methods next (a dict of deck, text and names,
-# or empty when finished) and record (the parsed results).
-namespace eval contention {
-    variable pool
-}
+# RUN FOLDERS
 
 # Each run of a driver has a folder of its own, named by its process id, so
 # that two drivers started at once never share a worker folder.
@@ -648,144 +536,7 @@ proc contention::run_folder {build driver} {
 proc contention::run_in_folder {driver build jobs tasks bound} {
     set root [run_folder $build $driver]
     puts "run folder $root"
-    return [run_pool $tasks [prepare_workers $root $jobs] $bound]
-}
-
-proc contention::run_summary {counts jobs} {
-    dict with counts {
-        return [format "runs %d of at most %d on %d workers, %.1f s wall, %.2f s per run" \
-            $runs $bound $jobs $wall [expr {$busy / $runs}]]
-    }
-}
-
-proc contention::prepare_workers {root count} {
-    variable max_workers
-    if {$count < 1 || $count > $max_workers} {
-        error "worker count $count is outside 1 to $max_workers"
-    }
-    set paths [kit_paths]
-    set init [read_file [dict get $paths spiceinit]]
-    append init "\nset num_threads=1\n"
-    set folders {}
-    for {set index 1} {$index <= $count} {incr index} {
-        set folder [file join $root worker$index]
-        file delete -force $folder
-        file mkdir $folder
-        write_file [file join $folder .spiceinit] $init
-        lappend folders $folder
-    }
-    return $folders
-}
-
-proc contention::run_pool {tasks folders bound} {
-    variable pool
-    array unset pool
-    set pool(queue) $tasks
-    set pool(free) $folders
-    set pool(busy) {}
-    set pool(runs) 0
-    set pool(bound) $bound
-    set pool(seconds) 0.0
-    set pool(error) ""
-    set pool(done) 0
-    set ::env(PDK) ihp-sg13g2
-    set start [clock milliseconds]
-
-    dispatch
-    if {!$pool(done)} {
-        vwait [namespace current]::pool(done)
-    }
-    if {$pool(error) ne ""} {
-        error $pool(error)
-    }
-    return [dict create runs $pool(runs) bound $bound \
-        wall [expr {([clock milliseconds] - $start) / 1000.0}] \
-        busy $pool(seconds)]
-}
-
-proc contention::dispatch {} {
-    variable pool
-    while {$pool(error) eq "" && [llength $pool(free)] > 0 && [llength $pool(queue)] > 0} {
-        set task [lindex $pool(queue) 0]
-        set pool(queue) [lrange $pool(queue) 1 end]
-        set job [$task next]
-        if {[dict size $job] == 0} {
-            continue
-        }
-        if {$pool(runs) >= $pool(bound)} {
-            set pool(error) "run count would pass its bound of $pool(bound)"
-            break
-        }
-        set folder [lindex $pool(free) 0]
-        set pool(free) [lrange $pool(free) 1 end]
-        launch $task $folder $job
-    }
-    if {[llength $pool(busy)] == 0 && ($pool(error) ne "" || [llength $pool(queue)] == 0)} {
-        set pool(done) 1
-    }
-}
-
-proc contention::launch {task folder job} {
-    variable pool
-    set deck [file join $folder [dict get $job deck]]
-    write_file $deck [dict get $job text]
-    set here [pwd]
-    cd $folder
-    set failed [catch {open |[list ngspice -b [file tail $deck] 2>@1] r} channel]
-    cd $here
-    if {$failed} {
-        set pool(error) "deck $deck: ngspice did not start: $channel"
-        lappend pool(free) $folder
-        return
-    }
-    incr pool(runs)
-    fconfigure $channel -blocking 0
-    lappend pool(busy) $channel
-    set pool(job,$channel) [list $task $folder $deck [dict get $job names] [clock milliseconds] ""]
-    fileevent $channel readable [list [namespace current]::guarded $channel]
-}
-
-# An error inside an event handler would leave vwait waiting for ever.
-proc contention::guarded {channel} {
-    variable pool
-    if {[catch {collect $channel} message]} {
-        set pool(error) "run pool: $message"
-        set pool(done) 1
-    }
-}
-
-proc contention::collect {channel} {
-    variable pool
-    lassign $pool(job,$channel) task folder deck names started text
-    append text [read $channel]
-    if {![eof $channel]} {
-        lset pool(job,$channel) 5 $text
-        return
-    }
-    fileevent $channel readable {}
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message options]
-    set pool(seconds) [expr {$pool(seconds) + ([clock milliseconds] - $started) / 1000.0}]
-    unset pool(job,$channel)
-    set pool(busy) [lsearch -all -inline -not -exact $pool(busy) $channel]
-    lappend pool(free) $folder
-    write_file [file rootname $deck].log $text
-
-    if {$pool(error) eq ""} {
-        set code [expr {$status ? [dict get $options -errorcode] : ""}]
-        if {$status && [lindex $code 0] eq "CHILDSTATUS"} {
-            set pool(error) "deck $deck: ngspice exited with status [lindex $code 2]"
-        } elseif {$status} {
-            set pool(error) "deck $deck: ngspice failed: $message"
-        } elseif {[catch {parse_log $text $names $deck} results]} {
-            set pool(error) $results
-        } elseif {[catch {$task record $results} message]} {
-            set pool(error) "deck $deck: $message"
-        } else {
-            set pool(queue) [linsert $pool(queue) 0 $task]
-        }
-    }
-    dispatch
+    return [runs::run_pool $tasks [runs::prepare_workers $root $jobs] $bound]
 }
 
 # TASKS
@@ -831,33 +582,6 @@ oo::class create contention::Search {
     }
 }
 
-oo::class create contention::Single {
-    variable job results
-
-    constructor {job_} {
-        set job $job_
-        set results {}
-    }
-
-    method next {} {
-        if {[dict size $results] > 0} {
-            return {}
-        }
-        return $job
-    }
-
-    method record {results_} {
-        set results $results_
-    }
-
-    method results {} {
-        if {[dict size $results] == 0} {
-            error "[dict get $job deck] has no results"
-        }
-        return $results
-    }
-}
-
 # EXTRACTED CELLS
 
 namespace eval contention {
@@ -879,55 +603,11 @@ proc contention::extracted_candidates {netlist kit} {
     return $candidates
 }
 
-# Names compare without case, as in SPICE. The latch nodes are checked too,
-# because ngspice only warns about an .ic on a node that does not exist.
+# The latch nodes are checked too, because the decks seed them
 proc contention::check_netlist {path cell} {
     variable extracted_cells
-    set expected [dict get $extracted_cells $cell ports]
-    if {![file isfile $path]} {
-        error "netlist $path not found"
-    }
-
-    set lines [logical_lines [read_file $path]]
-    set definitions {}
-    set body {}
-    set inside 0
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
-            set ports {}
-            foreach word [lrange $words 2 end] {
-                if {[string first = $word] >= 0 || [string equal -nocase $word params:]} {
-                    break
-                }
-                lappend ports $word
-            }
-            lappend definitions $ports
-            set inside 1
-        } elseif {$inside && $keyword eq ".ends"} {
-            set inside 0
-        } elseif {$inside} {
-            lappend body {*}[string tolower $words]
-        }
-    }
-
-    if {[llength $definitions] == 0} {
-        error "netlist $path holds no .subckt $cell"
-    }
-    if {[llength $definitions] > 1} {
-        error "netlist $path defines .subckt $cell [llength $definitions] times"
-    }
-    set ports [lindex $definitions 0]
-    if {[string tolower $ports] ne [string tolower $expected]} {
-        error "netlist $path: .subckt $cell has ports \"$ports\", expected \"$expected\""
-    }
-    foreach node [latch_nodes [dict get $extracted_cells $cell]] {
-        if {$node ni $body} {
-            error "netlist $path: .subckt $cell has no node $node"
-        }
-    }
-    return
+    set description [dict get $extracted_cells $cell]
+    runs::check_subcircuit $path $cell [dict get $description ports] [latch_nodes $description]
 }
 
 # Both cells on one input, each on its own load, each starting in the state of A low
@@ -946,7 +626,7 @@ proc contention::swing_deck {cells corner temp vdd vddh load} {
         @INSTANCE1@ [instance $second 1] \
         @SEED0@ [seed $first 0 0 $vddh] \
         @SEED1@ [seed $second 1 0 $vddh]
-    return [fill [read_file [file join $here swing.cir]] $mapping]
+    return [runs::fill [runs::read_file [file join $here swing.cir]] $mapping]
 }
 
 proc contention::swing_names {} {
@@ -962,7 +642,7 @@ proc contention::swing_names {} {
 proc contention::swing_met {high low} {
     variable swing_high
     variable swing_low
-    if {![number $high] || ![number $low]} {
+    if {![runs::number $high] || ![runs::number $low]} {
         error "swing share '$high' or '$low' is not a number"
     }
     return [expr {$high >= $swing_high && $low <= $swing_low}]
@@ -975,7 +655,7 @@ proc contention::pick {entries compare} {
     }
     set chosen [lindex $entries 0]
     foreach entry $entries {
-        if {![number [lindex $entry 1]]} {
+        if {![runs::number [lindex $entry 1]]} {
             error "reading '[lindex $entry 1]' at [lindex $entry 0] is not a number"
         }
         if {[::tcl::mathop::$compare [lindex $entry 1] [lindex $chosen 1]]} {

@@ -4,7 +4,7 @@ set options [dict create \
     -candidates [file join $contention::here candidates.tcl] -candidate drawn \
     -lengths "" -jobs 3 -build [file join $contention::top build] -limit 1e-9 \
     -points {tt 25 ff 125 sf 25 sf 125} -last 10e-3 -out ""]
-set options [contention::options $options $argv]
+set options [runs::options $options $argv]
 dict with options {}
 
 # VARIANTS
@@ -34,7 +34,7 @@ foreach {corner temp} ${-points} {
         set keeper [expr {[dict get $variant keeper] ? "[dict get $variant wk]/[dict get $variant lk]" : "none"}]
         foreach state {high low} {
             set deck [format %s_%s_%s_%s_%s.cir ${-candidate} [string map {/ x} $keeper] $state $corner [string map {- m} $temp]]
-            set task [contention::Single new [dict create \
+            set task [runs::Single new [dict create \
                 deck $deck \
                 text [contention::standby_deck $variant $state $corner $temp ${-last}] \
                 names [contention::standby_names]]]
@@ -98,6 +98,6 @@ puts ""
 puts [contention::table $header $table]
 puts ""
 if {${-out} ne ""} {
-    contention::write_file ${-out} "[contention::table $header $table]\n"
+    runs::write_file ${-out} "[contention::table $header $table]\n"
 }
-puts [contention::run_summary $counts ${-jobs}]
+puts [runs::run_summary $counts ${-jobs}]

@@ -5,7 +5,7 @@ set options [dict create \
     -corners {tt ss sf fs ff} -temps {-40 125} -vddh 3.6 \
     -lo 300 -hi 1320 -step 10 -window 20 -tstep 0.1 \
     -jobs 3 -build [file join $contention::top build] -out ""]
-set options [contention::options $options $argv]
+set options [runs::options $options $argv]
 dict with options {}
 
 # CANDIDATES
@@ -38,7 +38,7 @@ foreach candidate $candidates {
 set delays {}
 foreach candidate $candidates {
     set name [dict get $candidate name]
-    lappend delays [contention::Single new [dict create \
+    lappend delays [runs::Single new [dict create \
         deck ${name}_delay_tt_25.cir \
         text [contention::delay_deck $candidate] \
         names [contention::delay_names]]]
@@ -85,7 +85,7 @@ if {${-out} ne ""} {
     foreach row $rows {
         lappend lines [join $row ,]
     }
-    contention::write_file ${-out} "[join $lines \n]\n"
+    runs::write_file ${-out} "[join $lines \n]\n"
 }
 
-puts [contention::run_summary $counts ${-jobs}]
+puts [runs::run_summary $counts ${-jobs}]

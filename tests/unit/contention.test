@@ -11,13 +11,13 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file delete -force $scratch
 set kit [file join $scratch pdk ihp-sg13g2]
 file mkdir [file join $kit libs.tech ngspice models] [file join $kit libs.ref sg13g2_io spice] [file join $scratch bin]
-contention::write_file [file join $kit libs.tech ngspice .spiceinit] "* scratch\n"
-contention::write_file [file join $kit libs.ref sg13g2_io spice sg13g2_io.spi] "* scratch\n"
+runs::write_file [file join $kit libs.tech ngspice .spiceinit] "* scratch\n"
+runs::write_file [file join $kit libs.ref sg13g2_io spice sg13g2_io.spi] "* scratch\n"
 set env(PDK_ROOT) [file join $scratch pdk]
 
 # Stands in for ngspice: converts when the deck's VDD is at least FAKE_THRESHOLD.
 set fake [file join $scratch bin ngspice]
-contention::write_file $fake {#!/bin/sh
+runs::write_file $fake {#!/bin/sh
 deck=$2
 case "$deck" in
     *crash*) echo "ERROR: fatal error in ngspice, exit(1)"; exit 1 ;;
@@ -43,15 +43,15 @@ file attributes $fake -permissions 0755
 set env(PATH) [file join $scratch bin]:$env(PATH)
 
 proc canned {name} {
-    contention::read_file [file join $::cases $name]
+    runs::read_file [file join $::cases $name]
 }
 
 proc searched {threshold {lo 300} {hi 1320}} {
     set ::env(FAKE_THRESHOLD) $threshold
     set candidate [contention::candidate n6_p07_k06 wn 6.0 ngn 6 lp 0.7 keeper 1]
     set search [contention::Search new $candidate ss -40 3.6 $lo $hi 10 20 0.1]
-    set folders [contention::prepare_workers [file join $::scratch runs] 1]
-    set counts [contention::run_pool [list $search] $folders [contention::bisect_bound $lo $hi 10]]
+    set folders [runs::prepare_workers [file join $::scratch runs] 1]
+    set counts [runs::run_pool [list $search] $folders [contention::bisect_bound $lo $hi 10]]
     return [list {*}[$search result] [dict get $counts runs]]
 }
 
@@ -69,57 +69,57 @@ set names [contention::conversion_names]
 
 # NGSPICE OUTPUT
 test parse-converting {a real converting run gives all six readings} -body {
-    set results [contention::parse_log [canned converting.log] $names converting.cir]
+    set results [runs::parse_log [canned converting.log] $names converting.cir]
     list [dict size $results] [dict get $results y0_2] [contention::converts $results 3.6]
 } -result {6 -4.20831E-09 1}
 
 test parse-not-converting {a real run that holds Y high after the falling edge} -body {
-    set results [contention::parse_log [canned not_converting.log] $names not_converting.cir]
+    set results [runs::parse_log [canned not_converting.log] $names not_converting.cir]
     list [contention::converts $results 3.6] [contention::judge $results 3.6]
 } -result {0 {y0_2 y1_2}}
 
 test parse-failed-meas {a real run whose last readings failed stops with the deck named} -body {
-    contention::parse_log [canned failed_meas.log] $names short.cir
+    runs::parse_log [canned failed_meas.log] $names short.cir
 } -returnCodes error -match glob -result {deck short.cir: *}
 
 test parse-empty {empty output is missing every result} -body {
-    contention::parse_log "" $names empty.cir
+    runs::parse_log "" $names empty.cir
 } -returnCodes error -result {deck empty.cir: missing result y0_1}
 
 test parse-missing {one reading absent} -body {
     set text [string map {"RESULT y1_3 3.6\n" ""} [canned converting.log]]
-    contention::parse_log $text $names missing.cir
+    runs::parse_log $text $names missing.cir
 } -returnCodes error -result {deck missing.cir: missing result y1_3}
 
 test parse-empty-value {a failed meas echoes an empty value} -body {
     set text [string map {"RESULT y0_3 3.6" "RESULT y0_3 "} [canned converting.log]]
-    contention::parse_log $text $names blank.cir
+    runs::parse_log $text $names blank.cir
 } -returnCodes error -match glob -result {deck blank.cir: unparsed result line *}
 
 test parse-garbled {a value that is not a number} -body {
     set text [string map {"RESULT y0_1 3.6" "RESULT y0_1 3.6V"} [canned converting.log]]
-    contention::parse_log $text $names garbled.cir
+    runs::parse_log $text $names garbled.cir
 } -returnCodes error -match glob -result {deck garbled.cir: unparsed result line * "RESULT y0_1 3.6V"}
 
 test parse-nan {a reading of nan} -body {
     set text [string map {"RESULT y0_2 -4.20831E-09" "RESULT y0_2 nan"} [canned converting.log]]
-    contention::parse_log $text $names nan.cir
+    runs::parse_log $text $names nan.cir
 } -returnCodes error -match glob -result {deck nan.cir: unparsed result line * "RESULT y0_2 nan"}
 
 test parse-numbers {forms ngspice prints are taken, others are not} -body {
-    lmap text {3.6 -4.20831E-09 1e-12 .5 +2. inf 0x10 1e400 "" 3,6} {contention::number $text}
+    lmap text {3.6 -4.20831E-09 1e-12 .5 +2. inf 0x10 1e400 "" 3,6} {runs::number $text}
 } -result {1 1 1 1 1 0 0 0 0 0}
 
 test parse-duplicate {a reading given twice} -body {
-    contention::parse_log "[canned converting.log]RESULT y0_1 3.6\n" $names twice.cir
+    runs::parse_log "[canned converting.log]RESULT y0_1 3.6\n" $names twice.cir
 } -returnCodes error -result {deck twice.cir: result y0_1 given twice}
 
 test parse-unexpected {a reading nobody asked for} -body {
-    contention::parse_log "[canned converting.log]RESULT y2_1 3.6\n" $names extra.cir
+    runs::parse_log "[canned converting.log]RESULT y2_1 3.6\n" $names extra.cir
 } -returnCodes error -result {deck extra.cir: unexpected result y2_1}
 
 test parse-error-line {an ngspice error line stops the run even with every reading present} -body {
-    contention::parse_log "Error: no such vector\n[canned converting.log]" $names noisy.cir
+    runs::parse_log "Error: no such vector\n[canned converting.log]" $names noisy.cir
 } -returnCodes error -match glob -result {deck noisy.cir: ngspice reported "Error: no such vector"*}
 
 # CONVERSION JUDGEMENT
@@ -226,7 +226,7 @@ test limit-garbled {a current that is not a number} -body {
 
 # DECKS AND CANDIDATES
 test fill-leftover {an unfilled placeholder stops the deck} -body {
-    contention::fill "VDD vdd 0 @VDD@\nVDDH vddh 0 @VDDH@\n" {@VDD@ 1.2}
+    runs::fill "VDD vdd 0 @VDD@\nVDDH vddh 0 @VDDH@\n" {@VDD@ 1.2}
 } -returnCodes error -result {template placeholder @VDDH@ left unfilled}
 
 test deck-vdd {the conversion deck carries the swept VDD on supply and input} -body {
@@ -256,45 +256,45 @@ test pool-search-just-past {a whole search through the pool} -body {
 } -result {exact 820 7}
 
 test pool-crash {a run that exits non-zero stops with the deck named} -body {
-    set task [contention::Single new {deck crash.cir text "crash\n" names {flip}}]
-    set folders [contention::prepare_workers [file join $scratch runs] 1]
-    contention::run_pool [list $task] $folders 1
+    set task [runs::Single new {deck crash.cir text "crash\n" names {flip}}]
+    set folders [runs::prepare_workers [file join $scratch runs] 1]
+    runs::run_pool [list $task] $folders 1
 } -returnCodes error -match glob -result {deck */worker1/crash.cir: ngspice exited with status 1}
 
 test pool-killed {a run killed by a signal stops with the deck named} -body {
-    set task [contention::Single new {deck killed.cir text "killed\n" names {flip}}]
-    set folders [contention::prepare_workers [file join $scratch runs] 1]
-    contention::run_pool [list $task] $folders 1
+    set task [runs::Single new {deck killed.cir text "killed\n" names {flip}}]
+    set folders [runs::prepare_workers [file join $scratch runs] 1]
+    runs::run_pool [list $task] $folders 1
 } -returnCodes error -match glob -result {deck */worker1/killed.cir: ngspice failed: *}
 
 test pool-silent {a run with no output stops with the deck named} -body {
-    set task [contention::Single new {deck silent.cir text "silent\n" names {flip}}]
-    set folders [contention::prepare_workers [file join $scratch runs] 1]
-    contention::run_pool [list $task] $folders 1
+    set task [runs::Single new {deck silent.cir text "silent\n" names {flip}}]
+    set folders [runs::prepare_workers [file join $scratch runs] 1]
+    runs::run_pool [list $task] $folders 1
 } -returnCodes error -match glob -result {deck */worker1/silent.cir: missing result flip}
 
 test pool-garbled {a garbled reading stops with the deck named} -body {
-    set task [contention::Single new {deck garbled.cir text "garbled\n" names {flip}}]
-    set folders [contention::prepare_workers [file join $scratch runs] 1]
-    contention::run_pool [list $task] $folders 1
+    set task [runs::Single new {deck garbled.cir text "garbled\n" names {flip}}]
+    set folders [runs::prepare_workers [file join $scratch runs] 1]
+    runs::run_pool [list $task] $folders 1
 } -returnCodes error -match glob -result {deck */worker1/garbled.cir: unparsed result line *}
 
 test pool-bound {the run count bound holds} -body {
-    set tasks [list [contention::Single new {deck flip1.cir text "flip\n" names {flip}}] \
-        [contention::Single new {deck flip2.cir text "flip\n" names {flip}}]]
-    set folders [contention::prepare_workers [file join $scratch runs] 2]
-    contention::run_pool $tasks $folders 1
+    set tasks [list [runs::Single new {deck flip1.cir text "flip\n" names {flip}}] \
+        [runs::Single new {deck flip2.cir text "flip\n" names {flip}}]]
+    set folders [runs::prepare_workers [file join $scratch runs] 2]
+    runs::run_pool $tasks $folders 1
 } -returnCodes error -result {run count would pass its bound of 1}
 
 test pool-workers {more than three workers is refused} -body {
-    contention::prepare_workers [file join $scratch runs] 4
+    runs::prepare_workers [file join $scratch runs] 4
 } -returnCodes error -result {worker count 4 is outside 1 to 3}
 
 test pool-single-thread {every worker folder sets one ngspice thread} -body {
-    set folders [contention::prepare_workers [file join $scratch runs] 3]
+    set folders [runs::prepare_workers [file join $scratch runs] 3]
     set found {}
     foreach folder $folders {
-        lappend found [regexp -line {^set num_threads=1$} [contention::read_file [file join $folder .spiceinit]]]
+        lappend found [regexp -line {^set num_threads=1$} [runs::read_file [file join $folder .spiceinit]]]
     }
     set found
 } -result {1 1 1}

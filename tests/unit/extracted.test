@@ -12,14 +12,14 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file delete -force $scratch
 set kit [file join $scratch pdk ihp-sg13g2]
 file mkdir [file join $kit libs.tech ngspice models] [file join $kit libs.ref sg13g2_io spice] [file join $scratch bin]
-contention::write_file [file join $kit libs.tech ngspice .spiceinit] "* scratch\n"
-contention::write_file [file join $kit libs.ref sg13g2_io spice sg13g2_io.spi] "* scratch\n"
+runs::write_file [file join $kit libs.tech ngspice .spiceinit] "* scratch\n"
+runs::write_file [file join $kit libs.ref sg13g2_io spice sg13g2_io.spi] "* scratch\n"
 set env(PDK_ROOT) [file join $scratch pdk]
 
 # Stands in for ngspice. A swing deck reads FAKE_HIGH and FAKE_LOW as shares of
 # VDDH, and a conversion deck converts when its VDD is at least FAKE_THRESHOLD.
 set fake [file join $scratch bin ngspice]
-contention::write_file $fake {#!/bin/sh
+runs::write_file $fake {#!/bin/sh
 deck=$2
 vdd=$(awk '$1 == "VDD" {print $4}' "$deck")
 vddh=$(awk '$1 == "VDDH" {print $4}' "$deck")
@@ -87,7 +87,7 @@ test netlist-good {both case netlists pass, ports over a continuation line too} 
 
 test netlist-missing {a netlist file that does not exist} -body {
     contention::check_netlist [case absent.spice] lsup_x1
-} -returnCodes error -match glob -result {netlist */absent.spice not found}
+} -returnCodes error -match glob -result {no netlist at */absent.spice}
 
 test netlist-other-name {no .subckt lsup_x1 line} -body {
     contention::check_netlist [case lsup_x1_other_name.spice] lsup_x1
@@ -110,7 +110,7 @@ test driver-netlist-missing {the driver stops before any run} -body {
     list {*}[driver 1 0 ""] [file exists [file join $scratch runs]]
 } -cleanup {
     set ::netlist [case lsup_x1_extracted.spice]
-} -match glob -result {2 {extracted run stopped: netlist */absent.spice not found} 0}
+} -match glob -result {2 {extracted run stopped: no netlist at */absent.spice} 0}
 
 # DECKS
 test swing-deck-includes {a swing deck includes the two extracted netlists and nothing else} -body {
@@ -190,7 +190,7 @@ test driver-swing-missed {V_OH just under 0.99 misses at every corner} -body {
 test driver-csv {the CSV holds both cells at every point} -body {
     set out [file join $scratch swing.csv]
     driver 1 0 "" -parts swing -out $out
-    set lines [split [string trim [contention::read_file $out]] \n]
+    set lines [split [string trim [runs::read_file $out]] \n]
     list [llength $lines] [lindex $lines 1]
 } -result {151 lsup_x1,tt,-40,1.2,3.0,10,3,0,1,0,0.580,1.280,0.880}
 

@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::test
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root char runs.tcl]
 set cell lsup_x1
 set ports {A Y VDD VDDH VSS}
 set devices_file [file join $root tests cases schematic ${cell}_devices.txt]
@@ -125,14 +126,9 @@ proc same_value {a b} {
 
 proc logical_lines {text} {
     set lines {}
-    foreach line [split $text \n] {
+    foreach line [runs::logical_lines $text] {
         set line [string trim $line]
-        if {$line eq {} || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
+        if {$line ne {} && [string index $line 0] ne "*"} {
             lappend lines $line
         }
     }
@@ -390,13 +386,13 @@ foreach candidate [source [file join $root studies contention candidates.tcl]] {
 }
 
 proc study_copy {name pattern replacement} {
-    set text [contention::read_file $::study]
+    set text [runs::read_file $::study]
     set copy [regsub -line $pattern $text $replacement]
     if {$copy eq $text} {
         error "study netlist holds no match for {$pattern}"
     }
     set path [file join $::scratch $name.spice]
-    contention::write_file $path $copy
+    runs::write_file $path $copy
     return $path
 }
 
@@ -410,7 +406,7 @@ proc as_run {path {candidate drawn}} {
 }
 
 proc by_default {path} {
-    study_problems [contention::resolved_netlist [contention::read_file $path] lsup_study]
+    study_problems [contention::resolved_netlist [runs::read_file $path] lsup_study]
 }
 
 test study-1.1 {the drawn candidate as the study runs it has the schematic's devices} -body {
@@ -422,7 +418,7 @@ test study-1.2 {the study netlist's defaults are the schematic's devices} -body 
 } -result {}
 
 test study-1.3 {the study's subcircuit does not take the cell's name} -body {
-    set text [contention::read_file $study]
+    set text [runs::read_file $study]
     list [regexp -line {^\.subckt lsup_study A Y VDD VDDH VSS } $text] [regexp -nocase lsup_x1 $text]
 } -result {1 0}
 

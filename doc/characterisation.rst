@@ -1,0 +1,205 @@
+Characterisation and benches of lsup_x1
+=======================================
+
+lsup_x1 has a Liberty file at each of the two sign-off corners, a Verilog model and a bench for every row of the specification that concerns it. All of them simulate the netlist that ``signoff extract`` writes from the layout (build/extracted/lsup_x1.spice), with the kit's corner models.
+
+Characteriser
+-------------
+
+``tclsh char/characterise.tcl -corner tt`` (or ``ss``) writes the corner's Liberty file into build/lib, and ``make liberty`` runs both corners. ``make views`` copies the built files to lib/ and verilog/, and signoff's rebuilt check holds the committed copies equal to freshly built ones.
+
+- Every table point is one ngspice deck with a rising and a falling edge of A. The input is a straight ramp whose 20% to 80% time is the table's transition. Each edge is followed by a window of 5 ns plus 100 ns per pF of load plus two ramps, and the deck stops the build when Y has not settled within 0.1% of its rail by the end of a window.
+- Each leakage state is an operating point with A held, which is unique while VDD is up.
+- Runs go through the project's run pool (char/runs.tcl) with one ngspice thread each, a job count of the machine's cores up to 8, and one folder per worker under build/char/CORNER-PID. A failed run, a missing reading or an unparsed line stops the build and names the deck, and no Liberty file is written.
+- The driver prints its run count and the seconds per run.
+
+The library's thresholds are 50% of each pin's own rail for delay and 20% and 80% for slew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty figure
+     - How it is measured
+   * - cell_rise, cell_fall
+     - 50% of VDD at A to 50% of VDDH at Y
+   * - rise_transition, fall_transition
+     - 20% to 80% of VDDH at Y
+   * - rise_power
+     - Energy from VDD and VDDH over the rising output's window, less the static power of the state that follows times the window, less the load's C·VDDH², which the supply gives the load on that edge
+   * - fall_power
+     - The same over the falling output's window, with nothing taken off for the load
+   * - capacitance of A
+     - Charge from A's source over each edge divided by VDD, averaged over the table
+   * - leakage_power
+     - Power from VDD, VDDH and A's source with A held, per state. The input's source counts because the gate leakage of the thin-oxide input devices flows through the cell
+
+The tables are 5 by 5, over transitions of 0.02, 0.08, 0.25, 0.6 and 1.5 ns and loads of 1, 10, 45, 90 and 180 fF. max_capacitance of Y is 180 fF and max_transition of A is 1.5 ns.
+
+Liberty
+-------
+
+The files follow the kit's units (ns, pF, uA, pW) and add what a cell on two rails needs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attribute
+     - Value
+   * - voltage_map
+     - VDD at the corner's VDD, VDDH at its VDDH, VSS at 0
+   * - nom_voltage, operating_conditions
+     - the corner's VDD, 1.20 V or 1.08 V
+   * - pg_pin
+     - VDD and VDDH as primary_power, VDDH with std_cell_main_rail, VSS as primary_ground
+   * - A
+     - related_power_pin VDD, input_signal_level VDD, level_shifter_data_pin, input_voltage_range 1.08 to 1.32 V
+   * - Y
+     - function A, related_power_pin VDDH, output_voltage_range 3.0 to 3.6 V
+   * - cell
+     - is_level_shifter, level_shifter_type LH, leakage_power when A and when !A
+
+``tclsh char/verilog.tcl LIBERTY FOLDER`` writes the Verilog model from the typical Liberty file. Its specify delays are the centre entry (0.25 ns, 45 fF) of cell_rise and cell_fall. The supply pins stand behind ``USE_POWER_PINS``, and with them the output is X unless VDD and VDDH are 1 and VSS is 0.
+
+Figures at 0.08 ns and 45 fF, from the files written by ``make liberty`` at commit 1b4cb4c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rise delay
+     - Fall delay
+     - Rise and fall internal energy
+     - Capacitance of A
+     - Leakage, A high and A low
+   * - tt, 1.20 V, 3.30 V, 25 °C
+     - 0.410 ns
+     - 1.065 ns
+     - 0.229 and 0.360 pJ
+     - 17.1 fF
+     - 81.2 and 40.7 pW
+   * - ss, 1.08 V, 3.00 V, 125 °C
+     - 0.729 ns
+     - 1.814 ns
+     - 0.192 and 0.294 pJ
+     - 16.2 fF
+     - 669 and 410 pW
+
+signoff's logic, liberty and arcs checks pass on both files. OpenSTA and Yosys read them with no complaint, and every delay, slew, energy, capacitance and leakage that arcs simulates again agrees with the table.
+
+Benches
+-------
+
+Each row of the specification has a bench under benches/, which signoff runs on the extracted cell at tt, ss, sf and fs. sf and fs have no Liberty file. Each bench is an ngspice deck with a Tcl post script, or a Tcl command that writes its own deck, and the scripts share benches/lib.tcl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it does
+   * - swing_lsup_x1
+     - Three cells into 10, 45 and 90 fF. Y is read 5 ns after each edge of A, and the post script prints the least V_OH and the greatest V_OL as shares of VDDH
+   * - quiescent_lsup_x1
+     - Two cells on supplies of their own, one with A held high and one low, read at 1 us and 100 us. The script stops unless the two readings agree within 10% or 1 nA, and prints the greatest current from VDD or VDDH
+   * - contention_lsup_x1
+     - One ngspice process bisects VDD on a 10 mV grid from 0.30 to 1.32 V, with two cells starting in opposite latch states. The script checks the record (top converts, bottom fails, the bracket is one step wide) and prints the lowest VDD that converts
+   * - standby_lsup_x1
+     - Two cells each on its own VDDH source, held high and low, then VDD falls to 0 V between 100 and 200 ns with A following it. The current and the latch nodes are read at 1 ms and 10 ms and must agree within 10% and 1 mV, and each state is printed on its own
+   * - devices_lsup_x1
+     - Reads every MOS device of the netlist it is given, takes two cells through both input states and a power-down from each, and prints the largest abs(VGS), abs(VGD) and abs(VDS) per device class in settled states, and the peaks over the whole run with no limit
+   * - kit_lsup_x1
+     - lsup_x1 beside the kit's sg13g2_LevelUp, extracted from the kit's layout by ``signoff extract signoff/kit_reference.toml``, into 45 fF with the same edges. It prints both cells' area, delays and energy per cycle. The kit cell has no LEF macro, so its area is the box around its layers in the kit's GDS
+
+Figures of the sign-off run of ``make check`` at commit 1b4cb4c, worst over corners and the ``at`` points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - Swing, V_OH
+     - at least 0.99
+     - 0.99995
+     - ss, 125 °C, 3.0 V
+   * - Swing, V_OL
+     - at most 0.01
+     - 0.000016
+     - ss, 125 °C, 3.0 V
+   * - Quiescent current
+     - at most 1 uA
+     - 0.0062 uA
+     - sf, 125 °C, 3.0 V
+   * - Contention margin
+     - at most 0.90 V
+     - 0.87 V
+     - ss, -40 °C
+   * - Contention margin, stretch
+     - 0.75 V
+     - 0.87 V, missed
+     - ss, -40 °C
+   * - Contention margin, 30 mismatch samples
+     - at most 0.90 V
+     - 0.82 V
+     - tt, 25 °C, 3.6 V
+   * - Standby, A high
+     - at most 1 nA
+     - 0.81 pA
+     - tt
+   * - Standby, A low
+     - at most 1 nA
+     - 1.06 pA
+     - sf
+   * - Device voltages, sg13_lv
+     - at most 1.65 V
+     - 1.20 V
+     - tt
+   * - Device voltages, sg13_hv
+     - at most 3.6 V
+     - 3.60 V
+     - VDDH 3.6 V
+   * - Gate voltage of short sg13_hv devices
+     - at most 1.32 V
+     - 1.20 V
+     - tt
+
+The kit comparison at tt reads 90.7 um² against 95.2 um², rise delays of 0.375 ns against 0.617 ns, fall delays of 1.050 ns against 0.711 ns, and 1.086 pJ against 1.090 pJ per cycle. signoff records the four ratios as goals with no bound.
+
+Edge peaks
+~~~~~~~~~~
+
+The device-voltage row reads settled states. During the edges, N1 and N2 dip below VSS, so at tt and VDDH 3.6 V a load PMOS sees up to 3.97 V between gate and source for about 0.2 ns. Edges of 100 and 200 ps leave it at 3.96 and 3.94 V. The bench prints this peak with no limit, and it stands in signoff/pending until the process specification's allowance for short peaks is read.
+
+Tests and second simulations
+----------------------------
+
+The characteriser, the Verilog writer and every post script have tcltest cases in tests/unit/ (char.test and the bench_*.test files): a reading just past each limit, unequal values in both orders wherever a worst, least or greatest is picked, and missing, empty and garbled output, which must fail. The characteriser's driver runs there on a stand-in for ngspice whose figures are worked by hand into the expected Liberty values.
+
+Each kind of figure that signoff does not simulate again is compared once with a second simulation or a hand figure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Comparison
+     - Test
+   * - Switching energy
+     - A stand-in cell whose output stage is two smooth conductances charges 45 fF from VDDH. The supply gives 0.490 pJ, C·VDDH², all on the rising edge, and the internal energy of both edges is within 5 fJ of zero
+     - char_comparison.test
+   * - Standby leakage
+     - An operating point seeded with ``.nodeset`` from the transient's end state gives each state's current within 10%
+     - bench_comparisons.test
+   * - Quiescent current
+     - An operating point with A held gives the same currents
+     - bench_comparisons.test
+   * - Contention margin
+     - Plain transients at ss, -40 °C and VDDH 3.6 V convert at the reported VDD and fail 20 mV below it
+     - bench_contention_comparison.test
+   * - Device voltages
+     - The largest voltage of each device class and each gate net worked by hand at tt agree with one run of the bench's deck within 20 mV
+     - bench_devices.test
+   * - Kit energy
+     - A pure load switched by the same deck gives C·VDDH², and the kit bench's energy per cycle of lsup_x1 at tt (1.086 pJ at 20 ps and 45 fF) equals the Liberty's rise and fall power at that point plus C·VDDH² (0.595 plus 0.490 pJ)
+     - bench_kit.test
+
+The quiescent row catches the cross-coupled PMOS gates swapped in schematic and layout, a planted fault that signoff's faults check runs. By hand on a scratch netlist that copy draws 29 to 79 uA with A held.

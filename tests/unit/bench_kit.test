@@ -1,0 +1,280 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set top [file dirname [file dirname $here]]
+set cases [file join $top tests cases benches kit]
+set script [file join $top benches kit_comparison.tcl]
+source [file join $top benches lib.tcl]
+source [file join $top char runs.tcl]
+
+# SCRATCH PROJECT
+# The script reads the kit's netlist and our LEF from the project's root, so
+# it runs here in a scratch root with a stand-in kit LEF and ngspice.
+set scratch [file join $top build bench_kit-[pid]]
+file delete -force $scratch
+set root [file join $scratch root]
+set kit [file join $scratch pdk ihp-sg13g2]
+set kit_gds_folder [file join $kit libs.ref sg13g2_io gds]
+file mkdir [file join $root build extracted] [file join $root lef] $kit_gds_folder \
+    [file join $kit libs.tech ngspice models] [file join $kit libs.ref sg13g2_io spice] [file join $scratch bin]
+runs::write_file [file join $kit libs.tech ngspice .spiceinit] "* scratch\n"
+runs::write_file [file join $kit libs.ref sg13g2_io spice sg13g2_io.spi] "* scratch\n"
+file copy [file join $top tests cases contention sg13g2_LevelUp_extracted.spice] \
+    [file join $root build extracted sg13g2_LevelUp.spice]
+file copy [file join $cases good.lef] [file join $root lef lsup_x1.lef]
+exec python3 [file join $cases make_kit_gds.py] [file join $kit_gds_folder sg13g2_io.gds] sg13g2_LevelUp
+exec python3 [file join $cases make_kit_gds.py] [file join $scratch other.gds] sg13g2_LevelDown
+runs::write_file [file join $scratch header.spice] "* scratch header\n"
+
+set fake [file join $scratch bin ngspice]
+runs::write_file $fake {#!/bin/sh
+if [ -n "$FAKE_OUTPUT" ]; then cat "$FAKE_OUTPUT"; fi
+exit ${FAKE_STATUS:-0}
+}
+file attributes $fake -permissions 0755
+
+proc canned {name} {
+    runs::read_file [file join $::cases $name]
+}
+
+proc output_file {name text} {
+    set path [file join $::scratch $name]
+    runs::write_file $path $text
+    return $path
+}
+
+# Runs the script on canned ngspice output and returns its exit status and
+# what it printed.
+proc run_script {output args} {
+    set settings [dict create \
+        PATH [file join $::scratch bin]:$::env(PATH) \
+        PDK_ROOT [file join $::scratch pdk] \
+        SIGNOFF_HEADER [file join $::scratch header.spice] \
+        SIGNOFF_NETLIST [file join $::top tests cases contention lsup_x1_extracted.spice] \
+        SIGNOFF_DIR [file join $::scratch run] \
+        FAKE_OUTPUT $output FAKE_STATUS 0]
+    set settings [dict merge $settings $args]
+    set here [pwd]
+    cd $::root
+    set status [catch {exec env {*}[lmap {name value} $settings {string cat $name = $value}] \
+        [info nameofexecutable] $::script lsup_x1 2>@1} printed options]
+    cd $here
+    if {$status} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+        regsub {\nchild process exited abnormally$} $printed "" printed
+    }
+    return [list $status $printed]
+}
+
+# LEF SIZE
+test lef-good {the macro asked for, not the site or an earlier macro} -body {
+    runs::lef_size [file join $cases good.lef] lsup_x1
+} -result {12.0 7.56}
+
+test lef-area {area is width times height} -body {
+    format %.4f [runs::lef_area [file join $cases good.lef] lsup_x1]
+} -result 90.7200
+
+test lef-committed {our committed LEF reads as the specification's 12.00 by 7.56 um} -body {
+    runs::lef_size [file join $top lef lsup_x1.lef] lsup_x1
+} -result {12.0 7.56}
+
+test lef-missing-macro {a LEF without the macro} -body {
+    runs::lef_size [file join $cases missing_macro.lef] lsup_x1
+} -returnCodes error -match glob -result {no MACRO lsup_x1 in */missing_macro.lef}
+
+test lef-garbled-size {a SIZE line without its height} -body {
+    runs::lef_size [file join $cases garbled_size.lef] lsup_x1
+} -returnCodes error -match glob -result {garbled SIZE line of MACRO lsup_x1 in */garbled_size.lef: SIZE 12.000 BY ;}
+
+test lef-negative-size {a SIZE that is not a positive number} -body {
+    set path [output_file negative.lef [string map {"SIZE 12.000 BY" "SIZE -12.000 BY"} [canned good.lef]]]
+    runs::lef_size $path lsup_x1
+} -returnCodes error -match glob -result {garbled SIZE line of MACRO lsup_x1 in *: SIZE -12.000 BY 7.560 ;}
+
+test lef-no-size {a macro without SIZE} -body {
+    set path [output_file no_size.lef [string map {"  SIZE 12.000 BY 7.560 ;\n" ""} [canned good.lef]]]
+    runs::lef_size $path lsup_x1
+} -returnCodes error -match glob -result {MACRO lsup_x1 in * has 0 SIZE lines, not one}
+
+test lef-twice {a macro given twice} -body {
+    set text [canned good.lef]
+    set path [output_file twice.lef [string map {"END LIBRARY" ""} $text][string range $text [string first "MACRO lsup_x1\n" $text] end]]
+    runs::lef_size $path lsup_x1
+} -returnCodes error -match glob -result {MACRO lsup_x1 is in * 2 times}
+
+test lef-no-file {a LEF that is not there} -body {
+    runs::lef_size [file join $cases absent.lef] lsup_x1
+} -returnCodes error -match glob -result {no LEF at */absent.lef}
+
+# FIGURES
+proc readings {args} {
+    dict merge [dict create rise 3e-10 fall 1e-9 energy 1e-12 power_high 0 power_low 0] $args
+}
+
+test figures-units {delays in ns and energy in pJ} -body {
+    dict map {name value} [bench::comparison_figures [readings] ""] {format %.4f $value}
+} -result {rise_ns 0.3000 fall_ns 1.0000 energy_pj 1.0000}
+
+test figures-leak-high {leakage with A high is taken off for the 10 ns that A is high} -body {
+    format %.4f [dict get [bench::comparison_figures [readings power_high 2e-5] ""] energy_pj]
+} -result 0.8000
+
+test figures-leak-low {leakage with A low is taken off for the 10 ns that A is low} -body {
+    format %.4f [dict get [bench::comparison_figures [readings power_low 2e-5] ""] energy_pj]
+} -result 0.8000
+
+test figures-leak-both {leakage in both states is taken off for the whole 20 ns} -body {
+    format %.4f [dict get [bench::comparison_figures [readings power_high 2e-5 power_low 1e-5] ""] energy_pj]
+} -result 0.7000
+
+test figures-prefix {the kit's readings give the kit's figures} -body {
+    set results [dict create kit_rise 6e-10 kit_fall 7e-10 kit_energy 2e-12 kit_power_high 0 kit_power_low 0]
+    dict map {name value} [bench::comparison_figures $results kit_] {format %.4f $value}
+} -result {kit_rise_ns 0.6000 kit_fall_ns 0.7000 kit_energy_pj 2.0000}
+
+test figures-negative-delay {Y crossing before A is refused} -body {
+    bench::comparison_figures [readings fall -1e-12] ""
+} -returnCodes error -result {fall delay is -1e-12 s, so Y crossed before A}
+
+test figures-all-leakage {energy no larger than the leakage is refused} -body {
+    bench::comparison_figures [readings power_high 1e-4] ""
+} -returnCodes error -match glob -result {energy less leakage is * J, not positive}
+
+test figures-infinite {an infinite reading is refused} -body {
+    bench::comparison_figures [readings energy Inf] ""
+} -returnCodes error -result {energy is not a finite number: Inf}
+
+# DECK
+test deck-sides {each cell on supplies and a load of its own, both on one A, seeded with A low} -body {
+    set sides [list \
+        [dict create prefix "" cell lsup_x1 roles {a y vdd vddh vss} seeds {n1 n2}] \
+        [dict create prefix kit_ cell sg13g2_LevelUp roles {vdd vddh vss a y} seeds {lvld_n lvld}]]
+    set deck [bench::comparison_deck title {header.spice cells.spice} $sides]
+    lsearch -all -inline -regexp [split $deck \n] {^(VA|VVDDH?_[0-9]|X[0-9]|C[0-9]|\.ic) }
+} -result [list \
+    "VA a 0 pwl(0 0 2n 0 2.02n {vdd} 12n {vdd} 12.02n 0)" \
+    "VVDD_1 vdd_1 0 {vdd}" "VVDDH_1 vddh_1 0 {vddh}" "X1 a y_1 vdd_1 vddh_1 0 lsup_x1" "C1 y_1 0 45f" \
+    "VVDD_2 vdd_2 0 {vdd}" "VVDDH_2 vddh_2 0 {vddh}" "X2 vdd_2 vddh_2 0 a y_2 sg13g2_LevelUp" "C2 y_2 0 45f" \
+    ".ic v(x1.n1)={vddh} v(x1.n2)=0 v(y_1)=0 v(x2.lvld_n)={vddh} v(x2.lvld)=0 v(y_2)=0"]
+
+# ENERGY OF A PURE LOAD
+# The comparison's deck and arithmetic, run by ngspice on ideal switches, must
+# give C VDDH^2 per cycle from a 45 fF load, and C VDD^2 more for a node
+# switched from VDD.
+proc pure_load {kit_load} {
+    set sides [list \
+        [dict create prefix "" cell switch_load roles {a y vdd vddh vss}] \
+        [dict create prefix kit_ cell $kit_load roles {a y vdd vddh vss}]]
+    set deck [bench::comparison_deck "pure loads" \
+        [list [file join $::cases pure_load_header.spice] [file join $::cases switch_loads.spice]] $sides]
+    set task [runs::Single new [dict create deck pure_load.cir text $deck names [bench::comparison_names {"" kit_}]]]
+    runs::run_pool [list $task] [runs::prepare_workers [file join $::scratch pure_load] 1] 1
+    set results [$task results]
+    return [list $results [dict merge [bench::comparison_figures $results ""] [bench::comparison_figures $results kit_]]]
+}
+
+proc share {value expected} {
+    format %.2f [expr {$value / $expected}]
+}
+
+test pure-load-energy {switched 45 fF takes C VDDH^2 per cycle from VDDH} -body {
+    lassign [pure_load switch_load] results figures
+    share [dict get $figures energy_pj] [expr {45e-15 * 3.3 ** 2 * 1e12}]
+} -result 1.00
+
+test pure-load-leak {a leak in one state is taken off, not counted as switching} -body {
+    lassign [pure_load leaky_load] results figures
+    set expected [expr {45e-15 * 3.3 ** 2 * 1e12}]
+    list [share [expr {[dict get $results kit_energy] * 1e12}] $expected] \
+        [share [dict get $figures kit_energy_pj] $expected]
+} -result {1.22 1.00}
+
+test pure-load-core {energy from VDD is counted too} -body {
+    lassign [pure_load core_load] results figures
+    share [dict get $figures kit_energy_pj] [expr {(45e-15 * 3.3 ** 2 + 100e-15 * 1.2 ** 2) * 1e12}]
+} -result 1.00
+
+# SCRIPT
+test script-good {a real run's output gives every figure} -body {
+    run_script [file join $cases good.log]
+} -result [list 0 [join {
+    "area_um2 = 90.72"
+    "kit_area_um2 = 80"
+    "rise_ns = 0.375356"
+    "kit_rise_ns = 0.617393"
+    "fall_ns = 1.04985"
+    "kit_fall_ns = 0.711406"
+    "energy_pj = 1.08613"
+    "kit_energy_pj = 1.08996"
+} \n]]
+
+test script-empty {empty ngspice output} -body {
+    run_script [output_file empty.log ""]
+} -match glob -result {1 {bench: deck */comparison.cir: missing result rise}}
+
+test script-missing {one reading missing} -body {
+    run_script [output_file missing.log [string map {"RESULT kit_fall 7.11406E-10\n" ""} [canned good.log]]]
+} -match glob -result {1 {bench: deck */comparison.cir: missing result kit_fall}}
+
+test script-garbled {a reading that is not a number} -body {
+    run_script [output_file garbled.log [string map {"RESULT energy 1.08613E-12" "RESULT energy 1.086.13E-12"} [canned good.log]]]
+} -match glob -result {1 {bench: deck */comparison.cir: unparsed result line * "RESULT energy 1.086.13E-12"}}
+
+test script-failed-measure {a failed measure, as ngspice prints it} -body {
+    set text [string map {"RESULT fall 1.04985E-09" "Error: measure  fall  trig(TRIG) : out of interval\n meas tran fall trig v(a) val=0.6 fall=1 targ v(y_1) val=1.65 fall=1 failed!\nRESULT fall "} [canned good.log]]
+    run_script [output_file failed.log $text]
+} -match glob -result {1 {bench: deck */comparison.cir: ngspice reported "Error: measure  fall  trig(TRIG) : out of interval" (line *)}}
+
+test script-exit-status {ngspice exiting non-zero, even with every reading printed} -body {
+    run_script [file join $cases good.log] FAKE_STATUS 1
+} -match glob -result {1 {bench: deck */comparison.cir: ngspice exited with status 1}}
+
+test script-no-netlist {the cell's netlist missing} -body {
+    run_script [file join $cases good.log] SIGNOFF_NETLIST [file join $cases absent.spice]
+} -match glob -result {1 {bench: no netlist at */absent.spice}}
+
+test script-no-kit-netlist {the kit's extracted netlist not built} -body {
+    file rename [file join $root build extracted sg13g2_LevelUp.spice] [file join $scratch sg13g2_LevelUp.spice]
+    run_script [file join $cases good.log]
+} -cleanup {
+    file rename [file join $scratch sg13g2_LevelUp.spice] [file join $root build extracted sg13g2_LevelUp.spice]
+} -match glob -result {1 {bench: no netlist at */build/extracted/sg13g2_LevelUp.spice}}
+
+test script-ports {a netlist whose ports are in another order} -body {
+    set path [output_file ports.spice [string map {".subckt lsup_x1 A Y VDD VDDH VSS" ".subckt lsup_x1 Y A VDD VDDH VSS"} [runs::read_file [file join $top tests cases contention lsup_x1_extracted.spice]]]]
+    run_script [file join $cases good.log] SIGNOFF_NETLIST $path
+} -match glob -result {1 {bench: netlist */ports.spice: .subckt lsup_x1 has ports "Y A VDD VDDH VSS", expected "A Y VDD VDDH VSS"}}
+
+test script-seed-node {a netlist without a latch node that the deck seeds} -body {
+    set path [output_file renamed.spice [regsub -all {\mn2\M} [runs::read_file [file join $top tests cases contention lsup_x1_extracted.spice]] n9]]
+    run_script [file join $cases good.log] SIGNOFF_NETLIST $path
+} -match glob -result {1 {bench: netlist */renamed.spice: .subckt lsup_x1 has no node n2}}
+
+test script-kit-gds-missing-cell {the kit's GDS without the kit cell} -body {
+    set gds [file join $kit_gds_folder sg13g2_io.gds]
+    file rename $gds [file join $scratch kit.gds]
+    file copy [file join $scratch other.gds] $gds
+    run_script [file join $cases good.log]
+} -cleanup {
+    file delete $gds
+    file rename [file join $scratch kit.gds] $gds
+} -match glob -result {1 {bench: extent of sg13g2_LevelUp in */sg13g2_io.gds: */sg13g2_io.gds has no cell sg13g2_LevelUp}}
+
+test script-kit-gds-missing {the kit's GDS missing} -body {
+    set gds [file join $kit_gds_folder sg13g2_io.gds]
+    file rename $gds [file join $scratch kit.gds]
+    run_script [file join $cases good.log]
+} -cleanup {
+    file rename [file join $scratch kit.gds] $gds
+} -match glob -result {1 {bench: no GDS at */sg13g2_io.gds}}
+
+test script-unknown-cell {a cell the script does not know} -body {
+    set status [catch {exec [info nameofexecutable] $script lsup_x9 2>@1} printed]
+    list $status [string match "bench: usage: *lsup_x1*" $printed]
+} -result {1 1}
+
+file delete -force $scratch
+cleanupTests

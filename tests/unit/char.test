@@ -1,0 +1,303 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set top [file dirname [file dirname $here]]
+set cases [file join $top tests cases char]
+set driver [file join $top char characterise.tcl]
+set writer [file join $top char verilog.tcl]
+source [file join $top char char.tcl]
+source [file join $top char liberty.tcl]
+source [file join $top char liberty_read.tcl]
+source $writer
+
+# SCRATCH KIT AND NGSPICE
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] char-test-[pid]]
+file delete -force $scratch
+set kit [file join $scratch pdk ihp-sg13g2]
+file mkdir [file join $kit libs.tech ngspice models] [file join $kit libs.ref sg13g2_io spice] \
+    [file join $scratch bin] [file join $scratch netlists]
+runs::write_file [file join $kit libs.tech ngspice .spiceinit] "* scratch\n"
+runs::write_file [file join $kit libs.ref sg13g2_io spice sg13g2_io.spi] "* scratch\n"
+runs::write_file [file join $scratch netlists lsup_x1.spice] "* scratch\n"
+set real_pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
+set env(PDK_ROOT) [file join $scratch pdk]
+
+# Stands in for ngspice. An arc deck draws 0.2 pJ beyond the load's C V^2 on
+# the rising output and 0.3 pJ on the falling one, and its input takes 20 fC
+# each way. A leakage deck reads 10, 20 and 5 pW. FAKE_MODE damages the deck
+# whose name holds FAKE_DECK.
+set fake [file join $scratch bin ngspice]
+runs::write_file $fake {#!/bin/sh
+deck=$2
+mode=none
+case "$deck" in
+    *"$FAKE_DECK"*) mode=$FAKE_MODE ;;
+esac
+[ "$mode" = crash ] && { echo "ERROR: fatal error in ngspice"; exit 1; }
+if grep -q '^op$' "$deck"; then
+    echo "RESULT power_vdd 1e-11"
+    echo "RESULT power_vddh 2e-11"
+    [ "$mode" = missing ] || echo "RESULT power_inputs 5e-12"
+    exit 0
+fi
+vddh=$(awk '$1 == "VVDDH" {print $4}' "$deck")
+load=$(awk '$1 == "CLOAD" {sub("p", "", $4); print $4 * 1e-12}' "$deck")
+energy=$(awk -v c="$load" -v v="$vddh" 'BEGIN {printf "%.9e", c * v * v + 2e-13}')
+high=$vddh
+[ "$mode" = unsettled ] && high=$(awk -v v="$vddh" 'BEGIN {print v * 0.99}')
+delay=3e-10
+[ "$mode" = garbled ] && delay=3e-10ns
+echo "RESULT delay_rise $delay"
+echo "RESULT delay_fall 9e-10"
+echo "RESULT slew_rise 2e-10"
+echo "RESULT slew_fall 4e-10"
+echo "RESULT energy_rise $energy"
+echo "RESULT energy_fall 3e-13"
+echo "RESULT static_high 0"
+echo "RESULT static_low 0"
+echo "RESULT charge_rise 2e-14"
+[ "$mode" = missing ] || echo "RESULT charge_fall -2e-14"
+echo "RESULT output_high $high"
+echo "RESULT output_low 0"
+}
+file attributes $fake -permissions 0755
+set env(PATH) [file join $scratch bin]:$env(PATH)
+
+# Exit status and output, with Tcl's note on a failed child removed
+proc script {args} {
+    set status 0
+    if {[catch {exec [info nameofexecutable] {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+proc characterise {corner mode deck} {
+    set ::env(FAKE_MODE) $mode
+    set ::env(FAKE_DECK) $deck
+    set out [file join $::scratch lib-$mode]
+    file delete -force $out
+    lassign [script $::driver -corner $corner -jobs 2 \
+        -netlists [file join $::scratch netlists] -lef [file join $::cases] \
+        -build [file join $::scratch build] -out $out] status output
+    return [list $status $output $out]
+}
+
+proc good_results {} {
+    return [dict create delay_rise 3e-10 delay_fall 9e-10 slew_rise 2e-10 slew_fall 4e-10 \
+        energy_rise [expr {0.045e-12 * 3.3 * 3.3 + 2e-13}] energy_fall 3e-13 \
+        static_high 1e-6 static_low 2e-6 charge_rise 2e-14 charge_fall -2e-14 \
+        output_high 3.3 output_low 0.0]
+}
+
+proc point {changes} {
+    char::arc_point [dict merge [good_results] $changes] 0.045 3.3 1.2 10.0
+}
+
+# STATES
+test state-one {a held input} -body {
+    char::state_levels !A A
+} -result {A 0}
+
+test state-two {two inputs in any order} -body {
+    list [char::state_levels A&!EN {A EN}] [char::state_levels !EN&A {A EN}]
+} -result {{A 1 EN 0} {EN 0 A 1}}
+
+test state-unknown {a name that is no input} -body {
+    char::state_levels B A
+} -returnCodes error -result {state B names B, which is no input}
+
+test state-open {an input left out} -body {
+    char::state_levels A {A EN}
+} -returnCodes error -result {state A leaves input EN open}
+
+test state-twice {an input named twice} -body {
+    char::state_levels A&!A A
+} -returnCodes error -result {state A&!A names A twice}
+
+# ARC POINTS
+test point-units {library units, with the load's C V^2 taken from the rising edge} -body {
+    set figures [point {}]
+    lmap name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power rise_capacitance fall_capacitance} {
+        format %.4g [dict get $figures $name]
+    }
+} -result {0.3 0.9 0.2 0.4 0.19 0.28 0.01667 0.01667}
+
+test point-edges-apart {unequal rise and fall readings keep their edges, in both orders} -body {
+    set one [point {delay_rise 2e-10 delay_fall 7e-10}]
+    set two [point {delay_rise 7e-10 delay_fall 2e-10}]
+    list [dict get $one cell_rise] [dict get $one cell_fall] [dict get $two cell_rise] [dict get $two cell_fall]
+} -result {0.2 0.7 0.7 0.2}
+
+test point-settled-just-inside {output 3 mV off a 3.3 V rail is settled} -body {
+    dict get [point {output_high 3.297}] cell_rise
+} -result 0.3
+
+test point-settled-just-past {output 4 mV off a 3.3 V rail is not} -body {
+    point {output_high 3.296}
+} -returnCodes error -match glob -result {output not settled before the next edge: 3.296 V high*}
+
+test point-low-unsettled {output 4 mV above ground before the rising edge} -body {
+    point {output_low 0.004}
+} -returnCodes error -match glob -result {output not settled*}
+
+# The noise allowed at 45 fF and 3.3 V is 0.001 of 0.490 pJ plus 1 aJ, 0.491 fJ
+test point-energy-noise-inside {a rising edge 0.48 fJ short of the load's C V^2} -body {
+    format %.3g [dict get [point [list energy_rise [expr {0.045e-12 * 3.3 * 3.3 - 4.8e-16}] static_high 0]] rise_power]
+} -result -0.00048
+
+test point-energy-noise-past {a rising edge 0.50 fJ short of the load's C V^2} -body {
+    point [list energy_rise [expr {0.045e-12 * 3.3 * 3.3 - 5.0e-16}] static_high 0]
+} -returnCodes error -match glob -result {internal_rise is -* J, below zero by more than *}
+
+test point-delay-zero {a delay of zero} -body {
+    point {delay_fall 0}
+} -returnCodes error -result {delay_fall is 0 s, not positive}
+
+test point-charge-sign {input charge of the wrong sign} -body {
+    point {charge_fall 2e-14}
+} -returnCodes error -result {charge_fall is 2e-14 C, of the wrong sign}
+
+test point-missing {a reading missing} -body {
+    char::arc_point [dict remove [good_results] slew_fall] 0.045 3.3 1.2 10.0
+} -returnCodes error -result {reading slew_fall missing}
+
+test leakage-sum {supplies and inputs add up, in pW} -body {
+    format %.4g [char::leakage_point {power_vdd 1e-11 power_vddh 2e-11 power_inputs 5e-12}]
+} -result 35
+
+test leakage-negative {a leakage below zero} -body {
+    char::leakage_point {power_vdd -1e-11 power_vddh 2e-12 power_inputs 0}
+} -returnCodes error -match glob -result {leakage power is * W, not positive}
+
+test leakage-missing {a leakage reading missing} -body {
+    char::leakage_point {power_vdd 1e-11 power_vddh 2e-11}
+} -returnCodes error -result {reading power_inputs missing}
+
+# TABLES
+test table-orientation {rows follow transitions and columns follow loads} -body {
+    set points [dict create]
+    foreach transition $char::transitions {
+        foreach load $char::loads {
+            dict set points [list $transition $load] [dict create cell_rise [expr {$transition * 1000 + $load}]]
+        }
+    }
+    set rows [char::table $points cell_rise]
+    list [lindex $rows 0 4] [lindex $rows 4 0]
+} -result {20.18 1500.001}
+
+test table-hole {a missing point stops the table} -body {
+    char::table [dict create {0.02 0.001} {cell_rise 1}] cell_rise
+} -returnCodes error -result {no reading at transition 0.02 ns and load 0.01 pF}
+
+test mean-empty {a mean of nothing} -body {
+    char::mean {}
+} -returnCodes error -result {mean of nothing}
+
+# AREA
+test area-lef {area from the LEF SIZE} -body {
+    runs::lef_area [file join $cases lsup_x1.lef] lsup_x1
+} -result 90.72
+
+# DRIVER WITH THE STAND-IN
+test driver-hand {the Liberty carries the stand-in's figures as worked by hand} -body {
+    lassign [characterise tt none ""] status output out
+    if {$status} {
+        error $output
+    }
+    set library [liberty::read [file join $out irid_crossing_typ_1p20V_3p30V_25C.lib]]
+    set cell [lindex [liberty::groups $library cell] 0]
+    set pins [liberty::groups $cell pin]
+    set a [lindex $pins 0]
+    set y [lindex $pins 1]
+    set timing [lindex [liberty::groups $y timing] 0]
+    set power [lindex [liberty::groups $y internal_power] 0]
+    list [liberty::attribute $library nom_voltage] \
+        [liberty::attribute $cell area] [liberty::attribute $cell cell_leakage_power] \
+        [liberty::attribute $a capacitance] \
+        [lindex [liberty::table [lindex [liberty::groups $timing cell_rise] 0]] 2 2] \
+        [lindex [liberty::table [lindex [liberty::groups $timing cell_fall] 0]] 2 2] \
+        [format %.4g [lindex [liberty::table [lindex [liberty::groups $power rise_power] 0]] 4 4]] \
+        [format %.4g [lindex [liberty::table [lindex [liberty::groups $power fall_power] 0]] 0 0]]
+} -result {1.2 90.72 35 0.0166667 0.3 0.9 0.2 0.3}
+
+test driver-count {the driver counts its runs} -body {
+    lassign [characterise ss none ""] status output
+    regexp -inline {runs \d+ of at most \d+} $output
+} -result {{runs 27 of at most 27}}
+
+test driver-crash {a crashed run stops the build and names its deck} -body {
+    lassign [characterise tt crash t0.25_c0.045] status output out
+    list $status [regexp {lsup_x1_AY_t0.25_c0.045.cir: ngspice exited with status 1} $output] [file exists $out]
+} -result {1 1 0}
+
+test driver-missing {a missing reading stops the build and names its deck} -body {
+    lassign [characterise tt missing leakage_not_A] status output out
+    list $status [regexp {lsup_x1_leakage_not_A.cir: missing result power_inputs} $output] [file exists $out]
+} -result {1 1 0}
+
+test driver-garbled {an unparsed line stops the build} -body {
+    lassign [characterise tt garbled t1.5_c0.18] status output out
+    list $status [regexp {t1.5_c0.18.cir: unparsed result line} $output] [file exists $out]
+} -result {1 1 0}
+
+test driver-unsettled {an output still moving stops the build and names the point} -body {
+    lassign [characterise tt unsettled t0.08_c0.09] status output out
+    list $status [regexp {transition 0.08 ns and load 0.09 pF: output not settled} $output] [file exists $out]
+} -result {1 1 0}
+
+test driver-corner {an unknown corner} -body {
+    lassign [characterise ff none ""] status output
+    list $status $output
+} -result {2 {-corner must be one of tt ss}}
+
+# LIBERTY READER
+test reader-garbled {an unclosed group} -body {
+    liberty::parse "library (x) \{ cell (y) \{ area : 1;" garbled.lib
+} -returnCodes error -result {garbled.lib: ends early}
+
+test reader-table-rows {a table with rows of unequal length} -body {
+    set group [lindex [liberty::parse {library (x) { t (y) { values ("1, 2", "3"); } }} rows.lib] 2 0]
+    liberty::table $group
+} -returnCodes error -result {table t has rows of unequal length}
+
+test reader-table-number {a table entry that is no number} -body {
+    set group [lindex [liberty::parse {library (x) { t (y) { values ("1, 2x"); } }} number.lib] 2 0]
+    liberty::table $group
+} -returnCodes error -result {not a number in a table: 2x}
+
+# VERILOG
+test function-and {Liberty operators become Verilog} -body {
+    verilog::expression {!A & (B | C) ^ D * E + F} {A B C D E F}
+} -result {~A & (B | C) ^ D & E | F}
+
+test function-unknown-pin {a function naming no input} -body {
+    verilog::expression {A & B} {A}
+} -returnCodes error -result {function "A & B" names B, which is no input}
+
+test function-unknown-operator {an operator the writer does not know} -body {
+    verilog::expression {A'} {A}
+} -returnCodes error -result {function "A'" has ', which this writer does not know}
+
+test verilog-delays {specify takes the centre of cell_rise and cell_fall, each its own} -body {
+    set library [liberty::read [file join $cases unequal.lib]]
+    set text [verilog::module_text [lindex [liberty::groups $library cell] 0] unequal.lib]
+    regexp -inline {\(A \+=> Y\) = \([^)]*\);} $text
+} -result {{(A +=> Y) = (0.3300, 0.9900);}}
+
+test verilog-power {supplies stand behind USE_POWER_PINS} -body {
+    set library [liberty::read [file join $cases unequal.lib]]
+    set text [verilog::module_text [lindex [liberty::groups $library cell] 0] unequal.lib]
+    list [regexp {`ifdef USE_POWER_PINS\n    , VDD, VDDH, VSS\n`endif} $text] \
+        [regexp {wire powered = VDD === 1'b1 && VDDH === 1'b1 && VSS === 1'b0;} $text]
+} -result {1 1}
+
+test verilog-no-file {a missing Liberty file} -body {
+    script $writer [file join $scratch none.lib] [file join $scratch v]
+} -result [list 1 "verilog: no Liberty file [file join $scratch none.lib]"]
+
+file delete -force $scratch
+cleanupTests

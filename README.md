@@ -4,7 +4,7 @@ irid-crossing is a library of level-crossing row cells for IHP SG13G2. Its cells
 
 | Cell | Function | Input domain | Output domain | Status |
 |---|---|---|---|---|
-| lsup_x1 | Y = A | VDD | VDDH | drawn, checked in layout, not yet characterised |
+| lsup_x1 | Y = A | VDD | VDDH | drawn, checked in layout, characterised at tt and ss |
 
 Cells still to come are listed in signoff/pending. The specification is doc/spec.rst.
 
@@ -12,10 +12,12 @@ Cells still to come are listed in signoff/pending. The specification is doc/spec
 
 | Command | What it does |
 |---|---|
-| `make` | Builds every view: schematic netlists, layouts (GDS and LEF) and extracted netlists, all under build/ |
+| `make` | Builds every view under build/: schematic netlists, layouts (GDS and LEF), extracted netlists, Liberty files and Verilog models |
 | `make check` | Runs the unit tests and `signoff run signoff/crossing.toml`, prints signoff/pending and ends with a line `N passed, N failed` |
 
-`make views` copies the built LEF files over the committed ones in lef/, after a layout change.
+`make views` copies the built LEF, Liberty and Verilog files over the committed ones in lef/, lib/ and verilog/, after a change to a cell or to the characteriser. The Liberty files and Verilog models are written by char/characterise.tcl and char/verilog.tcl, and are never edited by hand.
+
+char/ holds the characteriser and benches/ the benches of the specification's rows, which `signoff run` runs. doc/characterisation.rst describes both.
 
 studies/ holds the design studies, whose drivers run ngspice outside `make check` and write only under build/. Their reports are in doc/studies/.
 
@@ -24,8 +26,10 @@ studies/ holds the design studies, whose drivers run ngspice outside `make check
 A new cell is added in these places:
 
 - Makefile: its name in `CELLS`.
-- signoff/crossing.toml: its name in `[library] cells`, with its own [[bench]], [[spec]], [[rebuilt]] and [[fault]] entries.
+- signoff/crossing.toml: its name in `[library] cells`, with its own [[bench]], [[rebuilt]] and [[fault]] entries.
 - Device table: an xschem schematic and symbol in xschem/, its devices in tests/cases/schematic/CELL_devices.txt, and, for a cell with a level-up core, a row of sizes in the table of layout/lsup_core.tcl, which a short layout/CELL.tcl draws through `lsup::core`, and through `lsup::output` where the cell has the core's output inverter.
+- char/cells.tcl: its ports, related rails, arcs and leakage states, from which the characteriser writes its Liberty groups and the Verilog writer its model.
+- benches/: its decks, and its rows in signoff/crossing.limits.toml.
 - Tests: its cases in tests/unit/ and tests/cases/.
 - signoff/pending: its `irid:cell:` row goes, and a row comes for each of its figures not yet met.
 
@@ -40,9 +44,9 @@ The project is judged by the `signoff` command, which comes with the machine. On
 | signoff | Sign-off of DRC, LVS, extraction, LEF, abutment, models and the specification's rows |
 | Magic 8.3 with the kit's tech file | Layout scripts, GDS and LEF |
 | xschem | Schematics and their netlists |
-| ngspice 45 | Studies and benches |
+| ngspice 45 | Characterisation, benches and studies |
 | netgen, KLayout | Used by signoff for LVS and DRC |
-| Python 3 with the klayout module | The well-spacing measurement |
-| tclsh 8.6 with tcllib and tcltest | Unit tests and study scripts |
+| Python 3 with the klayout module | The well-spacing measurement and the kit cell's area in the kit comparison |
+| tclsh 8.6 with tcllib and tcltest | Characteriser, bench scripts, unit tests and study scripts |
 
 The IHP SG13G2 kit must be installed under `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the Debian packages it needs (tcl, tcllib, make, patch) and the klayout Python package where it is missing.
