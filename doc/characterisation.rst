@@ -60,7 +60,7 @@ The files follow the kit's units (ns, pF, uA, pW) and add what a cell on two rai
 
 ``tclsh char/verilog.tcl LIBERTY FOLDER`` writes the Verilog model from the typical Liberty file. Its specify delays are the centre entry (0.25 ns, 45 fF) of cell_rise and cell_fall. The supply pins stand behind ``USE_POWER_PINS``, and with them the output is X unless VDD and VDDH are 1 and VSS is 0.
 
-Figures at 0.08 ns and 45 fF, from the files written by ``make liberty`` at commit 1b4cb4c:
+Figures at 0.08 ns and 45 fF, from the files written by ``make liberty`` at commit 9747bc3:
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ Each row of the specification has a bench under benches/, which signoff runs on 
    * - kit_lsup_x1
      - lsup_x1 beside the kit's sg13g2_LevelUp, extracted from the kit's layout by ``signoff extract signoff/kit_reference.toml``, into 45 fF with the same edges. It prints both cells' area, delays and energy per cycle. The kit cell has no LEF macro, so its area is the box around its layers in the kit's GDS
 
-Figures of the sign-off run of ``make check`` at commit 1b4cb4c, worst over corners and the ``at`` points:
+Figures of the sign-off run of ``make check`` at commit 9747bc3, worst over corners and the ``at`` points:
 
 .. list-table::
    :header-rows: 1

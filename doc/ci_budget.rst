@@ -6,7 +6,7 @@ CI must end within 60 minutes on a machine that may have only 2 cores. We keep t
 Measured steps
 --------------
 
-The figures below come from one run of each step in a fresh clone at commit bf03579, pinned to 2 cores with ``taskset -c 0,1`` on an 8-core machine, with an empty HOME. The package step was timed on its own on the same machine, where the packages were already installed.
+The figures below come from one run of ``bash .ci/run`` in a fresh clone at commit 9747bc3, pinned to 2 cores with ``taskset -c 0,1`` on an 8-core machine, with an empty HOME. It took 366 s in all, of which ``make check`` took 360 s. The unit tests were timed again on their own in the same clone and on the same cores.
 
 .. list-table::
    :header-rows: 1
@@ -15,30 +15,24 @@ The figures below come from one run of each step in a fresh clone at commit bf03
      - Command
      - Work
      - Seconds on 2 cores
-   * - Packages
-     - ``apt-get update`` and ``apt-get install`` in .ci/run
-     - tcl, tcllib, make, patch
-     - 6
-   * - Views
-     - ``make all``
-     - 1 xschem netlist, 1 Magic layout, 1 ``signoff extract``
-     - 3
+   * - Characterisation
+     - ``make liberty``, within ``make all``
+     - 54 ngspice runs, 27 a corner, on 2 workers
+     - 62 (2.14 s a run at tt, 2.42 s at ss)
    * - Unit tests
      - ``tclsh tests/run.tcl``
-     - 169 tcltest cases in 5 files, with 17 small test layouts, 6 Magic runs, 3 xschem runs and a stand-in for ngspice
-     - 18
+     - 387 tcltest cases in 14 files, with test layouts, Magic and xschem runs, stand-ins for ngspice, and cases that run ngspice on the extracted cell and on stand-in cells
+     - 35
    * - Sign-off
      - ``signoff run signoff/crossing.toml``
-     - DRC of 1 cell and of the abutment array, LVS and extraction of 1 cell, 2 runs of the well-spacing bench, 2 planted faults
-     - 54
-   * - Total
-     -
-     -
-     - 81
+     - DRC, LVS and extraction of 1 cell, the abutment array, logic, Liberty and arcs at tt and ss, 108 bench runs over four corners, 3 planted faults
+     - the rest of ``make check``
 
-Within the sign-off run the kit's DRC of lsup_x1 took 35 s and the abutment array 49 s, side by side, and the two faults 3 s together. ``bash .ci/run`` in the same fresh clone before these steps, pinned to the same 2 cores, spent 67 s in ``make check``.
+Within the sign-off run, each check's time as signoff printed it was 235 s for spec, 53 s for abutment, 39 s for arcs, 37 s for logic, 28 s for DRC and 22 s for the faults. The checks run side by side, so these add up to more than the run.
+
+The spec check's 108 bench runs are 42 contention searches (12 points and 30 mismatch samples, each search 7 or 8 transients in one ngspice process), 24 swing runs, 24 quiescent runs, 8 device-voltage runs, 4 kit-comparison runs, 4 well-spacing measurements and 2 standby runs. The contention searches are the largest share, at about 6 s each on one core.
 
 Runs to come
 ------------
 
-The plan's estimate for the whole library is 60 minutes on 2 cores with no margin, of which characterisation at two corners takes 20 minutes (about 1,050 delay decks and 4 sequential cells with 20 searches of about 6 runs each) and the sign-off run 30 minutes. The contention study is not run in CI. On 3 cores at commit 975a153 its full sweep made 786 schematic-level ngspice runs in 199 s, 0.74 s per run, and its run on the extracted cell made 228 runs in 116 s, 1.51 s per run with two extracted cells in each deck (Contention and standby study for lsup_x1, section Running the study). The second figure is the nearer floor for the characteriser, whose decks hold one extracted cell. We add each step's run count and time here as it arrives, and look for repeated work once the total nears 50 minutes.
+The plan's estimate for the whole library is 60 minutes on 2 cores with no margin, of which characterisation at two corners takes 20 minutes (about 1,050 delay decks and 4 sequential cells with 20 searches of about 6 runs each) and the sign-off run 30 minutes. The contention study is not run in CI. On 3 cores at commit 975a153 its full sweep made 786 schematic-level ngspice runs in 199 s, 0.74 s per run, and its run on the extracted cell made 228 runs in 116 s, 1.51 s per run with two extracted cells in each deck (Contention and standby study for lsup_x1, section Running the study). The characteriser's 2.1 to 2.4 s a run on 2 workers is the measured figure for the combinational delay decks that the other cells will add. We add each step's run count and time here as it arrives, and look for repeated work once the total nears 50 minutes.
