@@ -1,0 +1,112 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set top [file dirname [file dirname $here]]
+set cases [file join $top tests cases benches swing]
+set script [file join $top benches swing.tcl]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] bench-swing-test-[pid]]
+file delete -force $scratch
+set runs 0
+
+# Runs the post script on the case log with some RESULT values replaced and
+# returns its exit status and output. A log of "" leaves no run log.
+proc post {log {changes {}} {added ""}} {
+    set folder [file join $::scratch run[incr ::runs]]
+    file mkdir $folder
+    if {$log ne ""} {
+        set channel [open [file join $::cases $log]]
+        set text [read $channel]
+        close $channel
+        foreach {name value} $changes {
+            if {[regsub -line "^RESULT $name \\S+\$" $text "RESULT $name $value" text] != 1} {
+                error "no single RESULT $name in $log"
+            }
+        }
+        set channel [open [file join $folder run.log] w]
+        puts -nonewline $channel $text$added
+        close $channel
+    }
+    set status 0
+    if {[catch {exec env SIGNOFF_DIR=$folder [info nameofexecutable] $::script 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $status [string trim $output]
+}
+
+set base ss_125_3v0.log
+
+# REAL RUN
+test real-run {a run at ss, 125 C and 3.0 V gives the least V_OH and greatest V_OL} -body {
+    post $base
+} -result {0 {voh_share = 0.999947
+vol_share = 1.55655e-05}}
+
+# LIMITS
+# The row's limits are signoff's, so a share just past each is printed as it is
+test high-just-past {V_OH at 0.98999 of a 3.0 V rail} -body {
+    post $base {y45_high 2.96997}
+} -result {0 {voh_share = 0.98999
+vol_share = 1.55655e-05}}
+
+test low-just-past {V_OL at 0.01001 of a 3.0 V rail} -body {
+    post $base {y10_low 0.03003}
+} -result {0 {voh_share = 0.999947
+vol_share = 0.01001}}
+
+test low-negative {a V_OL below ground counts by its size} -body {
+    post $base {y90_low -0.06}
+} -result {0 {voh_share = 0.999947
+vol_share = 0.02}}
+
+# WORST OF THE LOADS
+test least-either-order {the least V_OH is found whichever load has it} -body {
+    list [post $base {y10_high 2.9 y90_high 2.95}] [post $base {y10_high 2.95 y90_high 2.9}]
+} -result {{0 {voh_share = 0.966667
+vol_share = 1.55655e-05}} {0 {voh_share = 0.966667
+vol_share = 1.55655e-05}}}
+
+test greatest-either-order {the greatest V_OL is found whichever load has it} -body {
+    list [post $base {y10_low 0.02 y45_low 0.01}] [post $base {y10_low 0.01 y45_low 0.02}]
+} -result {{0 {voh_share = 0.999947
+vol_share = 0.00666667}} {0 {voh_share = 0.999947
+vol_share = 0.00666667}}}
+
+test no-rail {VDDH at 0 V} -body {
+    post $base {rail 0}
+} -result {1 {bench: VDDH reads 0 V}}
+
+# BROKEN RUN LOGS
+test missing-log {no run log} -body {
+    post ""
+} -match glob -result {1 {bench: no run log at */run.log}}
+
+test empty-log {an empty run log} -body {
+    set folder [file join $scratch empty]
+    file mkdir $folder
+    close [open [file join $folder run.log] w]
+    catch {exec env SIGNOFF_DIR=$folder [info nameofexecutable] $script 2>@1} output
+    regsub {\nchild process exited abnormally$} $output {} output
+    set output
+} -match glob -result {bench: deck */run.log: missing result rail}
+
+test garbled-log {a reading with a unit glued on} -body {
+    post $base {y45_high 3.0V}
+} -match glob -result {1 {bench: deck */run.log: unparsed result line * "RESULT y45_high 3.0V"}}
+
+test failed-meas {a measure that failed leaves an empty reading} -body {
+    set text [string map {"RESULT y90_low 4.66964E-05" "RESULT y90_low "} [read [set channel [open [file join $cases $base]]]]]
+    close $channel
+    set folder [file join $scratch failed]
+    file mkdir $folder
+    set channel [open [file join $folder run.log] w]
+    puts -nonewline $channel $text
+    close $channel
+    catch {exec env SIGNOFF_DIR=$folder [info nameofexecutable] $script 2>@1} output
+    regsub {\nchild process exited abnormally$} $output {} output
+    set output
+} -match glob -result {bench: deck */run.log: unparsed result line * "RESULT y90_low *"}
+
+file delete -force $scratch
+cleanupTests
