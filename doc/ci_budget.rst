@@ -6,7 +6,7 @@ CI must end within 60 minutes on a machine that may have only 2 cores. We keep t
 Measured steps
 --------------
 
-The figures below come from one run of ``bash .ci/run`` in a fresh clone at commit 9747bc3, pinned to 2 cores with ``taskset -c 0,1`` on an 8-core machine, with an empty HOME. It took 366 s in all, of which ``make check`` took 360 s. The unit tests were timed again on their own in the same clone and on the same cores.
+The figures below come from one run of ``bash .ci/run`` in a fresh clone at commit 9747bc3, pinned to 2 cores with ``taskset -c 0,1`` on an 8-core machine, with an empty HOME. It took 366 s in all, of which ``make check`` took 360 s. The unit tests were timed again on their own on the same cores at commit 41ac999, which adds the swing bench's tests.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +21,8 @@ The figures below come from one run of ``bash .ci/run`` in a fresh clone at comm
      - 62 (2.14 s a run at tt, 2.42 s at ss)
    * - Unit tests
      - ``tclsh tests/run.tcl``
-     - 387 tcltest cases in 14 files, with test layouts, Magic and xschem runs, stand-ins for ngspice, and cases that run ngspice on the extracted cell and on stand-in cells
-     - 35
+     - 398 tcltest cases in 15 files, with test layouts, Magic and xschem runs, stand-ins for ngspice, and cases that run ngspice on the extracted cell and on stand-in cells
+     - 37
    * - Sign-off
      - ``signoff run signoff/crossing.toml``
      - DRC, LVS and extraction of 1 cell, the abutment array, logic, Liberty and arcs at tt and ss, 108 bench runs over four corners, 3 planted faults
