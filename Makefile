@@ -55,12 +55,10 @@ $(KIT_EXTRACTED): signoff/kit_reference.toml
 	signoff extract signoff/kit_reference.toml sg13g2_LevelUp
 
 # CHARACTERISATION
-# The Liberty area comes from the committed LEF, which [[rebuilt]] holds equal
-# to the built one.
-$(TYPICAL): $(EXTRACTED) $(CELLS:%=lef/%.lef) $(CHAR_SOURCES)
+$(TYPICAL): $(EXTRACTED) $(CELLS:%=build/lef/%.lef) $(CHAR_SOURCES)
 	tclsh char/characterise.tcl -corner tt
 
-$(SLOW): $(EXTRACTED) $(CELLS:%=lef/%.lef) $(CHAR_SOURCES)
+$(SLOW): $(EXTRACTED) $(CELLS:%=build/lef/%.lef) $(CHAR_SOURCES)
 	tclsh char/characterise.tcl -corner ss
 
 $(VERILOG): $(TYPICAL) char/verilog.tcl char/liberty_read.tcl char/runs.tcl

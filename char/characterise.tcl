@@ -11,7 +11,7 @@ proc cores {} {
 # COMMAND LINE
 set options [runs::options [dict create \
     -corner "" -cells "" -jobs [expr {min([cores], $runs::max_workers)}] \
-    -netlists [file join $char::top build extracted] -lef [file join $char::top lef] \
+    -netlists [file join $char::top build extracted] -lef [file join $char::top build lef] \
     -build [file join $char::top build] -out [file join $char::top build lib]] $argv]
 dict with options {}
 if {![dict exists $char::corners ${-corner}]} {
