@@ -186,6 +186,9 @@ Each kind of figure that signoff does not simulate again is compared once with a
    * - Switching energy
      - A stand-in cell whose output stage is two smooth conductances charges 45 fF from VDDH. The supply gives 0.490 pJ, C·VDDH², all on the rising edge, and the internal energy of both edges is within 5 fJ of zero
      - char_comparison.test
+   * - Swing
+     - The contention study's run on the extracted cell, with its own driver and decks, reads 0.9999 of VDDH 5 ns after the rising edge at ss, 125 °C, 3.0 V and 90 fF, where the bench reads 0.99995, and 0.0000 after the falling edge (Contention and standby study for lsup_x1, section Extracted cell)
+     - a one-off comparison of the two documents' figures
    * - Standby leakage
      - An operating point seeded with ``.nodeset`` from the transient's end state gives each state's current within 10%
      - bench_comparisons.test
