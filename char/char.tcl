@@ -34,13 +34,6 @@ source [file join $char::here cells.tcl]
 
 # DECKS
 
-proc char::model_lines {process} {
-    set models [dict get [runs::kit_paths] models]
-    return [join [list \
-        ".lib $models/cornerMOSlv.lib mos_$process" \
-        ".lib $models/cornerMOShv.lib mos_$process"] \n]
-}
-
 proc char::rail_voltage {corner rail} {
     switch -- $rail {
         VDD {return [dict get $corner vdd]}
@@ -116,7 +109,7 @@ proc char::arc_deck {cell arc corner_name transition load netlist} {
 
     set lines [list \
         "$cell $input to $output, transition $transition ns, load $load pF, $corner_name" \
-        [model_lines [dict get $corner process]] \
+        [runs::model_lines [dict get $corner process]] \
         ".include $netlist" \
         ".temp [dict get $corner temp]" \
         ".option gmin=1e-15 abstol=1e-15 reltol=1e-4" \
@@ -162,7 +155,7 @@ proc char::leakage_deck {cell state corner_name netlist} {
     set corner [dict get $corners $corner_name]
     set lines [list \
         "$cell leakage with $state, $corner_name" \
-        [model_lines [dict get $corner process]] \
+        [runs::model_lines [dict get $corner process]] \
         ".include $netlist" \
         ".temp [dict get $corner temp]" \
         ".option gmin=1e-15 abstol=1e-15" \

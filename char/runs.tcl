@@ -123,6 +123,14 @@ proc runs::lef_area {path macro} {
     return [expr {$width * $height}]
 }
 
+# The thin- and thick-oxide MOS models of one process corner
+proc runs::model_lines {process} {
+    set models [dict get [kit_paths] models]
+    return [join [list \
+        ".lib $models/cornerMOSlv.lib mos_$process" \
+        ".lib $models/cornerMOShv.lib mos_$process"] \n]
+}
+
 # NETLISTS
 
 # Lines of a SPICE file with continuations joined, each with the number of the

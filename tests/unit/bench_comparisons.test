@@ -4,35 +4,18 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set top [file dirname [file dirname $here]]
 source [file join $top char runs.tcl]
+source [file join $here helpers.tcl]
 
 set netlist [file join $top build extracted lsup_x1.spice]
 set run [file join $top build bench_comparisons-[pid]]
 set point {corner tt temp 25 vdd 1.2 vddh 3.3}
 
-# PREREQUISITES
-proc prerequisites {netlist} {
-    if {![file readable $netlist]} {
-        error "no extracted netlist at $netlist, which `make extracted` builds"
-    }
-    set found 0
-    foreach folder [split $::env(PATH) :] {
-        if {$folder ne "" && [file executable [file join $folder ngspice]]} {
-            set found 1
-        }
-    }
-    if {!$found} {
-        error "ngspice is not on the path"
-    }
-    runs::kit_paths
-}
 
 # DECKS
 proc header {title netlist} {
     dict with ::point {}
-    set models [dict get [runs::kit_paths] models]
     join [list $title \
-        ".lib $models/cornerMOSlv.lib mos_$corner" \
-        ".lib $models/cornerMOShv.lib mos_$corner" \
+        [runs::model_lines $corner] \
         ".temp $temp" \
         ".param vdd=$vdd vddh=$vddh" \
         ".include $netlist"] \n
@@ -138,7 +121,7 @@ proc simulate {} {
     if {[info exists results]} {
         return $results
     }
-    prerequisites $::netlist
+    require_simulation $::netlist
     set folders [runs::prepare_workers $::run 2]
     set fault [file join $::run lsup_x1_pmos_gates_swapped.spice]
     runs::write_file $fault [swapped $::netlist]
@@ -262,14 +245,14 @@ test standby-figures {the post script reports each state from its own copy} -bod
 
 # MISSING INPUTS
 test missing-netlist {a missing extracted netlist stops the comparison} -body {
-    prerequisites [file join $run no_such_netlist.spice]
+    require_simulation [file join $run no_such_netlist.spice]
 } -returnCodes error -match glob -result {no extracted netlist at */no_such_netlist.spice, which `make extracted` builds}
 
 test missing-ngspice {ngspice missing from the path stops the comparison} -setup {
     set saved $env(PATH)
     set env(PATH) [file join $run no_such_folder]
 } -body {
-    prerequisites $netlist
+    require_simulation $netlist
 } -cleanup {
     set env(PATH) $saved
 } -returnCodes error -result {ngspice is not on the path}

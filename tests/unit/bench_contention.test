@@ -6,6 +6,7 @@ set top [file dirname [file dirname $here]]
 set cases [file join $top tests cases benches contention]
 set script [file join $top benches contention.tcl]
 source [file join $top benches lib.tcl]
+source [file join $here helpers.tcl]
 
 set scratch [file join $top build tests bench_contention-[pid]]
 file delete -force $scratch
@@ -29,17 +30,7 @@ proc post {{text {}}} {
         puts -nonewline $channel [lindex $text 0]
         close $channel
     }
-    set ::env(SIGNOFF_DIR) $folder
-    set status [catch {exec [info nameofexecutable] $::script 2>@1} output options]
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "post script did not run: $output"
-        }
-        set status [lindex $code 2]
-        regsub {\nchild process exited abnormally$} $output "" output
-    }
-    return [list $status $output]
+    run_child env SIGNOFF_DIR=$folder [info nameofexecutable] $::script
 }
 
 proc log {name {map {}}} {

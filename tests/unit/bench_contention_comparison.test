@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set top [file dirname [file dirname $here]]
 source [file join $top char runs.tcl]
+source [file join $here helpers.tcl]
 
 set netlist [file join $top build extracted lsup_x1.spice]
 set bench_deck [file join $top benches lsup_x1_contention.cir]
@@ -21,12 +22,7 @@ proc prepare {} {
     if {$::folder ne ""} {
         return
     }
-    if {![file isfile $::netlist]} {
-        error "extracted netlist $::netlist not found, so run make extracted first"
-    }
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on the path"
-    }
+    require_simulation $::netlist
     file delete -force $::root
     set ::folder [lindex [runs::prepare_workers $::root 1] 0]
     set ::env(PDK) ihp-sg13g2
@@ -47,10 +43,8 @@ proc simulate {name text} {
 }
 
 proc header {title vdd} {
-    set models [dict get [runs::kit_paths] models]
     return [join [list "* $title" \
-        ".lib $models/cornerMOSlv.lib mos_$::corner" \
-        ".lib $models/cornerMOShv.lib mos_$::corner" \
+        [runs::model_lines $::corner] \
         ".temp $::temp" \
         ".param vdd=$vdd" \
         ".param vddh=$::vddh" \

@@ -6,6 +6,7 @@ set top [file dirname [file dirname $here]]
 set cases [file join $top tests cases benches devices]
 set script [file join $top benches device_voltages.tcl]
 source $script
+source [file join $here helpers.tcl]
 
 # SCRATCH KIT AND NGSPICE
 set scratch [file join $top build bench_devices-[pid]]
@@ -61,11 +62,7 @@ proc bench_run {changes {cell lsup_x1}} {
         }
     }
 
-    set status 0
-    if {[catch {exec [info nameofexecutable] $::script {*}$cell 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
+    lassign [run_child [info nameofexecutable] $::script {*}$cell] status output
 
     foreach name [dict keys $settings] {
         if {[dict exists $saved $name]} {
@@ -74,8 +71,7 @@ proc bench_run {changes {cell lsup_x1}} {
             unset -nocomplain ::env($name)
         }
     }
-    regsub {\nchild process exited abnormally$} [string trim $output] "" output
-    list $status $output
+    list $status [string trim $output]
 }
 
 # A circuit of lsup_x1 with only the devices given, each {name class drain gate source l}
@@ -424,16 +420,9 @@ set hand_gates {a 1.20 a_b 1.20 n1 3.30 n2 3.30}
 
 test hand-tt {one run of the bench's deck on the extracted cell at tt against the hand figures} -body {
     set netlist [file join $top build extracted lsup_x1.spice]
-    if {![file isfile $netlist]} {
-        error "$netlist is missing, so make extracted first"
-    }
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on the path"
-    }
-    set models [dict get [runs::kit_paths] models]
+    require_simulation $netlist
     set header [file join $scratch tt_header.spice]
-    runs::write_file $header [join [list \
-        ".lib $models/cornerMOSlv.lib mos_tt" ".lib $models/cornerMOShv.lib mos_tt" \
+    runs::write_file $header [join [list [runs::model_lines tt] \
         ".temp 25" ".param vdd=1.2" ".param vddh=3.3" ""] \n]
     set measured [devices::measure lsup_x1 $header $netlist [file join $scratch hand]]
     set circuit [dict get $measured circuit]

@@ -7,6 +7,7 @@ set cases [file join $top tests cases benches kit]
 set script [file join $top benches kit_comparison.tcl]
 source [file join $top benches lib.tcl]
 source [file join $top char runs.tcl]
+source [file join $here helpers.tcl]
 
 # SCRATCH PROJECT
 # The script reads the kit's netlist and our LEF from the project's root, so
@@ -57,15 +58,10 @@ proc run_script {output args} {
     set settings [dict merge $settings $args]
     set here [pwd]
     cd $::root
-    set status [catch {exec env {*}[lmap {name value} $settings {string cat $name = $value}] \
-        [info nameofexecutable] $::script lsup_x1 2>@1} printed options]
+    set result [run_child env {*}[lmap {name value} $settings {string cat $name = $value}] \
+        [info nameofexecutable] $::script lsup_x1]
     cd $here
-    if {$status} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-        regsub {\nchild process exited abnormally$} $printed "" printed
-    }
-    return [list $status $printed]
+    return $result
 }
 
 # LEF SIZE

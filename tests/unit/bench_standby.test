@@ -8,33 +8,8 @@ set script [file join $top benches standby.tcl]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] bench-standby-test-[pid]]
 file delete -force $scratch
 set runs 0
-
-# Runs the post script on a case log, with some RESULT values replaced and
-# lines added, and returns its exit status and output. An empty log name
-# leaves no run log.
-proc post {log {changes {}} {added ""}} {
-    set folder [file join $::scratch run[incr ::runs]]
-    file mkdir $folder
-    if {$log ne ""} {
-        set channel [open [file join $::cases $log]]
-        set text [read $channel]
-        close $channel
-        foreach {name value} $changes {
-            if {[regsub -line "^RESULT $name \\S+\$" $text "RESULT $name $value" text] != 1} {
-                error "no single RESULT $name in $log"
-            }
-        }
-        set channel [open [file join $folder run.log] w]
-        puts -nonewline $channel $text$added
-        close $channel
-    }
-    set status 0
-    if {[catch {exec env SIGNOFF_DIR=$folder [info nameofexecutable] $::script 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] 2]
-    }
-    regsub {\nchild process exited abnormally$} $output {} output
-    list $status [string trim $output]
-}
+source [file join $top char runs.tcl]
+source [file join $here helpers.tcl]
 
 # Both readings of a state's current set to one value
 proc steady {args} {

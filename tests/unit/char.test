@@ -10,6 +10,7 @@ source [file join $top char char.tcl]
 source [file join $top char liberty.tcl]
 source [file join $top char liberty_read.tcl]
 source $writer
+source [file join $here helpers.tcl]
 
 # SCRATCH KIT AND NGSPICE
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] char-test-[pid]]
@@ -64,23 +65,12 @@ echo "RESULT output_low 0"
 file attributes $fake -permissions 0755
 set env(PATH) [file join $scratch bin]:$env(PATH)
 
-# Exit status and output, with Tcl's note on a failed child removed
-proc script {args} {
-    set status 0
-    if {[catch {exec [info nameofexecutable] {*}$args 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
-    return [list $status $output]
-}
-
 proc characterise {corner mode deck} {
     set ::env(FAKE_MODE) $mode
     set ::env(FAKE_DECK) $deck
     set out [file join $::scratch lib-$mode]
     file delete -force $out
-    lassign [script $::driver -corner $corner -jobs 2 \
+    lassign [run_child [info nameofexecutable] $::driver -corner $corner -jobs 2 \
         -netlists [file join $::scratch netlists] -lef [file join $::cases] \
         -build [file join $::scratch build] -out $out] status output
     return [list $status $output $out]
@@ -296,7 +286,7 @@ test verilog-power {supplies stand behind USE_POWER_PINS} -body {
 } -result {1 1}
 
 test verilog-no-file {a missing Liberty file} -body {
-    script $writer [file join $scratch none.lib] [file join $scratch v]
+    run_child [info nameofexecutable] $writer [file join $scratch none.lib] [file join $scratch v]
 } -result [list 1 "verilog: no Liberty file [file join $scratch none.lib]"]
 
 file delete -force $scratch
