@@ -18,10 +18,6 @@ namespace eval contention {
     }
 }
 
-# COMMAND LINE
-
-# TEMPLATES
-
 # CANDIDATES
 
 proc contention::candidate {name args} {
@@ -328,8 +324,6 @@ proc contention::conversion_names {} {
 proc contention::delay_names {} {
     return {rise fall charge high low}
 }
-
-# NGSPICE OUTPUT
 
 # CONVERSION
 
