@@ -1,9 +1,11 @@
 namespace eval lsup {
-    # Widths and lengths in um. Pull-down and output widths are per finger,
-    # output devices per half of the cell.
+    # Widths and lengths in um. Buffer, pull-down and output widths are per
+    # finger, output devices per half of the cell.
     variable sizes {
         lsup_x1 {
-            sites 25
+            sites 26
+            input_n_width 0.55 input_p_width 0.84
+            buffer_n_finger 0.74 buffer_p_finger 1.12 buffer_fingers 2
             pull_finger 2.0 pull_fingers 3 pull_length 0.45
             load_width 0.3 load_length 0.6
             keeper_width 0.3 keeper_length 1.0
@@ -12,9 +14,17 @@ namespace eval lsup {
         }
     }
 
-    # The inverter sits 0.60 um in from the left side so that its pSD stays
+    # The input stage sits 0.60 um in from the left side so that its pSD stays
     # clear of the pSD that a kit neighbour carries up to 0.07 um past its side.
     variable inverter_x 0.60
+
+    # Input stage rows in the lower half, as in a kit cell, and the widest
+    # devices they hold
+    variable stage_n_y 0.50
+    variable stage_p_y 2.10
+    variable stage_gate_y 1.62
+    variable stage_n_most 0.74
+    variable stage_p_most 1.12
 }
 
 proc lsup::size {cell} {
@@ -79,7 +89,7 @@ proc lsup::floorplan {cell width} {
     set thick $template::thick_well_enclosure
 
     set plan [dict create]
-    set band_right [expr {$inverter_x + [device::width 1 0.13] + $template::thin_well_enclosure}]
+    set band_right [expr {[dict get [stage_plan $sizes] right] + $template::thin_well_enclosure}]
     set pull_x [expr {$band_right + $thick}]
     set pull_right [expr {$pull_x + [device::width $pull_fingers $pull_length]}]
     set island_left [expr {max($pull_right + $thick, $band_right + $template::well_space)}]
@@ -133,35 +143,96 @@ proc lsup::floorplan {cell width} {
     return $plan
 }
 
-# INPUT INVERTER
+# INPUT STAGE
 
-# A enters on Metal1 left of the gate contact, and both A and A_B leave on Metal2.
-proc lsup::inverter {} {
+# The input inverter sits in the lower half and the buffer above it in the
+# upper half. Both rows hold at most the widths of a kit inverter.
+proc lsup::stage_plan {sizes} {
     variable inverter_x
-    set column_offset [device::column_offset]
-    set source_x [expr {$inverter_x + $column_offset}]
-    set drain_x [expr {$inverter_x + [device::width 1 0.13] - $column_offset}]
-    set gate_left [expr {$inverter_x + [device::end_extension]}]
+    variable stage_n_most
+    variable stage_p_most
+    dict with sizes {}
+    foreach {name value limit} [list input_n_width $input_n_width $stage_n_most buffer_n_finger $buffer_n_finger $stage_n_most \
+            input_p_width $input_p_width $stage_p_most buffer_p_finger $buffer_p_finger $stage_p_most] {
+        if {$value > $limit + 1e-6} {
+            error "lsup: $name $value um is over the $limit um that the input stage's rows hold"
+        }
+    }
+    set right [expr {$inverter_x + max([device::width 1 0.13], [device::width $buffer_fingers 0.13])}]
+    return [dict create right $right]
+}
 
-    device::mos lvn $inverter_x 0.50 0.74 0.13 1
-    device::mos lvp $inverter_x 2.10 1.12 0.13 1
-    template::rect poly $gate_left 1.24 [expr {$gate_left + 0.13}] 2.10
-    device::gate_contact $source_x 1.62
-    template::rect poly [expr {$source_x + 0.15}] 1.47 $gate_left 1.77
+# One thin-oxide inverter: NMOS on the lower row, PMOS on the upper, gates
+# joined across the gap to a contact on the first or last source column.
+proc lsup::stage_inverter {side n_width p_width fingers pad_column} {
+    variable inverter_x
+    variable stage_n_y
+    variable stage_p_y
+    variable stage_gate_y
+    set nmos [mos $side lvn $inverter_x $stage_n_y $n_width 0.13 $fingers]
+    mos $side lvp $inverter_x $stage_p_y $p_width 0.13 $fingers
+    set n_top [expr {$stage_n_y + $n_width}]
+    set p_top [expr {$stage_p_y + $p_width}]
+    set columns [dict get $nmos columns]
+    set gates [dict get $nmos gates]
 
-    # Source to the rails, drains joined
-    template::rect m1 [expr {$source_x - 0.08}] 0.0 [expr {$source_x + 0.08}] 0.57
-    template::rect m1 [expr {$source_x - 0.08}] 3.15 [expr {$source_x + 0.08}] $template::vdd_y
-    template::rect m1 [expr {$drain_x - 0.08}] 0.52 [expr {$drain_x + 0.08}] 3.20
+    # Gates across the gap, joined by a bar to the contact
+    foreach gate $gates {
+        rect $side poly [lindex $gate 0] $n_top [lindex $gate 1] $stage_p_y
+    }
+    set pad_x [lindex $columns $pad_column]
+    gate_contact $side $pad_x $stage_gate_y
+    set bar_left [expr {min($pad_x, [lindex $gates 0 0])}]
+    set bar_right [expr {max($pad_x, [lindex $gates end 1])}]
+    rect $side poly $bar_left [expr {$stage_gate_y - 0.15}] $bar_right [expr {$stage_gate_y + 0.15}]
 
-    # A's Metal1, with its via kept right of the pin
-    set a_via_x [expr {$source_x + 0.10}]
-    template::rect m1 0.26 1.40 [expr {$a_via_x + 0.15}] 1.84
-    template::via1 $a_via_x 1.62 0
-    template::via1 $drain_x 3.0 0
+    # Sources to the rails, drains joined
+    foreach {source drain} $columns {
+        rect $side m1 [expr {$source - 0.08}] 0.0 [expr {$source + 0.08}] [expr {$stage_n_y + 0.07}]
+        rect $side m1 [expr {$source - 0.08}] [expr {$p_top - 0.07}] [expr {$source + 0.08}] $template::vdd_y
+        if {$drain ne ""} {
+            rect $side m1 [expr {$drain - 0.08}] [expr {$stage_n_y + 0.02}] [expr {$drain + 0.08}] [expr {$p_top - 0.02}]
+        }
+    }
+    return [dict create columns $columns pad [list $pad_x $stage_gate_y] p_top $p_top]
+}
 
-    return [dict create a_via [list $a_via_x 1.62] a_b_via [list $drain_x 3.0] \
-        a_pin [list 0.26 1.40 [expr {$a_via_x - 0.20}] 1.84]]
+# A enters on Metal1 at the input inverter's gate contact. A_B rises past the
+# rail to the buffer's contact, and A_BUF comes back down on the left.
+# Returns the A pin's box, A_B's Metal2 column and A_BUF's Metal2 end.
+proc lsup::stage {sizes} {
+    dict with sizes {}
+    set input [stage_inverter lower $input_n_width $input_p_width 1 0]
+    set buffer [stage_inverter upper $buffer_n_finger $buffer_p_finger $buffer_fingers end]
+
+    # A's Metal1 up to the gate contact
+    lassign [dict get $input pad] a_x a_y
+    template::rect m1 0.26 [expr {$a_y - 0.22}] [expr {$a_x + 0.15}] [expr {$a_y + 0.22}]
+
+    # A_B from the input drain, right and up to the buffer's contact
+    set a_b_x [lindex [dict get $input columns] 1]
+    set a_b_y [expr {[dict get $input p_top] - 0.17}]
+    lassign [dict get $buffer pad] buffer_pad_x buffer_pad_y
+    set buffer_pad_y [y upper $buffer_pad_y]
+    set a_b_column [expr {$buffer_pad_x + 0.33}]
+    template::via1 $a_b_x $a_b_y 0
+    template::rect m2 [expr {$a_b_x - 0.10}] [expr {$a_b_y - 0.10}] [expr {$a_b_column + 0.10}] [expr {$a_b_y + 0.10}]
+    template::rect m2 [expr {$a_b_column - 0.10}] [expr {$a_b_y - 0.10}] [expr {$a_b_column + 0.10}] [expr {$buffer_pad_y + 0.15}]
+    template::rect m2 [expr {$buffer_pad_x - 0.10}] [expr {$buffer_pad_y - 0.15}] [expr {$a_b_column + 0.10}] [expr {$buffer_pad_y + 0.15}]
+    template::via1 $buffer_pad_x $buffer_pad_y 0
+
+    # A_BUF from the buffer's drain, left, down past the rail and along
+    # above the A pin
+    set buffer_x [lindex [dict get $buffer columns] 1]
+    set buffer_y [y upper [expr {[dict get $buffer p_top] - 0.38}]]
+    set down_x [lindex [dict get $buffer columns] 0]
+    set run_y [expr {$a_y + 0.58}]
+    template::via1 $buffer_x $buffer_y 0
+    template::rect m2 [expr {$down_x - 0.10}] [expr {$buffer_y - 0.10}] [expr {$buffer_x + 0.10}] [expr {$buffer_y + 0.10}]
+    template::rect m2 [expr {$down_x - 0.10}] [expr {$run_y - 0.10}] [expr {$down_x + 0.10}] [expr {$buffer_y + 0.10}]
+
+    return [dict create a_pin [list 0.26 [expr {$a_y - 0.22}] [expr {$a_x - 0.10}] [expr {$a_y + 0.22}]] \
+        a_b $a_b_column a_buf [list $down_x $run_y]]
 }
 
 # LATCH HALVES
@@ -272,19 +343,18 @@ proc lsup::core {cell width} {
     template::band $band_right
     template::island $island_left $island_bottom $island_right [y upper $island_bottom]
     template::bars
-    set inverter [inverter]
+    set stage [stage $sizes]
     set lower [half lower $plan $sizes]
     half upper $plan $sizes
 
-    # A to MN1, A_B across the rail to MN2
-    lassign [dict get $inverter a_via] a_x a_y
+    # A_BUF along to MN1, A_B across from its column to MN2
+    lassign [dict get $stage a_buf] a_buf_x a_buf_y
     lassign [dict get $lower pad] pad_x pad_y
-    template::rect m2 [expr {$a_x - 0.10}] [expr {$a_y - 0.10}] [expr {$pad_x + 0.10}] [expr {$a_y + 0.10}]
-    template::rect m2 [expr {$pad_x - 0.10}] [expr {$a_y - 0.10}] [expr {$pad_x + 0.10}] $pad_y
+    template::rect m2 [expr {$a_buf_x - 0.10}] [expr {$a_buf_y - 0.10}] [expr {$pad_x + 0.10}] [expr {$a_buf_y + 0.10}]
+    template::rect m2 [expr {$pad_x - 0.10}] [expr {$a_buf_y - 0.10}] [expr {$pad_x + 0.10}] $pad_y
     template::via1 $pad_x $pad_y 0
-    lassign [dict get $inverter a_b_via] a_b_x a_b_y
+    set a_b_x [dict get $stage a_b]
     set upper_pad_y [y upper $pad_y]
-    template::rect m2 [expr {$a_b_x - 0.10}] $a_b_y [expr {$a_b_x + 0.10}] [expr {$upper_pad_y + 0.10}]
     template::rect m2 [expr {$a_b_x - 0.10}] [expr {$upper_pad_y - 0.10}] [expr {$pad_x + 0.10}] [expr {$upper_pad_y + 0.10}]
     template::via1 $pad_x $upper_pad_y 0
 
@@ -306,7 +376,7 @@ proc lsup::core {cell width} {
     set spine_x [dict get $lower spine_x]
     template::rect m2 [expr {$spine_x - 0.10}] 2.60 [expr {$spine_x + 0.10}] [y upper 2.60]
 
-    dict set plan a_pin [dict get $inverter a_pin]
+    dict set plan a_pin [dict get $stage a_pin]
     dict set plan n1_ends [list [list $output_gate_x $run_y] [list $output_gate_x $upper_cross_y]]
     return $plan
 }

@@ -56,6 +56,16 @@ N 260 220 420 220 {}
 N 420 220 700 220 {}
 N 700 220 860 220 {}
 N 860 220 1060 220 {}
+N 1360 -180 1360 -80 {}
+N 1360 80 1360 220 {}
+N 1360 -50 1360 0 {}
+N 1360 0 1360 50 {}
+N 1360 0 1420 0 {}
+N 1280 -80 1320 -80 {}
+N 1280 -80 1280 0 {}
+N 1280 0 1280 80 {}
+N 1280 80 1320 80 {}
+N 1240 0 1280 0 {}
 C {devices/ipin.sym} -240 0 0 0 {name=p1 lab=A}
 C {devices/opin.sym} 1140 0 0 0 {name=p2 lab=Y}
 C {devices/iopin.sym} -240 -180 0 1 {name=p3 lab=VDD}
@@ -63,7 +73,7 @@ C {devices/iopin.sym} -240 -240 0 1 {name=p4 lab=VDDH}
 C {devices/iopin.sym} -240 220 0 1 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=MPI
 l=0.13u
-w=1.12u
+w=0.84u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -71,7 +81,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=MNI
 l=0.13u
-w=0.74u
+w=0.55u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -95,7 +105,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 360 80 0 0 {name=l3 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 360 80 0 0 {name=l3 sig_type=std_logic lab=A_BUF}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 80 0 0 {name=MK1
 l=1u
 w=0.3u
@@ -151,3 +161,23 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 960 0 0 0 {name=l10 sig_type=std_logic lab=N1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -80 0 0 {name=MPB
+l=0.13u
+w=2.24u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 80 0 0 {name=MNB
+l=0.13u
+w=1.48u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1240 0 0 0 {name=l11 sig_type=std_logic lab=A_B}
+C {devices/lab_pin.sym} 1420 0 2 0 {name=l12 sig_type=std_logic lab=A_BUF}
+C {devices/lab_pin.sym} 1360 -180 3 0 {name=l13 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1360 220 1 0 {name=l14 sig_type=std_logic lab=VSS}

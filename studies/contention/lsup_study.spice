@@ -1,12 +1,14 @@
 .subckt lsup_study A Y VDD VDDH VSS w_down=6u ng_down=3 l_down=0.45u w_load=0.3u ng_load=1 l_load=0.6u
 + keeper=1 w_keep=0.3u l_keep=1u w_outp=2u ng_outp=2 l_outp=0.5u w_outn=1.76u ng_outn=4 l_outn=0.6u
 
-* INPUT INVERTER
-XMPI A_B A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
-XMNI A_B A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+* INPUT STAGE
+XMPI A_B A VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
+XMNI A_B A VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+XMPB A_BUF A_B VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
+XMNB A_BUF A_B VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2
 
 * PULL-DOWNS
-XMN1 N1 A VSS VSS sg13_hv_nmos w={w_down} l={l_down} ng={ng_down}
+XMN1 N1 A_BUF VSS VSS sg13_hv_nmos w={w_down} l={l_down} ng={ng_down}
 XMN2 N2 A_B VSS VSS sg13_hv_nmos w={w_down} l={l_down} ng={ng_down}
 
 * CROSS-COUPLED LOADS

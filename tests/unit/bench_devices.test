@@ -136,7 +136,7 @@ test read-good {the schematic's form with continuations, other cells, R and C} -
         [lmap device [dict get $circuit devices] {devices::short $device}]
 } -result {10 {sg13_lv_pmos sg13_lv_nmos sg13_hv_pmos sg13_hv_nmos sg13_hv_nmos sg13_hv_pmos sg13_hv_nmos sg13_hv_nmos sg13_hv_pmos sg13_hv_nmos} {0.13 0.13 0.6 0.45 1 0.6 0.45 1 0.5 0.6} {0 0 0 1 0 0 1 0 0 0}}
 
-test read-extracted {the extracted cell gives its 18 devices and six short pull-down fingers} -body {
+test read-extracted {the extracted cell gives its 22 devices and six short pull-down fingers} -body {
     set short {}
     foreach device [dict get $extracted devices] {
         if {[devices::short $device]} {
@@ -144,7 +144,7 @@ test read-extracted {the extracted cell gives its 18 devices and six short pull-
         }
     }
     list [llength [dict get $extracted devices]] [devices::nets $extracted] $short
-} -result {18 {vss n1 y a_b a vdd n2 vddh} {X2 X4 X5 X8 X14 X16}}
+} -result {22 {a_b a vdd vss n1 y a_buf n2 vddh} {X4 X8 X10 X11 X18 X21}}
 
 test read-unknown {a device of no known class stops the reader} -body {
     devices::read_netlist [canned unknown_device.spice] lsup_x1
@@ -320,11 +320,11 @@ test largest-peak-copy {a larger peak in the second copy is found} -body {
 
 # SETTLING
 test settle-inside {a net that moves by 9.9 mV between the reads has settled} -body {
-    devices::check_settled $extracted [uniform_results $extracted 0.5 v1_off_1 0.5099]
+    devices::check_settled $extracted [uniform_results $extracted 0.5 v1_off_4 0.5099]
 } -result {}
 
 test settle-past {a net that moves by 10.1 mV between the reads stops the bench} -body {
-    devices::check_settled $extracted [uniform_results $extracted 0.5 v1_off_1 0.5101]
+    devices::check_settled $extracted [uniform_results $extracted 0.5 v1_off_4 0.5101]
 } -returnCodes error -result {n1 moved by 0.0101 V between 1m and 10m, so the state VDD off after A low has not settled}
 
 # A REAL RUN'S OUTPUT
@@ -335,7 +335,7 @@ test log-real {the log of a real run at tt gives the settled and peak figures} -
     lmap figure [devices::figures $extracted [devices::readings $extracted $results]] {
         format "%s %.4f %s" [lindex $figure 0] [lindex $figure 1] [dict get [lindex $figure 2] name]
     }
-} -result {{lv_max_v 1.2000 X1} {hv_max_v 3.3000 X0} {hv_short_gate_max_v 1.2000 X2} {lv_peak_v 1.2698 X1} {hv_peak_v 3.6794 X7}}
+} -result {{lv_max_v 1.2000 X0} {hv_max_v 3.3000 X1} {hv_short_gate_max_v 1.2000 X4} {lv_peak_v 1.2301 X0} {hv_peak_v 3.5793 X12}}
 
 # NGSPICE OUTPUT THROUGH THE SCRIPT
 test script-good {the replayed run prints the five figures and their devices} -body {
@@ -347,18 +347,18 @@ test script-good {the replayed run prints the five figures and their devices} -b
 
 test script-empty {an ngspice that prints nothing} -body {
     bench_run {FAKE_MODE silent}
-} -match glob -result {1 {bench: deck */devices.cir: missing result v0_up_check_1}}
+} -match glob -result {1 {bench: deck */devices.cir: missing result v0_up_check_0}}
 
 test script-missing {a run log with its last result missing} -body {
-    bench_run {FAKE_EDIT {/^RESULT p1_6_7 /d}}
-} -match glob -result {1 {bench: deck */devices.cir: missing result p1_6_7}}
+    bench_run {FAKE_EDIT {/^RESULT p1_1_3 /d}}
+} -match glob -result {1 {bench: deck */devices.cir: missing result p1_1_3}}
 
 test script-garbled {a reading that is not a number} -body {
-    bench_run {FAKE_EDIT {s/^RESULT v0_up_2 3.3$/RESULT v0_up_2 3.3V/}}
-} -match glob -result {1 {bench: deck */devices.cir: unparsed result line * "RESULT v0_up_2 3.3V"}}
+    bench_run {FAKE_EDIT {s/^RESULT v0_up_5 3.3$/RESULT v0_up_5 3.3V/}}
+} -match glob -result {1 {bench: deck */devices.cir: unparsed result line * "RESULT v0_up_5 3.3V"}}
 
 test script-failed-measure {a failed measure echoes an empty value} -body {
-    bench_run {FAKE_EDIT {s/^RESULT v1_off_4 .*/RESULT v1_off_4 /}}
+    bench_run {FAKE_EDIT {s/^RESULT v1_off_1 .*/RESULT v1_off_1 /}}
 } -match glob -result {1 {bench: deck */devices.cir: unparsed result line *}}
 
 test script-nan {a reading of nan} -body {
@@ -392,7 +392,7 @@ test script-no-dir {SIGNOFF_DIR is not set} -body {
 } -result {1 {bench: SIGNOFF_DIR is not set}}
 
 test script-unsettled {a node still moving in the replayed run} -body {
-    bench_run {FAKE_EDIT {s/^RESULT v0_off_2 .*/RESULT v0_off_2 3.2/}}
+    bench_run {FAKE_EDIT {s/^RESULT v0_off_5 .*/RESULT v0_off_5 3.2/}}
 } -result {1 {bench: Y moved by 0.1000 V between 1m and 10m, so the state VDD off after A high has not settled}}
 
 test script-no-cell {no cell named} -body {
@@ -401,10 +401,10 @@ test script-no-cell {no cell named} -body {
 
 # HAND COMPARISON
 # By hand from the device table at tt, VDD 1.2 V and VDDH 3.3 V. With VDD up,
-# A and A_B swing from VSS to VDD and N1, N2 and Y from VSS to VDDH, so the lv
-# devices see VDD and every hv device sees VDDH across some pair. Only the
-# pull-downs MN1 and MN2 are short, and their gates are A and A_B, which see
-# VDD. Every gate on N1 or N2 sees VDDH against its source in one state.
+# A, A_B and A_BUF swing from VSS to VDD and N1, N2 and Y from VSS to VDDH, so
+# the lv devices see VDD and every hv device sees VDDH across some pair. Only
+# the pull-downs MN1 and MN2 are short, and their gates are A_BUF and A_B, which
+# see VDD. Every gate on N1 or N2 sees VDDH against its source in one state.
 # A swapped terminal or a factor of 2 moves some figure by 0.6 V or more, far
 # outside the 20 mV allowed.
 proc keep_larger {name key value} {
@@ -416,7 +416,7 @@ proc keep_larger {name key value} {
 
 set hand_figures {lv_max_v 1.20 hv_max_v 3.30 hv_short_gate_max_v 1.20}
 set hand_classes {sg13_lv_nmos 1.20 sg13_lv_pmos 1.20 sg13_hv_nmos 3.30 sg13_hv_pmos 3.30}
-set hand_gates {a 1.20 a_b 1.20 n1 3.30 n2 3.30}
+set hand_gates {a 1.20 a_b 1.20 a_buf 1.20 n1 3.30 n2 3.30}
 
 test hand-tt {one run of the bench's deck on the extracted cell at tt against the hand figures} -body {
     set netlist [file join $top build extracted lsup_x1.spice]

@@ -73,9 +73,9 @@ test lef-area {area is width times height} -body {
     format %.4f [runs::lef_area [file join $cases good.lef] lsup_x1]
 } -result 90.7200
 
-test lef-committed {our committed LEF reads as the specification's 12.00 by 7.56 um} -body {
+test lef-committed {our committed LEF reads as the specification's 12.48 by 7.56 um} -body {
     runs::lef_size [file join $top lef lsup_x1.lef] lsup_x1
-} -result {12.0 7.56}
+} -result {12.48 7.56}
 
 test lef-missing-macro {a LEF without the macro} -body {
     runs::lef_size [file join $cases missing_macro.lef] lsup_x1

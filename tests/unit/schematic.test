@@ -283,12 +283,12 @@ test schematic-1.2 {the subcircuit header carries the ports in order} -body {
     regexp -line -- "^\\.subckt $cell A Y VDD VDDH VSS\$" [good_netlist]
 } -result 1
 
-test schematic-1.3 {the expected table holds ten devices} -body {
+test schematic-1.3 {the expected table holds twelve devices} -body {
     if {$devices_error ne {}} {
         error $devices_error
     }
     lsort [dict keys $devices]
-} -result {MK1 MK2 MN1 MN2 MNI MNO MP1 MP2 MPI MPO}
+} -result {MK1 MK2 MN1 MN2 MNB MNI MNO MP1 MP2 MPB MPI MPO}
 
 test schematic-2.1 {supply ports in another order fail} -body {
     problems_in [changed [good_netlist] "^(\\.subckt $cell A Y) VDD VDDH" {\1 VDDH VDD}]
@@ -350,7 +350,7 @@ test schematic-2.13 {an empty netlist fails} -body {
         error $devices_error
     }
     problems_in {}
-} -result {{no .subckt lsup_x1} {MNI: missing} {MPI: missing} {MN1: missing} {MN2: missing} {MP1: missing} {MP2: missing} {MK1: missing} {MK2: missing} {MNO: missing} {MPO: missing}}
+} -result {{no .subckt lsup_x1} {MNI: missing} {MPI: missing} {MNB: missing} {MPB: missing} {MN1: missing} {MN2: missing} {MP1: missing} {MP2: missing} {MK1: missing} {MK2: missing} {MNO: missing} {MPO: missing}}
 
 test schematic-3.1 {a missing schematic makes netlisting fail} -body {
     set folder [file join $scratch missing]
@@ -427,8 +427,8 @@ test study-1.4 {a first-estimate candidate differs where its sizes do} -body {
 } -result {{MN1: ng=6, expected 3} {MN2: ng=6, expected 3} {MP1: l=0.7u, expected 0.6u} {MP2: l=0.7u, expected 0.6u} {MK1: missing} {MK2: missing} {MNO: w=1.0u, expected 1.76u} {MNO: ng=1, expected 4}}
 
 test study-2.1 {a copy with one width changed fails} -body {
-    as_run [study_copy width {^(XMNI .* w=)0\.74u} {\10.75u}]
-} -result {{MNI: w=0.75u, expected 0.74u}}
+    as_run [study_copy width {^(XMNI .* w=)0\.55u} {\10.56u}]
+} -result {{MNI: w=0.56u, expected 0.55u}}
 
 test study-2.2 {a drawn candidate with a width 1 nm off fails} -body {
     study_problems [contention::study_subcircuit [contention::candidate drawn wyn 1.761]]
