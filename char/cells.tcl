@@ -16,6 +16,7 @@ set char::loads {0.001 0.01 0.045 0.09 0.18}
 # CELLS
 dict set char::cells lsup_x1 {
     ports {A Y VDD VDDH VSS}
+    rails {VDD VDDH}
     inputs {A {rail VDD}}
     outputs {Y {rail VDDH function A sense positive_unate}}
     arcs {{A Y}}

@@ -28,6 +28,9 @@ namespace eval char {
     # a share of the load's C V^2 plus a floor in J
     variable energy_noise_share 0.001
     variable energy_noise_floor 1e-18
+
+    # Every deck has a source V<rail> for each supply
+    variable supplies {VDD VDDH}
 }
 
 source [file join $char::here cells.tcl]
@@ -41,6 +44,53 @@ proc char::rail_voltage {corner rail} {
         VSS {return 0.0}
     }
     error "unknown rail $rail"
+}
+
+# A cell's rails are the supplies among its ports. Every pin's rail must be
+# one of them, and every supply port must be listed, so that no rail's power is
+# left out of the Liberty file.
+proc char::rails {description} {
+    variable supplies
+    set ports [dict get $description ports]
+    set rails [dict get $description rails]
+    if {[llength $rails] == 0} {
+        error "no rails"
+    }
+    set seen {}
+    foreach rail $rails {
+        if {$rail ni $supplies} {
+            error "rail $rail is none of the supplies $supplies"
+        }
+        if {$rail ni $ports} {
+            error "rail $rail is no port"
+        }
+        if {$rail in $seen} {
+            error "rail $rail is listed twice"
+        }
+        lappend seen $rail
+    }
+    foreach port $ports {
+        if {$port in $supplies && $port ni $rails} {
+            error "supply port $port is not among the rails"
+        }
+    }
+    foreach kind {inputs outputs} {
+        foreach {pin properties} [dict get $description $kind] {
+            set rail [dict get $properties rail]
+            if {$rail ni $rails} {
+                error "pin $pin is on $rail, which is not among the rails"
+            }
+        }
+    }
+    return $rails
+}
+
+proc char::rail_voltages {corner rails} {
+    set voltages [dict create]
+    foreach rail $rails {
+        dict set voltages $rail [rail_voltage $corner $rail]
+    }
+    return $voltages
 }
 
 proc char::instance {cell description} {
@@ -78,9 +128,19 @@ proc char::edge_times {transition load} {
     return [dict create ramp $ramp rise $rise fall $fall stop $stop window $window]
 }
 
-proc char::arc_names {} {
-    return {delay_rise delay_fall slew_rise slew_fall energy_rise energy_fall
-        static_high static_low charge_rise charge_fall output_high output_low}
+proc char::rail_reading {reading rail} {
+    return ${reading}_[string tolower $rail]
+}
+
+proc char::arc_names {rails} {
+    set names {delay_rise delay_fall slew_rise slew_fall charge_rise charge_fall
+        output_high output_low}
+    foreach rail $rails {
+        foreach reading {energy_rise energy_fall static_high static_low} {
+            lappend names [rail_reading $reading $rail]
+        }
+    }
+    return $names
 }
 
 # gmin and abstol are lowered for the static power, and reltol is tightened
@@ -92,6 +152,7 @@ proc char::arc_deck {cell arc corner_name transition load netlist} {
     variable slew_low
     variable slew_high
     set description [dict get $cells $cell]
+    set rails [rails $description]
     set corner [dict get $corners $corner_name]
     lassign $arc input output
     set in_rail [rail_voltage $corner [dict get $description inputs $input rail]]
@@ -119,29 +180,41 @@ proc char::arc_deck {cell arc corner_name transition load netlist} {
         "CLOAD $out 0 ${load}p" \
         ".control" \
         "tran 1p ${stop}n 0 [format %.4g [expr {min(0.01, $ramp / 20.0)}]]n" \
-        "let power = -(v(vdd) * i(VVDD) + v(vddh) * i(VVDDH))" \
         "let drive = -i(V$input)" \
         "meas tran delay_rise trig v($in) val=$in_mid rise=1 targ v($out) val=$out_mid rise=1" \
         "meas tran delay_fall trig v($in) val=$in_mid fall=1 targ v($out) val=$out_mid fall=1" \
         "meas tran slew_rise trig v($out) val=$out_low rise=1 targ v($out) val=$out_high rise=1" \
         "meas tran slew_fall trig v($out) val=$out_high fall=1 targ v($out) val=$out_low fall=1" \
-        "meas tran energy_rise integ power from=${rise}n to=${fall}n" \
-        "meas tran energy_fall integ power from=${fall}n to=${stop}n" \
-        "meas tran static_high avg power from=[expr {$fall - 1.0}]n to=${fall}n" \
-        "meas tran static_low avg power from=[expr {$stop - 1.0}]n to=${stop}n" \
         "meas tran charge_rise integ drive from=${rise}n to=${fall}n" \
         "meas tran charge_fall integ drive from=${fall}n to=${stop}n" \
         "meas tran output_high find v($out) at=${fall}n" \
         "meas tran output_low find v($out) at=[expr {$stop - 0.01}]n"]
-    foreach name [arc_names] {
+
+    # PER RAIL
+    foreach rail $rails {
+        set node [string tolower $rail]
+        lappend lines "let power_$node = -v($node) * i(V$rail)" \
+            "meas tran [rail_reading energy_rise $rail] integ power_$node from=${rise}n to=${fall}n" \
+            "meas tran [rail_reading energy_fall $rail] integ power_$node from=${fall}n to=${stop}n" \
+            "meas tran [rail_reading static_high $rail] avg power_$node from=[expr {$fall - 1.0}]n to=${fall}n" \
+            "meas tran [rail_reading static_low $rail] avg power_$node from=[expr {$stop - 1.0}]n to=${stop}n"
+    }
+    foreach name [arc_names $rails] {
         lappend lines "echo \"RESULT $name \$&$name\""
     }
     lappend lines quit .endc .end
     return [join $lines \n]\n
 }
 
-proc char::leakage_names {} {
-    return {power_vdd power_vddh power_inputs}
+proc char::leakage_names {description} {
+    set names {}
+    foreach rail [rails $description] {
+        lappend names power_[string tolower $rail]
+    }
+    foreach input [dict keys [dict get $description inputs]] {
+        lappend names input_[string tolower $input]
+    }
+    return $names
 }
 
 # The state is set by the held input with VDD up, so the operating point is
@@ -152,6 +225,7 @@ proc char::leakage_deck {cell state corner_name netlist} {
     variable cells
     variable corners
     set description [dict get $cells $cell]
+    set rails [rails $description]
     set corner [dict get $corners $corner_name]
     set lines [list \
         "$cell leakage with $state, $corner_name" \
@@ -160,20 +234,22 @@ proc char::leakage_deck {cell state corner_name netlist} {
         ".temp [dict get $corner temp]" \
         ".option gmin=1e-15 abstol=1e-15" \
         [supply_lines $corner]]
-    set input_terms {}
+    set readings {}
     foreach {input level} [state_levels $state [dict keys [dict get $description inputs]]] {
         set rail [rail_voltage $corner [dict get $description inputs $input rail]]
         set node [string tolower $input]
         lappend lines "V$input $node 0 [expr {$level * $rail}]"
-        lappend input_terms "v($node) * i(V$input)"
+        lappend readings "let input_$node = -v($node) * i(V$input)"
     }
     lappend lines [instance $cell $description] \
         ".control" \
-        "op" \
-        "let power_vdd = -v(vdd) * i(VVDD)" \
-        "let power_vddh = -v(vddh) * i(VVDDH)" \
-        "let power_inputs = -([join $input_terms { + }])"
-    foreach name [leakage_names] {
+        "op"
+    foreach rail $rails {
+        set node [string tolower $rail]
+        lappend lines "let power_$node = -v($node) * i(V$rail)"
+    }
+    lappend lines {*}$readings
+    foreach name [leakage_names $description] {
         lappend lines "echo \"RESULT $name \$&$name\""
     }
     lappend lines quit .endc .end
@@ -208,19 +284,25 @@ proc char::state_levels {state inputs} {
 # MEASUREMENTS
 
 # Turns one run's readings into the arc's figures in library units: ns, pF
-# and pJ. The load's C V^2 is taken from the rising output's energy, because
-# the supply charges the load then. Static power of the state that follows
-# each edge is taken off over the edge's window.
-proc char::arc_point {results load out_rail in_rail window} {
+# and pJ, with the internal energy per rail. voltages holds each of the cell's
+# rails. The load's C V^2 is taken from the output rail's energy on the rising
+# output, because that rail charges the load then. Static power of the state
+# that follows each edge is taken off each rail over the edge's window.
+proc char::arc_point {results load window voltages output_rail input_rail} {
     variable settled_share
     variable energy_noise_share
     variable energy_noise_floor
-    foreach name [arc_names] {
+    set rails [dict keys $voltages]
+    foreach name [arc_names $rails] {
         if {![dict exists $results $name]} {
             error "reading $name missing"
         }
     }
-    dict with results {}
+    foreach name {delay_rise delay_fall slew_rise slew_fall charge_rise charge_fall output_high output_low} {
+        set $name [dict get $results $name]
+    }
+    set out_rail [dict get $voltages $output_rail]
+    set in_rail [dict get $voltages $input_rail]
     if {abs($output_high - $out_rail) > $settled_share * $out_rail
         || abs($output_low) > $settled_share * $out_rail} {
         error "output not settled before the next edge: $output_high V high, $output_low V low"
@@ -230,16 +312,32 @@ proc char::arc_point {results load out_rail in_rail window} {
             error "$name is [set $name] s, not positive"
         }
     }
+
+    # INTERNAL ENERGY PER RAIL
     set seconds [expr {$window * 1e-9}]
-    set load_energy [expr {$load * 1e-12 * $out_rail * $out_rail}]
-    set internal_rise [expr {$energy_rise - $static_high * $seconds - $load_energy}]
-    set internal_fall [expr {$energy_fall - $static_low * $seconds}]
-    set noise [expr {$energy_noise_share * $load_energy + $energy_noise_floor}]
-    foreach name {internal_rise internal_fall} {
-        if {[set $name] < -$noise} {
-            error "$name is [set $name] J, below zero by more than $noise J"
+    set power [dict create]
+    foreach rail $rails {
+        set load_energy 0.0
+        if {$rail eq $output_rail} {
+            set load_energy [expr {$load * 1e-12 * $out_rail * $out_rail}]
         }
+        set reading [lmap name {energy_rise energy_fall static_high static_low} {
+            dict get $results [rail_reading $name $rail]
+        }]
+        lassign $reading energy_rise energy_fall static_high static_low
+        set internal_rise [expr {$energy_rise - $static_high * $seconds - $load_energy}]
+        set internal_fall [expr {$energy_fall - $static_low * $seconds}]
+        set noise [expr {$energy_noise_share * $load_energy + $energy_noise_floor}]
+        foreach name {internal_rise internal_fall} {
+            if {[set $name] < -$noise} {
+                error "$name on $rail is [set $name] J, below zero by more than $noise J"
+            }
+        }
+        dict set power $rail [dict create \
+            rise_power [expr {$internal_rise * 1e12}] \
+            fall_power [expr {$internal_fall * 1e12}]]
     }
+
     foreach name {charge_rise charge_fall} {
         if {[set $name] * ($name eq "charge_rise" ? 1 : -1) <= 0} {
             error "$name is [set $name] C, of the wrong sign"
@@ -250,29 +348,39 @@ proc char::arc_point {results load out_rail in_rail window} {
         cell_fall [expr {$delay_fall * 1e9}] \
         rise_transition [expr {$slew_rise * 1e9}] \
         fall_transition [expr {$slew_fall * 1e9}] \
-        rise_power [expr {$internal_rise * 1e12}] \
-        fall_power [expr {$internal_fall * 1e12}] \
+        power $power \
         rise_capacitance [expr {$charge_rise / $in_rail * 1e12}] \
         fall_capacitance [expr {-$charge_fall / $in_rail * 1e12}]]
 }
 
-proc char::leakage_point {results} {
-    foreach name [leakage_names] {
+# Leakage per rail in pW. An input's gate leakage goes to the rail of its
+# related power pin, because the driver that supplies it sits on that rail.
+proc char::leakage_point {results description} {
+    foreach name [leakage_names $description] {
         if {![dict exists $results $name]} {
             error "reading $name missing"
         }
     }
-    set total [expr {[dict get $results power_vdd] + [dict get $results power_vddh]
-        + [dict get $results power_inputs]}]
+    set leakage [dict create]
+    foreach rail [rails $description] {
+        dict set leakage $rail [dict get $results power_[string tolower $rail]]
+    }
+    foreach {input pin} [dict get $description inputs] {
+        set rail [dict get $pin rail]
+        dict set leakage $rail [expr {[dict get $leakage $rail]
+            + [dict get $results input_[string tolower $input]]}]
+    }
+    set total [tcl::mathop::+ {*}[dict values $leakage]]
     if {$total <= 0} {
         error "leakage power is $total W, not positive"
     }
-    return [expr {$total * 1e12}]
+    return [dict map {rail value} $leakage {expr {$value * 1e12}}]
 }
 
 # Rows run over transitions and columns over loads, as Liberty's index_1 and
-# index_2. Every point must be there.
-proc char::table {points figure} {
+# index_2. figure is a path into each point, such as cell_rise or
+# power VDDH rise_power. Every point must be there.
+proc char::table {points args} {
     variable transitions
     variable loads
     set rows {}
@@ -280,10 +388,10 @@ proc char::table {points figure} {
         set row {}
         foreach load $loads {
             set key [list $transition $load]
-            if {![dict exists $points $key]} {
+            if {![dict exists $points $key {*}$args]} {
                 error "no reading at transition $transition ns and load $load pF"
             }
-            lappend row [dict get $points $key $figure]
+            lappend row [dict get $points $key {*}$args]
         }
         lappend rows $row
     }

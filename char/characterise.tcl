@@ -38,6 +38,10 @@ foreach cell ${-cells} {
         exit 1
     }
     set description [dict get $char::cells $cell]
+    if {[catch {char::rails $description} rails]} {
+        puts stderr "cell $cell in char/cells.tcl: $rails"
+        exit 2
+    }
     foreach arc [dict get $description arcs] {
         foreach transition $char::transitions {
             foreach load $char::loads {
@@ -45,7 +49,7 @@ foreach cell ${-cells} {
                 set task [runs::Single new [dict create \
                     deck $name.cir \
                     text [char::arc_deck $cell $arc ${-corner} $transition $load $netlist] \
-                    names [char::arc_names]]]
+                    names [char::arc_names $rails]]]
                 dict set arc_tasks [list $cell $arc $transition $load] $task
                 lappend tasks $task
             }
@@ -56,7 +60,7 @@ foreach cell ${-cells} {
         set task [runs::Single new [dict create \
             deck $name.cir \
             text [char::leakage_deck $cell $state ${-corner} $netlist] \
-            names [char::leakage_names]]]
+            names [char::leakage_names $description]]]
         dict set leakage_tasks [list $cell $state] $task
         lappend tasks $task
     }
@@ -80,28 +84,35 @@ set data [dict create]
 if {[catch {
     foreach cell ${-cells} {
         set description [dict get $char::cells $cell]
+        set rails [char::rails $description]
+        set voltages [char::rail_voltages $corner $rails]
         dict set data $cell area [runs::lef_area [file join ${-lef} $cell.lef] $cell]
         foreach {state value} [dict get $description states] {
             set task [dict get $leakage_tasks [list $cell $state]]
-            dict set data $cell leakage $state [char::leakage_point [$task results]]
+            dict set data $cell leakage $state [char::leakage_point [$task results] $description]
         }
         foreach arc [dict get $description arcs] {
             lassign $arc input output
-            set in_rail [char::rail_voltage $corner [dict get $description inputs $input rail]]
-            set out_rail [char::rail_voltage $corner [dict get $description outputs $output rail]]
+            set input_rail [dict get $description inputs $input rail]
+            set output_rail [dict get $description outputs $output rail]
             set points [dict create]
             foreach transition $char::transitions {
                 foreach load $char::loads {
                     set window [dict get [char::edge_times $transition $load] window]
                     set task [dict get $arc_tasks [list $cell $arc $transition $load]]
-                    if {[catch {char::arc_point [$task results] $load $out_rail $in_rail $window} point]} {
+                    if {[catch {char::arc_point [$task results] $load $window $voltages $output_rail $input_rail} point]} {
                         error "$cell $arc at transition $transition ns and load $load pF: $point"
                     }
                     dict set points [list $transition $load] $point
                 }
             }
-            foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
                 dict set data $cell tables $arc $kind [char::table $points $kind]
+            }
+            foreach rail $rails {
+                foreach kind {rise_power fall_power} {
+                    dict set data $cell power $arc $rail $kind [char::table $points power $rail $kind]
+                }
             }
             set rises [lmap point [dict values $points] {dict get $point rise_capacitance}]
             set falls [lmap point [dict values $points] {dict get $point fall_capacitance}]

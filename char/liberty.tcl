@@ -48,8 +48,9 @@ proc char::range_line {name range} {
     return "$name ([number $low], [number $high]);"
 }
 
-# data holds, for each cell, area, leakage (state to pW), capacitance
-# (input to rise and fall pF) and tables (arc to figure to rows).
+# data holds, for each cell, area, leakage (state to rail to pW), capacitance
+# (input to rise and fall pF), tables (arc to figure to rows) and power (arc to
+# rail to figure to rows).
 proc char::liberty_text {corner_name data} {
     variable corners
     variable cells
@@ -109,31 +110,36 @@ proc char::liberty_text {corner_name data} {
 
     foreach cell [lsort [dict keys $data]] {
         set description [dict get $cells $cell]
+        set rails [rails $description]
         set figures [dict get $data $cell]
         set leakage [dict get $figures leakage]
+        set totals [lmap per_rail [dict values $leakage] {tcl::mathop::+ {*}[dict values $per_rail]}]
         lappend lines "  cell ($cell) \{" \
             "    area : [number [dict get $figures area]];" \
-            "    cell_leakage_power : [number [mean [dict values $leakage]]];"
+            "    cell_leakage_power : [number [mean $totals]];"
         if {[dict exists $description level_shifter]} {
             lappend lines "    is_level_shifter : true;" \
                 "    level_shifter_type : [dict get $description level_shifter];"
         }
-        foreach {state value} $leakage {
-            lappend lines "    leakage_power () \{" \
-                "      when : \"$state\";" \
-                "      value : [number $value];" \
-                "    \}"
+        foreach {state per_rail} $leakage {
+            foreach rail $rails {
+                lappend lines "    leakage_power () \{" \
+                    "      when : \"$state\";" \
+                    "      related_pg_pin : $rail;" \
+                    "      value : [number [dict get $per_rail $rail]];" \
+                    "    \}"
+            }
         }
-        lappend lines "    pg_pin (VDD) \{" \
-            "      pg_type : primary_power;" \
-            "      voltage_name : VDD;" \
-            "    \}" \
-            "    pg_pin (VDDH) \{" \
-            "      pg_type : primary_power;" \
-            "      voltage_name : VDDH;" \
-            "      std_cell_main_rail : true;" \
-            "    \}" \
-            "    pg_pin (VSS) \{" \
+        foreach rail $rails {
+            lappend lines "    pg_pin ($rail) \{" \
+                "      pg_type : primary_power;" \
+                "      voltage_name : $rail;"
+            if {$rail eq "VDDH"} {
+                lappend lines "      std_cell_main_rail : true;"
+            }
+            lappend lines "    \}"
+        }
+        lappend lines "    pg_pin (VSS) \{" \
             "      pg_type : primary_ground;" \
             "      voltage_name : VSS;" \
             "    \}"
@@ -181,13 +187,17 @@ proc char::liberty_text {corner_name data} {
                 foreach kind {cell_rise rise_transition cell_fall fall_transition} {
                     lappend lines {*}[table_group $kind delay_template_5x5 [dict get $tables $kind] "        "]
                 }
-                lappend lines "      \}" \
-                    "      internal_power () \{" \
-                    "        related_pin : \"$input\";"
-                foreach kind {rise_power fall_power} {
-                    lappend lines {*}[table_group $kind energy_template_5x5 [dict get $tables $kind] "        "]
-                }
                 lappend lines "      \}"
+                foreach rail $rails {
+                    lappend lines "      internal_power () \{" \
+                        "        related_pin : \"$input\";" \
+                        "        related_pg_pin : $rail;"
+                    foreach kind {rise_power fall_power} {
+                        set rows [dict get $figures power $arc $rail $kind]
+                        lappend lines {*}[table_group $kind energy_template_5x5 $rows "        "]
+                    }
+                    lappend lines "      \}"
+                }
             }
             lappend lines "    \}"
         }

@@ -25,8 +25,9 @@ set real_pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
 set env(PDK_ROOT) [file join $scratch pdk]
 
 # Stands in for ngspice. An arc deck draws 0.2 pJ beyond the load's C V^2 on
-# the rising output and 0.3 pJ on the falling one, and its input takes 20 fC
-# each way. A leakage deck reads 10, 20 and 5 pW. FAKE_MODE damages the deck
+# the rising output, 0.05 pJ of it from VDD, and 0.3 pJ on the falling one,
+# 0.1 pJ of it from VDD. Its input takes 20 fC each way. A leakage deck reads
+# 10 pW from VDD, 20 pW from VDDH and 5 pW from A. FAKE_MODE damages the deck
 # whose name holds FAKE_DECK.
 set fake [file join $scratch bin ngspice]
 runs::write_file $fake {#!/bin/sh
@@ -39,12 +40,12 @@ esac
 if grep -q '^op$' "$deck"; then
     echo "RESULT power_vdd 1e-11"
     echo "RESULT power_vddh 2e-11"
-    [ "$mode" = missing ] || echo "RESULT power_inputs 5e-12"
+    [ "$mode" = missing ] || echo "RESULT input_a 5e-12"
     exit 0
 fi
 vddh=$(awk '$1 == "VVDDH" {print $4}' "$deck")
 load=$(awk '$1 == "CLOAD" {sub("p", "", $4); print $4 * 1e-12}' "$deck")
-energy=$(awk -v c="$load" -v v="$vddh" 'BEGIN {printf "%.9e", c * v * v + 2e-13}')
+energy=$(awk -v c="$load" -v v="$vddh" 'BEGIN {printf "%.9e", c * v * v + 1.5e-13}')
 high=$vddh
 [ "$mode" = unsettled ] && high=$(awk -v v="$vddh" 'BEGIN {print v * 0.99}')
 delay=3e-10
@@ -53,10 +54,14 @@ echo "RESULT delay_rise $delay"
 echo "RESULT delay_fall 9e-10"
 echo "RESULT slew_rise 2e-10"
 echo "RESULT slew_fall 4e-10"
-echo "RESULT energy_rise $energy"
-echo "RESULT energy_fall 3e-13"
-echo "RESULT static_high 0"
-echo "RESULT static_low 0"
+echo "RESULT energy_rise_vdd 5e-14"
+echo "RESULT energy_fall_vdd 1e-13"
+echo "RESULT static_high_vdd 0"
+echo "RESULT static_low_vdd 0"
+echo "RESULT energy_rise_vddh $energy"
+echo "RESULT energy_fall_vddh 2e-13"
+echo "RESULT static_high_vddh 0"
+echo "RESULT static_low_vddh 0"
 echo "RESULT charge_rise 2e-14"
 [ "$mode" = missing ] || echo "RESULT charge_fall -2e-14"
 echo "RESULT output_high $high"
@@ -76,15 +81,18 @@ proc characterise {corner mode deck} {
     return [list $status $output $out]
 }
 
+# Over a 10 ns window VDD gives 0.046 pJ of internal energy on the rising
+# output and 0.095 pJ on the falling one, and VDDH 0.144 and 0.185 pJ.
 proc good_results {} {
     return [dict create delay_rise 3e-10 delay_fall 9e-10 slew_rise 2e-10 slew_fall 4e-10 \
-        energy_rise [expr {0.045e-12 * 3.3 * 3.3 + 2e-13}] energy_fall 3e-13 \
-        static_high 1e-6 static_low 2e-6 charge_rise 2e-14 charge_fall -2e-14 \
+        energy_rise_vdd 5e-14 energy_fall_vdd 1e-13 static_high_vdd 4e-7 static_low_vdd 5e-7 \
+        energy_rise_vddh [expr {0.045e-12 * 3.3 * 3.3 + 1.5e-13}] energy_fall_vddh 2e-13 \
+        static_high_vddh 6e-7 static_low_vddh 1.5e-6 charge_rise 2e-14 charge_fall -2e-14 \
         output_high 3.3 output_low 0.0]
 }
 
 proc point {changes} {
-    char::arc_point [dict merge [good_results] $changes] 0.045 3.3 1.2 10.0
+    char::arc_point [dict merge [good_results] $changes] 0.045 10.0 {VDD 1.2 VDDH 3.3} VDDH VDD
 }
 
 # STATES
@@ -109,12 +117,14 @@ test state-twice {an input named twice} -body {
 } -returnCodes error -result {state A&!A names A twice}
 
 # ARC POINTS
-test point-units {library units, with the load's C V^2 taken from the rising edge} -body {
+test point-units {library units, with the load's C V^2 taken from VDDH's rising edge} -body {
     set figures [point {}]
-    lmap name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power rise_capacitance fall_capacitance} {
+    concat [lmap name {cell_rise cell_fall rise_transition fall_transition rise_capacitance fall_capacitance} {
         format %.4g [dict get $figures $name]
-    }
-} -result {0.3 0.9 0.2 0.4 0.19 0.28 0.01667 0.01667}
+    }] [lmap path {{VDD rise_power} {VDD fall_power} {VDDH rise_power} {VDDH fall_power}} {
+        format %.4g [dict get $figures power {*}$path]
+    }]
+} -result {0.3 0.9 0.2 0.4 0.01667 0.01667 0.046 0.095 0.144 0.185}
 
 test point-edges-apart {unequal rise and fall readings keep their edges, in both orders} -body {
     set one [point {delay_rise 2e-10 delay_fall 7e-10}]
@@ -136,12 +146,12 @@ test point-low-unsettled {output 4 mV above ground before the rising edge} -body
 
 # The noise allowed at 45 fF and 3.3 V is 0.001 of 0.490 pJ plus 1 aJ, 0.491 fJ
 test point-energy-noise-inside {a rising edge 0.48 fJ short of the load's C V^2} -body {
-    format %.3g [dict get [point [list energy_rise [expr {0.045e-12 * 3.3 * 3.3 - 4.8e-16}] static_high 0]] rise_power]
+    format %.3g [dict get [point [list energy_rise_vddh [expr {0.045e-12 * 3.3 * 3.3 - 4.8e-16}] static_high_vddh 0]] power VDDH rise_power]
 } -result -0.00048
 
 test point-energy-noise-past {a rising edge 0.50 fJ short of the load's C V^2} -body {
-    point [list energy_rise [expr {0.045e-12 * 3.3 * 3.3 - 5.0e-16}] static_high 0]
-} -returnCodes error -match glob -result {internal_rise is -* J, below zero by more than *}
+    point [list energy_rise_vddh [expr {0.045e-12 * 3.3 * 3.3 - 5.0e-16}] static_high_vddh 0]
+} -returnCodes error -match glob -result {internal_rise on VDDH is -* J, below zero by more than *}
 
 test point-delay-zero {a delay of zero} -body {
     point {delay_fall 0}
@@ -152,20 +162,30 @@ test point-charge-sign {input charge of the wrong sign} -body {
 } -returnCodes error -result {charge_fall is 2e-14 C, of the wrong sign}
 
 test point-missing {a reading missing} -body {
-    char::arc_point [dict remove [good_results] slew_fall] 0.045 3.3 1.2 10.0
+    char::arc_point [dict remove [good_results] slew_fall] 0.045 10.0 {VDD 1.2 VDDH 3.3} VDDH VDD
 } -returnCodes error -result {reading slew_fall missing}
 
-test leakage-sum {supplies and inputs add up, in pW} -body {
-    format %.4g [char::leakage_point {power_vdd 1e-11 power_vddh 2e-11 power_inputs 5e-12}]
-} -result 35
+test point-rail-missing {a rail's reading missing} -body {
+    char::arc_point [dict remove [good_results] static_low_vdd] 0.045 10.0 {VDD 1.2 VDDH 3.3} VDDH VDD
+} -returnCodes error -result {reading static_low_vdd missing}
+
+test leakage-sum {A's gate leakage joins VDD, in pW} -body {
+    set leakage [char::leakage_point {power_vdd 1e-11 power_vddh 2e-11 input_a 5e-12} \
+        [dict get $char::cells lsup_x1]]
+    dict map {rail value} $leakage {format %.4g $value}
+} -result {VDD 15 VDDH 20}
 
 test leakage-negative {a leakage below zero} -body {
-    char::leakage_point {power_vdd -1e-11 power_vddh 2e-12 power_inputs 0}
+    char::leakage_point {power_vdd -1e-11 power_vddh 2e-12 input_a 0} [dict get $char::cells lsup_x1]
 } -returnCodes error -match glob -result {leakage power is * W, not positive}
 
+test leakage-zero {a leakage of zero} -body {
+    char::leakage_point {power_vdd 0 power_vddh 0 input_a 0} [dict get $char::cells lsup_x1]
+} -returnCodes error -result {leakage power is 0 W, not positive}
+
 test leakage-missing {a leakage reading missing} -body {
-    char::leakage_point {power_vdd 1e-11 power_vddh 2e-11}
-} -returnCodes error -result {reading power_inputs missing}
+    char::leakage_point {power_vdd 1e-11 power_vddh 2e-11} [dict get $char::cells lsup_x1]
+} -returnCodes error -result {reading input_a missing}
 
 # TABLES
 test table-orientation {rows follow transitions and columns follow loads} -body {
@@ -204,15 +224,12 @@ test driver-hand {the Liberty carries the stand-in's figures as worked by hand} 
     set a [lindex $pins 0]
     set y [lindex $pins 1]
     set timing [lindex [liberty::groups $y timing] 0]
-    set power [lindex [liberty::groups $y internal_power] 0]
     list [liberty::attribute $library nom_voltage] \
         [liberty::attribute $cell area] [liberty::attribute $cell cell_leakage_power] \
         [liberty::attribute $a capacitance] \
         [lindex [liberty::table [lindex [liberty::groups $timing cell_rise] 0]] 2 2] \
-        [lindex [liberty::table [lindex [liberty::groups $timing cell_fall] 0]] 2 2] \
-        [format %.4g [lindex [liberty::table [lindex [liberty::groups $power rise_power] 0]] 4 4]] \
-        [format %.4g [lindex [liberty::table [lindex [liberty::groups $power fall_power] 0]] 0 0]]
-} -result {1.2 90.72 35 0.0166667 0.3 0.9 0.2 0.3}
+        [lindex [liberty::table [lindex [liberty::groups $timing cell_fall] 0]] 2 2]
+} -result {1.2 90.72 35 0.0166667 0.3 0.9}
 
 test driver-count {the driver counts its runs} -body {
     lassign [characterise ss none ""] status output
@@ -226,7 +243,7 @@ test driver-crash {a crashed run stops the build and names its deck} -body {
 
 test driver-missing {a missing reading stops the build and names its deck} -body {
     lassign [characterise tt missing leakage_not_A] status output out
-    list $status [regexp {lsup_x1_leakage_not_A.cir: missing result power_inputs} $output] [file exists $out]
+    list $status [regexp {lsup_x1_leakage_not_A.cir: missing result input_a} $output] [file exists $out]
 } -result {1 1 0}
 
 test driver-garbled {an unparsed line stops the build} -body {
