@@ -163,3 +163,128 @@ proc liberty::table {group} {
     }
     error "table [lindex $group 0] has no values"
 }
+
+# RAILS
+
+# The cell's rails are its power pg_pins.
+proc liberty::rails {cell} {
+    set rails {}
+    foreach pin [groups $cell pg_pin] {
+        if {[string match *_power [attribute $pin pg_type]]} {
+            lappend rails [lindex $pin 1 0]
+        }
+    }
+    if {[llength $rails] == 0} {
+        error "[lindex $cell 1 0] has no power pg_pin"
+    }
+    return $rails
+}
+
+proc liberty::related_rail {name group rails} {
+    if {![has $group related_pg_pin]} {
+        error "$name: [lindex $group 0] group without related_pg_pin"
+    }
+    set rail [attribute $group related_pg_pin]
+    if {$rail ni $rails} {
+        error "$name: [lindex $group 0] group names $rail, which is no power pg_pin of the cell"
+    }
+    return $rail
+}
+
+# Power groups of a cell per rail, as a dict: internal, then output, related
+# pin, rail and rise_power or fall_power to rows, and leakage, then state and
+# rail to value. Every arc and every leakage state must have one group on each
+# of the cell's rails.
+proc liberty::rail_power {cell} {
+    set name [lindex $cell 1 0]
+    set rails [rails $cell]
+    set found [dict create internal {} leakage {}]
+
+    # LEAKAGE
+    foreach group [groups $cell leakage_power] {
+        set rail [related_rail $name $group $rails]
+        set state [expr {[has $group when] ? [attribute $group when] : ""}]
+        if {[dict exists $found leakage $state $rail]} {
+            error "$name: leakage when \"$state\" has two groups on $rail"
+        }
+        set value [attribute $group value]
+        if {![runs::number $value]} {
+            error "$name: leakage when \"$state\" on $rail is no number: $value"
+        }
+        dict set found leakage $state $rail [expr {double($value)}]
+    }
+    if {[dict size [dict get $found leakage]] == 0} {
+        error "$name has no leakage_power group"
+    }
+    dict for {state per_rail} [dict get $found leakage] {
+        foreach rail $rails {
+            if {![dict exists $per_rail $rail]} {
+                error "$name: leakage when \"$state\" has no group on $rail"
+            }
+        }
+    }
+
+    # INTERNAL POWER
+    foreach pin [groups $cell pin] {
+        set output [lindex $pin 1 0]
+        foreach group [groups $pin internal_power] {
+            set rail [related_rail $name $group $rails]
+            set related [attribute $group related_pin]
+            if {[dict exists $found internal $output $related $rail]} {
+                error "$name: $output from $related has two internal_power groups on $rail"
+            }
+            foreach kind {rise_power fall_power} {
+                set tables [groups $group $kind]
+                if {[llength $tables] != 1} {
+                    error "$name: $output from $related on $rail has [llength $tables] $kind tables"
+                }
+                dict set found internal $output $related $rail $kind [table [lindex $tables 0]]
+            }
+        }
+        foreach timing [groups $pin timing] {
+            set related [attribute $timing related_pin]
+            foreach rail $rails {
+                if {![dict exists $found internal $output $related $rail]} {
+                    error "$name: $output from $related has no internal_power group on $rail"
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# Holds a cell's power groups to expected figures. expected is a list of paths
+# and values: {internal Y A VDDH rise_power 4 4} names row 4, column 4 of a
+# table, and {leakage A VDD} a leakage group.
+proc liberty::check_rail_power {cell expected tolerance} {
+    set name [lindex $cell 1 0]
+    set found [rail_power $cell]
+    foreach {path value} $expected {
+        switch -- [lindex $path 0] {
+            internal {
+                lassign [lrange $path 1 end] output related rail table row column
+                if {![dict exists $found internal $output $related $rail $table]} {
+                    error "$name: no $table of $output from $related on $rail"
+                }
+                set figure [lindex [dict get $found internal $output $related $rail $table] $row $column]
+                if {$figure eq ""} {
+                    error "$name: $table of $output from $related on $rail has no entry $row $column"
+                }
+            }
+            leakage {
+                lassign [lrange $path 1 end] state rail
+                if {![dict exists $found leakage $state $rail]} {
+                    error "$name: no leakage when \"$state\" on $rail"
+                }
+                set figure [dict get $found leakage $state $rail]
+            }
+            default {
+                error "unknown figure $path"
+            }
+        }
+        if {abs($figure - $value) > $tolerance} {
+            error "$name: $path is $figure, expected $value"
+        }
+    }
+    return $found
+}

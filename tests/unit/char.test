@@ -231,6 +231,32 @@ test driver-hand {the Liberty carries the stand-in's figures as worked by hand} 
         [lindex [liberty::table [lindex [liberty::groups $timing cell_fall] 0]] 2 2]
 } -result {1.2 90.72 35 0.0166667 0.3 0.9}
 
+# The stand-in's 0.2 and 0.3 pJ of internal energy and 35 pW of leakage, as
+# the characteriser wrote them before it split them by rail, are held per rail
+# and in sum. VDDH's rising figure is 0.15 pJ at 1, 45 and 180 fF once each
+# load's C V^2 is off.
+test driver-rails {the Liberty carries the stand-in's figures per rail, and they add up} -body {
+    lassign [characterise tt none ""] status output out
+    if {$status} {
+        error $output
+    }
+    set library [liberty::read [file join $out irid_crossing_typ_1p20V_3p30V_25C.lib]]
+    set cell [lindex [liberty::groups $library cell] 0]
+    set expected {
+        {internal Y A VDD rise_power 4 4} 0.05 {internal Y A VDD fall_power 0 0} 0.1
+        {internal Y A VDDH rise_power 0 0} 0.15 {internal Y A VDDH rise_power 2 2} 0.15
+        {internal Y A VDDH rise_power 4 4} 0.15 {internal Y A VDDH fall_power 0 0} 0.2
+        {leakage A VDD} 15 {leakage A VDDH} 20 {leakage !A VDD} 15 {leakage !A VDDH} 20
+    }
+    set found [liberty::check_rail_power $cell $expected 1e-6]
+    set rise [expr {[lindex [dict get $found internal Y A VDD rise_power] 4 4]
+        + [lindex [dict get $found internal Y A VDDH rise_power] 4 4]}]
+    set fall [expr {[lindex [dict get $found internal Y A VDD fall_power] 0 0]
+        + [lindex [dict get $found internal Y A VDDH fall_power] 0 0]}]
+    set leakage [tcl::mathop::+ {*}[dict values [dict get $found leakage A]]]
+    list [format %.4g $rise] [format %.4g $fall] [format %.4g $leakage]
+} -result {0.2 0.3 35}
+
 test driver-count {the driver counts its runs} -body {
     lassign [characterise ss none ""] status output
     regexp -inline {runs \d+ of at most \d+} $output

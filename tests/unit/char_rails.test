@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set top [file dirname [file dirname $here]]
 source [file join $top char char.tcl]
 source [file join $top char liberty.tcl]
+source [file join $top char liberty_read.tcl]
 
 # CELLS
 # lsdn_x1 and lsup_en_x1 as the plan draws them, for the rails alone
@@ -159,5 +160,155 @@ test leakage-names {a reading per rail and per input} -body {
 test leakage-input-missing {the second input's reading missing} -body {
     char::leakage_point {power_vdd 1e-11 power_vddh 2e-11 input_a 5e-12} $lsup_en
 } -returnCodes error -result {reading input_en missing}
+
+# LIBERTY GROUPS PER RAIL
+# Each table entry is its rail's base plus 0.1 a row and 0.01 a column, so
+# that every entry of every group differs.
+proc rows {base} {
+    set rows {}
+    for {set row 0} {$row < 5} {incr row} {
+        set values {}
+        for {set column 0} {$column < 5} {incr column} {
+            lappend values [expr {$base + 0.1 * $row + 0.01 * $column}]
+        }
+        lappend rows $values
+    }
+    return $rows
+}
+
+proc written {cell} {
+    set arc {A Y}
+    set data [dict create $cell [dict create area 90.72 \
+        leakage {A {VDD 15 VDDH 2} !A {VDD 12 VDDH 3}} \
+        capacitance {A {0.017 0.017}} \
+        tables [dict create $arc [dict create cell_rise [rows 0.3] cell_fall [rows 0.9] \
+            rise_transition [rows 0.2] fall_transition [rows 0.4]]] \
+        power [dict create $arc [dict create \
+            VDD [dict create rise_power [rows -0.001] fall_power [rows 0.02]] \
+            VDDH [dict create rise_power [rows 0.2] fall_power [rows 0.3]]]]]]
+    char::liberty_text tt $data
+}
+
+proc cell_of {text} {
+    lindex [liberty::groups [liberty::parse $text test.lib] cell] 0
+}
+
+set hand {
+    {internal Y A VDD rise_power 0 0} -0.001 {internal Y A VDD fall_power 4 4} 0.46
+    {internal Y A VDDH rise_power 2 3} 0.43 {internal Y A VDDH fall_power 4 0} 0.7
+    {leakage A VDD} 15 {leakage A VDDH} 2 {leakage !A VDD} 12 {leakage !A VDDH} 3
+}
+
+# Replaces the first match of a pattern at or after a marker
+proc edit {text marker pattern replacement} {
+    set start [string first $marker $text]
+    if {$start < 0} {
+        error "no $marker in the text"
+    }
+    set tail [string range $text $start end]
+    if {![regsub $pattern $tail $replacement tail]} {
+        error "no $pattern after $marker"
+    }
+    return [string range $text 0 [expr {$start - 1}]]$tail
+}
+
+set internal_vdd {      internal_power \(\) \{\n        related_pin : "A";\n        related_pg_pin : VDD;\n.*?\n      \}\n}
+
+test groups-written {one group per rail, holding the hand figures} -body {
+    set found [liberty::check_rail_power [cell_of [written lsup_x1]] $hand 1e-9]
+    list [dict keys [dict get $found internal Y A]] [dict get $found leakage]
+} -result {{VDD VDDH} {A {VDD 15.0 VDDH 2.0} !A {VDD 12.0 VDDH 3.0}}}
+
+test groups-lsdn {lsdn_x1's groups are written on its own rails} -body {
+    dict set char::cells lsdn_x1 $lsdn
+    set text [written lsdn_x1]
+    dict unset char::cells lsdn_x1
+    set cell [cell_of $text]
+    list [liberty::rails $cell] [dict keys [dict get [liberty::rail_power $cell] internal Y A]]
+} -result {{VDD VDDH} {VDD VDDH}}
+
+test groups-within {a figure off by just less than the tolerance} -body {
+    dict size [liberty::check_rail_power [cell_of [written lsup_x1]] {{internal Y A VDDH rise_power 0 0} 0.2009} 0.001]
+} -result 2
+
+test groups-past {a figure off by just more than the tolerance} -body {
+    liberty::check_rail_power [cell_of [written lsup_x1]] {{internal Y A VDDH rise_power 0 0} 0.2011} 0.001
+} -returnCodes error -result {lsup_x1: internal Y A VDDH rise_power 0 0 is 0.2, expected 0.2011}
+
+test groups-swapped-internal {the rails' internal_power groups exchanged} -body {
+    set text [string map {"related_pg_pin : VDD;" "related_pg_pin : VDDH;" "related_pg_pin : VDDH;" "related_pg_pin : VDD;"} \
+        [string range [written lsup_x1] [string first "pin (Y)" [written lsup_x1]] end]]
+    set text [string range [written lsup_x1] 0 [expr {[string first "pin (Y)" [written lsup_x1]] - 1}]]$text
+    liberty::check_rail_power [cell_of $text] $hand 1e-9
+} -returnCodes error -result {lsup_x1: internal Y A VDD rise_power 0 0 is 0.2, expected -0.001}
+
+test groups-swapped-leakage {the rails' leakage groups exchanged} -body {
+    set text [string map {"related_pg_pin : VDD;" "related_pg_pin : VDDH;" "related_pg_pin : VDDH;" "related_pg_pin : VDD;"} \
+        [string range [written lsup_x1] 0 [expr {[string first "pg_pin (VDD)" [written lsup_x1]] - 1}]]]
+    append text [string range [written lsup_x1] [string first "pg_pin (VDD)" [written lsup_x1]] end]
+    liberty::check_rail_power [cell_of $text] $hand 1e-9
+} -returnCodes error -result {lsup_x1: leakage A VDD is 2.0, expected 15}
+
+test groups-missing-internal {VDD's internal_power group left out} -body {
+    liberty::rail_power [cell_of [edit [written lsup_x1] "pin (Y)" $internal_vdd ""]]
+} -returnCodes error -result {lsup_x1: Y from A has no internal_power group on VDD}
+
+test groups-missing-leakage {VDDH's leakage group of !A left out} -body {
+    set pattern {    leakage_power \(\) \{\n      when : "!A";\n      related_pg_pin : VDDH;\n.*?\n    \}\n}
+    liberty::rail_power [cell_of [edit [written lsup_x1] "cell (" $pattern ""]]
+} -returnCodes error -result {lsup_x1: leakage when "!A" has no group on VDDH}
+
+test groups-no-leakage {no leakage group at all} -body {
+    set text [written lsup_x1]
+    while {[regsub {    leakage_power \(\) \{\n.*?\n    \}\n} $text "" text]} {}
+    liberty::rail_power [cell_of $text]
+} -returnCodes error -result {lsup_x1 has no leakage_power group}
+
+test groups-foreign-rail {a group naming a rail the cell lacks} -body {
+    liberty::rail_power [cell_of [edit [written lsup_x1] "pin (Y)" {related_pg_pin : VDD;} {related_pg_pin : VDDX;}]]
+} -returnCodes error -result {lsup_x1: internal_power group names VDDX, which is no power pg_pin of the cell}
+
+test groups-ground-rail {a group naming the ground pin} -body {
+    liberty::rail_power [cell_of [edit [written lsup_x1] "cell (" {related_pg_pin : VDD;} {related_pg_pin : VSS;}]]
+} -returnCodes error -result {lsup_x1: leakage_power group names VSS, which is no power pg_pin of the cell}
+
+test groups-repeated-internal {VDDH named by both internal_power groups} -body {
+    liberty::rail_power [cell_of [edit [written lsup_x1] "pin (Y)" {related_pg_pin : VDD;} {related_pg_pin : VDDH;}]]
+} -returnCodes error -result {lsup_x1: Y from A has two internal_power groups on VDDH}
+
+test groups-repeated-leakage {VDDH named by both leakage groups of A} -body {
+    liberty::rail_power [cell_of [edit [written lsup_x1] "cell (" {related_pg_pin : VDD;} {related_pg_pin : VDDH;}]]
+} -returnCodes error -result {lsup_x1: leakage when "A" has two groups on VDDH}
+
+test groups-unrelated {an internal_power group without related_pg_pin} -body {
+    liberty::rail_power [cell_of [edit [written lsup_x1] "pin (Y)" {        related_pg_pin : VDD;\n} ""]]
+} -returnCodes error -result {lsup_x1: internal_power group without related_pg_pin}
+
+test groups-no-table {an internal_power group without its fall_power table} -body {
+    set pattern {(related_pg_pin : VDDH;\n.*?)        fall_power \(energy_template_5x5\) \{\n.*?\n        \}\n}
+    liberty::rail_power [cell_of [edit [written lsup_x1] "pin (Y)" $pattern {\1}]]
+} -returnCodes error -result {lsup_x1: Y from A on VDDH has 0 fall_power tables}
+
+test groups-leakage-garbled {a leakage value that is no number} -body {
+    liberty::rail_power [cell_of [edit [written lsup_x1] "cell (" {value : 15;} {value : 15pW;}]]
+} -returnCodes error -result {lsup_x1: leakage when "A" on VDD is no number: 15pW}
+
+test groups-no-power-pin {a cell with no power pg_pin} -body {
+    set text [written lsup_x1]
+    regsub -all {pg_type : primary_power;} $text {pg_type : nwell;} text
+    liberty::rail_power [cell_of $text]
+} -returnCodes error -result {lsup_x1 has no power pg_pin}
+
+test groups-no-entry {an expected entry outside the table} -body {
+    liberty::check_rail_power [cell_of [written lsup_x1]] {{internal Y A VDD rise_power 5 0} 0} 1e-9
+} -returnCodes error -result {lsup_x1: rise_power of Y from A on VDD has no entry 5 0}
+
+test groups-unknown-figure {an expected figure of no known kind} -body {
+    liberty::check_rail_power [cell_of [written lsup_x1]] {{switching Y} 0} 1e-9
+} -returnCodes error -result {unknown figure switching Y}
+
+test groups-expected-rail-absent {an expected figure on a rail with no group} -body {
+    liberty::check_rail_power [cell_of [written lsup_x1]] {{leakage A VDDX} 0} 1e-9
+} -returnCodes error -result {lsup_x1: no leakage when "A" on VDDX}
 
 cleanupTests
