@@ -24,14 +24,20 @@ The library's thresholds are 50% of each pin's own rail for delay and 20% and 80
      - 50% of VDD at A to 50% of VDDH at Y
    * - rise_transition, fall_transition
      - 20% to 80% of VDDH at Y
-   * - rise_power
-     - Energy from VDD and VDDH over the rising output's window, less the static power of the state that follows times the window, less the load's C·VDDH², which the supply gives the load on that edge
-   * - fall_power
+   * - rise_power, one group per rail
+     - Energy from that rail's source over the rising output's window, less that rail's static power in the state that follows times the window. The output rail's group, VDDH for lsup_x1, also has the load's C·VDDH² taken off, which that rail gives the load on this edge
+   * - fall_power, one group per rail
      - The same over the falling output's window, with nothing taken off for the load
    * - capacitance of A
      - Charge from A's source over each edge divided by VDD, averaged over the table
-   * - leakage_power
-     - Power from VDD, VDDH and A's source with A held, per state. The input's source counts because the gate leakage of the thin-oxide input devices flows through the cell
+   * - leakage_power, one group per state and rail
+     - Power from that rail's source with A held, with the power from A's source added to the group of A's related power pin, VDD
+   * - cell_leakage_power
+     - The mean over the states of the sum over the rails
+
+Each group names its rail with related_pg_pin, so a power tool can tell VDD's share from VDDH's. The rails of a cell are the ``rails`` entry of char/cells.tcl, which must list every supply among its ports and every pin's rail. The internal energy of a rail may fall below zero by integration noise only, taken as 0.1% of the load's C·V² on the output rail plus 1 aJ on every rail.
+
+We add the input's gate leakage to the rail of its related power pin. The current comes from A's source, which in a design is the output of a driver on that rail, so that rail's supply pays for it. At tt with A high it is 24.5 pW of VDD's 78.5 pW, and with A low it is zero (the leakage runs of ``tclsh char/characterise.tcl -corner tt -jobs 3`` at commit 1bcb3dd).
 
 The tables are 5 by 5, over transitions of 0.02, 0.08, 0.25, 0.6 and 1.5 ns and loads of 1, 10, 45, 90 and 180 fF. max_capacitance of Y is 180 fF and max_transition of A is 1.5 ns.
 
@@ -54,9 +60,9 @@ The files follow the kit's units (ns, pF, uA, pW) and add what a cell on two rai
    * - A
      - related_power_pin VDD, input_signal_level VDD, level_shifter_data_pin, input_voltage_range 1.08 to 1.32 V
    * - Y
-     - function A, related_power_pin VDDH, output_voltage_range 3.0 to 3.6 V
+     - function A, related_power_pin VDDH, output_voltage_range 3.0 to 3.6 V, an internal_power group from A on each of VDD and VDDH
    * - cell
-     - is_level_shifter, level_shifter_type LH, leakage_power when A and when !A
+     - is_level_shifter, level_shifter_type LH, leakage_power when A and when !A on each of VDD and VDDH
 
 ``tclsh char/verilog.tcl LIBERTY FOLDER`` writes the Verilog model from the typical Liberty file. Its specify delays are the centre entry (0.25 ns, 45 fF) of cell_rise and cell_fall. The supply pins stand behind ``USE_POWER_PINS``, and with them the output is X unless VDD and VDDH are 1 and VSS is 0.
 
@@ -173,7 +179,7 @@ The device-voltage row reads settled states. During the edges, N1 and N2 dip bel
 Tests and second simulations
 ----------------------------
 
-The characteriser, the Verilog writer and every post script have tcltest cases in tests/unit/ (char.test and the bench_*.test files): a reading just past each limit, unequal values in both orders wherever a worst, least or greatest is picked, and missing, empty and garbled output, which must fail. The characteriser's driver runs there on a stand-in for ngspice whose figures are worked by hand into the expected Liberty values.
+The characteriser, the Verilog writer and every post script have tcltest cases in tests/unit/ (char.test, char_rails.test and the bench_*.test files): a reading just past each limit, unequal values in both orders wherever a worst, least or greatest is picked, and missing, empty and garbled output, which must fail. The characteriser's driver runs there on a stand-in for ngspice whose figures are worked by hand into the expected Liberty values.
 
 Each kind of figure that signoff does not simulate again is compared once with a second simulation or a hand figure:
 
@@ -186,6 +192,12 @@ Each kind of figure that signoff does not simulate again is compared once with a
    * - Switching energy
      - A stand-in cell whose output stage is two smooth conductances charges 45 fF from VDDH. The supply gives 0.490 pJ, C·VDDH², all on the rising edge, and the internal energy of both edges is within 5 fJ of zero
      - char_comparison.test
+   * - Energy and leakage per rail
+     - A second stand-in charges 10 fF from VDDH on the rising edge and 5 fF from VDD on the falling one, and leaks through resistors and a switched conductance. Each rail's internal energy and leakage is within 0.5% and 0.05 fJ or pW of its hand figure, and the rails add up to the lumped hand figures, 108.9 and 7.2 fJ. A capacitor of 0.5 fF added from A to VDD gives VDD −0.72 fJ on the rising edge
+     - char_comparison.test
+   * - Power per rail in a power tool
+     - The test holds OpenSTA's internal and leakage power of lsup_x1, between two kit buffers, to within 0.01% of the sum over the rails worked by hand from the built typical file's tables and the slews, load and activity of the run
+     - liberty_tools.test
    * - Swing
      - The contention study's run on the extracted cell, with its own driver and decks, reads 0.9999 of VDDH 5 ns after the rising edge at ss, 125 °C, 3.0 V and 90 fF, where the bench reads 0.99995, and 0.0000 after the falling edge (Contention and standby study for lsup_x1, section Extracted cell)
      - a one-off comparison of the two documents' figures
