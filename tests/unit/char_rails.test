@@ -8,7 +8,7 @@ source [file join $top char liberty.tcl]
 source [file join $top char liberty_read.tcl]
 
 # CELLS
-# lsdn_x1 and lsup_en_x1 as the plan draws them, for the rails alone
+# Cells with the rails of lsdn_x1 and lsup_en_x1, for the rail rules alone
 set lsup [dict get $char::cells lsup_x1]
 set lsdn {
     ports {A Y VDD VDDH VSS}
