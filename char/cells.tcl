@@ -10,7 +10,7 @@ dict set char::corners ss {
 
 # TABLE INDICES
 # Input transitions are 20% to 80% times in ns and loads are in pF.
-set char::transitions {0.02 0.08 0.25 0.6 1.5}
+set char::transitions {0.01 0.08 0.25 0.6 1.5}
 set char::loads {0.001 0.01 0.045 0.09 0.18}
 
 # CELLS

@@ -314,28 +314,32 @@ proc char::arc_point {results load window voltages output_rail input_rail} {
     }
 
     # INTERNAL ENERGY PER RAIL
+    # One rail's figure may be below zero, because wiring from nodes that rise
+    # on the edge couples charge back into it. Only the sum over the rails is
+    # held to the noise allowance.
     set seconds [expr {$window * 1e-9}]
+    set load_energy [expr {$load * 1e-12 * $out_rail * $out_rail}]
     set power [dict create]
+    set internal_rise 0.0
+    set internal_fall 0.0
     foreach rail $rails {
-        set load_energy 0.0
-        if {$rail eq $output_rail} {
-            set load_energy [expr {$load * 1e-12 * $out_rail * $out_rail}]
-        }
         set reading [lmap name {energy_rise energy_fall static_high static_low} {
             dict get $results [rail_reading $name $rail]
         }]
         lassign $reading energy_rise energy_fall static_high static_low
-        set internal_rise [expr {$energy_rise - $static_high * $seconds - $load_energy}]
-        set internal_fall [expr {$energy_fall - $static_low * $seconds}]
-        set noise [expr {$energy_noise_share * $load_energy + $energy_noise_floor}]
-        foreach name {internal_rise internal_fall} {
-            if {[set $name] < -$noise} {
-                error "$name on $rail is [set $name] J, below zero by more than $noise J"
-            }
-        }
+        set rail_rise [expr {$energy_rise - $static_high * $seconds - ($rail eq $output_rail ? $load_energy : 0.0)}]
+        set rail_fall [expr {$energy_fall - $static_low * $seconds}]
+        set internal_rise [expr {$internal_rise + $rail_rise}]
+        set internal_fall [expr {$internal_fall + $rail_fall}]
         dict set power $rail [dict create \
-            rise_power [expr {$internal_rise * 1e12}] \
-            fall_power [expr {$internal_fall * 1e12}]]
+            rise_power [expr {$rail_rise * 1e12}] \
+            fall_power [expr {$rail_fall * 1e12}]]
+    }
+    set noise [expr {$energy_noise_share * $load_energy + $energy_noise_floor}]
+    foreach name {internal_rise internal_fall} {
+        if {[set $name] < -$noise} {
+            error "$name over the rails is [set $name] J, below zero by more than $noise J"
+        }
     }
 
     foreach name {charge_rise charge_fall} {

@@ -167,12 +167,16 @@ The spacing between a 1.2 V and a 3.3 V NWell is fixed at 1.80 um minimum (SG13G
 
 Thick-oxide devices are covered by ThickGateOx with the TGO rules' margins. Their diffusion keeps 0.71 um from the cell's sides and from the centre line of a VSS rail, which is half of TGO.e plus TGO.a and 0.01 um for Magic's rounding of the marker, so that a mirrored neighbour's ThickGateOx stays TGO.e away. Internal wiring is on Metal1 and Metal2, and Metal3 carries only the VDDH pin. Signals cross the VDD rail on Metal2.
 
-Every crossing cell has Metal2 over the VDD rail, between y = 3.56 and 4.00 um, where the platform's VDD via stacks have their Metal2 and Metal3 pads. lsup_x1 has five such crossings, for A_B, N1, the join of the VDDH bars, N2 and Y. A crossing cell must therefore never be placed under a VDD stripe. The block must keep the stripes' footprint free of crossing cells with placement blockages and check the placed cells against the stripes.
+Every crossing cell has Metal2 over the VDD rail, between y = 3.56 and 4.00 um, where the platform's VDD via stacks have their Metal2 and Metal3 pads. lsup_x1 has six such crossings, for A_BUF, A_B, N1, the join of the VDDH bars, N2 and Y. A crossing cell must therefore never be placed under a VDD stripe. The block must keep the stripes' footprint free of crossing cells with placement blockages and check the placed cells against the stripes.
 
 lsup_x1
 -------
 
-An lv inverter on VDD makes A_B from A. Two sg13_hv_nmos pull-downs, gated by A and A_B, discharge the two sides N1 and N2 of a cross-coupled sg13_hv_pmos pair on VDDH. A pair of weak cross-coupled sg13_hv_nmos keepers holds the low side at VSS. An hv inverter on VDDH drives Y from N1, so Y = A. Its devices are split into two halves, one on each side of the VDD rail.
+An lv inverter on VDD makes A_B from A, and an lv buffer makes A_BUF from A_B. Two sg13_hv_nmos pull-downs, gated by A_BUF and A_B, discharge the two sides N1 and N2 of a cross-coupled sg13_hv_pmos pair on VDDH. A pair of weak cross-coupled sg13_hv_nmos keepers holds the low side at VSS. An hv inverter on VDDH drives Y from N1, so Y = A. Its devices are split into two halves, one on each side of the VDD rail.
+
+A drives only the input inverter, which has the sizes of the first stage of sg13g2_buf_1, so A is an ordinary 1.2 V input. The pull-downs take their gates from in-cell inverters for a reason beyond the pin's weight. A pull-down's overdrive is VDD less a thick-oxide threshold, so its speed depends on the last percent of its gate's swing. With A on MN1's gate, as drawn up to commit cac8a5b, a straight ramp reached that part at once and a kit driver slowly, so a Liberty made with ramps read 1.14 times fast with sg13g2_buf_1 driving into one buffer input. In-cell inverters give both gates the same sharp edges whatever drives A, and the in-context row holds each arc to its Liberty figure with kit drivers.
+
+We chose this two-inverter stage over a three-inverter chain that also drives MN2 from a buffer. A one-off probe, not kept in the repository, on the extracted core of commit cac8a5b found the chain about 50 ps faster on the rise at tt, but it needs one more column in the 1.2 V band and so one more site. The other way out, a characterisation edge shaped like a kit driver's output, keeps A at 17 fF and lets the arc still move with the driver, so we did not take it.
 
 .. list-table::
    :header-rows: 1
@@ -186,18 +190,30 @@ An lv inverter on VDD makes A_B from A. Two sg13_hv_nmos pull-downs, gated by A 
    * - MNI
      - sg13_lv_nmos
      - A_B, A, VSS
-     - 0.74
+     - 0.55
      - 0.13
      - 1
    * - MPI
      - sg13_lv_pmos
      - A_B, A, VDD
-     - 1.12
+     - 0.84
      - 0.13
      - 1
+   * - MNB
+     - sg13_lv_nmos
+     - A_BUF, A_B, VSS
+     - 1.48
+     - 0.13
+     - 2
+   * - MPB
+     - sg13_lv_pmos
+     - A_BUF, A_B, VDD
+     - 2.24
+     - 0.13
+     - 2
    * - MN1, MN2
      - sg13_hv_nmos
-     - N1, A, VSS and N2, A_B, VSS
+     - N1, A_BUF, VSS and N2, A_B, VSS
      - 6.0
      - 0.45
      - 3
@@ -228,7 +244,7 @@ An lv inverter on VDD makes A_B from A. Two sg13_hv_nmos pull-downs, gated by A 
 
 The pull-downs only see VDD on their gates while the PMOS they fight see VDDH, so they are wide. The sizes were chosen in the Contention and standby study for lsup_x1 (sections Chosen sizes and Extracted cell). The keepers are there because, with VDD off, nothing else drives the low side of the latch. Without them that node drifts up and half opens the output NMOS. The study's standby probe reads the cell without keepers at 0.84 pA from VDDH at tt and 25 °C, inside the standby limit, and at 8.2 uA at sf and 25 °C, where the node settles at 0.80 V (section Standby). A standby figure at tt alone would therefore pass a cell that has lost its keepers, so the standby row also reads sf at 25 °C against the same limit. With the keepers the probe reads 2.1 pA there. The standby bench of the sign-off run also refuses such a cell at tt, because its low node is still moving at 10 ms.
 
-The cell is 25 sites wide (12.00 by 7.56 um). layout/lsup_x1.tcl draws it through the shared level-up core in layout/lsup_core.tcl, whose size table holds the sizes above. From left to right the core holds the input inverter in the 1.2 V band, the pull-downs, the VDDH island with the loads and the output PMOS, and the keepers and output NMOS in the strips below and above the island. The band ends at x = 1.72 um and the island spans x = 5.75 to 9.66 um, so by hand the island lies 4.03 um from the own band, 5.51 um from a left neighbour's reach and 2.10 um from a right neighbour's. The well-spacing measurement reports the same three figures for the built GDS.
+The cell is 26 sites wide (12.48 by 7.56 um). layout/lsup_x1.tcl draws it through the shared level-up core in layout/lsup_core.tcl, whose size table holds the sizes above. From left to right the core holds the input stage in the 1.2 V band (the input inverter below the VDD rail, the buffer above it), the pull-downs, the VDDH island with the loads and the output PMOS, and the keepers and output NMOS in the strips below and above the island. The band ends at x = 2.23 um and the island spans x = 6.26 to 10.17 um, so by hand the island lies 4.03 um from the own band, 6.02 um from a left neighbour's reach and 2.07 um from a right neighbour's. The well-spacing measurement reports the same three figures for the built GDS.
 
 Rules for cells to come
 -----------------------

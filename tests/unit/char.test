@@ -144,14 +144,17 @@ test point-low-unsettled {output 4 mV above ground before the rising edge} -body
     point {output_low 0.004}
 } -returnCodes error -match glob -result {output not settled*}
 
-# The noise allowed at 45 fF and 3.3 V is 0.001 of 0.490 pJ plus 1 aJ, 0.491 fJ
+# The noise allowed at 45 fF and 3.3 V is 0.001 of 0.490 pJ plus 1 aJ, 0.491 fJ,
+# here with nothing from VDD on the rising output
 test point-energy-noise-inside {a rising edge 0.48 fJ short of the load's C V^2} -body {
-    format %.3g [dict get [point [list energy_rise_vddh [expr {0.045e-12 * 3.3 * 3.3 - 4.8e-16}] static_high_vddh 0]] power VDDH rise_power]
+    format %.3g [dict get [point [list energy_rise_vddh [expr {0.045e-12 * 3.3 * 3.3 - 4.8e-16}] static_high_vddh 0 \
+        energy_rise_vdd 0 static_high_vdd 0]] power VDDH rise_power]
 } -result -0.00048
 
 test point-energy-noise-past {a rising edge 0.50 fJ short of the load's C V^2} -body {
-    point [list energy_rise_vddh [expr {0.045e-12 * 3.3 * 3.3 - 5.0e-16}] static_high_vddh 0]
-} -returnCodes error -match glob -result {internal_rise on VDDH is -* J, below zero by more than *}
+    point [list energy_rise_vddh [expr {0.045e-12 * 3.3 * 3.3 - 5.0e-16}] static_high_vddh 0 \
+        energy_rise_vdd 0 static_high_vdd 0]
+} -returnCodes error -match glob -result {internal_rise over the rails is -* J, below zero by more than *}
 
 test point-delay-zero {a delay of zero} -body {
     point {delay_fall 0}
@@ -197,11 +200,11 @@ test table-orientation {rows follow transitions and columns follow loads} -body 
     }
     set rows [char::table $points cell_rise]
     list [lindex $rows 0 4] [lindex $rows 4 0]
-} -result {20.18 1500.001}
+} -result {10.18 1500.001}
 
 test table-hole {a missing point stops the table} -body {
-    char::table [dict create {0.02 0.001} {cell_rise 1}] cell_rise
-} -returnCodes error -result {no reading at transition 0.02 ns and load 0.01 pF}
+    char::table [dict create {0.01 0.001} {cell_rise 1}] cell_rise
+} -returnCodes error -result {no reading at transition 0.01 ns and load 0.01 pF}
 
 test mean-empty {a mean of nothing} -body {
     char::mean {}

@@ -82,18 +82,21 @@ test leakage-two-rails {leakage per rail as worked by hand} -body {
 } -result {ok ok ok ok}
 
 # A capacitor from A to VDD takes C VDD^2 = 0.72 fJ back into VDD on the rising
-# output and as much out on the falling one, so VDD's internal energy on the
-# rising output is below zero by far more than the noise allowed.
+# output and as much out on the falling one. The characteriser writes VDD's
+# rising figure below zero as it is, and the rails still add up to the lumped
+# 108.9 - 0.72 and 7.2 + 0.72 fJ.
 test energy-input-coupled {a capacitor from A to VDD turns VDD's rising figure negative} -body {
     set netlist [file join $root coupled.spice]
     set text [runs::read_file [file join $cases two_rail_buffer.spice]]
     runs::write_file $netlist [string map {"CIN A VSS 2f" "CIN A VSS 2f\nCAV A VDD 0.5f"} $text]
-    set results [run_arc $netlist 0.08 0.045]
-    set seconds [expr {[dict get [char::edge_times 0.08 0.045] window] * 1e-9}]
-    set rise [expr {([dict get $results energy_rise_vdd] - [dict get $results static_high_vdd] * $seconds) * 1e15}]
-    set fall [expr {([dict get $results energy_fall_vdd] - [dict get $results static_low_vdd] * $seconds) * 1e15}]
-    list {*}[near [list $rise $fall] {-0.72 7.92}] [catch {arc_point $results 0.08 0.045} message] $message
-} -match glob -result {ok ok 1 {internal_rise on VDD is -7.*e-16 J, below zero by more than 1e-18 J}}
+    set point [arc_point [run_arc $netlist 0.08 0.045] 0.08 0.045]
+    set figures [lmap path {{VDD rise_power} {VDD fall_power} {VDDH rise_power} {VDDH fall_power}} {
+        expr {[dict get $point power {*}$path] * 1e3}
+    }]
+    lassign $figures vdd_rise vdd_fall vddh_rise vddh_fall
+    near [list $vdd_rise $vdd_fall [expr {$vdd_rise + $vddh_rise}] [expr {$vdd_fall + $vddh_fall}]] \
+        {-0.72 7.92 108.18 7.92}
+} -result {ok ok ok ok}
 
 file delete -force $root
 cleanupTests

@@ -108,37 +108,35 @@ test point-rails-sum {the rails add up to the lumped figure} -body {
         [format %.4g [expr {[dict get $point power VDD fall_power] + [dict get $point power VDDH fall_power]}]]
 } -result {0.19 0.28}
 
-# VDD carries no load here, so its noise allowance is the floor of 1 aJ.
-test point-rail-noise-inside {VDD 0.9 aJ below zero on the rising output} -body {
-    set results [dict merge [results VDDH 3.3] {energy_rise_vdd -0.9e-18 static_high_vdd 0}]
+# A rail without the load may go below zero by coupled charge, as VDD does in
+# lsup_x1 on the rising output. The sum over the rails may go 0.491 fJ below
+# zero at 45 fF and 3.3 V. VDDH gives 0.144 pJ on the rising output here.
+test point-rail-coupled {VDD 0.96 fJ below zero on the rising output, the sum above zero} -body {
+    set results [dict merge [results VDDH 3.3] {energy_rise_vdd -0.96e-15 static_high_vdd 0}]
     format %.3g [dict get [char::arc_point $results 0.045 10.0 {VDD 1.2 VDDH 3.3} VDDH VDD] power VDD rise_power]
-} -result -9e-07
+} -result -0.00096
 
-test point-rail-noise-past {VDD 1.1 aJ below zero on the rising output} -body {
-    set results [dict merge [results VDDH 3.3] {energy_rise_vdd -1.1e-18 static_high_vdd 0}]
-    char::arc_point $results 0.045 10.0 {VDD 1.2 VDDH 3.3} VDDH VDD
-} -returnCodes error -result {internal_rise on VDD is -1.1e-18 J, below zero by more than 1e-18 J}
-
-test point-rail-noise-fall {VDD 1.1 aJ below zero on the falling output} -body {
-    set results [dict merge [results VDDH 3.3] {energy_fall_vdd -1.1e-18 static_low_vdd 0}]
-    char::arc_point $results 0.045 10.0 {VDD 1.2 VDDH 3.3} VDDH VDD
-} -returnCodes error -result {internal_fall on VDD is -1.1e-18 J, below zero by more than 1e-18 J}
-
-# At 45 fF and 3.3 V the output rail may go 0.491 fJ below zero
-test point-output-rail-fall-past {VDDH 0.50 fJ below zero on the falling output} -body {
-    set results [dict merge [results VDDH 3.3] {energy_fall_vddh -5.0e-16 static_low_vddh 0}]
-    char::arc_point $results 0.045 10.0 {VDD 1.2 VDDH 3.3} VDDH VDD
-} -returnCodes error -result {internal_fall on VDDH is -5e-16 J, below zero by more than 4.9105e-16 J}
-
-test point-output-rail-fall-inside {VDDH 0.48 fJ below zero on the falling output} -body {
-    set results [dict merge [results VDDH 3.3] {energy_fall_vddh -4.8e-16 static_low_vddh 0}]
-    format %.3g [dict get [char::arc_point $results 0.045 10.0 {VDD 1.2 VDDH 3.3} VDDH VDD] power VDDH fall_power]
+test point-sum-noise-inside {the rails' sum 0.48 fJ below zero on the rising output} -body {
+    set results [dict merge [results VDDH 3.3] {energy_rise_vdd -0.14448e-12 static_high_vdd 0}]
+    set point [char::arc_point $results 0.045 10.0 {VDD 1.2 VDDH 3.3} VDDH VDD]
+    format %.3g [expr {[dict get $point power VDD rise_power] + [dict get $point power VDDH rise_power]}]
 } -result -0.00048
 
-test point-rail-noise-off-load {the load's allowance stays on the output rail} -body {
-    set results [dict merge [results VDDH 3.3] {energy_rise_vdd -2e-16 static_high_vdd 0}]
+test point-sum-noise-past {the rails' sum 0.50 fJ below zero on the rising output} -body {
+    set results [dict merge [results VDDH 3.3] {energy_rise_vdd -0.1445e-12 static_high_vdd 0}]
     char::arc_point $results 0.045 10.0 {VDD 1.2 VDDH 3.3} VDDH VDD
-} -returnCodes error -result {internal_rise on VDD is -2e-16 J, below zero by more than 1e-18 J}
+} -returnCodes error -match glob -result {internal_rise over the rails is -4.99999* J, below zero by more than 4.9105e-16 J}
+
+test point-sum-noise-fall {the rails' sum 0.50 fJ below zero on the falling output} -body {
+    set results [dict merge [results VDDH 3.3] {energy_fall_vddh -0.0955e-12 static_low_vddh 0}]
+    char::arc_point $results 0.045 10.0 {VDD 1.2 VDDH 3.3} VDDH VDD
+} -returnCodes error -match glob -result {internal_fall over the rails is -4.99999* J, below zero by more than 4.9105e-16 J}
+
+test point-sum-noise-fall-inside {the rails' sum 0.48 fJ below zero on the falling output} -body {
+    set results [dict merge [results VDDH 3.3] {energy_fall_vddh -0.09548e-12 static_low_vddh 0}]
+    set point [char::arc_point $results 0.045 10.0 {VDD 1.2 VDDH 3.3} VDDH VDD]
+    format %.3g [expr {[dict get $point power VDD fall_power] + [dict get $point power VDDH fall_power]}]
+} -result -0.00048
 
 # LEAKAGE PER RAIL
 test leakage-lsdn {A's gate leakage joins VDDH when A is on VDDH} -body {
