@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] char runs.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] char liberty_read.tcl]
 
 namespace eval bench {
     variable here [file dirname [file normalize [info script]]]
@@ -260,4 +261,300 @@ proc bench::gds_area {path cell} {
         return -code error "extent of $cell in $path is garbled: $output"
     }
     return [expr {[lindex $output 0] * [lindex $output 1]}]
+}
+
+# IN CONTEXT
+namespace eval bench {
+    # Times in ns. The buffers' input is a straight edge of 167 ps from rail
+    # to rail, 100 ps from 20% to 80%. Steps are 2.5 ps because at 2 ps
+    # ngspice 45 stops with "Timestep too small" on the last point; against
+    # 1 ps steps the delays agree within 0.01% and the slews on A within 0.4%.
+    variable context {
+        rise_at 2.0 fall_at 12.0 edge 0.167 stop 22.0 step 0.0025
+        rail_at 1.0 high_at 11.5 low_at 21.5
+        delay_share 0.5 slew_low 0.2 slew_high 0.8
+        drivers {buf_1 sg13g2_buf_1 buf_4 sg13g2_buf_4}
+        loads {2p45ff 2.45 45ff 45}
+        settled_share 0.01
+        rail_tolerance 0.001
+    }
+}
+
+# Each driver into each load, as labels such as buf_1_2p45ff
+proc bench::context_chains {} {
+    variable context
+    set chains {}
+    foreach {driver cell} [dict get $context drivers] {
+        foreach {load femtofarads} [dict get $context loads] {
+            lappend chains [dict create label ${driver}_$load driver $cell load_ff $femtofarads]
+        }
+    }
+    return $chains
+}
+
+proc bench::context_names {} {
+    set names {rail_vdd rail_vddh}
+    foreach chain [context_chains] {
+        set label [dict get $chain label]
+        foreach reading {rise fall slew_rise slew_fall y_high y_low} {
+            lappend names ${reading}_$label
+        }
+    }
+    return $names
+}
+
+# Every chain is a kit buffer on VDD driving A of one cell, whose Y drives
+# one capacitor. All share the supplies and the buffers' input.
+proc bench::context_deck {title includes cell seeds} {
+    variable context
+    dict with context {}
+    set lines [list $title]
+    foreach path $includes {
+        lappend lines ".include $path"
+    }
+    lappend lines ".option reltol=1e-4"
+
+    lappend lines "" "* SUPPLIES AND INPUT" "VVDD vdd 0 {vdd}" "VVDDH vddh 0 {vddh}"
+    lappend lines [format "VIN in 0 pwl(0 0 %gn 0 %gn {vdd} %gn {vdd} %gn 0)" \
+        $rise_at [expr {$rise_at + $edge}] $fall_at [expr {$fall_at + $edge}]]
+
+    set initial {}
+    lassign $seeds high low
+    foreach chain [context_chains] {
+        dict with chain {}
+        lappend lines "" "* [string toupper $label]" \
+            "XD_$label a_$label in vdd 0 $driver" \
+            "X_$label a_$label y_$label vdd vddh 0 $cell" \
+            "C_$label y_$label 0 ${load_ff}f"
+        lappend initial "v(x_$label.$high)={vddh}" "v(x_$label.$low)=0" "v(y_$label)=0"
+    }
+    lappend lines "" ".ic [join $initial]"
+
+    lappend lines "" ".control" [format "tran %gn %gn 0 %gn" $step $stop $step]
+    lappend lines \
+        "meas tran rail_vdd find v(vdd) at=${rail_at}n" \
+        "meas tran rail_vddh find v(vddh) at=${rail_at}n" \
+        "let half_vdd = rail_vdd * $delay_share" "let half_vddh = rail_vddh * $delay_share" \
+        "let low_vdd = rail_vdd * $slew_low" "let high_vdd = rail_vdd * $slew_high"
+    foreach chain [context_chains] {
+        set label [dict get $chain label]
+        set a v(a_$label)
+        set y v(y_$label)
+        lappend lines \
+            "meas tran rise_$label trig $a val=\$&half_vdd rise=1 targ $y val=\$&half_vddh rise=1" \
+            "meas tran fall_$label trig $a val=\$&half_vdd fall=1 targ $y val=\$&half_vddh fall=1" \
+            "meas tran slew_rise_$label trig $a val=\$&low_vdd rise=1 targ $a val=\$&high_vdd rise=1" \
+            "meas tran slew_fall_$label trig $a val=\$&high_vdd fall=1 targ $a val=\$&low_vdd fall=1" \
+            "meas tran y_high_$label find $y at=${high_at}n" \
+            "meas tran y_low_$label find $y at=${low_at}n"
+    }
+    foreach name [context_names] {
+        lappend lines "echo \"RESULT $name \$&$name\""
+    }
+    lappend lines quit .endc .end
+    return "[join $lines \n]\n"
+}
+
+# LIBERTY ARCS
+# The deck measures by fixed shares of each rail, so the library must define
+# its delays and slews by the same shares, in ns and pF.
+proc bench::liberty_conventions {library} {
+    variable context
+    set expected [dict create time_unit 1ns capacitive_load_unit {1 pf}]
+    foreach edge {rise fall} {
+        foreach {name share} [list \
+            input_threshold_pct_$edge delay_share output_threshold_pct_$edge delay_share \
+            slew_lower_threshold_pct_$edge slew_low slew_upper_threshold_pct_$edge slew_high] {
+            dict set expected $name [format %g [expr {100.0 * [dict get $context $share]}]]
+        }
+    }
+    dict for {name value} $expected {
+        if {![liberty::has $library $name]} {
+            return -code error "the library has no $name"
+        }
+        set found [liberty::attribute $library $name]
+        if {[runs::number $value] ? (![runs::number $found] || $found != $value) : [string tolower $found] ne $value} {
+            return -code error "the library's $name is $found, where the bench measures by $value"
+        }
+    }
+    if {[liberty::has $library slew_derate_from_library] && [liberty::attribute $library slew_derate_from_library] != 1} {
+        return -code error "the library's slew_derate_from_library is [liberty::attribute $library slew_derate_from_library], not 1"
+    }
+}
+
+proc bench::only_group {parent kind name what} {
+    set found {}
+    foreach group [liberty::groups $parent $kind] {
+        if {[lindex $group 1 0] eq $name} {
+            lappend found $group
+        }
+    }
+    if {[llength $found] != 1} {
+        return -code error "$what has [llength $found] $kind groups named $name, not one"
+    }
+    return [lindex $found 0]
+}
+
+proc bench::axis_numbers {group name what} {
+    set values [liberty::numbers [lindex [liberty::attribute $group $name] 0]]
+    if {[llength $values] < 2} {
+        return -code error "$what $name has [llength $values] points, not two or more"
+    }
+    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        if {$high <= $low} {
+            return -code error "$what $name does not rise: $values"
+        }
+    }
+    return $values
+}
+
+# A table as slews in ns, loads in pF and rows over slews of values over
+# loads, whichever order its template gives the two variables.
+proc bench::delay_table {library timing kind} {
+    set tables [liberty::groups $timing $kind]
+    if {[llength $tables] != 1} {
+        return -code error "the arc has [llength $tables] $kind tables, not one"
+    }
+    set table [lindex $tables 0]
+    set template [only_group $library lu_table_template [lindex $table 1 0] "the library"]
+    set axes {}
+    foreach index {1 2} {
+        set source [expr {[liberty::has $table index_$index] ? $table : $template}]
+        set values [axis_numbers $source index_$index $kind]
+        set variable [liberty::attribute $template variable_$index]
+        switch -- $variable {
+            input_net_transition - input_transition_time { dict set axes slews $values }
+            total_output_net_capacitance { dict set axes loads $values }
+            default { return -code error "$kind is indexed by $variable, which the bench does not look up" }
+        }
+    }
+    if {[dict size $axes] != 2} {
+        return -code error "$kind is not indexed by input slew and load"
+    }
+    set rows [liberty::table $table]
+    if {[liberty::attribute $template variable_1] eq "total_output_net_capacitance"} {
+        set turned {}
+        for {set column 0} {$column < [llength [lindex $rows 0]]} {incr column} {
+            lappend turned [lmap row $rows {lindex $row $column}]
+        }
+        set rows $turned
+    }
+    if {[llength $rows] != [llength [dict get $axes slews]] || [llength [lindex $rows 0]] != [llength [dict get $axes loads]]} {
+        return -code error "$kind holds [llength $rows] by [llength [lindex $rows 0]] values for [llength [dict get $axes slews]] slews and [llength [dict get $axes loads]] loads"
+    }
+    return [dict create slews [dict get $axes slews] loads [dict get $axes loads] rows $rows]
+}
+
+# The rise and fall delay tables of one arc of a positive unate cell, the
+# library's rails by name and its temperature
+proc bench::liberty_arcs {path cell input output} {
+    set library [liberty::read $path]
+    liberty_conventions $library
+    set voltages [dict create]
+    foreach item [lindex $library 2] {
+        if {[lindex $item 0] eq "voltage_map"} {
+            lassign [lindex $item 1] name volts
+            if {![runs::number $volts]} {
+                return -code error "voltage_map of $name is $volts, not a number"
+            }
+            dict set voltages $name $volts
+        }
+    }
+    set temperature [liberty::attribute $library nom_temperature]
+
+    set timings {}
+    foreach timing [liberty::groups [only_group [only_group $library cell $cell "the library"] pin $output "cell $cell"] timing] {
+        if {[liberty::attribute $timing related_pin] eq $input} {
+            lappend timings $timing
+        }
+    }
+    if {[llength $timings] != 1} {
+        return -code error "pin $output of $cell has [llength $timings] timing groups from $input, not one"
+    }
+    set timing [lindex $timings 0]
+    set sense [liberty::attribute $timing timing_sense]
+    if {$sense ne "positive_unate"} {
+        return -code error "the arc from $input to $output is $sense, where the bench reads a positive unate arc"
+    }
+    return [dict create voltages $voltages temperature $temperature \
+        rise [delay_table $library $timing cell_rise] fall [delay_table $library $timing cell_fall]]
+}
+
+# INTERPOLATION
+# As OpenSTA's Table2::findValue: on each axis the segment starts at the
+# greatest point at or below the value, the top point taking the last
+# segment, and the four corners are weighted bilinearly. OpenSTA would
+# extrapolate from the end segment; the bench refuses a value outside.
+proc bench::segment {axis value what} {
+    if {$value < [lindex $axis 0] || $value > [lindex $axis end]} {
+        return -code error [format "%s of %.6g is outside the table's %.6g to %.6g" \
+            $what $value [lindex $axis 0] [lindex $axis end]]
+    }
+    set index 0
+    while {$index < [llength $axis] - 2 && $value >= [lindex $axis $index+1]} {
+        incr index
+    }
+    return $index
+}
+
+proc bench::interpolate {table slew load} {
+    dict with table {}
+    set i [segment $slews $slew "input slew in ns"]
+    set j [segment $loads $load "load in pF"]
+    set dx1 [expr {($slew - [lindex $slews $i]) / ([lindex $slews $i+1] - [lindex $slews $i])}]
+    set dx2 [expr {($load - [lindex $loads $j]) / ([lindex $loads $j+1] - [lindex $loads $j])}]
+    set y00 [lindex $rows $i $j]
+    set y01 [lindex $rows $i $j+1]
+    set y10 [lindex $rows $i+1 $j]
+    set y11 [lindex $rows $i+1 $j+1]
+    return [expr {(1 - $dx1) * (1 - $dx2) * $y00 + $dx1 * (1 - $dx2) * $y10
+        + $dx1 * $dx2 * $y11 + (1 - $dx1) * $dx2 * $y01}]
+}
+
+# RATIOS
+proc bench::context_figures {results arcs} {
+    variable context
+    dict with context {}
+    foreach {rail name} {vdd VDD vddh VDDH} {
+        if {![dict exists $arcs voltages $name]} {
+            return -code error "the library has no voltage_map for $name"
+        }
+        set $rail [dict get $results rail_$rail]
+        set expected [dict get $arcs voltages $name]
+        if {abs([set $rail] - $expected) > $rail_tolerance} {
+            return -code error "$name reads [set $rail] V in the run, where the library has $expected V"
+        }
+    }
+
+    set figures [dict create]
+    set ratios {}
+    foreach chain [context_chains] {
+        dict with chain {}
+        set high [dict get $results y_high_$label]
+        set low [dict get $results y_low_$label]
+        if {$high < (1 - $settled_share) * $vddh || $low > $settled_share * $vddh} {
+            return -code error "Y of $label reads $high V before the falling edge and $low V at the end, not within [format %g [expr {100 * $settled_share}]]% of its rails"
+        }
+        foreach arc {rise fall} {
+            set delay [expr {[dict get $results ${arc}_$label] * 1e9}]
+            set slew [expr {[dict get $results slew_${arc}_$label] * 1e9}]
+            if {$delay <= 0 || $slew <= 0} {
+                return -code error "$label $arc has a delay of $delay ns and a slew on A of $slew ns, which must both be positive"
+            }
+            if {[catch {interpolate [dict get $arcs $arc] $slew [expr {$load_ff * 1e-3}]} table]} {
+                return -code error "$label $arc: $table"
+            }
+            if {$table <= 0} {
+                return -code error "$label $arc: the library's delay is $table ns"
+            }
+            dict set figures a_${arc}_slew_${label}_ns $slew
+            dict set figures ${arc}_${label}_ns $delay
+            dict set figures ${arc}_liberty_${label}_ns $table
+            dict set figures ${arc}_ratio_$label [expr {$delay / $table}]
+            lappend ratios [list ${arc}_$label [expr {$delay / $table}]]
+        }
+    }
+    dict set figures least_ratio [lindex [least $ratios] 1]
+    dict set figures greatest_ratio [lindex [greatest $ratios] 1]
+    return $figures
 }
