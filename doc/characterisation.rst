@@ -108,6 +108,8 @@ Each row of the specification has a bench under benches/, which signoff runs on 
      - Reads every MOS device of the netlist it is given, takes two cells through both input states and a power-down from each, and prints the largest abs(VGS), abs(VGD) and abs(VDS) per device class in settled states, and the peaks over the whole run with no limit
    * - kit_lsup_x1
      - lsup_x1 beside the kit's sg13g2_LevelUp, extracted from the kit's layout by ``signoff extract signoff/kit_reference.toml``, into 45 fF with the same edges. It prints both cells' area, delays and energy per cycle. The kit cell has no LEF macro, so its area is the box around its layers in the kit's GDS
+   * - in_context_lsup_x1
+     - The kit's sg13g2_buf_1 and sg13g2_buf_4 netlists on VDD drive A from a straight 167 ps edge, into 2.45 fF (one sg13g2_buf_1 input) and 45 fF on Y, in one ngspice run at tt. The script prints each arc's delay over the typical Liberty's at the slew measured on A and that load, looked up as OpenSTA does and refused outside the table, and the least and greatest of the eight ratios
 
 Figures of the sign-off run of ``make check`` at commit 9747bc3, worst over corners and the ``at`` points:
 
@@ -201,6 +203,9 @@ Each kind of figure that signoff does not simulate again is compared once with a
    * - Device voltages
      - The largest voltage of each device class and each gate net worked by hand at tt agree with one run of the bench's deck within 20 mV
      - bench_devices.test
+   * - Liberty delay at a measured slew and load
+     - The bench's lookup gives 0.325 ns at 0.4 ns and 0.02 pF in a 3 by 3 table worked by hand, and agrees within 1e-6 ns with OpenSTA's report_dcalc on the typical Liberty at nine slews and loads
+     - bench_in_context.test
    * - Kit energy
      - A pure load switched by the same deck gives C·VDDH², and the kit bench's energy per cycle of lsup_x1 at tt (1.086 pJ at 20 ps and 45 fF) equals the Liberty's rise and fall power at that point plus C·VDDH² (0.595 plus 0.490 pJ)
      - bench_kit.test
