@@ -6,7 +6,7 @@ CI must end within 60 minutes on a machine that may have only 2 cores. We keep t
 Measured steps
 --------------
 
-The figures below come from one run of ``bash .ci/run`` in a fresh clone at commit 9747bc3, pinned to 2 cores with ``taskset -c 0,1`` on an 8-core machine, with an empty HOME. It took 366 s in all, of which ``make check`` took 360 s. The unit tests were timed again on their own on the same cores at commit 41ac999, which adds the swing bench's tests.
+The figures below come from one run of ``bash .ci/run`` in a fresh clone at commit 9747bc3, pinned to 2 cores with ``taskset -c 0,1`` on an 8-core machine, with an empty HOME. It took 366 s in all, of which ``make check`` took 360 s. The unit tests were timed again on their own on the same cores at commit 9c203ff, which adds the in-context bench's tests.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +21,8 @@ The figures below come from one run of ``bash .ci/run`` in a fresh clone at comm
      - 62 (2.14 s a run at tt, 2.42 s at ss)
    * - Unit tests
      - ``tclsh tests/run.tcl``
-     - 398 tcltest cases in 15 files, with test layouts, Magic and xschem runs, stand-ins for ngspice, and cases that run ngspice on the extracted cell and on stand-in cells
-     - 37
+     - 442 tcltest cases in 16 files, with test layouts, Magic and xschem runs, stand-ins for ngspice, cases that run ngspice on the extracted cell and on stand-in cells, and one OpenSTA run
+     - 48
    * - Sign-off
      - ``signoff run signoff/crossing.toml``
      - DRC, LVS and extraction of 1 cell, the abutment array, logic, Liberty and arcs at tt and ss, 108 bench runs over four corners, 3 planted faults
@@ -30,7 +30,7 @@ The figures below come from one run of ``bash .ci/run`` in a fresh clone at comm
 
 Within the sign-off run, each check's time as signoff printed it was 235 s for spec, 53 s for abutment, 39 s for arcs, 37 s for logic, 28 s for DRC and 22 s for the faults. The checks run side by side, so these add up to more than the run.
 
-The spec check's 108 bench runs are 42 contention searches (12 points and 30 mismatch samples, each search 7 or 8 transients in one ngspice process), 24 swing runs, 24 quiescent runs, 8 device-voltage runs, 4 kit-comparison runs, 4 well-spacing measurements and 2 standby runs. The contention searches are the largest share, at about 6 s each on one core.
+The spec check's 108 bench runs are 42 contention searches (12 points and 30 mismatch samples, each search 7 or 8 transients in one ngspice process), 24 swing runs, 24 quiescent runs, 8 device-voltage runs, 4 kit-comparison runs, 4 well-spacing measurements and 2 standby runs. The contention searches are the largest share, at about 6 s each on one core. The in-context bench came later and is not in these counts. It adds one ngspice run at tt with eight cells, which took 33 s in ``signoff sim`` at commit 9c203ff, signoff's own work included.
 
 Runs to come
 ------------
