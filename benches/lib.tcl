@@ -539,7 +539,7 @@ proc bench::context_figures {results arcs} {
             set delay [expr {[dict get $results ${arc}_$label] * 1e9}]
             set slew [expr {[dict get $results slew_${arc}_$label] * 1e9}]
             if {$delay <= 0 || $slew <= 0} {
-                return -code error "$label $arc has a delay of $delay ns and a slew on A of $slew ns, which must both be positive"
+                return -code error "$label $arc has a delay of [format %.6g $delay] ns and a slew on A of [format %.6g $slew] ns, which must both be positive"
             }
             if {[catch {interpolate [dict get $arcs $arc] $slew [expr {$load_ff * 1e-3}]} table]} {
                 return -code error "$label $arc: $table"

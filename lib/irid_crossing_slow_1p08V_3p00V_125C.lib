@@ -32,27 +32,39 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
   lu_table_template (delay_template_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+    index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
     index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
   }
   power_lut_template (energy_template_5x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+    index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
     index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
   }
   cell (lsup_x1) {
-    area : 90.72;
-    cell_leakage_power : 539.63;
+    area : 94.3488;
+    cell_leakage_power : 1065.31;
     is_level_shifter : true;
     level_shifter_type : LH;
     leakage_power () {
       when : "A";
-      value : 669.173;
+      related_pg_pin : VDD;
+      value : 620.133;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDH;
+      value : 194.178;
     }
     leakage_power () {
       when : "!A";
-      value : 410.087;
+      related_pg_pin : VDD;
+      value : 1038.13;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDH;
+      value : 278.173;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -72,9 +84,9 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDD;
-      capacitance : 0.0162416;
-      rise_capacitance : 0.0162551;
-      fall_capacitance : 0.016228;
+      capacitance : 0.00238288;
+      rise_capacitance : 0.0023841;
+      fall_capacitance : 0.00238167;
       max_transition : 1.5;
       level_shifter_data_pin : true;
       input_voltage_range (1.08, 1.32);
@@ -91,72 +103,99 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_5x5) {
-          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.349027, 0.439607, 0.696171, 1.01454, 1.64571", \
-            "0.38154, 0.472117, 0.728659, 1.04703, 1.6782", \
-            "0.475684, 0.566129, 0.822366, 1.14064, 1.77184", \
-            "0.677427, 0.76746, 1.02252, 1.34028, 1.97147", \
-            "1.20846, 1.3002, 1.55011, 1.86413, 2.49293" \
+            "0.563874, 0.655449, 0.912456, 1.23039, 1.86138", \
+            "0.59637, 0.687951, 0.944967, 1.26289, 1.89388", \
+            "0.676656, 0.768257, 1.02528, 1.34319, 1.97418", \
+            "0.831097, 0.922687, 1.17969, 1.4976, 2.12858", \
+            "1.10125, 1.19283, 1.44979, 1.7677, 2.39868" \
           );
         }
         rise_transition (delay_template_5x5) {
-          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0843492, 0.167759, 0.488906, 0.932332, 1.82483", \
-            "0.0845192, 0.167774, 0.488894, 0.932323, 1.82483", \
-            "0.0846872, 0.167611, 0.488785, 0.932237, 1.82479", \
-            "0.0842356, 0.16703, 0.488485, 0.932038, 1.82471", \
-            "0.0948542, 0.17513, 0.489189, 0.93181, 1.82462" \
+            "0.0857394, 0.16977, 0.489173, 0.932034, 1.82469", \
+            "0.085953, 0.169871, 0.489203, 0.932039, 1.8247", \
+            "0.0863342, 0.169878, 0.489228, 0.932046, 1.8247", \
+            "0.0862096, 0.169989, 0.48916, 0.932021, 1.82469", \
+            "0.0862117, 0.169989, 0.489158, 0.93202, 1.82469" \
           );
         }
         cell_fall (delay_template_5x5) {
-          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "1.39043, 1.51554, 1.79929, 2.05272, 2.45459", \
-            "1.40524, 1.5303, 1.81402, 2.06743, 2.46929", \
-            "1.46836, 1.5934, 1.87706, 2.13044, 2.53228", \
-            "1.58544, 1.7104, 1.99409, 2.24745, 2.64928", \
-            "1.7839, 1.90885, 2.19249, 2.44585, 2.84768" \
+            "1.49843, 1.62328, 1.90658, 2.15963, 2.56097", \
+            "1.5297, 1.65455, 1.93786, 2.19091, 2.59225", \
+            "1.60696, 1.73184, 2.01515, 2.26819, 2.66954", \
+            "1.7523, 1.8771, 2.16037, 2.4134, 2.81474", \
+            "2.03204, 2.15676, 2.4399, 2.6929, 3.09423" \
           );
         }
         fall_transition (delay_template_5x5) {
-          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.183559, 0.277699, 0.485114, 0.693572, 1.07956", \
-            "0.18369, 0.277781, 0.485162, 0.693619, 1.07959", \
-            "0.183838, 0.277882, 0.485217, 0.693658, 1.07962", \
-            "0.183804, 0.277846, 0.48522, 0.693669, 1.07964", \
-            "0.183817, 0.277818, 0.48523, 0.693702, 1.07964" \
+            "0.183243, 0.277136, 0.48423, 0.692534, 1.07845", \
+            "0.183353, 0.277202, 0.484266, 0.692557, 1.07846", \
+            "0.183568, 0.277335, 0.484323, 0.692586, 1.07849", \
+            "0.183486, 0.277255, 0.484324, 0.692612, 1.07848", \
+            "0.183478, 0.277266, 0.484332, 0.692619, 1.07849" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
-          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.195958, 0.192564, 0.192408, 0.193731, 0.194995", \
-            "0.195444, 0.192053, 0.191897, 0.193221, 0.194495", \
-            "0.19435, 0.190976, 0.190733, 0.19203, 0.193344", \
-            "0.195898, 0.192521, 0.191733, 0.192769, 0.194093", \
-            "0.221197, 0.215891, 0.210812, 0.209517, 0.209321" \
+            "0.0204653, 0.0204654, 0.0204654, 0.0204654, 0.0204655", \
+            "0.0203908, 0.0203908, 0.0203908, 0.0203909, 0.0203909", \
+            "0.0203114, 0.0203115, 0.0203118, 0.0203118, 0.0203118", \
+            "0.0203874, 0.0203875, 0.0203874, 0.0203874, 0.0203875", \
+            "0.0211197, 0.02112, 0.02112, 0.02112, 0.0211199" \
           );
         }
         fall_power (energy_template_5x5) {
-          index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+          index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.330032, 0.3185, 0.296369, 0.285786, 0.276751", \
-            "0.327946, 0.316006, 0.293782, 0.283161, 0.2741", \
-            "0.326297, 0.313624, 0.29118, 0.280569, 0.271481", \
-            "0.327234, 0.313961, 0.29137, 0.280733, 0.271655", \
-            "0.330682, 0.31719, 0.294521, 0.283875, 0.27479" \
+            "0.0239756, 0.023955, 0.0239506, 0.0239506, 0.0239507", \
+            "0.0238439, 0.0238302, 0.0238303, 0.0238269, 0.0238269", \
+            "0.0236879, 0.0236786, 0.0236769, 0.0236786, 0.0236761", \
+            "0.0237835, 0.0237807, 0.0237808, 0.0237801, 0.0237808", \
+            "0.0246156, 0.0246157, 0.0246153, 0.0246154, 0.0246156" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
+          values ( \
+            "0.194411, 0.190846, 0.190343, 0.191527, 0.192746", \
+            "0.194402, 0.190837, 0.190335, 0.191517, 0.192735", \
+            "0.194282, 0.190719, 0.190221, 0.191407, 0.192625", \
+            "0.194016, 0.190457, 0.189968, 0.191157, 0.192375", \
+            "0.194083, 0.190516, 0.190003, 0.191186, 0.192415" \
+          );
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
+          index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
+          values ( \
+            "0.312994, 0.302007, 0.280081, 0.269544, 0.260523", \
+            "0.313649, 0.302131, 0.280069, 0.26953, 0.260509", \
+            "0.31456, 0.302177, 0.279895, 0.269357, 0.260334", \
+            "0.314573, 0.301413, 0.278931, 0.268384, 0.259357", \
+            "0.315182, 0.301709, 0.279127, 0.268566, 0.259537" \
           );
         }
       }

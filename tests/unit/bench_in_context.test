@@ -130,40 +130,40 @@ proc library_with {mapping} {
 test real-run {the bench's own run at tt, on the committed typical Liberty} -body {
     run_script [file join $cases tt.log] $typical
 } -result [list 0 [join {
-    "a_rise_slew_buf_1_2p45ff_ns = 0.056899"
-    "rise_buf_1_2p45ff_ns = 0.237199"
-    "rise_liberty_buf_1_2p45ff_ns = 0.196845"
-    "rise_ratio_buf_1_2p45ff = 1.20501"
-    "a_fall_slew_buf_1_2p45ff_ns = 0.0447281"
-    "fall_buf_1_2p45ff_ns = 0.82103"
-    "fall_liberty_buf_1_2p45ff_ns = 0.817213"
-    "fall_ratio_buf_1_2p45ff = 1.00467"
-    "a_rise_slew_buf_1_45ff_ns = 0.0568687"
-    "rise_buf_1_45ff_ns = 0.438297"
-    "rise_liberty_buf_1_45ff_ns = 0.398599"
-    "rise_ratio_buf_1_45ff = 1.09959"
-    "a_fall_slew_buf_1_45ff_ns = 0.0447112"
-    "fall_buf_1_45ff_ns = 1.05713"
-    "fall_liberty_buf_1_45ff_ns = 1.05645"
-    "fall_ratio_buf_1_45ff = 1.00064"
-    "a_rise_slew_buf_4_2p45ff_ns = 0.0269433"
-    "rise_buf_4_2p45ff_ns = 0.194372"
-    "rise_liberty_buf_4_2p45ff_ns = 0.181454"
-    "rise_ratio_buf_4_2p45ff = 1.07119"
-    "a_fall_slew_buf_4_2p45ff_ns = 0.0212453"
-    "fall_buf_4_2p45ff_ns = 0.814616"
-    "fall_liberty_buf_4_2p45ff_ns = 0.811331"
-    "fall_ratio_buf_4_2p45ff = 1.00405"
-    "a_rise_slew_buf_4_45ff_ns = 0.0269341"
-    "rise_buf_4_45ff_ns = 0.394838"
-    "rise_liberty_buf_4_45ff_ns = 0.383259"
-    "rise_ratio_buf_4_45ff = 1.03021"
-    "a_fall_slew_buf_4_45ff_ns = 0.0212308"
-    "fall_buf_4_45ff_ns = 1.0508"
-    "fall_liberty_buf_4_45ff_ns = 1.05063"
-    "fall_ratio_buf_4_45ff = 1.00017"
-    "least_ratio = 1.00017"
-    "greatest_ratio = 1.20501"
+    "a_rise_slew_buf_1_2p45ff_ns = 0.0190972"
+    "rise_buf_1_2p45ff_ns = 0.321613"
+    "rise_liberty_buf_1_2p45ff_ns = 0.315267"
+    "rise_ratio_buf_1_2p45ff = 1.02013"
+    "a_fall_slew_buf_1_2p45ff_ns = 0.0178893"
+    "fall_buf_1_2p45ff_ns = 0.881882"
+    "fall_liberty_buf_1_2p45ff_ns = 0.876595"
+    "fall_ratio_buf_1_2p45ff = 1.00603"
+    "a_rise_slew_buf_1_45ff_ns = 0.0190971"
+    "rise_buf_1_45ff_ns = 0.522044"
+    "rise_liberty_buf_1_45ff_ns = 0.517361"
+    "rise_ratio_buf_1_45ff = 1.00905"
+    "a_fall_slew_buf_1_45ff_ns = 0.0178893"
+    "fall_buf_1_45ff_ns = 1.11775"
+    "fall_liberty_buf_1_45ff_ns = 1.11553"
+    "fall_ratio_buf_1_45ff = 1.00199"
+    "a_rise_slew_buf_4_2p45ff_ns = 0.0171808"
+    "rise_buf_4_2p45ff_ns = 0.319043"
+    "rise_liberty_buf_4_2p45ff_ns = 0.3144"
+    "rise_ratio_buf_4_2p45ff = 1.01477"
+    "a_fall_slew_buf_4_2p45ff_ns = 0.015323"
+    "fall_buf_4_2p45ff_ns = 0.879848"
+    "fall_liberty_buf_4_2p45ff_ns = 0.875502"
+    "fall_ratio_buf_4_2p45ff = 1.00496"
+    "a_rise_slew_buf_4_45ff_ns = 0.0171808"
+    "rise_buf_4_45ff_ns = 0.519475"
+    "rise_liberty_buf_4_45ff_ns = 0.516493"
+    "rise_ratio_buf_4_45ff = 1.00577"
+    "a_fall_slew_buf_4_45ff_ns = 0.015323"
+    "fall_buf_4_45ff_ns = 1.11572"
+    "fall_liberty_buf_4_45ff_ns = 1.11444"
+    "fall_ratio_buf_4_45ff = 1.00115"
+    "least_ratio = 1.00115"
+    "greatest_ratio = 1.02013"
 } \n]]
 
 test unity {every delay equal to flat.lib's gives ratios of 1} -body {
@@ -200,17 +200,17 @@ test greatest-first {the greatest ratio on the first arc of the run} -body {
 } -result {1 1.04}
 
 # TABLE RANGE
-test slew-below {a slew on A of 15 ps, under the table's 20 ps} -body {
-    run_log [log_with {slew_rise_buf_4_2p45ff 1.5E-11}] $typical
-} -result {1 {bench: buf_4_2p45ff rise: input slew in ns of 0.015 is outside the table's 0.02 to 1.5}}
+test slew-below {a slew on A of 5 ps, under the table's 10 ps} -body {
+    run_log [log_with {slew_rise_buf_4_2p45ff 5E-12}] $typical
+} -result {1 {bench: buf_4_2p45ff rise: input slew in ns of 0.005 is outside the table's 0.01 to 1.5}}
 
 test slew-above {a slew on A of 1.6 ns, over the table's 1.5 ns} -body {
     run_log [log_with {slew_fall_buf_1_45ff 1.6E-09}] $typical
-} -result {1 {bench: buf_1_45ff fall: input slew in ns of 1.6 is outside the table's 0.02 to 1.5}}
+} -result {1 {bench: buf_1_45ff fall: input slew in ns of 1.6 is outside the table's 0.01 to 1.5}}
 
-test slew-at-edge {a slew on A of exactly 20 ps is inside and reads the table's first row} -body {
-    dict get [figures [run_log [log_with {slew_rise_buf_4_45ff 2E-11}] $typical]] rise_liberty_buf_4_45ff_ns
-} -result 0.379706
+test slew-at-edge {a slew on A of exactly 10 ps is inside and reads the table's first row} -body {
+    dict get [figures [run_log [log_with {slew_rise_buf_4_45ff 1E-11}] $typical]] rise_liberty_buf_4_45ff_ns
+} -result 0.513242
 
 test load-below {a library whose loads start at 5 fF, over the 2.45 fF load} -body {
     run_log [canned tt.log] [library_with {{0.001, 0.01, 0.045} {0.005, 0.01, 0.045}}]
@@ -226,7 +226,7 @@ test log-empty {ngspice printing nothing} -body {
 } -match glob -result {1 {bench: deck */in_context.cir: missing result rail_vdd}}
 
 test log-missing-reading {one reading missing} -body {
-    run_log [string map {"RESULT fall_buf_4_2p45ff 8.14616E-10\n" ""} [canned tt.log]] $typical
+    run_log [string map {"RESULT fall_buf_4_2p45ff 8.79848E-10\n" ""} [canned tt.log]] $typical
 } -match glob -result {1 {bench: deck */in_context.cir: missing result fall_buf_4_2p45ff}}
 
 test log-truncated {ngspice stopped before the last readings} -body {
@@ -235,11 +235,11 @@ test log-truncated {ngspice stopped before the last readings} -body {
 } -match glob -result {1 {bench: deck */in_context.cir: missing result rise_buf_4_45ff}}
 
 test log-garbled {a reading with its unit glued on} -body {
-    run_log [log_with {rise_buf_1_45ff 4.38297E-10s}] $typical
-} -match glob -result {1 {bench: deck */in_context.cir: unparsed result line * "RESULT rise_buf_1_45ff 4.38297E-10s"}}
+    run_log [log_with {rise_buf_1_45ff 5.22044E-10s}] $typical
+} -match glob -result {1 {bench: deck */in_context.cir: unparsed result line * "RESULT rise_buf_1_45ff 5.22044E-10s"}}
 
 test log-failed-measure {a failed measure, as ngspice prints it} -body {
-    set text [string map {"RESULT slew_fall_buf_1_45ff 4.47112E-11" "Error: measure  slew_fall_buf_1_45ff  trig(TRIG) : out of interval\nRESULT slew_fall_buf_1_45ff "} [canned tt.log]]
+    set text [string map {"RESULT slew_fall_buf_1_45ff 1.78893E-11" "Error: measure  slew_fall_buf_1_45ff  trig(TRIG) : out of interval\nRESULT slew_fall_buf_1_45ff "} [canned tt.log]]
     run_log $text $typical
 } -match glob -result {1 {bench: deck */in_context.cir: ngspice reported "Error: measure  slew_fall_buf_1_45ff  trig(TRIG) : out of interval" (line *)}}
 
@@ -257,7 +257,7 @@ test rail-off {VDDH reading 3.2 V in the run, against the library's 3.3 V} -body
 
 test not-settled-high {Y of buf_1 into 45 fF at 3.2 V before the falling edge} -body {
     run_log [log_with {y_high_buf_1_45ff 3.2}] $typical
-} -result {1 {bench: Y of buf_1_45ff reads 3.2 V before the falling edge and 2.39219E-10 V at the end, not within 1% of its rails}}
+} -result {1 {bench: Y of buf_1_45ff reads 3.2 V before the falling edge and 2.39265E-10 V at the end, not within 1% of its rails}}
 
 test not-settled-low {Y of buf_4 into 2.45 fF at 0.05 V at the end} -body {
     run_log [log_with {y_low_buf_4_2p45ff 0.05}] $typical
@@ -265,7 +265,7 @@ test not-settled-low {Y of buf_4 into 2.45 fF at 0.05 V at the end} -body {
 
 test negative-delay {Y crossing before A} -body {
     run_log [log_with {fall_buf_4_45ff -1E-12}] $typical
-} -result {1 {bench: buf_4_45ff fall has a delay of -0.001 ns and a slew on A of 0.0212308 ns, which must both be positive}}
+} -result {1 {bench: buf_4_45ff fall has a delay of -0.001 ns and a slew on A of 0.015323 ns, which must both be positive}}
 
 # LIBERTY
 test liberty-missing {no Liberty file} -body {

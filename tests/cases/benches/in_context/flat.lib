@@ -20,7 +20,7 @@ library (flat) {
   lu_table_template (delay_template_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.08, 0.25, 0.6, 1.5");
+    index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
     index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
   }
   cell (lsup_x1) {

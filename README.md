@@ -4,7 +4,7 @@ irid-crossing is a library of level-crossing row cells for IHP SG13G2. Its cells
 
 | Cell | Function | Input domain | Output domain | Status |
 |---|---|---|---|---|
-| lsup_x1 | Y = A | VDD | VDDH | drawn, checked in layout, characterised at tt and ss |
+| lsup_x1 | Y = A | VDD | VDDH | drawn, checked in layout, characterised at tt and ss with power per rail |
 
 Cells still to come are listed in signoff/pending. The specification is doc/spec.rst.
 
@@ -48,6 +48,6 @@ The project is judged by the `signoff` command, which comes with the machine. On
 | netgen, KLayout | Used by signoff for LVS and DRC |
 | Python 3 with the klayout module | The well-spacing measurement and the kit cell's area in the kit comparison |
 | tclsh 8.6 with tcllib and tcltest | Characteriser, bench scripts, unit tests and study scripts |
-| OpenSTA (`sta`) | One unit test, which compares the in-context bench's Liberty lookup with `report_dcalc` |
+| OpenSTA (`sta`) and Yosys | Unit tests that read the built Liberty files, compare the in-context bench's lookup with `report_dcalc`, and compare `report_power` with the per-rail power groups |
 
 The IHP SG13G2 kit must be installed under `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the Debian packages it needs (tcl, tcllib, make, patch) and the klayout Python package where it is missing.
