@@ -35,11 +35,11 @@ The library's thresholds are 50% of each pin's own rail for delay and 20% and 80
    * - cell_leakage_power
      - The mean over the states of the sum over the rails
 
-Each group names its rail with related_pg_pin, so a power tool can tell VDD's share from VDDH's. The rails of a cell are the ``rails`` entry of char/cells.tcl, which must list every supply among its ports and every pin's rail. The internal energy of a rail may fall below zero by integration noise only, taken as 0.1% of the load's C·V² on the output rail plus 1 aJ on every rail.
+Each group names its rail with related_pg_pin, so a power tool can tell VDD's share from VDDH's. The rails of a cell are the ``rails`` entry of char/cells.tcl, which must list every supply among its ports and every pin's rail. The internal energy summed over the rails may fall below zero by integration noise only, taken as 0.1% of the load's C·V² plus 1 aJ. A single rail may read below zero by more than that, because the wiring of nodes that rise on the edge couples charge back into it. Before the input stage, lsup_x1's VDD group read -0.25 to -0.96 fJ on the rising output at tt, and the same charge came back on the falling one.
 
-We add the input's gate leakage to the rail of its related power pin. The current comes from A's source, which in a design is the output of a driver on that rail, so that rail's supply pays for it. At tt with A high it is 24.5 pW of VDD's 78.5 pW, and with A low it is zero (the leakage runs of ``tclsh char/characterise.tcl -corner tt -jobs 3`` at commit 1bcb3dd).
+We add the input's gate leakage to the rail of its related power pin. The current comes from A's source, which in a design is the output of a driver on that rail, so that rail's supply pays for it. At tt with A high it is 16.5 pW of VDD's 134.4 pW, and with A low it is zero (the leakage runs of ``make liberty`` at commit c12aa41).
 
-The tables are 5 by 5, over transitions of 0.02, 0.08, 0.25, 0.6 and 1.5 ns and loads of 1, 10, 45, 90 and 180 fF. max_capacitance of Y is 180 fF and max_transition of A is 1.5 ns.
+The tables are 5 by 5, over transitions of 0.01, 0.08, 0.25, 0.6 and 1.5 ns and loads of 1, 10, 45, 90 and 180 fF. The first transition is 10 ps because a kit buffer drives the light A pin with 15 to 19 ps edges, which a table starting at 20 ps would leave outside its range. max_capacitance of Y is 180 fF and max_transition of A is 1.5 ns.
 
 Liberty
 -------
@@ -66,7 +66,7 @@ The files follow the kit's units (ns, pF, uA, pW) and add what a cell on two rai
 
 ``tclsh char/verilog.tcl LIBERTY FOLDER`` writes the Verilog model from the typical Liberty file. Its specify delays are the centre entry (0.25 ns, 45 fF) of cell_rise and cell_fall. The supply pins stand behind ``USE_POWER_PINS``, and with them the output is X unless VDD and VDDH are 1 and VSS is 0.
 
-Figures at 0.08 ns and 45 fF, from the files written by ``make liberty`` at commit 9747bc3:
+Figures at 0.08 ns and 45 fF, from the files written by ``make liberty`` at commit c12aa41. Energy and leakage are given as VDD plus VDDH:
 
 .. list-table::
    :header-rows: 1
@@ -74,23 +74,31 @@ Figures at 0.08 ns and 45 fF, from the files written by ``make liberty`` at comm
    * - Corner
      - Rise delay
      - Fall delay
-     - Rise and fall internal energy
+     - Rise internal energy
+     - Fall internal energy
      - Capacitance of A
-     - Leakage, A high and A low
+     - Leakage, A high
+     - Leakage, A low
    * - tt, 1.20 V, 3.30 V, 25 °C
-     - 0.410 ns
-     - 1.065 ns
-     - 0.229 and 0.360 pJ
-     - 17.1 fF
-     - 81.2 and 40.7 pW
+     - 0.545 ns
+     - 1.142 ns
+     - 0.026 + 0.227 pJ
+     - 0.031 + 0.344 pJ
+     - 2.47 fF
+     - 134.4 + 2.7 pW
+     - 183.4 + 3.2 pW
    * - ss, 1.08 V, 3.00 V, 125 °C
-     - 0.729 ns
-     - 1.814 ns
-     - 0.192 and 0.294 pJ
-     - 16.2 fF
-     - 669 and 410 pW
+     - 0.945 ns
+     - 1.938 ns
+     - 0.020 + 0.190 pJ
+     - 0.024 + 0.280 pJ
+     - 2.38 fF
+     - 620 + 194 pW
+     - 1038 + 278 pW
 
-signoff's logic, liberty and arcs checks pass on both files. OpenSTA and Yosys read them with no complaint, and every delay, slew, energy, capacitance and leakage that arcs simulates again agrees with the table.
+Before the input stage (commit 9747bc3) A weighed 17.1 fF at tt and the same rise and fall delays were 0.410 and 1.065 ns. The stage costs about 0.13 ns of rise delay and adds the buffer's leakage on VDD.
+
+signoff's logic, liberty and arcs checks pass on both files. OpenSTA and Yosys read them with no complaint, and every delay, slew, energy, capacitance and leakage that arcs simulates again agrees with the table. The arcs check compares a pin's energy summed over the rails, so it would pass with two rails' groups swapped or one left out. tests/unit/char_rails.test holds the per-rail figures instead, and the pending row irid:tool:arcs_power_per_rail says so.
 
 Benches
 -------
@@ -117,7 +125,7 @@ Each row of the specification has a bench under benches/, which signoff runs on 
    * - in_context_lsup_x1
      - The kit's sg13g2_buf_1 and sg13g2_buf_4 netlists on VDD drive A from a straight 167 ps edge, into 2.45 fF (one sg13g2_buf_1 input) and 45 fF on Y, in one ngspice run at tt. The script prints each arc's delay over the typical Liberty's at the slew measured on A and that load, looked up as OpenSTA does and refused outside the table, and the least and greatest of the eight ratios
 
-Figures of the sign-off run of ``make check`` at commit 9747bc3, worst over corners and the ``at`` points:
+Figures of the sign-off run of ``make check`` at commit c12aa41, worst over corners and the ``at`` points:
 
 .. list-table::
    :header-rows: 1
@@ -128,15 +136,15 @@ Figures of the sign-off run of ``make check`` at commit 9747bc3, worst over corn
      - Where
    * - Swing, V_OH
      - at least 0.99
-     - 0.99995
+     - 0.99991
      - ss, 125 °C, 3.0 V
    * - Swing, V_OL
      - at most 0.01
-     - 0.000016
+     - 0.000019
      - ss, 125 °C, 3.0 V
    * - Quiescent current
      - at most 1 uA
-     - 0.0062 uA
+     - 0.0126 uA
      - sf, 125 °C, 3.0 V
    * - Contention margin
      - at most 0.90 V
@@ -170,13 +178,23 @@ Figures of the sign-off run of ``make check`` at commit 9747bc3, worst over corn
      - at most 1.32 V
      - 1.20 V
      - tt
+   * - In-context ratio, least
+     - at least 0.95
+     - 1.0011
+     - tt
+   * - In-context ratio, greatest
+     - at most 1.05
+     - 1.0201
+     - tt, sg13g2_buf_1 into 2.45 fF, rise
 
-The kit comparison at tt reads 90.7 um² against 95.2 um², rise delays of 0.375 ns against 0.617 ns, fall delays of 1.050 ns against 0.711 ns, and 1.086 pJ against 1.090 pJ per cycle. signoff records the four ratios as goals with no bound.
+The kit comparison at tt reads 94.3 um² against 95.2 um², rise delays of 0.514 ns against 0.617 ns, fall delays of 1.113 ns against 0.711 ns, and 1.118 pJ against 1.090 pJ per cycle. signoff records the four ratios as goals with no bound. Before the input stage (commit 9747bc3) lsup_x1 read 90.7 um², 0.375 ns, 1.050 ns and 1.086 pJ in the same bench.
+
+With the cell of commit cac8a5b, before the input stage, the in-context bench read a greatest ratio of 1.205 (sg13g2_buf_1 into 2.45 fF, rise), and 1.100, 1.071 and 1.030 for the other rise arcs, in ``signoff sim`` at tt.
 
 Edge peaks
 ~~~~~~~~~~
 
-The device-voltage row reads settled states. During the edges, N1 and N2 dip below VSS, so at tt and VDDH 3.6 V a load PMOS sees up to 3.97 V between gate and source for about 0.2 ns. Edges of 100 and 200 ps leave it at 3.96 and 3.94 V. The bench prints this peak with no limit, and it stands in signoff/pending until the process specification's allowance for short peaks is read.
+The device-voltage row reads settled states. During the edges, N1 and N2 dip below VSS, so at tt and VDDH 3.6 V a load PMOS sees up to 3.87 V between gate and source for a fraction of a nanosecond (``signoff sim`` of devices_lsup_x1 at commit 495ad21). Before the input stage the same bench read 3.97 V, and edges of 100 and 200 ps left it at 3.96 and 3.94 V (commit 9747bc3). The bench prints this peak with no limit, and it stands in signoff/pending until the process specification's allowance for short peaks is read.
 
 Tests and second simulations
 ----------------------------
@@ -219,7 +237,7 @@ Each kind of figure that signoff does not simulate again is compared once with a
      - The bench's lookup gives 0.325 ns at 0.4 ns and 0.02 pF in a 3 by 3 table worked by hand, and agrees within 1e-6 ns with OpenSTA's report_dcalc on the typical Liberty at nine slews and loads
      - bench_in_context.test
    * - Kit energy
-     - A pure load switched by the same deck gives C·VDDH², and the kit bench's energy per cycle of lsup_x1 at tt (1.086 pJ at 20 ps and 45 fF) equals the Liberty's rise and fall power at that point plus C·VDDH² (0.595 plus 0.490 pJ)
+     - A pure load switched by the same deck gives C·VDDH², and the kit bench's energy per cycle of lsup_x1 at tt (1.118 pJ at 20 ps and 45 fF, commit c12aa41) equals the Liberty's rise and fall power of both rails at that point plus C·VDDH² (0.628 plus 0.490 pJ), to 0.1 fJ
      - bench_kit.test
 
 The quiescent row catches the cross-coupled PMOS gates swapped in schematic and layout, a planted fault that signoff's faults check runs. By hand on a scratch netlist that copy draws 29 to 79 uA with A held.

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-A review of the plan before any design work found ten faults (R1 to R10), and a second reading of the plan and the specification raised five more cases. A review of lsup_x1 once drawn found three faults in the cell itself (L1 to L3), and a review of the contention study found two in the study (S1 and S2). This note keeps one row for each finding: the case that fails, how bad it is, the fix, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part stands in signoff/pending.
+A review of the plan before any design work found ten faults (R1 to R10), and a second reading of the plan and the specification raised five more cases. A review of lsup_x1 once drawn found three faults in the cell itself (L1 to L3), and a review of the contention study found two in the study (S1 and S2). A review of the characterised lsup_x1 at commit cac8a5b found the Liberty fast with a real driver, a heavy input pin and power that could not be split by rail (R11a, R11b and R12). This note keeps one row for each finding: the case that fails, how bad it is, the fix, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part stands in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -92,7 +92,7 @@ Cases from the second reading
      - A VDD stripe's via stack has Metal2 and Metal3 pads over the VDD rail, and a crossing cell has Metal2 there. A cell under a stripe shorts VDD to a signal or to VDDH.
      - held for the plan
      - Crossing cells must not sit under a VDD stripe. The demo block keeps them out with placement blockages and checks the placed cells against the stripes.
-     - A one-off KLayout query of the built GDS of lsup_x1 as now drawn, not kept in the repository, finds five Metal2 shapes between y = 3.56 and 4.00 um (A_B, N1, the VDDH join, N2 and Y). The block, its blockages and its check are pending.
+     - A one-off KLayout query of the built GDS of lsup_x1 with its input stage, not kept in the repository, finds six Metal2 shapes between y = 3.56 and 4.00 um (A_BUF, A_B, N1, the VDDH join, N2 and Y). The block, its blockages and its check are pending.
    * - 4
      - Changing ulc_x1 from pass to down mode passes through the up code or leaves a 3.3 V load on the down path's lv output inverter, overstressing thin oxide.
      - not built yet
@@ -154,3 +154,31 @@ Findings of the review of the contention study
      - low
      - Each run of a driver makes its own folder, build/contention/DRIVER-PID, and its workers run inside it.
      - The case drivers-apart of tests/unit/contention.test starts two runs of hold.tcl at once on a stand-in ngspice and finds two folders, each with its own decks and a full report. It fails when both runs are given the same folder.
+
+Findings of the review of the characterised lsup_x1
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11a
+     - With the kit's sg13g2_buf_1 driving A, the rise arc was 1.14 times what OpenSTA computed from the typical Liberty into one buffer input, and 1.20 times at the slew measured on A, while every table point matched its own ramp deck within 1%. A drove MN1's thick-oxide gate, whose speed hangs on the last percent of A's swing.
+     - high
+     - An lv input stage in the shared core (lsup::stage in layout/lsup_core.tcl). A drives only the input inverter, and the pull-downs take their gates from A_B and from the buffer's A_BUF, whose edges do not depend on the driver.
+     - The in-context bench (in_context_lsup_x1) with its rows at tt, least ratio at least 0.95 and greatest at most 1.05. The sign-off run at commit c12aa41 reads 1.0011 and 1.0201. On the cell of commit cac8a5b the same bench reads 1.205 and fails the row. Its lookup is held to a hand figure and to OpenSTA's report_dcalc in bench_in_context.test.
+   * - R11b
+     - A weighed 17.1 fF, about 7.6 sg13g2_buf_1 inputs, so every driver in a block paid for it.
+     - medium
+     - The input inverter has the sizes of sg13g2_buf_1's first stage (0.55 and 0.84 um).
+     - The typical Liberty at commit c12aa41 gives A 2.47 fF, and signoff's arcs check holds the capacitance to ngspice within its factor. The in-context bench measures the slew on A that a kit buffer gives (15 to 19 ps), which the table's first transition of 10 ps covers.
+   * - R12
+     - internal_power and leakage_power had no related_pg_pin, so no power tool could tell VDD's share from VDDH's.
+     - medium
+     - One group per rail for every arc and leakage state, with the load's C·V² off the output rail's rising edge and the input's gate leakage on its related rail.
+     - tests/unit/char_rails.test (rails that add up to the lumped figures, a missing, repeated or swapped rail, which fail) and char.test's driver-rails case against hand figures. tests/unit/liberty_tools.test runs OpenSTA and Yosys on the built files and holds OpenSTA's report_power of lsup_x1 between two kit buffers to the per-rail sum. signoff's arcs check compares only the sum over the rails, which the pending row irid:tool:arcs_power_per_rail records.

@@ -316,6 +316,10 @@ Each row holds at every corner, on the extracted netlist, unless it says otherwi
      - the demo block
      - crossing cells under a VDD stripe
      - none
+   * - In-context delay
+     - every cell with a VDD input
+     - each arc's delay with the kit's sg13g2_buf_1 and sg13g2_buf_4 driving the VDD input, into one sg13g2_buf_1 input (2.45 fF) and 45 fF, over the typical Liberty's delay at the slew measured on the input and that load, at tt
+     - between 0.95 and 1.05
    * - Kit comparison
      - every cell
      - area, delay and power beside the kit's nearest cell in the same run
