@@ -16,7 +16,7 @@ VDDH    supply     3.3 V
 VSS     ground     0 V
 ======  =========  ======================
 
-A thin-oxide inverter on VDD makes A_B. MN1 (gate A) and MN2 (gate A_B) pull N1 and N2 down. MP1 and MP2 are cross-coupled loads on VDDH, each gated by the opposite node. The keepers MK1 and MK2 are cross-coupled NMOS from each node to VSS, gated like the load on the same node, so the low node is held at VSS even when VDD is off. An inverter on VDDH drives Y from N1.
+A thin-oxide inverter on VDD makes A_B. MN1 (gate A) and MN2 (gate A_B) pull N1 and N2 down. This is the cell as the study ran it. Since commit 495ad21 MN1 takes its gate from an in-cell lv buffer of A_B (A_BUF), and the study's netlist carries that input stage too, so a new run of the study would not repeat the figures below exactly. Both gates still swing from VSS to VDD, so the fight described here is the same. MP1 and MP2 are cross-coupled loads on VDDH, each gated by the opposite node. The keepers MK1 and MK2 are cross-coupled NMOS from each node to VSS, gated like the load on the same node, so the low node is held at VSS even when VDD is off. An inverter on VDDH drives Y from N1.
 
 The fight is between a pull-down and the load on its own node. When A rises, MN1 must pull N1 down while MP1 is still fully on, because its gate N2 is low. MN1 has only VDD on its gate and MP1 has the whole of VDDH, so at low VDD and high VDDH the pull-down can lose. N1 must fall far enough for MP2 to raise N2 and turn MP1 off. With keepers, MK2 also holds N2 low until N1 drops below its threshold, so N2 only rises once MP2 outdrives MK2. The falling edge is the same fight on the other side (MN2 against MP2, with MK1 holding N1).
 
