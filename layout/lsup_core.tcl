@@ -83,7 +83,6 @@ proc lsup::poly_contact {side x y} {
 
 # Columns and rows of the core in the lower half, from the sizes.
 proc lsup::floorplan {cell width} {
-    variable inverter_x
     set sizes [size $cell]
     dict with sizes {}
     set thick $template::thick_well_enclosure
