@@ -6,6 +6,7 @@ set top [file dirname [file dirname $here]]
 set cases [file join $top tests cases char]
 source [file join $top char runs.tcl]
 source [file join $top char liberty_read.tcl]
+source [file join $top benches lib.tcl]
 source [file join $here helpers.tcl]
 
 set built [file join $top build lib]
@@ -100,55 +101,22 @@ test read-missing {a missing file fails} -body {
 set density 1e8
 set duty 0.3
 
+# One rail's table in the form of the in-context bench's lookup, which
+# interpolates as OpenSTA does
 proc table_of {cell rail kind} {
     foreach pin [liberty::groups $cell pin] {
         foreach group [liberty::groups $pin internal_power] {
             if {[liberty::has $group related_pg_pin] && [liberty::attribute $group related_pg_pin] eq $rail} {
                 set table [lindex [liberty::groups $group $kind] 0]
-                return [list [liberty::numbers [lindex [liberty::attribute $table index_1] 0]] \
-                    [liberty::numbers [lindex [liberty::attribute $table index_2] 0]] \
-                    [liberty::table $table]]
+                return [dict create \
+                    slews [liberty::numbers [lindex [liberty::attribute $table index_1] 0]] \
+                    loads [liberty::numbers [lindex [liberty::attribute $table index_2] 0]] \
+                    rows [liberty::table $table]]
             }
         }
     }
     error "no $kind on $rail"
 }
-
-# Bilinear, inside the grid only
-proc interpolate {table slew load} {
-    lassign $table slews loads rows
-    set row -1
-    set column -1
-    for {set index 0} {$index < [llength $slews] - 1} {incr index} {
-        if {$slew >= [lindex $slews $index] && $slew <= [lindex $slews $index+1]} {
-            set row $index
-        }
-    }
-    for {set index 0} {$index < [llength $loads] - 1} {incr index} {
-        if {$load >= [lindex $loads $index] && $load <= [lindex $loads $index+1]} {
-            set column $index
-        }
-    }
-    if {$row < 0 || $column < 0} {
-        error "slew $slew ns or load $load pF is outside the table"
-    }
-    set x [expr {double($slew - [lindex $slews $row]) / ([lindex $slews $row+1] - [lindex $slews $row])}]
-    set y [expr {double($load - [lindex $loads $column]) / ([lindex $loads $column+1] - [lindex $loads $column])}]
-    expr {(1 - $x) * (1 - $y) * [lindex $rows $row $column] + $x * (1 - $y) * [lindex $rows $row+1 $column]
-        + (1 - $x) * $y * [lindex $rows $row $column+1] + $x * $y * [lindex $rows $row+1 $column+1]}
-}
-
-test interpolate-corner {a grid point gives its entry} -body {
-    interpolate {{0 1} {0 2} {{1 2} {3 4}}} 1 2
-} -result 4.0
-
-test interpolate-middle {the centre of a cell is the mean of its corners} -body {
-    interpolate {{0 1} {0 2} {{1 2} {3 4}}} 0.5 1
-} -result 2.5
-
-test interpolate-outside {a slew past the grid} -body {
-    interpolate {{0 1} {0 2} {{1 2} {3 4}}} 1.1 1
-} -returnCodes error -result {slew 1.1 ns or load 1 pF is outside the table}
 
 proc report_power_of_shifter {} {
     require_built $::typical
@@ -197,8 +165,8 @@ proc hand_power {found rails} {
     set cell [lindex [liberty::groups [liberty::read $::typical] cell] 0]
     set energy 0.0
     foreach rail $rails {
-        set rise [interpolate [table_of $cell $rail rise_power] [dict get $found rise] [dict get $found load]]
-        set fall [interpolate [table_of $cell $rail fall_power] [dict get $found fall] [dict get $found load]]
+        set rise [bench::interpolate [table_of $cell $rail rise_power] [dict get $found rise] [dict get $found load]]
+        set fall [bench::interpolate [table_of $cell $rail fall_power] [dict get $found fall] [dict get $found load]]
         set energy [expr {$energy + ($rise + $fall) / 2.0}]
     }
     set leakage 0.0
