@@ -41,11 +41,13 @@ bench::main {
     set task [runs::Single new [dict create \
         deck comparison.cir \
         text [bench::comparison_deck "$cell beside $kit into 45 fF" [list $header $netlist $kit_netlist] $sides] \
-        names [bench::comparison_names {"" kit_}]]]
+        names [concat [bench::comparison_names {"" kit_}] [bench::latch_names {"" kit_}]]]]
     set folders [runs::prepare_workers [file join $env(SIGNOFF_DIR) kit_comparison] 1]
     runs::run_pool [list $task] $folders 1
     set results [$task results]
     set figures [dict merge [bench::comparison_figures $results ""] [bench::comparison_figures $results kit_]]
+    dict set figures latch_peak_v [bench::latch_peak $results ""]
+    dict set figures kit_latch_peak_v [bench::latch_peak $results kit_]
 
     # AREAS
     # The kit cell has no LEF macro and no boundary, so its area is the box
@@ -54,7 +56,8 @@ bench::main {
     dict set figures kit_area_um2 [bench::gds_area $kit_gds $kit]
 
     # FIGURES
-    foreach name {area_um2 kit_area_um2 rise_ns kit_rise_ns fall_ns kit_fall_ns energy_pj kit_energy_pj} {
+    foreach name {area_um2 kit_area_um2 rise_ns kit_rise_ns fall_ns kit_fall_ns energy_pj kit_energy_pj
+            latch_peak_v kit_latch_peak_v} {
         bench::figure $name [dict get $figures $name]
     }
 }

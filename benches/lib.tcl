@@ -205,7 +205,29 @@ proc bench::comparison_deck {title includes sides} {
             "meas tran ${prefix}power_high avg ${prefix}power from=${high_from}n to=${high_to}n" \
             "meas tran ${prefix}power_low avg ${prefix}power from=${low_from}n to=${low_to}n"
     }
-    foreach name [comparison_names [lmap side $sides {dict get $side prefix}]] {
+
+    # Latch nodes over the same window as the energy
+    set latched {}
+    set index 0
+    foreach side $sides {
+        incr index
+        if {![dict exists $side seeds] || [llength [dict get $side seeds]] != 2} {
+            continue
+        }
+        set prefix [dict get $side prefix]
+        lappend latched $prefix
+        foreach node [dict get $side seeds] number {1 2} {
+            lappend lines \
+                "meas tran ${prefix}latch_least_$number min v(x$index.$node) from=${from}n to=${to}n" \
+                "meas tran ${prefix}latch_most_$number max v(x$index.$node) from=${from}n to=${to}n"
+        }
+    }
+
+    set names [comparison_names [lmap side $sides {dict get $side prefix}]]
+    if {[llength $latched] > 0} {
+        set names [concat $names [latch_names $latched]]
+    }
+    foreach name $names {
         lappend lines "echo \"RESULT $name \$&$name\""
     }
     lappend lines quit .endc .end
@@ -220,6 +242,40 @@ proc bench::comparison_names {prefixes} {
         }
     }
     return $names
+}
+
+# VDDH's rail and the least and most voltage of each latch node
+proc bench::latch_names {prefixes} {
+    set names rail_vddh
+    foreach prefix $prefixes {
+        foreach reading {latch_least_1 latch_most_1 latch_least_2 latch_most_2} {
+            lappend names $prefix$reading
+        }
+    }
+    return $names
+}
+
+# The largest voltage that a latch node puts across the gate of a device it
+# drives. A node below VSS puts VDDH less its voltage on a load PMOS, whose
+# source is on VDDH, and a node above VSS puts its own voltage on an NMOS.
+proc bench::latch_peak {results prefix} {
+    set rail [dict get $results rail_vddh]
+    if {![runs::number $rail] || $rail <= 0} {
+        return -code error "rail_vddh is not a positive number: $rail"
+    }
+    set peak 0.0
+    foreach reading {latch_least_1 latch_most_1 latch_least_2 latch_most_2} {
+        set value [dict get $results $prefix$reading]
+        if {![runs::number $value]} {
+            return -code error "$prefix$reading is not a finite number: $value"
+        }
+        if {[string match *least* $reading]} {
+            set peak [expr {max($peak, $rail - $value)}]
+        } else {
+            set peak [expr {max($peak, $value)}]
+        }
+    }
+    return $peak
 }
 
 # The window holds a rise and a fall. Each state's quiet power, times the time

@@ -143,6 +143,48 @@ test figures-infinite {an infinite reading is refused} -body {
     bench::comparison_figures [readings energy Inf] ""
 } -returnCodes error -result {energy is not a finite number: Inf}
 
+# LATCH PEAK
+proc latch_readings {args} {
+    dict merge [dict create rail_vddh 3.6 latch_least_1 -0.2 latch_most_1 3.65 latch_least_2 -0.1 latch_most_2 3.62] $args
+}
+
+test latch-low-first {the first node dips lower, and its dip gives the peak} -body {
+    format %.4f [bench::latch_peak [latch_readings] ""]
+} -result 3.8000
+
+test latch-low-second {the second node dips lower, and its dip gives the peak} -body {
+    format %.4f [bench::latch_peak [latch_readings latch_least_1 -0.1 latch_least_2 -0.2] ""]
+} -result 3.8000
+
+test latch-overshoot {a node above VDDH by more than the other dips gives the peak} -body {
+    format %.4f [bench::latch_peak [latch_readings latch_most_2 3.85] ""]
+} -result 3.8500
+
+test latch-overshoot-first {the same with the first node above VDDH} -body {
+    format %.4f [bench::latch_peak [latch_readings latch_most_1 3.85] ""]
+} -result 3.8500
+
+test latch-settled {nodes that stay between the rails peak at VDDH} -body {
+    format %.4f [bench::latch_peak [latch_readings latch_least_1 0 latch_least_2 0.001 latch_most_1 3.6 latch_most_2 3.599] ""]
+} -result 3.6000
+
+test latch-prefix {the kit's readings give the kit's peak} -body {
+    set results [dict create rail_vddh 3.6 kit_latch_least_1 -0.5 kit_latch_most_1 3.7 kit_latch_least_2 -0.2 kit_latch_most_2 3.6]
+    format %.4f [bench::latch_peak $results kit_]
+} -result 4.1000
+
+test latch-garbled {a latch reading that is not a number} -body {
+    bench::latch_peak [latch_readings latch_most_2 3.6.2] ""
+} -returnCodes error -result {latch_most_2 is not a finite number: 3.6.2}
+
+test latch-no-rail {a rail of zero} -body {
+    bench::latch_peak [latch_readings rail_vddh 0] ""
+} -returnCodes error -result {rail_vddh is not a positive number: 0}
+
+test latch-missing {a latch reading missing} -body {
+    bench::latch_peak [dict remove [latch_readings] latch_least_2] ""
+} -returnCodes error -match glob -result {*latch_least_2*}
+
 # DECK
 test deck-sides {each cell on supplies and a load of its own, both on one A, seeded with A low} -body {
     set sides [list \
@@ -155,6 +197,19 @@ test deck-sides {each cell on supplies and a load of its own, both on one A, see
     "VVDD_1 vdd_1 0 {vdd}" "VVDDH_1 vddh_1 0 {vddh}" "X1 a y_1 vdd_1 vddh_1 0 lsup_x1" "C1 y_1 0 45f" \
     "VVDD_2 vdd_2 0 {vdd}" "VVDDH_2 vddh_2 0 {vddh}" "X2 vdd_2 vddh_2 0 a y_2 sg13g2_LevelUp" "C2 y_2 0 45f" \
     ".ic v(x1.n1)={vddh} v(x1.n2)=0 v(y_1)=0 v(x2.lvld_n)={vddh} v(x2.lvld)=0 v(y_2)=0"]
+
+test deck-latch {a seeded side's latch nodes are read over the energy's window, an unseeded side's are not} -body {
+    set sides [list \
+        [dict create prefix "" cell lsup_x1 roles {a y vdd vddh vss} seeds {n1 n2}] \
+        [dict create prefix kit_ cell switch_load roles {a y vdd vddh vss}]]
+    set deck [bench::comparison_deck title {header.spice cells.spice} $sides]
+    list [lsearch -all -inline -glob [split $deck \n] "meas tran *latch*"] \
+        [lsearch -all -inline -glob [split $deck \n] "echo *latch*"]
+} -result [list [list \
+    "meas tran latch_least_1 min v(x1.n1) from=1.0n to=21.0n" "meas tran latch_most_1 max v(x1.n1) from=1.0n to=21.0n" \
+    "meas tran latch_least_2 min v(x1.n2) from=1.0n to=21.0n" "meas tran latch_most_2 max v(x1.n2) from=1.0n to=21.0n"] [list \
+    {echo "RESULT latch_least_1 $&latch_least_1"} {echo "RESULT latch_most_1 $&latch_most_1"} \
+    {echo "RESULT latch_least_2 $&latch_least_2"} {echo "RESULT latch_most_2 $&latch_most_2"}]]
 
 # ENERGY OF A PURE LOAD
 # The comparison's deck and arithmetic, run by ngspice on ideal switches, must
@@ -175,6 +230,20 @@ proc pure_load {kit_load} {
 proc share {value expected} {
     format %.2f [expr {$value / $expected}]
 }
+
+# Latch nodes driven through known extremes, as the comment in
+# switch_loads.spice gives them
+test pure-load-latch {a node 0.25 V below VSS gives VDDH plus 0.25 V, not the other node's 0.15 V overshoot} -body {
+    set sides [list \
+        [dict create prefix "" cell latched_load roles {a y vdd vddh vss} seeds {n1 n2}] \
+        [dict create prefix kit_ cell switch_load roles {a y vdd vddh vss}]]
+    set deck [bench::comparison_deck "latched load" \
+        [list [file join $::cases pure_load_header.spice] [file join $::cases switch_loads.spice]] $sides]
+    set names [concat [bench::comparison_names {"" kit_}] [bench::latch_names {""}]]
+    set task [runs::Single new [dict create deck latched_load.cir text $deck names $names]]
+    runs::run_pool [list $task] [runs::prepare_workers [file join $::scratch latched_load] 1] 1
+    format %.3f [bench::latch_peak [$task results] ""]
+} -result 3.550
 
 test pure-load-energy {switched 45 fF takes C VDDH^2 per cycle from VDDH} -body {
     lassign [pure_load switch_load] results figures
@@ -199,12 +268,14 @@ test script-good {a real run's output gives every figure} -body {
 } -result [list 0 [join {
     "area_um2 = 90.72"
     "kit_area_um2 = 80"
-    "rise_ns = 0.375356"
-    "kit_rise_ns = 0.617393"
-    "fall_ns = 1.04985"
-    "kit_fall_ns = 0.711406"
-    "energy_pj = 1.08613"
-    "kit_energy_pj = 1.08996"
+    "rise_ns = 0.507944"
+    "kit_rise_ns = 0.673767"
+    "fall_ns = 1.04112"
+    "kit_fall_ns = 0.705018"
+    "energy_pj = 1.34149"
+    "kit_energy_pj = 1.37754"
+    "latch_peak_v = 3.86831"
+    "kit_latch_peak_v = 4.12227"
 } \n]]
 
 test script-empty {empty ngspice output} -body {
@@ -212,15 +283,19 @@ test script-empty {empty ngspice output} -body {
 } -match glob -result {1 {bench: deck */comparison.cir: missing result rise}}
 
 test script-missing {one reading missing} -body {
-    run_script [output_file missing.log [string map {"RESULT kit_fall 7.11406E-10\n" ""} [canned good.log]]]
+    run_script [output_file missing.log [string map {"RESULT kit_fall 7.05018E-10\n" ""} [canned good.log]]]
 } -match glob -result {1 {bench: deck */comparison.cir: missing result kit_fall}}
 
+test script-missing-latch {a latch node's reading missing} -body {
+    run_script [output_file missing_latch.log [string map {"RESULT kit_latch_least_2 -0.522272\n" ""} [canned good.log]]]
+} -match glob -result {1 {bench: deck */comparison.cir: missing result kit_latch_least_2}}
+
 test script-garbled {a reading that is not a number} -body {
-    run_script [output_file garbled.log [string map {"RESULT energy 1.08613E-12" "RESULT energy 1.086.13E-12"} [canned good.log]]]
-} -match glob -result {1 {bench: deck */comparison.cir: unparsed result line * "RESULT energy 1.086.13E-12"}}
+    run_script [output_file garbled.log [string map {"RESULT energy 1.34149E-12" "RESULT energy 1.341.49E-12"} [canned good.log]]]
+} -match glob -result {1 {bench: deck */comparison.cir: unparsed result line * "RESULT energy 1.341.49E-12"}}
 
 test script-failed-measure {a failed measure, as ngspice prints it} -body {
-    set text [string map {"RESULT fall 1.04985E-09" "Error: measure  fall  trig(TRIG) : out of interval\n meas tran fall trig v(a) val=0.6 fall=1 targ v(y_1) val=1.65 fall=1 failed!\nRESULT fall "} [canned good.log]]
+    set text [string map {"RESULT fall 1.04112E-09" "Error: measure  fall  trig(TRIG) : out of interval\n meas tran fall trig v(a) val=0.6 fall=1 targ v(y_1) val=1.8 fall=1 failed!\nRESULT fall "} [canned good.log]]
     run_script [output_file failed.log $text]
 } -match glob -result {1 {bench: deck */comparison.cir: ngspice reported "Error: measure  fall  trig(TRIG) : out of interval" (line *)}}
 

@@ -23,3 +23,13 @@ S3 vdd core a vss switch_on_high
 S4 core vss vss a switch_on_low
 C1 core vss 100f
 .ends core_load
+
+* Latch nodes with known extremes. N1 dips to 0.25 V below VSS after A
+* rises, so a load PMOS on it would see VDDH plus 0.25 V. N2 overshoots VDDH
+* by 0.15 V after A falls, less than that.
+.subckt latched_load a y vdd vddh vss
+S1 vddh y a vss switch_on_high
+S2 y vss vss a switch_on_low
+V1 n1 vss pwl(0 {vddh} 2.1n {vddh} 2.2n -0.25 2.4n 0)
+V2 n2 vss pwl(0 0 12.1n 0 12.2n {vddh + 0.15} 12.4n {vddh})
+.ends latched_load
