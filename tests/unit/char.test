@@ -234,6 +234,24 @@ test driver-hand {the Liberty carries the stand-in's figures as worked by hand} 
         [lindex [liberty::table [lindex [liberty::groups $timing cell_fall] 0]] 2 2]
 } -result {1.2 90.72 35 0.0166667 0.3 0.9}
 
+# The stand-in's output edges take 0.2 ns rising and 0.4 ns falling between
+# 20% and 80% of VDDH at every point, and the library's thresholds are the
+# same 20% and 80% with a derating of 1.
+test driver-transitions {rise_transition and fall_transition carry the stand-in's own edges at every point} -body {
+    lassign [characterise tt none ""] status output out
+    if {$status} {
+        error $output
+    }
+    set library [liberty::read [file join $out irid_crossing_typ_1p20V_3p30V_25C.lib]]
+    set cell [lindex [liberty::groups $library cell] 0]
+    set y [lindex [liberty::groups $cell pin] 1]
+    set timing [lindex [liberty::groups $y timing] 0]
+    lmap kind {rise_transition fall_transition} {
+        set values [concat {*}[liberty::table [lindex [liberty::groups $timing $kind] 0]]]
+        list [llength $values] [lsort -unique -real $values]
+    }
+} -result {{25 0.2} {25 0.4}}
+
 # The stand-in's 0.2 and 0.3 pJ of internal energy and 35 pW of leakage, as
 # the characteriser wrote them before it split them by rail, are held per rail
 # and in sum. VDDH's rising figure is 0.15 pJ at 1, 45 and 180 fF once each
