@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+
+try:
+    import klayout.db as db
+except ImportError:
+    sys.stderr.write("ties: error: the klayout module cannot be imported by "
+                     f"{sys.executable}; run this script with $PYTHON_EXE\n")
+    sys.exit(1)
+
+# LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+THICKGATEOX = (44, 0)
+PRBND = (189, 4)
+
+LABEL_DATATYPES = (25, 2)  # text and pin
+
+# NETS
+GROUND = "VSS"
+LOW_SUPPLY = "VDD"
+HIGH_SUPPLY = "VDDH"
+
+# A rail's tie is one whose contacts lie wholly within the rail's Metal1, 0.22 um either side of its centre.
+RAIL_HALF = 0.22
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+class MeasureError(Exception):
+    pass
+
+
+# INPUT
+def read_layout(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    try:
+        with open(path, "rb") as stream:
+            head = stream.read(len(GDS_HEADER))
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})")
+    if head != GDS_HEADER:
+        raise MeasureError(f"{path}: not a GDS stream (no GDS header record)")
+
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise MeasureError(f"{path}: unreadable GDS ({str(error).splitlines()[0]})")
+    return layout
+
+
+def find_top_cell(layout, name):
+    if name is not None:
+        if not layout.has_cell(name):
+            raise MeasureError(f"cell {name} not found in the layout")
+        return layout.cell(name)
+
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(cell.name for cell in tops) or "none"
+        raise MeasureError(f"expected one top cell, found {len(tops)} ({names}); name it with --cell")
+    return tops[0]
+
+
+def flat_region(layout, cell, spec):
+    index = layout.find_layer(db.LayerInfo(*spec))
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def own_texts(layout, cell, spec):
+    index = layout.find_layer(db.LayerInfo(*spec))
+    if index is None:
+        return db.Texts()
+    shapes = cell.begin_shapes_rec(index)
+    shapes.max_depth = 0
+    return db.Texts(shapes)
+
+
+def cell_boundary(layout, cell):
+    index = layout.find_layer(db.LayerInfo(*PRBND))
+    boundary = db.Box()
+    if index is not None:
+        for shape in cell.shapes(index).each():
+            boundary += shape.bbox()
+    if boundary.empty():
+        raise MeasureError(f"cell {cell.name} has no prBnd shape on {PRBND[0]}/{PRBND[1]}")
+    return boundary
+
+
+# TIES BY NET
+def contacted_ties(layout, cell):
+    nwell = flat_region(layout, cell, NWELL)
+    diffusion = flat_region(layout, cell, ACTIV) - flat_region(layout, cell, GATPOLY)
+    psd = flat_region(layout, cell, PSD)
+    substrate = (diffusion & psd) - nwell
+    well = (diffusion & nwell) - psd
+    contact = flat_region(layout, cell, CONT)
+    metals = {spec: flat_region(layout, cell, spec) for spec in (METAL1, METAL2, METAL3)}
+
+    # The substrate is left out of the connectivity, so one rail's tie never reaches VSS through the other's.
+    extractor = db.LayoutToNetlist(cell.name, layout.dbu)
+    stack = [contact, metals[METAL1], flat_region(layout, cell, VIA1), metals[METAL2],
+             flat_region(layout, cell, VIA2), metals[METAL3]]
+    for number, region in enumerate([substrate, well] + stack):
+        extractor.register(region, f"layer{number}")
+        extractor.connect(region)
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(lower, upper)
+    extractor.connect(substrate, contact)
+    extractor.connect(well, contact)
+
+    # Labels are read from the measured cell alone, because the kit's device generators label
+    # their own terminals (D, S, G) inside every device cell.
+    labels = []
+    for spec, metal in metals.items():
+        for datatype in LABEL_DATATYPES:
+            texts = own_texts(layout, cell, (spec[0], datatype))
+            extractor.register(texts, f"label{spec[0]}_{datatype}")
+            extractor.connect(metal, texts)
+            labels.append(texts)
+
+    extractor.extract_netlist()
+
+    ties = {"substrate": [], "well": []}
+    for circuit in extractor.netlist().each_circuit():
+        for net in circuit.each_net():
+            contacts = extractor.polygons_of_net(net, extractor.layer_index(contact), True)
+            names = set()
+            for texts in labels:
+                found = extractor.texts_of_net(net, extractor.layer_index(texts), True)
+                names.update(text.string for text in found.each())
+            for kind, region in (("substrate", substrate), ("well", well)):
+                pieces = extractor.polygons_of_net(net, extractor.layer_index(region), True)
+                if pieces.is_empty():
+                    continue
+                landed = contacts.interacting(pieces)
+                if not landed.is_empty():
+                    ties[kind].append((pieces, landed, names))
+    return ties, nwell, flat_region(layout, cell, THICKGATEOX)
+
+
+def label_names(layout, cell):
+    names = set()
+    for spec in (METAL1, METAL2, METAL3):
+        for datatype in LABEL_DATATYPES:
+            names.update(text.string for text in own_texts(layout, cell, (spec[0], datatype)).each())
+    return names
+
+
+def net_of(names):
+    return ",".join(sorted(names)) if names else "unlabelled"
+
+
+def verdict(found):
+    return ",".join(sorted(found)) or "none"
+
+
+# RAILS
+def rail_ties(ties, boundary, dbu):
+    half = int(round(RAIL_HALF / dbu))
+    findings = []
+    for name, where, y in (("bottom_rail", "bottom", boundary.bottom), ("top_rail", "top", boundary.top)):
+        band = db.Region(db.Box(boundary.left, y - half, boundary.right, y + half))
+        found = set()
+        for _, landed, names in ties["substrate"]:
+            if not landed.inside(band).is_empty():
+                found.add(net_of(names))
+        tie = f"substrate tie under the {where} {GROUND} rail (y = {y * dbu:.3f} um)"
+        findings.append((name, found, GROUND, tie))
+    return findings
+
+
+# WELLS
+def well_ties(ties, nwell, oxide, dbu):
+    pieces = {"band": [], "island": []}
+    for polygon in nwell.merged().each():
+        kind = "island" if not oxide.interacting(db.Region(polygon)).is_empty() else "band"
+        pieces[kind].append(polygon)
+
+    findings = []
+    for kind, expected, title in (("band", LOW_SUPPLY, "1.2 V band"), ("island", HIGH_SUPPLY, "3.3 V island")):
+        wells = sorted(pieces[kind], key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+        if not wells:
+            findings.append((kind, set(), expected, f"NWell tie in a {title} (no such NWell in the cell)"))
+        for number, polygon in enumerate(wells, 1):
+            name = kind if len(wells) == 1 else f"{kind}_{number}"
+            region = db.Region(polygon)
+            found = {net_of(names) for tie, _, names in ties["well"] if not tie.interacting(region).is_empty()}
+            box = polygon.bbox().to_dtype(dbu)
+            tie = f"NWell tie in the {title} (NWell at ({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f}) um)"
+            findings.append((name, found, expected, tie))
+    return findings
+
+
+# MAIN
+def measure(arguments):
+    layout = read_layout(arguments.gds)
+    cell = find_top_cell(layout, arguments.cell)
+    boundary = cell_boundary(layout, cell)
+    ties, nwell, oxide = contacted_ties(layout, cell)
+
+    findings = rail_ties(ties, boundary, layout.dbu) + well_ties(ties, nwell, oxide, layout.dbu)
+    lines = [f"tie_{name} = {verdict(found)}" for name, found, _, _ in findings]
+
+    problems = []
+    present = label_names(layout, cell)
+    for net in (GROUND, LOW_SUPPLY, HIGH_SUPPLY):
+        if net not in present:
+            problems.append(f"cell {cell.name} has no {net} label")
+    for name, found, expected, tie in findings:
+        if not found:
+            problems.append(f"{name} missing: no contacted {tie}")
+        elif found != {expected}:
+            nets = " and ".join(sorted(net.replace(",", " and ") for net in found)).replace("unlabelled", "an unlabelled net")
+            problems.append(f"{name} on the wrong net: the {tie} reaches {nets}, not {expected} alone")
+    return lines, problems
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="ties.py")
+    parser.add_argument("gds")
+    parser.add_argument("--cell")
+    arguments = parser.parse_args()
+
+    try:
+        lines, problems = measure(arguments)
+    except MeasureError as error:
+        sys.stderr.write(f"ties: error: {error}\n")
+        return 1
+    print("\n".join(lines))
+    for problem in problems:
+        sys.stderr.write(f"ties: error: {problem}\n")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
