@@ -74,8 +74,11 @@ proc edited {case args} {
     lassign [ties $target --cell lsup_x1] status found problems
     set named {}
     foreach problem $problems {
-        regexp {^ties: error: ([a-z_0-9]+ (missing|on the wrong net)|cell \S+ has no \S+ label)} $problem -> what
-        lappend named $what
+        if {[regexp {^ties: error: ([a-z_0-9]+ (missing|on the wrong net)|cell \S+ has no \S+ label)} $problem -> what]} {
+            lappend named $what
+        } else {
+            lappend named $problem
+        }
     }
     return [list $status $found $named]
 }
@@ -110,7 +113,10 @@ foreach cell $cells {
         continue
     }
 
-    lassign [ties $path --cell $cell] status found problems
+    if {[catch {ties $path --cell $cell} report]} {
+        set report [list error {} [list $report]]
+    }
+    lassign $report status found problems
     test built-$cell-passes "$cell passes the tie check" -body {
         list $status $problems
     } -result {0 {}}
