@@ -121,7 +121,7 @@ Each row of the specification has a bench under benches/, which signoff runs on 
    * - devices_lsup_x1
      - Reads every MOS device of the netlist it is given, takes two cells through both input states and a power-down from each, and prints the largest abs(VGS), abs(VGD) and abs(VDS) per device class in settled states, and the peaks over the whole run with no limit
    * - kit_lsup_x1
-     - lsup_x1 beside the kit's sg13g2_LevelUp, extracted from the kit's layout by ``signoff extract signoff/kit_reference.toml``, into 45 fF with the same edges. It prints both cells' area, delays and energy per cycle. The kit cell has no LEF macro, so its area is the box around its layers in the kit's GDS
+     - lsup_x1 beside the kit's sg13g2_LevelUp, extracted from the kit's layout by ``signoff extract signoff/kit_reference.toml``, into 45 fF with the same edges. It prints both cells' area, delays and energy per cycle, and each cell's latch-node peak (the largest voltage that a latch node puts across a gate it drives, VDDH less the node's lowest voltage or the node's highest). The kit cell has no LEF macro, so its area is the box around its layers in the kit's GDS
    * - in_context_lsup_x1
      - The kit's sg13g2_buf_1 and sg13g2_buf_4 netlists on VDD drive A from a straight 167 ps edge, into 2.45 fF (one sg13g2_buf_1 input) and 45 fF on Y, in one ngspice run at tt. The script prints each arc's delay over the typical Liberty's at the slew measured on A and that load, looked up as OpenSTA does and refused outside the table, and the least and greatest of the eight ratios
 
@@ -167,15 +167,15 @@ Figures of the sign-off run of ``make check`` at commit c12aa41, worst over corn
      - 1.06 pA
      - sf
    * - Device voltages, sg13_lv
-     - at most 1.65 V
+     - at most 1.65 V (SG13G2 Process Specification, sections 2.1 and 2.2)
      - 1.20 V
      - tt
    * - Device voltages, sg13_hv
-     - at most 3.6 V
+     - at most 3.6 V, the top of VDDH's range, above the 3.3 V of sections 2.4 and 2.5 (specification, section Device limits)
      - 3.60 V
      - VDDH 3.6 V
    * - Gate voltage of short sg13_hv devices
-     - at most 1.32 V
+     - at most 1.32 V, the top of VDD's range, below the lengths for which sections 2.4 and 2.5 give a limit
      - 1.20 V
      - tt
    * - In-context ratio, least
@@ -194,7 +194,35 @@ With the cell of commit cac8a5b, before the input stage, the in-context bench re
 Edge peaks
 ~~~~~~~~~~
 
-The device-voltage row reads settled states. During the edges, N1 and N2 dip below VSS, so at tt and VDDH 3.6 V a load PMOS sees up to 3.87 V between gate and source for a fraction of a nanosecond (``signoff sim`` of devices_lsup_x1 at commit 495ad21). Before the input stage the same bench read 3.97 V, and edges of 100 and 200 ps left it at 3.96 and 3.94 V (commit 9747bc3). The bench prints this peak with no limit, and it stands in signoff/pending until the process specification's allowance for short peaks is read.
+The device-voltage rows read settled states. During an edge of A the low latch node dips below VSS, so a device that it gates sees more than VDDH for a few hundred picoseconds. The SG13G2 Process Specification gives 3.3 V "(Maximum)" for thick-oxide VGS in sections 2.4 and 2.5 and states no allowance for short peaks, so the peaks have no limit to be held to. The kit comparison bench prints the largest latch-node peak of each cell under the same edges (``signoff sim`` of kit_lsup_x1 at tt and VDDH 3.6 V, commit f586e18).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Lowest latch node
+     - Highest latch node
+     - Latch-node peak
+   * - lsup_x1
+     - -0.268 V (N1, after A falls)
+     - 3.684 V (N2)
+     - 3.868 V
+   * - sg13g2_LevelUp
+     - -0.522 V (lvld, after A rises)
+     - 3.743 V (lvld)
+     - 4.122 V
+
+A second run of the same deck with 1 ps steps and Gear integration read 3.868 V and 4.124 V. The device-voltage bench's peak over all sg13_hv devices reads the same 3.87 V for lsup_x1 (hv_peak_v of devices_lsup_x1 at commit 495ad21).
+
+A one-off probe of the extracted cell, not kept in the repository, found where the dip comes from and what would shrink it.
+
+- The node dips about 0.27 V for 280 to 420 ps. About 0.12 V of it comes from the falling gate of its own pull-down and the rest from the other latch node's 3.6 V fall, coupled through the loads' and keepers' gates and 0.82 fF of wiring.
+- The order of the two pull-downs' gate edges and the edge rate of A change the peak by less than 10 mV.
+- The dip hardly depends on VDDH. At VDDH 3.3 V the peak is 3.58 V, still above 3.3 V.
+- Stronger keepers, capacitance on the latch nodes, capacitance fed forward from A_B and A_BUF and a slower turn-off stage each take off part of the dip. Together they reached 3.680 V, with the lowest converting VDD at the 0.90 V limit, the rise delay 0.25 ns longer, the fall delay 0.43 ns longer and capacitors that the 26-site layout has no room for. Ideal gate edges timed so that each pull-down turns on before the other turns off still leave 3.647 V.
+- N2 and Y also rise above VDDH on the falling edge of A, to 3.685 and 3.618 V, whatever the dip.
+
+No change to the sizes brings the peak to 3.6 V without missing another row, so we keep the drawn cell. The peak stays in signoff/pending with both cells' figures.
 
 Tests and second simulations
 ----------------------------
@@ -239,5 +267,11 @@ Each kind of figure that signoff does not simulate again is compared once with a
    * - Kit energy
      - A pure load switched by the same deck gives C·VDDH², and the kit bench's energy per cycle of lsup_x1 at tt (1.118 pJ at 20 ps and 45 fF, commit c12aa41) equals the Liberty's rise and fall power of both rails at that point plus C·VDDH² (0.628 plus 0.490 pJ), to 0.1 fJ
      - bench_kit.test
+   * - Kit latch-node peak
+     - Latch nodes driven through a known dip of 0.25 V below VSS and overshoot of 0.15 V above VDDH give VDDH plus 0.25 V. A one-off run of the same deck with 1 ps steps and Gear integration, not kept, agrees within 2 mV at tt and VDDH 3.6 V
+     - bench_kit.test
+   * - Transition tables
+     - Both written tables carry the stand-in ngspice's 0.2 ns rising and 0.4 ns falling edges at every point, worked by hand
+     - char.test
 
 The quiescent row catches the cross-coupled PMOS gates swapped in schematic and layout, a planted fault that signoff's faults check runs. By hand on a scratch netlist that copy draws 29 to 79 uA with A held.

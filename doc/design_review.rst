@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-A review of the plan before any design work found ten faults (R1 to R10), and a second reading of the plan and the specification raised five more cases. A review of lsup_x1 once drawn found three faults in the cell itself (L1 to L3), and a review of the contention study found two in the study (S1 and S2). A review of the characterised lsup_x1 at commit cac8a5b found the Liberty fast with a real driver, a heavy input pin and power that could not be split by rail (R11a, R11b and R12). This note keeps one row for each finding: the case that fails, how bad it is, the fix, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part stands in signoff/pending.
+A review of the plan before any design work found ten faults (R1 to R10), and a second reading of the plan and the specification raised five more cases. A review of lsup_x1 once drawn found three faults in the cell itself (L1 to L3), and a review of the contention study found two in the study (S1 and S2). A review of the characterised lsup_x1 at commit cac8a5b found the Liberty fast with a real driver, a heavy input pin and power that could not be split by rail (R11a, R11b and R12). A reading of the kit's SG13G2 Process Specification against our device limits, and faults planted at review in copies of the project, found four more (R13 to R16). This note keeps one row for each finding: the case that fails, how bad it is, the fix, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part stands in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -31,10 +31,10 @@ Findings of the first review
      - Standby is read after a transient power-down from each held state. lsup_x1 now also has keepers, so the low node no longer floats (see case 2 below).
      - The standby bench reads each state of the extracted cell on its own VDDH source, after VDD falls, at tt and sf and 25 °C, and stops unless the latch nodes and the current have settled between 1 ms and 10 ms. Its tests feed the two states in both orders, and a second simulation seeded with ``.nodeset`` from the transient's end state gives the same currents (Characterisation and benches of lsup_x1, section Tests and second simulations).
    * - R4
-     - A shared input on ulc_x1 puts up to 3.6 V on thin oxide and draws a crowbar current in the VDDH inverter.
+     - A shared input on ulc_x1 puts up to 3.6 V on thin oxide, whose limit is 1.65 V (SG13G2 Process Specification, sections 2.1 and 2.2), and draws a crowbar current in the VDDH inverter.
      - high
      - A demultiplexer of hv transmission gates in front of the paths, with unselected inputs held at 0.
-     - Partly covered. The device-voltage bench reads every device of lsup_x1's extracted netlist in both input states and after a power-down from each, and its rows limit sg13_lv devices to 1.65 V and sg13_hv devices to 3.6 V. ulc_x1 and its modes are still to be built.
+     - Partly covered. The device-voltage bench reads every device of lsup_x1's extracted netlist in both input states and after a power-down from each, and its rows limit sg13_lv devices to 1.65 V and sg13_hv devices to 3.6 V (finding R13 gives the sections of the SG13G2 Process Specification behind both). ulc_x1 and its modes are still to be built.
    * - R5
      - The demo block fed 1.2 V levels to VDDH inputs and a 3.3 V output into core cells, and neither signoff nor OpenSTA compares levels.
      - high
@@ -94,7 +94,7 @@ Cases from the second reading
      - Crossing cells must not sit under a VDD stripe. The demo block keeps them out with placement blockages and checks the placed cells against the stripes.
      - A one-off KLayout query of the built GDS of lsup_x1 with its input stage, not kept in the repository, finds six Metal2 shapes between y = 3.56 and 4.00 um (A_BUF, A_B, N1, the VDDH join, N2 and Y). The block, its blockages and its check are pending.
    * - 4
-     - Changing ulc_x1 from pass to down mode passes through the up code or leaves a 3.3 V load on the down path's lv output inverter, overstressing thin oxide.
+     - Changing ulc_x1 from pass to down mode passes through the up code or leaves a 3.3 V load on the down path's lv output inverter, above the 1.65 V that the SG13G2 Process Specification (sections 2.1 and 2.2) allows on thin oxide.
      - not built yet
      - The up path's input inverter and the down path's output inverter are to be sg13_hv devices, and the device-voltage row covers every mode change with S0 first and with S1 first.
      - Not covered yet. ulc_x1 and its device-voltage row are pending.
@@ -182,3 +182,36 @@ Findings of the review of the characterised lsup_x1
      - medium
      - One group per rail for every arc and leakage state, with the load's C·V² off the output rail's rising edge and the input's gate leakage on its related rail.
      - tests/unit/char_rails.test (rails that add up to the lumped figures, a missing, repeated or swapped rail, which fail) and char.test's driver-rails case against hand figures. tests/unit/liberty_tools.test runs OpenSTA and Yosys on the built files and holds OpenSTA's report_power of lsup_x1 between two kit buffers to the per-rail sum. signoff's arcs check compares only the sum over the rails, which the pending row irid:tool:arcs_power_per_rail records.
+
+Findings of the review of device limits and planted faults
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - At VDDH 3.6 V a settled thick-oxide gate between VSS and VDDH sees 3.6 V, above the 3.3 V "(Maximum)" that the SG13G2 Process Specification gives at 27 °C in sections 2.4 HV-NMOS and 2.5 HV-PMOS. The specification cited the process specification's sections 2.1 to 2.5 without saying so.
+     - medium
+     - The specification (section Device limits) cites sections 2.1 to 2.6 by title and number, states the 0.3 V excess at 3.6 V, and keeps the corner because the kit's IO library is characterised with its 3.3 V supply at 3.6 V in its fast corner. The device-voltage row for sg13_hv devices stays at 3.6 V, and the short-gate row cites the same sections.
+     - The device-voltage rows of the sign-off run (lsup_x1_lv_device_voltage, lsup_x1_hv_device_voltage and lsup_x1_short_hv_gate_voltage) with their unit tests in tests/unit/bench_devices.test. The excess itself is a decision of the specification, not a figure that a test can clear.
+   * - R14
+     - During an edge of A the low latch node of lsup_x1 dips about 0.27 V below VSS, so at VDDH 3.6 V a load PMOS sees up to 3.87 V for a few hundred picoseconds. The SG13G2 Process Specification (sections 2.4 and 2.5) states no allowance for such peaks, and the specification had no figure to set beside it.
+     - medium
+     - None found. A one-off probe of stronger keepers, latch-node and feed-forward capacitance and a slower turn-off stage reached 3.68 V at best, with the contention row at its limit and capacitors that the layout has no room for (Characterisation and benches of lsup_x1, section Edge peaks). The kit comparison bench prints the latch-node peak of lsup_x1 and of the kit's sg13g2_LevelUp under the same edges, with no limit.
+     - Not covered. The rows lsup_x1_kit_latch_peak and lsup_x1_kit_latch_peak_kit read 3.868 and 4.122 V at tt and VDDH 3.6 V, and the pending row irid:review:lsup_x1_edge_peaks keeps the excess open. bench_kit.test holds the peak's arithmetic to latch nodes driven through known extremes, and to unequal readings in both orders.
+   * - R15
+     - lsup_x1 with the bottom VSS rail's pSD strip and its contacts left out passed signoff. LVS sees one substrate node, and the top rail's tie keeps every diffusion within the 20 um of SG13G2 Layout Rules, LU.b. Only a layout test failed, and only because it counts contacts while checking their positions.
+     - high
+     - None needed in the cell. A tie check, layout/ties.py, traces each tie by layer and by net and requires one under each VSS rail, one on VDD in the band and one on VDDH in every island.
+     - tests/unit/ties.test runs the check on every built cell and on copies of the built lsup_x1 with each tie cut out (each rail in both orders, the band, the island), with a rail's tie moved 0.14 um (passes) and 0.145 um (fails) off its rail, with ties joined to the wrong net, and with missing or garbled input. The planted fault tests/faults/lsup_x1_bottom_rail_tie_left_out.patch leaves out the bottom rail's tie, still passes drc and lvs, and signoff's faults check requires the case built-lsup_x1-bottom-rail to fail on it.
+   * - R16
+     - The Liberty writer with the rise_transition and fall_transition tables swapped was caught by signoff's arcs check alone. No unit test read the written transition tables.
+     - medium
+     - None needed in the writer.
+     - The case driver-transitions of tests/unit/char.test holds both written tables, at all 25 points, to the stand-in ngspice's 0.2 ns rising and 0.4 ns falling edges. The planted fault tests/faults/liberty_transitions_swapped.patch swaps the tables in the writer, and signoff's faults check requires that case to fail on it.

@@ -48,7 +48,32 @@ VDDH is always on. VDD may be switched off. Power-up is VDDH first, then VDD. A 
      - 0 V
      - Not supported
 
-No device may see more than the process specification allows (sections 2.1 to 2.5). An sg13_lv device takes at most 1.65 V across its gate. An sg13_hv device takes 3.3 V nominal and is run up to 3.6 V, as the kit's IO cells are, provided that an NMOS whose gate sees VDDH has L of at least 0.6 um and a PMOS whose gate sees VDDH has L of at least 0.5 um. A thick-oxide device whose gate only sees VDD may use the minimum lengths.
+Device limits
+-------------
+
+The SG13G2 Process Specification gives one voltage limit for each MOS device, a largest VGS at the head of its section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Section
+     - Largest VGS
+   * - sg13_lv_nmos, sg13_lv_pmos
+     - 2.1 NMOS, 2.2 PMOS (and 2.3 iNMOS)
+     - 1.65 V at 125 °C
+   * - sg13_hv_nmos
+     - 2.4 HV-NMOS (and 2.6 HV-iNMOS)
+     - 3.3 V "(Maximum)" at 27 °C for a gate length of at least 0.6 um
+   * - sg13_hv_pmos
+     - 2.5 HV-PMOS
+     - 3.3 V "(Maximum)" at 27 °C for a gate length of at least 0.5 um
+
+The Process Specification gives no largest VDS, VGD or VDB and no allowance for short peaks. Our device-voltage rows hold abs(VGD) and abs(VDS) to the same figure as abs(VGS), at every temperature, although sections 2.4 to 2.6 state theirs at 27 °C only.
+
+An sg13_hv device whose gate sees VDDH has the lengths of sections 2.4 and 2.5. Thick-oxide devices shorter than that lie outside the lengths for which those sections give a limit, so we use them only where the gate sees VDD, and the short-gate row holds their gate to the top of VDD's range.
+
+VDDH runs up to 3.6 V because the kit's IO library is characterised with its 3.3 V supply (IOVDD) at 3.6 V in its fast corner (sg13g2_io_fast_1p32V_3p6V_m40C), so a block that shares that supply brings 3.6 V to our cells. At VDDH 3.6 V a settled thick-oxide gate between VSS and VDDH (the loads, the keepers and the output inverter) sees 3.6 V, above the 3.3 V maximum of sections 2.4 and 2.5. We keep that corner, as the kit's IO library does, and the device-voltage row holds sg13_hv devices to 3.6 V rather than 3.3 V. The design review records this as finding R13.
 
 Cells
 -----
@@ -165,6 +190,8 @@ A double row is VSS, VDD and VSS, as two kit rows (R0 below, MX above) give, so 
 
 The spacing between a 1.2 V and a 3.3 V NWell is fixed at 1.80 um minimum (SG13G2 Layout Rules, NW.b1), measured from our layout with a kit neighbour's band included. A kit cell's well reaches 0.24 um past its side, so the island keeps at least 2.04 um from a side within the band's height. The cell's own band is on the side away from the island. Our measurement, layout/well_spacing.py, reports the spacing for every cell as a row of the sign-off run.
 
+LVS sees one substrate node and the kit's latch-up rule (SG13G2 Layout Rules, LU.b) allows 20 um to a tie, so neither notices a rail whose substrate tie is missing while the other rail keeps its own. Our tie check, layout/ties.py, therefore traces each tie of a built GDS through its contacts and metal to the pin labels, leaving the substrate and the wells out of the trace. It requires a contacted substrate tie on VSS within 0.22 um of each rail's centre, an NWell tie on VDD in the band and one on VDDH in every island (an NWell that touches ThickGateOx). tests/unit/ties.test runs it on every built cell.
+
 Thick-oxide devices are covered by ThickGateOx with the TGO rules' margins. Their diffusion keeps 0.71 um from the cell's sides and from the centre line of a VSS rail, which is half of TGO.e plus TGO.a and 0.01 um for Magic's rounding of the marker, so that a mirrored neighbour's ThickGateOx stays TGO.e away. Internal wiring is on Metal1 and Metal2, and Metal3 carries only the VDDH pin. Signals cross the VDD rail on Metal2.
 
 Every crossing cell has Metal2 over the VDD rail, between y = 3.56 and 4.00 um, where the platform's VDD via stacks have their Metal2 and Metal3 pads. lsup_x1 has six such crossings, for A_BUF, A_B, N1, the join of the VDDH bars, N2 and Y. A crossing cell must therefore never be placed under a VDD stripe. The block must keep the stripes' footprint free of crossing cells with placement blockages and check the placed cells against the stripes.
@@ -252,7 +279,7 @@ Rules for cells to come
 These cells are not built yet. Their designs must keep to the rules below, which come from the reviews of the plan.
 
 - lsup_x4 has the same keepers as lsup_x1.
-- ulc_x1 uses sg13_hv devices for the up path's input inverter and for the down path's output inverter. A change of mode may pass through another code for a moment, or leave a load charged to 3.3 V on the down path's output, and thin oxide would not survive either.
+- ulc_x1 uses sg13_hv devices for the up path's input inverter and for the down path's output inverter. A change of mode may pass through another code for a moment, or leave a load charged to 3.3 V on the down path's output, and either would put more than the 1.65 V of the SG13G2 Process Specification (sections 2.1 and 2.2) on thin oxide.
 - rstsync_lsup_x1 has a core with a defined core-off state, in which it reads RST_B as asserted, so RST_SYNC_B falls when VDD is switched off.
 - lsup_en_x1 has EN-gated footers in both pull-down legs, so its clamp never fights a pull-down.
 
@@ -298,8 +325,12 @@ Each row holds at every corner, on the extracted netlist, unless it says otherwi
      - at most 0.01 of VDDH, at every corner and temperature
    * - Device voltages
      - every cell, in every mode and power state, and in every change of mode with S0 first and with S1 first
-     - largest abs(VGS), abs(VGD) and abs(VDS) per device class
-     - within the process specification
+     - largest abs(VGS), abs(VGD) and abs(VDS) per device class, in settled states
+     - at most 1.65 V on sg13_lv devices (SG13G2 Process Specification, sections 2.1 and 2.2) and at most 3.6 V on sg13_hv devices (sections 2.4 and 2.5 give 3.3 V, see Device limits)
+   * - Short thick-oxide gates
+     - every cell
+     - largest abs(VGS) on an sg13_hv NMOS shorter than 0.6 um or PMOS shorter than 0.5 um, in the same states
+     - at most 1.32 V, the top of VDD's range (SG13G2 Process Specification, sections 2.4 and 2.5 give no limit at these lengths)
    * - Modes
      - ulc_x1
      - output level per mode against the Verilog model, and VDDH current with A held
@@ -322,7 +353,7 @@ Each row holds at every corner, on the extracted netlist, unless it says otherwi
      - between 0.95 and 1.05
    * - Kit comparison
      - every cell
-     - area, delay and power beside the kit's nearest cell in the same run
+     - area, delay, power and, for a cell with a latch, the latch-node peak beside the kit's nearest cell in the same run
      - goals, not limits
 
 The functional rows also sweep temperature over -40, 25 and 125 °C and VDDH over 3.0 and 3.6 V. Mismatch has rows of its own with 30 samples at tt and 25 °C, with fixed seeds. The contention margin's mismatch row keeps VDDH at 3.6 V, as the figure is defined there.

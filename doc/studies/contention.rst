@@ -264,7 +264,7 @@ The readings at 1 us still carry the discharge of the ramp, which is why some ar
 Keeper choice
 ~~~~~~~~~~~~~
 
-0.3/0.6 um is the smallest keeper allowed. 0.3 um is the lower end of the sg13_hv model's width range and 0.6 um the shortest L with VDDH on an hv NMOS gate. It holds the low node at 0.000 V at every point probed (``tclsh studies/contention/standby.tcl -candidate n6_p07_k06``), and so does the drawn 0.3/1.0 um keeper in the table above. A longer keeper holds the same and wins back part of the contention margin that the keeper costs, against more fall delay and charge. We draw 1.0 um, which costs no area in the cell.
+0.3/0.6 um is the smallest keeper allowed. 0.3 um is the lower end of the sg13_hv model's width range and 0.6 um the shortest L for which the SG13G2 Process Specification (section 2.4 HV-NMOS) gives a limit with VDDH on the gate. It holds the low node at 0.000 V at every point probed (``tclsh studies/contention/standby.tcl -candidate n6_p07_k06``), and so does the drawn 0.3/1.0 um keeper in the table above. A longer keeper holds the same and wins back part of the contention margin that the keeper costs, against more fall delay and charge. We draw 1.0 um, which costs no area in the cell.
 
 Running the study
 -----------------
