@@ -12,20 +12,10 @@ except ImportError:
                      f"{sys.executable}; run this script with $PYTHON_EXE\n")
     sys.exit(1)
 
-# LAYERS
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-NWELL = (31, 0)
-PRBND = (189, 4)
-
-LABEL_DATATYPES = (25, 2)  # text and pin
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gds_reading import (  # noqa: E402
+    ACTIV, CONT, GATPOLY, LABEL_DATATYPES, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2,
+    MeasureError, cell_boundary, find_top_cell, flat_region, own_texts, read_layout)
 
 # NEIGHBOUR WELLS
 NEIGHBOUR_REACH = 0.24
@@ -35,33 +25,9 @@ ROW_BAND_GAP = 1.75
 OUTER_MARGIN = 100.0
 
 DECIMALS = 4
-GDS_HEADER = b"\x00\x06\x00\x02"
-
-
-class MeasureError(Exception):
-    pass
 
 
 # INPUT
-def read_layout(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    try:
-        with open(path, "rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot be read ({error.strerror})")
-    if head != GDS_HEADER:
-        raise MeasureError(f"{path}: not a GDS stream (no GDS header record)")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise MeasureError(f"{path}: unreadable GDS ({str(error).splitlines()[0]})")
-    return layout
-
-
 def check_netlist(path, cell, nets):
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
@@ -76,46 +42,6 @@ def check_netlist(path, cell, nets):
                 raise MeasureError(f"{path}: subcircuit {cell} has no port {', '.join(missing)}")
             return
     raise MeasureError(f"{path}: no subcircuit {cell}")
-
-
-def find_top_cell(layout, name):
-    if name is not None:
-        if not layout.has_cell(name):
-            raise MeasureError(f"cell {name} not found in the layout")
-        return layout.cell(name)
-
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise MeasureError(f"expected one top cell, found {len(tops)} ({names}); name it with --cell")
-    return tops[0]
-
-
-def flat_region(layout, cell, spec):
-    index = layout.find_layer(db.LayerInfo(*spec))
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
-
-
-def own_texts(layout, cell, spec):
-    index = layout.find_layer(db.LayerInfo(*spec))
-    if index is None:
-        return db.Texts()
-    shapes = cell.begin_shapes_rec(index)
-    shapes.max_depth = 0
-    return db.Texts(shapes)
-
-
-def cell_boundary(layout, cell):
-    index = layout.find_layer(db.LayerInfo(*PRBND))
-    boundary = db.Box()
-    if index is not None:
-        for shape in cell.shapes(index).each():
-            boundary += shape.bbox()
-    if boundary.empty():
-        raise MeasureError(f"cell {cell.name} has no prBnd shape on {PRBND[0]}/{PRBND[1]}")
-    return boundary
 
 
 # NETS OF THE WELLS
