@@ -83,3 +83,25 @@ def cell_boundary(layout, cell):
     if boundary.empty():
         raise MeasureError(f"cell {cell.name} has no prBnd shape on {PRBND[0]}/{PRBND[1]}")
     return boundary
+
+
+# LABELS
+# Labels are read from the measured cell alone, because the kit's device generators label
+# their own terminals (D, S, G) inside every device cell.
+def register_labels(extractor, layout, cell, metals):
+    labels = []
+    for spec, metal in metals.items():
+        for datatype in LABEL_DATATYPES:
+            texts = own_texts(layout, cell, (spec[0], datatype))
+            extractor.register(texts, f"label{spec[0]}_{datatype}")
+            extractor.connect(metal, texts)
+            labels.append(texts)
+    return labels
+
+
+def net_labels(extractor, net, labels):
+    names = set()
+    for texts in labels:
+        found = extractor.texts_of_net(net, extractor.layer_index(texts), True)
+        names.update(text.string for text in found.each())
+    return names

@@ -13,7 +13,8 @@ except ImportError:
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from gds_reading import (  # noqa: E402
     ACTIV, CONT, GATPOLY, LABEL_DATATYPES, METAL1, METAL2, METAL3, NWELL, PSD, THICKGATEOX, VIA1,
-    VIA2, MeasureError, cell_boundary, find_top_cell, flat_region, own_texts, read_layout)
+    VIA2, MeasureError, cell_boundary, find_top_cell, flat_region, net_labels, own_texts,
+    read_layout, register_labels)
 
 # NETS
 GROUND = "VSS"
@@ -46,15 +47,7 @@ def contacted_ties(layout, cell):
     extractor.connect(substrate, contact)
     extractor.connect(well, contact)
 
-    # Labels are read from the measured cell alone, because the kit's device generators label
-    # their own terminals (D, S, G) inside every device cell.
-    labels = []
-    for spec, metal in metals.items():
-        for datatype in LABEL_DATATYPES:
-            texts = own_texts(layout, cell, (spec[0], datatype))
-            extractor.register(texts, f"label{spec[0]}_{datatype}")
-            extractor.connect(metal, texts)
-            labels.append(texts)
+    labels = register_labels(extractor, layout, cell, metals)
 
     extractor.extract_netlist()
 
@@ -62,10 +55,7 @@ def contacted_ties(layout, cell):
     for circuit in extractor.netlist().each_circuit():
         for net in circuit.each_net():
             contacts = extractor.polygons_of_net(net, extractor.layer_index(contact), True)
-            names = set()
-            for texts in labels:
-                found = extractor.texts_of_net(net, extractor.layer_index(texts), True)
-                names.update(text.string for text in found.each())
+            names = net_labels(extractor, net, labels)
             for kind, region in (("substrate", substrate), ("well", well)):
                 pieces = extractor.polygons_of_net(net, extractor.layer_index(region), True)
                 if pieces.is_empty():

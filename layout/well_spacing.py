@@ -14,8 +14,8 @@ except ImportError:
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from gds_reading import (  # noqa: E402
-    ACTIV, CONT, GATPOLY, LABEL_DATATYPES, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2,
-    MeasureError, cell_boundary, find_top_cell, flat_region, own_texts, read_layout)
+    ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2, MeasureError,
+    cell_boundary, find_top_cell, flat_region, net_labels, read_layout, register_labels)
 
 # NEIGHBOUR WELLS
 NEIGHBOUR_REACH = 0.24
@@ -61,15 +61,7 @@ def wells_by_net(layout, cell):
     for lower, upper in zip(stack, stack[1:]):
         extractor.connect(lower, upper)
 
-    # Labels are read from the measured cell alone, because the kit's device generators label
-    # their own terminals (D, S, G) inside every device cell.
-    labels = []
-    for spec, metal in metals.items():
-        for datatype in LABEL_DATATYPES:
-            texts = own_texts(layout, cell, (spec[0], datatype))
-            extractor.register(texts, f"label{spec[0]}_{datatype}")
-            extractor.connect(metal, texts)
-            labels.append(texts)
+    labels = register_labels(extractor, layout, cell, metals)
 
     extractor.extract_netlist()
 
@@ -79,10 +71,7 @@ def wells_by_net(layout, cell):
             wells = extractor.polygons_of_net(net, extractor.layer_index(nwell), True)
             if wells.is_empty():
                 continue
-            names = set()
-            for texts in labels:
-                found = extractor.texts_of_net(net, extractor.layer_index(texts), True)
-                names.update(text.string for text in found.each())
+            names = net_labels(extractor, net, labels)
             for polygon in wells.merged().each():
                 pieces.append((polygon, names))
     return pieces
