@@ -17,7 +17,7 @@ Cells still to come are listed in signoff/pending. The specification is doc/spec
 
 `make views` copies the built LEF, Liberty and Verilog files over the committed ones in lef/, lib/ and verilog/, after a change to a cell or to the characteriser. The Liberty files and Verilog models are written by char/characterise.tcl and char/verilog.tcl, and are never edited by hand.
 
-char/ holds the characteriser and benches/ the benches of the specification's rows, which `signoff run` runs. doc/characterisation.rst describes both.
+char/ holds the characteriser and benches/ the benches of the specification's rows, which `signoff run` runs. doc/characterisation.rst describes both. layout/ holds, beside the layout scripts, two checks of the built GDS: layout/well_spacing.py, a row of the sign-off run, and layout/ties.py, which tests/unit/ties.test runs on every cell.
 
 studies/ holds the design studies, whose drivers run ngspice outside `make check` and write only under build/. Their reports are in doc/studies/.
 
@@ -46,7 +46,7 @@ The project is judged by the `signoff` command, which comes with the machine. On
 | xschem | Schematics and their netlists |
 | ngspice 45 | Characterisation, benches and studies |
 | netgen, KLayout | Used by signoff for LVS and DRC |
-| Python 3 with the klayout module | The well-spacing measurement and the kit cell's area in the kit comparison |
+| Python 3 with the klayout module | The well-spacing measurement, the tie check of every built cell and the kit cell's area in the kit comparison |
 | tclsh 8.6 with tcllib and tcltest | Characteriser, bench scripts, unit tests and study scripts |
 | OpenSTA (`sta`) and Yosys | Unit tests that read the built Liberty files, compare the in-context bench's lookup with `report_dcalc`, and compare `report_power` with the per-rail power groups |
 
