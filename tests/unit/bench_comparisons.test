@@ -269,4 +269,6 @@ test missing-loads {a netlist without the two loads cannot be faulted} -body {
 if {$::tcltest::numTests(Failed) == 0} {
     file delete -force $run
 }
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

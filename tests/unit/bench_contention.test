@@ -201,4 +201,6 @@ test series-none {no result of the series} -body {
 } -result {}
 
 file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

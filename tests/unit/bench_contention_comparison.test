@@ -151,4 +151,6 @@ test comparison-below {a transient of its own 20 mV below the reported VDD does 
 if {$::tcltest::numTests(Failed) == 0} {
     file delete -force $root
 }
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

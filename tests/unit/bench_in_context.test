@@ -436,4 +436,6 @@ test opensta-agrees {the lookup equals OpenSTA's at every point, within its six 
 } -result 1
 
 file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

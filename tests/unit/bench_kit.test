@@ -348,4 +348,6 @@ test script-unknown-cell {a cell the script does not know} -body {
 } -result {1 1}
 
 file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

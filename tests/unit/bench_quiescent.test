@@ -123,4 +123,6 @@ test repeated {a reading given twice} -body {
 } -match glob -result {1 {bench: deck */run.log: result rail given twice}}
 
 file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

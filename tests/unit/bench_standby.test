@@ -134,4 +134,6 @@ test repeated {a reading given twice} -body {
 } -match glob -result {1 {bench: deck */run.log: result i_high_10m given twice}}
 
 file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

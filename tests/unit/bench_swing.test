@@ -85,4 +85,6 @@ test failed-meas {a measure that failed leaves an empty reading} -body {
 } -match glob -result {bench: deck */run.log: unparsed result line * "RESULT y90_low *"}
 
 file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -354,4 +354,6 @@ test verilog-no-file {a missing Liberty file} -body {
 } -result [list 1 "verilog: no Liberty file [file join $scratch none.lib]"]
 
 file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -99,4 +99,6 @@ test energy-input-coupled {a capacitor from A to VDD turns VDD's rising figure n
 } -result {ok ok ok ok}
 
 file delete -force $root
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -309,4 +309,6 @@ test groups-expected-rail-absent {an expected figure on a rail with no group} -b
     liberty::check_rail_power [cell_of [written lsup_x1]] {{leakage A VDDX} 0} 1e-9
 } -returnCodes error -result {lsup_x1: no leakage when "A" on VDDX}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -196,4 +196,6 @@ test power-not-one-rail {report_power is not VDDH's groups alone} -body {
 } -match glob -result {{* against *} {* against *}}
 
 file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]
