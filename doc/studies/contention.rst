@@ -174,7 +174,7 @@ The kit's model subcircuits take w, l and ng, with w the total width over all fi
 - The load is 0.6 um long. Against the 0.7 um load first drawn it costs at most 10 mV, 0.87 V against 0.87 V at ss and 0.86 V against 0.85 V at sf, both at -40 °C on the extracted cell (section Extracted cell). It pulls N1 up faster, which shortens the fall delay. n6_p05_k06 shows that 0.5 um would leave no margin (0.90 V).
 - The keepers are 1.0 um long, where 0.6 um would do to hold the node. A longer keeper is weaker in the fight, as n6_p07_k20 against n6_p07_k06 shows (20 mV). drawn also differs from n6_p07_k06 in its fingering, its load and its output inverter, so the gap between the two is not the keeper's alone. Each keeper lies in the strip below or above the VDDH island, beside its load, and shares the load's gate.
 - The output inverter is twice the size that was first drawn (PMOS 1.0/0.5 um, NMOS 0.88/0.6 um), which missed the swing row once extracted (section Extracted cell). Each half of the cell holds one PMOS finger and two NMOS fingers, so the VDDH island stays narrow enough for the cell to be 25 sites wide. The rise delay into 45 fF is 0.36 ns against the kit's 0.63 ns, and the fall delay 0.92 ns against 0.73 ns.
-- The stretch goal of 0.75 V is met only at the fast and hot points. We see no way to reach it at ss and -40 °C within 6 um of pull-down and the 0.5 um floor on the load's length.
+- The stretch goal of 0.75 V is met only at the fast and hot points. We see no way to reach it at ss and -40 °C within 6 um of pull-down and the 0.5 um floor on the load's length (SG13G2 Process Specification, section 2.5 HV-PMOS, gives its limit with VDDH on the gate from that length).
 
 Extracted cell
 --------------
