@@ -23,3 +23,25 @@ dict set char::cells lsup_x1 {
     states {A 1 !A 0}
     level_shifter LH
 }
+
+dict set char::cells lsdn_x1 {
+    ports {A Y VDD VDDH VSS}
+    rails {VDD VDDH}
+    inputs {A {rail VDDH}}
+    outputs {Y {rail VDD function A sense positive_unate}}
+    arcs {{A Y}}
+    states {A 1 !A 0}
+    level_shifter HL
+}
+
+# An arc's third element holds the other inputs at the level that lets it
+# through.
+dict set char::cells lsup_en_x1 {
+    ports {A EN Y VDD VDDH VSS}
+    rails {VDD VDDH}
+    inputs {A {rail VDD} EN {rail VDDH enable 1}}
+    outputs {Y {rail VDDH function "A & EN" sense positive_unate}}
+    arcs {{A Y {EN 1}} {EN Y {A 1}}}
+    states {A&EN 1 A&!EN 0 !A&EN 0 !A&!EN 0}
+    level_shifter LH
+}

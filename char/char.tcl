@@ -128,6 +128,40 @@ proc char::edge_times {transition load} {
     return [dict create ramp $ramp rise $rise fall $fall stop $stop window $window]
 }
 
+# The levels that hold an arc's other inputs, each 0 or 1. Every input but
+# the arc's own must be held, so that no gate is left floating.
+proc char::side_levels {description arc} {
+    lassign $arc input output side
+    set inputs [dict keys [dict get $description inputs]]
+    if {$input ni $inputs} {
+        error "arc $input to $output starts at $input, which is no input"
+    }
+    if {![dict exists $description outputs $output]} {
+        error "arc $input to $output ends at $output, which is no output"
+    }
+    if {[llength $side] % 2} {
+        error "arc $input to $output holds \"$side\", which is no list of inputs and levels"
+    }
+    foreach {name level} $side {
+        if {$name ni $inputs || $name eq $input} {
+            error "arc $input to $output holds $name, which is no other input"
+        }
+        if {$level ni {0 1}} {
+            error "arc $input to $output holds $name at $level, not 0 or 1"
+        }
+    }
+    foreach name $inputs {
+        if {$name ne $input && ![dict exists $side $name]} {
+            error "arc $input to $output leaves input $name open"
+        }
+    }
+    return $side
+}
+
+proc char::arc_label {arc} {
+    return [lindex $arc 0][lindex $arc 1]
+}
+
 proc char::rail_reading {reading rail} {
     return ${reading}_[string tolower $rail]
 }
@@ -155,6 +189,7 @@ proc char::arc_deck {cell arc corner_name transition load netlist} {
     set rails [rails $description]
     set corner [dict get $corners $corner_name]
     lassign $arc input output
+    set side [side_levels $description $arc]
     set in_rail [rail_voltage $corner [dict get $description inputs $input rail]]
     set out_rail [rail_voltage $corner [dict get $description outputs $output rail]]
     set times [edge_times $transition $load]
@@ -175,7 +210,12 @@ proc char::arc_deck {cell arc corner_name transition load netlist} {
         ".temp [dict get $corner temp]" \
         ".option gmin=1e-15 abstol=1e-15 reltol=1e-4" \
         [supply_lines $corner] \
-        "V$input $in 0 pwl(0 0 ${rise}n 0 ${rise_end}n $in_rail ${fall}n $in_rail ${fall_end}n 0)" \
+        "V$input $in 0 pwl(0 0 ${rise}n 0 ${rise_end}n $in_rail ${fall}n $in_rail ${fall_end}n 0)"]
+    foreach {name level} $side {
+        set level_rail [rail_voltage $corner [dict get $description inputs $name rail]]
+        lappend lines "V$name [string tolower $name] 0 [expr {$level * $level_rail}]"
+    }
+    lappend lines \
         [instance $cell $description] \
         "CLOAD $out 0 ${load}p" \
         ".control" \
@@ -188,7 +228,7 @@ proc char::arc_deck {cell arc corner_name transition load netlist} {
         "meas tran charge_rise integ drive from=${rise}n to=${fall}n" \
         "meas tran charge_fall integ drive from=${fall}n to=${stop}n" \
         "meas tran output_high find v($out) at=${fall}n" \
-        "meas tran output_low find v($out) at=[expr {$stop - 0.01}]n"]
+        "meas tran output_low find v($out) at=[expr {$stop - 0.01}]n"
 
     # PER RAIL
     foreach rail $rails {

@@ -45,7 +45,7 @@ foreach cell ${-cells} {
     foreach arc [dict get $description arcs] {
         foreach transition $char::transitions {
             foreach load $char::loads {
-                set name [format %s_%s%s_t%s_c%s $cell {*}$arc $transition $load]
+                set name [format %s_%s_t%s_c%s $cell [char::arc_label $arc] $transition $load]
                 set task [runs::Single new [dict create \
                     deck $name.cir \
                     text [char::arc_deck $cell $arc ${-corner} $transition $load $netlist] \

@@ -157,8 +157,12 @@ proc char::liberty_text {corner_name data} {
                 "      fall_capacitance : [number $fall];" \
                 "      max_transition : [number [lindex $transitions end]];"
             if {[dict exists $description level_shifter]} {
-                lappend lines "      level_shifter_data_pin : true;" \
-                    "      [range_line input_voltage_range [dict get $input_ranges $rail]]"
+                if {[dict exists $pin enable] && [dict get $pin enable]} {
+                    lappend lines "      level_shifter_enable_pin : true;"
+                } else {
+                    lappend lines "      level_shifter_data_pin : true;"
+                }
+                lappend lines "      [range_line input_voltage_range [dict get $input_ranges $rail]]"
             }
             lappend lines "    \}"
         }

@@ -20,15 +20,18 @@ file mkdir [file join $kit libs.tech ngspice models] [file join $kit libs.ref sg
     [file join $scratch bin] [file join $scratch netlists]
 runs::write_file [file join $kit libs.tech ngspice .spiceinit] "* scratch\n"
 runs::write_file [file join $kit libs.ref sg13g2_io spice sg13g2_io.spi] "* scratch\n"
-runs::write_file [file join $scratch netlists lsup_x1.spice] "* scratch\n"
+foreach cell {lsup_x1 lsdn_x1 lsup_en_x1} {
+    runs::write_file [file join $scratch netlists $cell.spice] "* scratch\n"
+}
 set real_pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
 set env(PDK_ROOT) [file join $scratch pdk]
 
 # Stands in for ngspice. An arc deck draws 0.2 pJ beyond the load's C V^2 on
 # the rising output, 0.05 pJ of it from VDD, and 0.3 pJ on the falling one,
 # 0.1 pJ of it from VDD. Its input takes 20 fC each way. A leakage deck reads
-# 10 pW from VDD, 20 pW from VDDH and 5 pW from A. FAKE_MODE damages the deck
-# whose name holds FAKE_DECK.
+# 10 pW from VDD, 20 pW from VDDH and 5 pW from each input. The output's rail
+# is read from the deck's slew threshold. FAKE_MODE damages the deck whose
+# name holds FAKE_DECK.
 set fake [file join $scratch bin ngspice]
 runs::write_file $fake {#!/bin/sh
 deck=$2
@@ -40,21 +43,30 @@ esac
 if grep -q '^op$' "$deck"; then
     echo "RESULT power_vdd 1e-11"
     echo "RESULT power_vddh 2e-11"
-    [ "$mode" = missing ] || echo "RESULT input_a 5e-12"
+    for name in $(awk '$1 == "let" && $2 ~ /^input_/ {print $2}' "$deck"); do
+        [ "$mode" = missing ] && [ "$name" = input_a ] && continue
+        echo "RESULT $name 5e-12"
+    done
     exit 0
 fi
-vddh=$(awk '$1 == "VVDDH" {print $4}' "$deck")
+vdd=$(awk '$1 == "VVDD" {print $4}' "$deck")
+rail=$(awk '$3 == "slew_rise" {split($6, value, "="); print value[2] / 0.2}' "$deck")
 load=$(awk '$1 == "CLOAD" {sub("p", "", $4); print $4 * 1e-12}' "$deck")
-energy=$(awk -v c="$load" -v v="$vddh" 'BEGIN {printf "%.9e", c * v * v + 1.5e-13}')
-high=$vddh
-[ "$mode" = unsettled ] && high=$(awk -v v="$vddh" 'BEGIN {print v * 0.99}')
+energy=$(awk -v c="$load" -v v="$rail" 'BEGIN {printf "%.9e", c * v * v + 1.5e-13}')
+energy_vdd=5e-14
+if [ "$rail" = "$vdd" ]; then
+    energy_vdd=$(awk -v c="$load" -v v="$rail" 'BEGIN {printf "%.9e", c * v * v + 5e-14}')
+    energy=1.5e-13
+fi
+high=$rail
+[ "$mode" = unsettled ] && high=$(awk -v v="$rail" 'BEGIN {print v * 0.99}')
 delay=3e-10
 [ "$mode" = garbled ] && delay=3e-10ns
 echo "RESULT delay_rise $delay"
 echo "RESULT delay_fall 9e-10"
 echo "RESULT slew_rise 2e-10"
 echo "RESULT slew_fall 4e-10"
-echo "RESULT energy_rise_vdd 5e-14"
+echo "RESULT energy_rise_vdd $energy_vdd"
 echo "RESULT energy_fall_vdd 1e-13"
 echo "RESULT static_high_vdd 0"
 echo "RESULT static_low_vdd 0"
@@ -70,12 +82,12 @@ echo "RESULT output_low 0"
 file attributes $fake -permissions 0755
 set env(PATH) [file join $scratch bin]:$env(PATH)
 
-proc characterise {corner mode deck} {
+proc characterise {corner mode deck {cells lsup_x1}} {
     set ::env(FAKE_MODE) $mode
     set ::env(FAKE_DECK) $deck
     set out [file join $::scratch lib-$mode]
     file delete -force $out
-    lassign [run_child [info nameofexecutable] $::driver -corner $corner -jobs 2 \
+    lassign [run_child [info nameofexecutable] $::driver -corner $corner -jobs 2 -cells $cells \
         -netlists [file join $::scratch netlists] -lef [file join $::cases] \
         -build [file join $::scratch build] -out $out] status output
     return [list $status $output $out]
@@ -307,6 +319,74 @@ test driver-corner {an unknown corner} -body {
     lassign [characterise ff none ""] status output
     list $status $output
 } -result {2 {-corner must be one of tt ss}}
+
+# SIDE INPUTS
+set enable_cell [dict get $char::cells lsup_en_x1]
+
+test side-held {an arc holds every other input} -body {
+    char::side_levels $enable_cell {A Y {EN 1}}
+} -result {EN 1}
+
+test side-open {an arc that leaves an input open} -body {
+    char::side_levels $enable_cell {A Y}
+} -returnCodes error -result {arc A to Y leaves input EN open}
+
+test side-self {an arc that holds its own input} -body {
+    char::side_levels $enable_cell {A Y {EN 1 A 0}}
+} -returnCodes error -result {arc A to Y holds A, which is no other input}
+
+test side-level {a held level that is no logic level} -body {
+    char::side_levels $enable_cell {EN Y {A 0.5}}
+} -returnCodes error -result {arc EN to Y holds A at 0.5, not 0 or 1}
+
+test side-garbled {a held list with no level} -body {
+    char::side_levels $enable_cell {EN Y {A}}
+} -returnCodes error -result {arc EN to Y holds "A", which is no list of inputs and levels}
+
+test side-no-output {an arc to a pin that is no output} -body {
+    char::side_levels $enable_cell {A Z {EN 1}}
+} -returnCodes error -result {arc A to Z ends at Z, which is no output}
+
+# Each held input sits at its own rail, EN at VDDH and A at VDD.
+test side-deck {each arc's deck holds the other input at its own rail} -body {
+    lmap arc {{A Y {EN 1}} {EN Y {A 1}}} {
+        set deck [char::arc_deck lsup_en_x1 $arc ss 0.08 0.01 cell.spice]
+        lsearch -all -inline -regexp [split $deck \n] {^V(A|EN) }
+    }
+} -result {{{VA a 0 pwl(0 0 5.0n 0 5.133333333333333n 1.08 11.266666666666666n 1.08 11.399999999999999n 0)} {VEN en 0 3.0}} {{VEN en 0 pwl(0 0 5.0n 0 5.133333333333333n 3.0 11.266666666666666n 3.0 11.399999999999999n 0)} {VA a 0 1.08}}}
+
+test driver-enable {lsup_en_x1's Liberty has its enable pin, both arcs and four leakage states} -body {
+    lassign [characterise tt none "" lsup_en_x1] status output out
+    if {$status} {
+        error $output
+    }
+    set library [liberty::read [file join $out irid_crossing_typ_1p20V_3p30V_25C.lib]]
+    set cell [lindex [liberty::groups $library cell] 0]
+    set found {}
+    foreach pin [liberty::groups $cell pin] {
+        set entry [list [lindex $pin 1 0]]
+        foreach name {related_power_pin input_signal_level level_shifter_data_pin level_shifter_enable_pin function} {
+            lappend entry [expr {[liberty::has $pin $name] ? [liberty::attribute $pin $name] : "-"}]
+        }
+        lappend entry [lmap timing [liberty::groups $pin timing] {liberty::attribute $timing related_pin}]
+        lappend found $entry
+    }
+    list [liberty::attribute $cell level_shifter_type] [llength [liberty::groups $cell leakage_power]] $found
+} -result {LH 8 {{A VDD VDD true - - {}} {EN VDDH VDDH - true - {}} {Y VDDH - - - {A & EN} {A EN}}}}
+
+test driver-level-down {lsdn_x1's Liberty takes A from VDDH and drives Y on VDD} -body {
+    lassign [characterise tt none "" lsdn_x1] status output out
+    if {$status} {
+        error $output
+    }
+    set library [liberty::read [file join $out irid_crossing_typ_1p20V_3p30V_25C.lib]]
+    set cell [lindex [liberty::groups $library cell] 0]
+    lassign [liberty::groups $cell pin] a y
+    list [liberty::attribute $cell level_shifter_type] \
+        [liberty::attribute $a related_power_pin] [liberty::attribute $a input_signal_level] \
+        [liberty::attribute $a input_voltage_range] \
+        [liberty::attribute $y related_power_pin] [liberty::attribute $y output_voltage_range]
+} -result {HL VDDH VDDH {3 3.6} VDD {1.08 1.32}}
 
 # LIBERTY READER
 test reader-garbled {an unclosed group} -body {
