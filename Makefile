@@ -1,9 +1,9 @@
-CELLS := lsup_x1
+CELLS := lsup_x1 lsdn_x1
 CONFIG := signoff/crossing.toml
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
-LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl layout/lsup_core.tcl
+LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl layout/lsup_core.tcl layout/lsdn_core.tcl
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)

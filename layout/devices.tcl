@@ -84,6 +84,45 @@ proc device::mos {kind x y width length fingers {contacts {}}} {
         columns $columns gates $gates]
 }
 
+# Transistor with horizontal gates, the one above turned on its side. The
+# active area starts at (x, y), the width runs across the page, and contact
+# rows alternate with gates up the page. Returns a dict with the active box,
+# the row centres and the gate spans.
+proc device::mos_across {kind x y width length fingers} {
+    variable endcap
+    variable layers
+
+    lassign [dict get $layers $kind] diffusion contact
+    set active_height [device::width $fingers $length]
+    set right [expr {$x + $width}]
+    template::rect $diffusion $x $y $right [expr {$y + $active_height}]
+
+    # Gates
+    set gates {}
+    set gate_y [expr {$y + [end_extension]}]
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        template::rect poly [expr {$x - $endcap}] $gate_y [expr {$right + $endcap}] [expr {$gate_y + $length}]
+        lappend gates [list $gate_y [expr {$gate_y + $length}]]
+        set gate_y [expr {$gate_y + $length + [shared_extension]}]
+    }
+
+    # Diffusion rows
+    set rows [list [expr {$y + [column_offset]}]]
+    foreach gate $gates {
+        lappend rows [expr {[lindex $gate 1] + [gate_to_column]}]
+    }
+    set enclosure $template::contact_enclosure
+    set half [expr {$template::contact / 2.0}]
+    foreach row $rows {
+        template::rect $contact [expr {$x + $enclosure}] [expr {$row - $half}] [expr {$right - $enclosure}] [expr {$row + $half}]
+        template::rect m1 [expr {$x + $enclosure - 0.05}] [expr {$row - $half}] [expr {$right - $enclosure + 0.05}] [expr {$row + $half}]
+    }
+
+    return [dict create \
+        box [list $x $y $right [expr {$y + $active_height}]] \
+        rows $rows gates $gates]
+}
+
 # Poly pad with one contact, and its Metal1
 proc device::gate_contact {x y} {
     template::rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]

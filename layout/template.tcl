@@ -177,6 +177,24 @@ proc template::band {right} {
     site_contacts nsc $contact_enclosure [expr {$tie_right - $contact_enclosure}] $vdd_y
 }
 
+# The mirror image of the band above, for a cell whose band is on its right:
+# it ends 0.24 um past the right side, with its tie running out to that side.
+proc template::right_band {left} {
+    variable width
+    variable band_bottom
+    variable band_top
+    variable well_reach
+    variable vdd_y
+    variable rail_tie_half
+    variable tie_well_enclosure
+    variable contact_enclosure
+
+    rect nwell $left $band_bottom [expr {$width + $well_reach}] $band_top
+    set tie_left [expr {$left + $tie_well_enclosure}]
+    rect nsd $tie_left [expr {$vdd_y - $rail_tie_half}] $width [expr {$vdd_y + $rail_tie_half}]
+    site_contacts nsc [expr {$tie_left + $contact_enclosure}] [expr {$width - $contact_enclosure}] $vdd_y
+}
+
 # 3.3 V NWELL ISLAND
 
 proc template::island {x0 y0 x1 y1} {

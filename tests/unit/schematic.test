@@ -376,6 +376,73 @@ test schematic-3.4 {a missing device table fails} -body {
     catch {read_devices [file join $scratch no_such_table.txt]}
 } -result 1
 
+# LEVEL DOWN
+# lsdn_x1 against its own table, with the cases that tell its circuit from lsup_x1's
+set lsdn_devices {}
+set lsdn_error {}
+if {[catch {read_devices [file join $root tests cases schematic lsdn_x1_devices.txt]} lsdn_devices]} {
+    set lsdn_error $lsdn_devices
+    set lsdn_devices {}
+}
+set lsdn_netlist {}
+if {[catch {netlist [file join $root xschem lsdn_x1.sch] [file join $scratch lsdn_x1]} lsdn_netlist]} {
+    set lsdn_error $lsdn_netlist
+}
+
+proc lsdn_good {} {
+    if {$::lsdn_error ne {}} {
+        error $::lsdn_error
+    }
+    return $::lsdn_netlist
+}
+
+proc lsdn_problems {text} {
+    lsdn_good
+    netlist_problems $text lsdn_x1 $::ports $::lsdn_devices
+}
+
+test lsdn-1.1 {lsdn_x1's schematic netlists to its expected subcircuit} -body {
+    lsdn_problems [lsdn_good]
+} -result {}
+
+test lsdn-1.2 {lsdn_x1's subcircuit header carries the ports in order} -body {
+    regexp -line -- {^\.subckt lsdn_x1 A Y VDD VDDH VSS$} [lsdn_good]
+} -result 1
+
+test lsdn-1.3 {lsdn_x1's table holds eight devices} -body {
+    lsdn_good
+    lsort [dict keys $lsdn_devices]
+} -result {MN1 MN2 MNI MNO MP1 MP2 MPI MPO}
+
+test lsdn-1.4 {every device whose gate sees VDDH is thick oxide at 0.6 um (NMOS) or 0.5 um (PMOS) or longer} -body {
+    lsdn_good
+    set short {}
+    dict for {instance device} $lsdn_devices {
+        if {[lindex [dict get $device terminals] 1] ni {A A_B}} {
+            continue
+        }
+        set least [dict create sg13_hv_nmos 0.6e-6 sg13_hv_pmos 0.5e-6]
+        if {![dict exists $least [dict get $device device]]} {
+            lappend short "$instance thin"
+        } elseif {[dict get $device l] < [dict get $least [dict get $device device]] - 1e-12} {
+            lappend short "$instance short"
+        }
+    }
+    set short
+} -result {}
+
+test lsdn-2.1 {cross-coupled loads of thick oxide on VDDH, as in lsup_x1, fail} -body {
+    lsdn_problems [changed [lsdn_good] {^(XMP1 N1 N2) VDD VDD sg13_lv_pmos} {\1 VDDH VDDH sg13_hv_pmos}]
+} -result {{MP1: device sg13_hv_pmos, expected sg13_lv_pmos} {MP1: terminals N1 N2 VDDH VDDH, expected N1 N2 VDD VDD}}
+
+test lsdn-2.2 {an output inverter gated by N2 fails} -body {
+    lsdn_problems [changed [lsdn_good] {^XMNO Y N1 } {XMNO Y N2 }]
+} -result {{MNO: terminals Y N2 VSS VSS, expected Y N1 VSS VSS}}
+
+test lsdn-2.3 {an input NMOS at lsup_x1's pull-down length fails} -body {
+    lsdn_problems [changed [lsdn_good] {^(XMNI .* l=)0\.6u} {\10.45u}]
+} -result {{MNI: l=0.45u, expected 0.6u}}
+
 # STUDY NETLIST AGAINST THE DEVICE TABLE
 # schematic-1.1 ties the device table to the schematic's netlist, so a study
 # netlist that meets the table has the schematic's devices.
