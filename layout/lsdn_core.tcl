@@ -5,7 +5,7 @@ namespace eval lsdn {
             sites 17
             input_p_width 1.0 input_p_length 0.5
             input_n_width 1.0 input_n_length 0.6 pull_width 1.0 pull_length 0.6
-            load_width 0.3 load_length 0.13
+            load_width 0.6 load_length 0.13
             output_p_width 1.12 output_n_width 0.74 output_length 0.13
         }
     }
@@ -249,7 +249,7 @@ proc lsdn::loads {plan sizes} {
     template::rect m1 [expr {$n2_pad_x - 0.145}] [expr {$n2_pad_y - 0.23}] [expr {$n2_pad_x + 0.145}] [expr {$n2_pad_y + 0.105}] ;# M1.d
 
     # VDD row right and up to the rail
-    set riser_left [expr {$load_x + 0.465}]
+    set riser_left [expr {$load_right + 0.165}]
     set riser_right [expr {$riser_left + 0.27}]
     template::rect m1 [expr {$load_x + 0.02}] [expr {$vdd_row_y - 0.08}] $riser_right [expr {$vdd_row_y + 0.08}]
     template::rect m1 $riser_left [expr {$vdd_row_y - 0.08}] $riser_right $template::vdd_y

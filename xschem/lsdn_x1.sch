@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 380 80 0 0 {name=l4 sig_type=std_logic lab=A_B}
 C {devices/lab_pin.sym} 500 0 2 0 {name=l5 sig_type=std_logic lab=N2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -80 0 0 {name=MP1
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -99,7 +99,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 200 -80 0 0 {name=l6 sig_type=std_logic lab=N2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 -80 0 1 {name=MP2
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
