@@ -1,4 +1,4 @@
-CELLS := lsup_x1
+CELLS := lsup_x1 lsup_en_x1
 CONFIG := signoff/crossing.toml
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

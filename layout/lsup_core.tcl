@@ -12,6 +12,18 @@ namespace eval lsup {
             output_p_width 1.0 output_p_length 0.5
             output_n_finger 0.44 output_n_fingers 2 output_n_length 0.6
         }
+        lsup_en_x1 {
+            sites 36
+            input_n_width 0.55 input_p_width 0.84
+            buffer_n_finger 0.74 buffer_p_finger 1.12 buffer_fingers 2
+            pull_finger 2.0 pull_fingers 4 pull_length 0.45
+            footer_finger 2.0 footer_fingers 3 footer_length 0.6
+            clamp_width 1.0 clamp_length 0.5
+            load_width 0.3 load_length 0.6
+            keeper_width 0.3 keeper_length 1.0
+            output_p_width 1.0 output_p_length 0.5
+            output_n_finger 0.44 output_n_fingers 2 output_n_length 0.6
+        }
     }
 
     # The input stage sits 0.60 um in from the left side so that its pSD stays
@@ -91,8 +103,32 @@ proc lsup::floorplan {cell width} {
     set band_right [expr {[dict get [stage_plan $sizes] right] + $template::thin_well_enclosure}]
     set pull_x [expr {$band_right + $thick}]
     set pull_right [expr {$pull_x + [device::width $pull_fingers $pull_length]}]
+
+    # Footers continue the pull-down's diffusion from its last column, so
+    # pull_right becomes the right end of both
+    if {[info exists footer_fingers] != [info exists clamp_width]} {
+        error "lsup: footers and a clamp come together, because EN is wired from the footers' gates to the clamp's"
+    }
+    if {[info exists footer_fingers]} {
+        if {$footer_finger != $pull_finger} {
+            error "lsup: the footers share the pull-down's diffusion, so footer_finger $footer_finger um must equal pull_finger $pull_finger um"
+        }
+        if {$pull_fingers % 2} {
+            error "lsup: a footed pull-down needs an even number of fingers, so that its first and last columns are both footer drains"
+        }
+        set footer_x [expr {$pull_right - 2 * [device::column_offset]}]
+        set pull_right [expr {$footer_x + [device::width $footer_fingers $footer_length]}]
+        dict set plan footer_x $footer_x
+    }
     set island_left [expr {max($pull_right + $thick, $band_right + $template::well_space)}]
     set load_x [expr {$island_left + $thick}]
+
+    # The clamp stands left of the load in the lower half and shares its N1 column
+    if {[info exists clamp_width]} {
+        set clamp_x $load_x
+        set load_x [expr {$clamp_x + [device::end_extension] + $clamp_length + [device::gate_to_column] - [device::column_offset]}]
+        dict set plan clamp_x $clamp_x
+    }
     set load_right [expr {$load_x + [device::width 1 $load_length]}]
     set keeper_right [expr {$load_x + [device::width 1 $keeper_length]}]
     set output_p_x [expr {$load_right + $template::diffusion_space}]
@@ -126,6 +162,9 @@ proc lsup::floorplan {cell width} {
     if {$output_p_metal + $template::metal1_space > $template::vdd_y - $template::rail_half + 1e-6} {
         error "lsup: the output PMOS's Metal1 reaches the VDD rail, narrow its fingers"
     }
+    if {[info exists clamp_width] && $load_y + $clamp_width - 0.02 + $template::metal1_space > $template::vdd_y - $template::rail_half + 1e-6} {
+        error "lsup: the clamp's Metal1 reaches the VDD rail, narrow it"
+    }
     foreach name {band_right pull_x pull_right island_left load_x load_right keeper_right
             output_p_x output_p_right island_right output_y_x output_n_x output_n_right
             strip_bottom island_bottom load_y} {
@@ -139,6 +178,13 @@ proc lsup::floorplan {cell width} {
     dict set plan left_crossing_x [expr {($pull_right + $island_left) / 2.0}]
     dict set plan output_gate_x [expr {$output_p_x + [device::end_extension] + $output_p_length / 2.0}]
     dict set plan right_crossing_x [expr {[dict get $plan output_gate_x] + 0.50}]
+
+    # Each leg's footer node on its own Metal2 row, and EN on a Metal1 bar
+    # above the footers' gate pads
+    if {[info exists footer_fingers]} {
+        dict set plan footer_node_y [expr {$strip_bottom + 0.84}]
+        dict set plan enable_y [expr {$strip_bottom + $pull_finger + 0.39}]
+    }
     return $plan
 }
 
@@ -251,12 +297,25 @@ proc lsup::half {side plan sizes} {
     set pad_x [expr {([lindex $gates 0 0] + [lindex $gates 0 1]) / 2.0}]
     gate_contact $side $pad_x $pad_y
     set drains {}
-    foreach {drain source} [dict get $pull columns] {
-        if {$source ne ""} {
-            rect $side m1 [expr {$source - 0.08}] 0.0 [expr {$source + 0.08}] [expr {$strip_bottom + 0.10}]
+    set footer {}
+    if {[info exists footer_x]} {
+        # Sources to the footer row, drains to the run
+        foreach {source drain} [dict get $pull columns] {
+            via1 $side $source $footer_node_y 1
+            if {$drain ne ""} {
+                via1 $side $drain $run_y 0
+                lappend drains $drain
+            }
         }
-        via1 $side $drain $run_y 0
-        lappend drains $drain
+        set footer [footer $side $plan $sizes [lindex [dict get $pull columns] 0]]
+    } else {
+        foreach {drain source} [dict get $pull columns] {
+            if {$source ne ""} {
+                rect $side m1 [expr {$source - 0.08}] 0.0 [expr {$source + 0.08}] [expr {$strip_bottom + 0.10}]
+            }
+            via1 $side $drain $run_y 0
+            lappend drains $drain
+        }
     }
 
     # Load in the island and keeper below it share the gate
@@ -295,7 +354,95 @@ proc lsup::half {side plan sizes} {
     via2 $side $spine_x $template::bar_low
 
     return [dict create drains $drains pad [list $pad_x $pad_y] cross [list $cross_x $cross_y] \
-        node_x $node_x spine_x $spine_x]
+        node_x $node_x spine_x $spine_x footer $footer]
+}
+
+# FOOTERS
+
+# The footers take over from the pull-down's last column, so their columns run
+# F, VSS, F, VSS. F joins the pull-down's sources on the leg's row, and EN
+# reaches the gates through a pad on the last one.
+proc lsup::footer {side plan sizes first_node} {
+    dict with sizes {}
+    dict with plan {}
+
+    set footer [mos $side hvn $footer_x $strip_bottom $footer_finger $footer_length $footer_fingers]
+    set top [expr {$strip_bottom + $footer_finger}]
+    set pad_y [expr {$top + $device::poly_contact_to_diffusion + $template::contact / 2.0}]
+    set gates [dict get $footer gates]
+    rect $side poly [lindex $gates 0 0] [expr {$top + $device::poly_to_diffusion}] [lindex $gates end 1] [expr {$pad_y + 0.15}]
+    set pad_x [expr {([lindex $gates end 0] + [lindex $gates end 1]) / 2.0}]
+    gate_contact $side $pad_x $pad_y
+
+    # Drains to the row, sources to the rail
+    foreach {drain source} [dict get $footer columns] {
+        via1 $side $drain $footer_node_y 1
+        set last_drain $drain
+        if {$source ne ""} {
+            rect $side m1 [expr {$source - 0.08}] 0.0 [expr {$source + 0.08}] [expr {$strip_bottom + 0.10}]
+        }
+    }
+    rect $side m2 [expr {$first_node - 0.15}] [expr {$footer_node_y - 0.10}] [expr {$last_drain + 0.15}] [expr {$footer_node_y + 0.10}]
+    return [dict create gates $gates]
+}
+
+# CLAMP
+
+# A PMOS from VDDH to N1, left of MP1 in the lower half, with its gate pad
+# below it on the cross row. Above the load's width its diffusion stops
+# 0.07 um short of the load's gate (Gat.d), so the shared N1 column keeps its
+# contact within the load's width and the clamp's drain reaches it through the
+# diffusion. Returns the gate pad.
+proc lsup::clamp {plan sizes} {
+    dict with sizes {}
+    dict with plan {}
+    set top [expr {$load_y + $clamp_width}]
+    set gate_left [expr {$clamp_x + [device::end_extension]}]
+    set gate_right [expr {$gate_left + $clamp_length}]
+    set drain_right [expr {$load_x + [device::end_extension] - $device::poly_to_diffusion}]
+
+    template::rect hvpdiff $clamp_x $load_y $drain_right $top
+    template::rect poly $gate_left [expr {$cross_y - 0.15}] $gate_right [expr {$top + $device::endcap}]
+    set pad_x [expr {($gate_left + $gate_right) / 2.0}]
+    device::gate_contact $pad_x $cross_y
+
+    # Source to the VDDH strap
+    set source_x [expr {$clamp_x + [device::column_offset]}]
+    set enclosure $template::contact_enclosure
+    template::contact_column hvpdc $source_x [expr {$load_y + $enclosure}] [expr {$top - $enclosure}]
+    template::rect m1 [expr {$source_x - 0.08}] [expr {$load_y + $enclosure - 0.05}] [expr {$source_x + 0.08}] [expr {$top - $enclosure + 0.05}]
+    template::via1 $source_x 2.75 1
+    set supply_x [expr {$load_x + [device::width 1 $load_length] - [device::column_offset]}]
+    template::rect m2 [expr {$source_x - 0.15}] 2.60 $supply_x 3.04
+    return [list $pad_x $cross_y]
+}
+
+# ENABLE
+
+# EN runs on a Metal1 bar above each half's footers, across the rail on
+# Metal2 from the first footer gate, and from the lower bar down past the
+# pull-downs' end to the clamp's pad. Returns the box of the EN pin, on the
+# lower bar right of the via.
+proc lsup::enable {plan gates clamp_pad} {
+    dict with plan {}
+    set bar_left [lindex $gates 0 0]
+    set via_x [expr {([lindex $gates 0 0] + [lindex $gates 0 1]) / 2.0}]
+    set drop_x [expr {$pull_right + 0.30}]
+    set bottom [expr {$enable_y - 0.20}]
+    set top [expr {$enable_y + 0.20}]
+
+    template::rect m1 $bar_left $bottom [expr {$drop_x + 0.10}] $top
+    rect upper m1 $bar_left $bottom $pull_right $top
+    foreach side {lower upper} {
+        via1 $side $via_x $enable_y 0
+    }
+    template::rect m2 [expr {$via_x - 0.10}] $enable_y [expr {$via_x + 0.10}] [y upper $enable_y]
+
+    # Down to the clamp
+    lassign $clamp_pad pad_x pad_y
+    template::rect m1 [expr {$drop_x - 0.10}] [expr {$pad_y - 0.15}] [expr {$drop_x + 0.10}] $top
+    template::rect m1 [expr {$drop_x - 0.10}] [expr {$pad_y - 0.15}] $pad_x [expr {$pad_y + 0.15}]
+    return [list [expr {$via_x + 0.15}] $bottom $pull_right $top]
 }
 
 # OUTPUT HALVES
@@ -345,6 +492,10 @@ proc lsup::core {cell width} {
     set stage [stage $sizes]
     set lower [half lower $plan $sizes]
     half upper $plan $sizes
+    if {[dict exists $plan clamp_x]} {
+        set clamp_pad [clamp $plan $sizes]
+        dict set plan en_pin [enable $plan [dict get $lower footer gates] $clamp_pad]
+    }
 
     # A_BUF along to MN1, A_B across from its column to MN2
     lassign [dict get $stage a_buf] a_buf_x a_buf_y

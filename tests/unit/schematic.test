@@ -376,6 +376,77 @@ test schematic-3.4 {a missing device table fails} -body {
     catch {read_devices [file join $scratch no_such_table.txt]}
 } -result 1
 
+# LEVEL UP WITH ENABLE
+set enable_cell lsup_en_x1
+set enable_ports {A EN Y VDD VDDH VSS}
+set enable_devices {}
+set enable_error {}
+if {[catch {read_devices [file join $root tests cases schematic ${enable_cell}_devices.txt]} enable_devices]} {
+    set enable_error $enable_devices
+    set enable_devices {}
+}
+set enable_good {}
+if {$enable_error eq {} && [catch {netlist [file join $root xschem $enable_cell.sch] [file join $scratch enable]} enable_good]} {
+    set enable_error $enable_good
+    set enable_good {}
+}
+
+proc enable_netlist {} {
+    if {$::enable_error ne {}} {
+        error $::enable_error
+    }
+    return $::enable_good
+}
+
+proc enable_problems {text} {
+    netlist_problems $text $::enable_cell $::enable_ports $::enable_devices
+}
+
+proc enable_changed {pattern replacement} {
+    changed [enable_netlist] $pattern $replacement
+}
+
+test enable-1.1 {lsup_en_x1's schematic netlists to the expected subcircuit} -body {
+    enable_problems [enable_netlist]
+} -result {}
+
+test enable-1.2 {lsup_en_x1's header carries the ports in order} -body {
+    regexp -line -- "^\\.subckt $enable_cell A EN Y VDD VDDH VSS\$" [enable_netlist]
+} -result 1
+
+test enable-1.3 {lsup_en_x1's table holds fifteen devices} -body {
+    enable_netlist
+    lsort [dict keys $enable_devices]
+} -result {MC MF1 MF2 MK1 MK2 MN1 MN2 MNB MNI MNO MP1 MP2 MPB MPI MPO}
+
+test enable-2.1 {a missing clamp fails} -body {
+    enable_problems [enable_changed {^XMC\s.*$} {}]
+} -result {{MC: missing}}
+
+test enable-2.2 {a clamp on N2 fails} -body {
+    enable_problems [enable_changed {^XMC N1 } {XMC N2 }]
+} -result {{MC: terminals N2 EN VDDH VDDH, expected N1 EN VDDH VDDH}}
+
+test enable-2.3 {a pull-down with its source on VSS, beside its footer instead of above it, fails} -body {
+    enable_problems [enable_changed {^XMN1 N1 A_BUF F1 } {XMN1 N1 A_BUF VSS }]
+} -result {{MN1: terminals N1 A_BUF VSS VSS, expected N1 A_BUF F1 VSS}}
+
+test enable-2.4 {a footer gated by A_BUF fails} -body {
+    enable_problems [enable_changed {^XMF1 F1 EN } {XMF1 F1 A_BUF }]
+} -result {{MF1: terminals F1 A_BUF VSS VSS, expected F1 EN VSS VSS}}
+
+test enable-2.5 {lsup_x1's pull-down width fails} -body {
+    enable_problems [enable_changed {^(XMN2 .* w=)8u l=0\.45u ng=4} {\16u l=0.45u ng=3}]
+} -result {{MN2: w=6u, expected 8u} {MN2: ng=3, expected 4}}
+
+test enable-2.6 {a footer at the pull-down's length fails} -body {
+    enable_problems [enable_changed {^(XMF2 .* l=)0\.6u} {\10.45u}]
+} -result {{MF2: l=0.45u, expected 0.6u}}
+
+test enable-2.7 {A and EN swapped in the port list fail} -body {
+    enable_problems [enable_changed "^(\\.subckt $enable_cell) A EN " {\1 EN A }]
+} -result {{ports EN A Y VDD VDDH VSS, expected A EN Y VDD VDDH VSS}}
+
 # STUDY NETLIST AGAINST THE DEVICE TABLE
 # schematic-1.1 ties the device table to the schematic's netlist, so a study
 # netlist that meets the table has the schematic's devices.
