@@ -282,20 +282,27 @@ proc lsup::stage {sizes} {
 
 # LATCH HALVES
 
-# One pull-down, its load and keeper, the island tie and the VDDH vias.
-# The lower half holds MN1, MP1 and MK1 on N1, the upper half MN2, MP2 and MK2 on N2.
+# Gates joined by a poly bar above a diffusion whose top is at top, with a
+# contact on the gate at index. Returns the contact's centre.
+proc lsup::gate_bar {side gates top index} {
+    set pad_y [expr {$top + $device::poly_contact_to_diffusion + $template::contact / 2.0}]
+    rect $side poly [lindex $gates 0 0] [expr {$top + $device::poly_to_diffusion}] [lindex $gates end 1] [expr {$pad_y + 0.15}]
+    lassign [lindex $gates $index] left right
+    set pad_x [expr {($left + $right) / 2.0}]
+    gate_contact $side $pad_x $pad_y
+    return [list $pad_x $pad_y]
+}
+
+# One pull-down with its footers where the cell has them, its load and keeper,
+# the island tie and the VDDH vias. The lower half holds MN1, MP1 and MK1 on N1,
+# the upper half MN2, MP2 and MK2 on N2.
 proc lsup::half {side plan sizes} {
     dict with sizes {}
     dict with plan {}
 
     # Pull-down, sources to the rail, drains to the run
     set pull [mos $side hvn $pull_x $strip_bottom $pull_finger $pull_length $pull_fingers]
-    set pull_top [expr {$strip_bottom + $pull_finger}]
-    set pad_y [expr {$pull_top + $device::poly_contact_to_diffusion + $template::contact / 2.0}]
-    set gates [dict get $pull gates]
-    rect $side poly [lindex $gates 0 0] [expr {$pull_top + $device::poly_to_diffusion}] [lindex $gates end 1] [expr {$pad_y + 0.15}]
-    set pad_x [expr {([lindex $gates 0 0] + [lindex $gates 0 1]) / 2.0}]
-    gate_contact $side $pad_x $pad_y
+    lassign [gate_bar $side [dict get $pull gates] [expr {$strip_bottom + $pull_finger}] 0] pad_x pad_y
     set drains {}
     set footer {}
     if {[info exists footer_x]} {
@@ -367,12 +374,8 @@ proc lsup::footer {side plan sizes first_node} {
     dict with plan {}
 
     set footer [mos $side hvn $footer_x $strip_bottom $footer_finger $footer_length $footer_fingers]
-    set top [expr {$strip_bottom + $footer_finger}]
-    set pad_y [expr {$top + $device::poly_contact_to_diffusion + $template::contact / 2.0}]
     set gates [dict get $footer gates]
-    rect $side poly [lindex $gates 0 0] [expr {$top + $device::poly_to_diffusion}] [lindex $gates end 1] [expr {$pad_y + 0.15}]
-    set pad_x [expr {([lindex $gates end 0] + [lindex $gates end 1]) / 2.0}]
-    gate_contact $side $pad_x $pad_y
+    gate_bar $side $gates [expr {$strip_bottom + $footer_finger}] end
 
     # Drains to the row, sources to the rail
     foreach {drain source} [dict get $footer columns] {
