@@ -162,7 +162,11 @@ proc report_power_of_shifter {} {
 }
 
 proc hand_power {found rails} {
-    set cell [lindex [liberty::groups [liberty::read $::typical] cell] 0]
+    set cells [lsearch -all -inline -index 1 [liberty::groups [liberty::read $::typical] cell] lsup_x1]
+    if {[llength $cells] != 1} {
+        error "the typical Liberty has [llength $cells] cells named lsup_x1"
+    }
+    set cell [lindex $cells 0]
     set energy 0.0
     foreach rail $rails {
         set rise [bench::interpolate [table_of $cell $rail rise_power] [dict get $found rise] [dict get $found load]]
