@@ -98,13 +98,13 @@ Cells
      - A
      - Y
      - A to VDDH, Y to VDD
-     - to come
+     - characterised
    * - lsup_en_x1
      - Y = A & EN
      - A, EN
      - Y
      - A to VDD, EN and Y to VDDH
-     - to come
+     - characterised
    * - sync2_lsup_x1
      - Q = D after two rising CLK edges
      - D, CLK, RESET_B
@@ -150,7 +150,7 @@ Cells
 
 Every cell also has VDD, VDDH and VSS. Cell names carry no kit prefix. Signal pins are on Metal1, and a LEF PIN holds only the pin's own shapes:
 
-- A and Y are each one Metal1 rectangle, clear of vias, that holds a Via1 landing on a Metal2 track (a multiple of 0.48 um from the cell's origin).
+- A, EN and Y are each one Metal1 rectangle, clear of vias, that holds a Via1 landing on a Metal2 track (a multiple of 0.48 um from the cell's origin).
 - VDDH is its two Metal3 bars.
 - VDD and VSS are their Metal1 rails.
 
@@ -194,7 +194,7 @@ LVS sees one substrate node and the kit's latch-up rule (SG13G2 Layout Rules, LU
 
 Thick-oxide devices are covered by ThickGateOx with the TGO rules' margins. Their diffusion keeps 0.71 um from the cell's sides and from the centre line of a VSS rail, which is half of TGO.e plus TGO.a and 0.01 um for Magic's rounding of the marker, so that a mirrored neighbour's ThickGateOx stays TGO.e away. Internal wiring is on Metal1 and Metal2, and Metal3 carries only the VDDH pin. Signals cross the VDD rail on Metal2.
 
-Every crossing cell has Metal2 over the VDD rail, between y = 3.56 and 4.00 um, where the platform's VDD via stacks have their Metal2 and Metal3 pads. lsup_x1 has six such crossings, for A_BUF, A_B, N1, the join of the VDDH bars, N2 and Y. A crossing cell must therefore never be placed under a VDD stripe. The block must keep the stripes' footprint free of crossing cells with placement blockages and check the placed cells against the stripes.
+Every crossing cell has Metal2 over the VDD rail, between y = 3.56 and 4.00 um, where the platform's VDD via stacks have their Metal2 and Metal3 pads. lsup_x1 has six such crossings, for A_BUF, A_B, N1, the join of the VDDH bars, N2 and Y. lsup_en_x1 has the same six and one more for EN, and lsdn_x1 has four, for A, A_B, N1 and the join of the VDDH bars. A crossing cell must therefore never be placed under a VDD stripe. The block must keep the stripes' footprint free of crossing cells with placement blockages and check the placed cells against the stripes.
 
 lsup_x1
 -------
@@ -273,6 +273,102 @@ The pull-downs only see VDD on their gates while the PMOS they fight see VDDH, s
 
 The cell is 26 sites wide (12.48 by 7.56 um). layout/lsup_x1.tcl draws it through the shared level-up core in layout/lsup_core.tcl, whose size table holds the sizes above. From left to right the core holds the input stage in the 1.2 V band (the input inverter below the VDD rail, the buffer above it), the pull-downs, the VDDH island with the loads and the output PMOS, and the keepers and output NMOS in the strips below and above the island. The band ends at x = 2.23 um and the island spans x = 6.26 to 10.17 um, so by hand the island lies 4.03 um from the own band, 6.02 um from a left neighbour's reach and 2.07 um from a right neighbour's. The well-spacing measurement reports the same three figures for the built GDS.
 
+lsup_en_x1
+----------
+
+lsup_en_x1 is lsup_x1 with a blocking enable, so Y = A & EN. EN is active high and belongs to VDDH. An sg13_hv_nmos footer gated by EN sits in series with each pull-down, and an sg13_hv_pmos clamp from VDDH to N1, also gated by EN, sets the latch to the state with Y = 0 while EN is low. Because both footers are then off, nothing fights the clamp, and Y stays at 0 whatever A and VDD do. This is the cell that isolates a VDDH input while the core is switched off.
+
+The devices of lsup_x1 keep their sizes except the pull-downs, which are 8 um wide against 6 um, because each leg is now a stack of two devices. Only the devices that differ are listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - Drain, gate, source
+     - W (um)
+     - L (um)
+     - Fingers
+   * - MN1, MN2
+     - sg13_hv_nmos
+     - N1, A_BUF, F1 and N2, A_B, F2
+     - 8.0
+     - 0.45
+     - 4
+   * - MF1, MF2
+     - sg13_hv_nmos
+     - F1, EN, VSS and F2, EN, VSS
+     - 6.0
+     - 0.6
+     - 3
+   * - MC
+     - sg13_hv_pmos
+     - N1, EN, VDDH
+     - 1.0
+     - 0.5
+     - 1
+
+The footers and the clamp have VDDH on their gates, so they take the lengths of sections 2.4 and 2.5 of the SG13G2 Process Specification. The footer widths and the wider pull-downs were chosen in the Contention and standby study (section Stacked legs of lsup_en_x1). EN weighs about 37 fF at tt, mostly the footers' gates, so it wants a driver of its own.
+
+The cell is 36 sites wide (17.28 by 7.56 um). layout/lsup_en_x1.tcl draws it through the shared level-up core, whose size table has a row for it. Each footer shares diffusion with its pull-down, with the footer node contacted and joined on Metal2, and the clamp sits at the left of the island beside MP1, with which it shares N1's column. EN runs on a Metal1 bar above each half's footer gates, and the two bars are joined across the VDD rail on Metal2.
+
+lsdn_x1
+-------
+
+lsdn_x1 converts a VDDH signal down to VDD, so Y = A. An hv inverter on VDDH makes A_B from A. Two sg13_hv_nmos pull-downs, gated by A and A_B, discharge the two sides N1 and N2 of a cross-coupled sg13_lv_pmos pair on VDD, and an lv inverter drives Y from N1. The pull-downs have VDDH on their gates and at most VDD on their drains, so they win easily against the 1.2 V loads and the cell has no contention problem.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - Drain, gate, source
+     - W (um)
+     - L (um)
+     - Fingers
+   * - MPI
+     - sg13_hv_pmos
+     - A_B, A, VDDH
+     - 1.0
+     - 0.5
+     - 1
+   * - MNI
+     - sg13_hv_nmos
+     - A_B, A, VSS
+     - 1.0
+     - 0.6
+     - 1
+   * - MN1, MN2
+     - sg13_hv_nmos
+     - N1, A, VSS and N2, A_B, VSS
+     - 1.0
+     - 0.6
+     - 1
+   * - MP1, MP2
+     - sg13_lv_pmos
+     - N1, N2, VDD and N2, N1, VDD
+     - 0.6
+     - 0.13
+     - 1
+   * - MPO
+     - sg13_lv_pmos
+     - Y, N1, VDD
+     - 1.12
+     - 0.13
+     - 1
+   * - MNO
+     - sg13_lv_nmos
+     - Y, N1, VSS
+     - 0.74
+     - 0.13
+     - 1
+
+The input threshold is set less by the inverter than by MN1 against MP1, because MN1 takes A directly and pulls N1, and so Y, before the latch flips. With 0.3 um loads the threshold sat near 1.36 V at tt, and a slow input ramp then crossed Y's threshold before the 50% point of VDDH, which made the rise delay at 1.5 ns and 1 fF negative. With 0.6 um loads it sits near half of VDDH at tt and ss. The input-threshold rows hold it inside the LVCMOS 3.3 V levels at every corner.
+
+With VDD at 0 V the loads and the output inverter have no supply, so nothing is held, and the only path from VDDH is the input inverter. The cell is therefore safe to leave with A driven while the core is off, and it has no keepers.
+
+The cell is 17 sites wide (8.16 by 7.56 um). layout/lsdn_x1.tcl draws it through layout/lsdn_core.tcl, whose size table holds the sizes above. The VDDH island with MPI is on A's side, 2.04 um from the left side, and the 1.2 V band is on Y's side, 1.80 um beyond the island, so the cell's well spacing sits exactly at the limit. The thick-oxide NMOS lie in one row below the island, the loads with horizontal gates in the lower half of the band and the output inverter in its upper half.
+
 Rules for cells to come
 -----------------------
 
@@ -281,7 +377,7 @@ These cells are not built yet. Their designs must keep to the rules below, which
 - lsup_x4 has the same keepers as lsup_x1.
 - ulc_x1 uses sg13_hv devices for the up path's input inverter and for the down path's output inverter. A change of mode may pass through another code for a moment, or leave a load charged to 3.3 V on the down path's output, and either would put more than the 1.65 V of the SG13G2 Process Specification (sections 2.1 and 2.2) on thin oxide.
 - rstsync_lsup_x1 has a core with a defined core-off state, in which it reads RST_B as asserted, so RST_SYNC_B falls when VDD is switched off.
-- lsup_en_x1 has EN-gated footers in both pull-down legs, so its clamp never fights a pull-down.
+- ulc_x1 takes its select codes from table 3.2 of A Nano-CMOS Based Universal Voltage Level Converter for Multi-VDD SoCs: 00 blocks, 01 passes, 10 converts down and 11 converts up (S0 first). The thesis's sections 4.1.2, 4.1.4 and 6.1.4 give other codes for pass and level down, which the Blocking circuit truth table study records.
 
 Limits
 ------

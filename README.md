@@ -1,10 +1,12 @@
 # irid-crossing
 
-irid-crossing is a library of level-crossing row cells for IHP SG13G2. Its cells join the 1.2 V core supply (VDD) to 3.3 V logic (VDDH) and sit in sg13g2_stdcell rows on a double-height site, `DoubleSite` (0.48 by 7.56 um). The first cell is lsup_x1, a level-up converter from VDD to VDDH.
+irid-crossing is a library of level-crossing row cells for IHP SG13G2. Its cells join the 1.2 V core supply (VDD) to 3.3 V logic (VDDH) and sit in sg13g2_stdcell rows on a double-height site, `DoubleSite` (0.48 by 7.56 um).
 
 | Cell | Function | Input domain | Output domain | Status |
 |---|---|---|---|---|
 | lsup_x1 | Y = A | VDD | VDDH | drawn, checked in layout, characterised at tt and ss with power per rail |
+| lsdn_x1 | Y = A | VDDH | VDD | drawn, checked in layout, characterised at tt and ss with power per rail |
+| lsup_en_x1 | Y = A & EN, Y = 0 while EN is low whatever VDD does | A in VDD, EN in VDDH | VDDH | drawn, checked in layout, characterised at tt and ss with power per rail |
 
 Cells still to come are listed in signoff/pending. The specification is doc/spec.rst.
 
@@ -19,7 +21,7 @@ Cells still to come are listed in signoff/pending. The specification is doc/spec
 
 char/ holds the characteriser and benches/ the benches of the specification's rows, which `signoff run` runs. doc/characterisation.rst describes both. layout/ holds, beside the layout scripts, two checks of the built GDS: layout/well_spacing.py, a row of the sign-off run, and layout/ties.py, which tests/unit/ties.test runs on every cell.
 
-studies/ holds the design studies, whose drivers run ngspice outside `make check` and write only under build/. Their reports are in doc/studies/.
+studies/ holds the design studies, whose drivers run ngspice outside `make check` and write only under build/. Their reports are in doc/studies/. The blocking circuit's study is one short run, which tests/unit/blocking.test repeats in `make check` to hold the recorded truth table.
 
 ## Adding a cell
 
@@ -27,8 +29,8 @@ A new cell is added in these places:
 
 - Makefile: its name in `CELLS`.
 - signoff/crossing.toml: its name in `[library] cells`, with its own [[bench]], [[rebuilt]] and [[fault]] entries.
-- Device table: an xschem schematic and symbol in xschem/, its devices in tests/cases/schematic/CELL_devices.txt, and, for a cell with a level-up core, a row of sizes in the table of layout/lsup_core.tcl, which a short layout/CELL.tcl draws through `lsup::core`, and through `lsup::output` where the cell has the core's output inverter.
-- char/cells.tcl: its ports, related rails, arcs and leakage states, from which the characteriser writes its Liberty groups and the Verilog writer its model.
+- Device table: an xschem schematic and symbol in xschem/, its devices in tests/cases/schematic/CELL_devices.txt, and, for a cell with a level-up core, a row of sizes in the table of layout/lsup_core.tcl, which a short layout/CELL.tcl draws through `lsup::core`, and through `lsup::output` where the cell has the core's output inverter. A level-down cell has its row in layout/lsdn_core.tcl instead.
+- char/cells.tcl: its ports, related rails, arcs with the levels that hold their other inputs, and leakage states, from which the characteriser writes its Liberty groups and the Verilog writer its model. An input on VDDH also needs its drive levels in a [[cell]] entry of signoff/crossing.toml, because signoff's logic check has no Liberty file at sf and fs to read them from.
 - benches/: its decks, and its rows in signoff/crossing.limits.toml.
 - Tests: its cases in tests/unit/ and tests/cases/.
 - signoff/pending: its `irid:cell:` row goes, and a row comes for each of its figures not yet met.
