@@ -15,8 +15,9 @@ namespace eval devices {
     variable settle_tolerance 0.01
 
     # Copy 0 ends with A held high and copy 1 with A held low. Each sees both
-    # edges of A first, then VDD falls with A following it, and finally VDD
-    # comes back so that the peaks include a power-up.
+    # edges of A first, then VDD falls, and finally VDD comes back so that the
+    # peaks include a power-up. A follows VDD in lsup_x1 and stays at its VDDH
+    # level in lsdn_x1.
     variable cells {
         lsup_x1 {
             ports {A Y VDD VDDH VSS}
@@ -46,6 +47,46 @@ VS0 s0 0 pwl(0 0 5n 0 5.02n 1 25n 1 25.02n 0 45n 0 45.02n 1)
 VS1 s1 0 pwl(0 1 5n 1 5.02n 0 25n 0 25.02n 1 45n 1 45.02n 0)
 BA0 a0 0 v=v(vdd)*v(s0)
 BA1 a1 0 v=v(vdd)*v(s1)
+
+* CELLS
+@INSTANCES@
+C0 y0 0 45f
+C1 y1 0 45f
+
+.control
+tran 0.1n 10.0003m 0 10u
+@MEASURES@
+quit
+.endc
+.end
+}
+        }
+        lsdn_x1 {
+            ports {A Y VDD VDDH VSS}
+            classes {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
+            nets {a a@COPY@ y y@COPY@ vdd vdd vddh vddh vss 0}
+            reads {up_check 85n up 95n off_check 1m off 10m}
+            states {
+                a_high {copy 0 read up check up_check words "A high with VDD up"}
+                a_low {copy 1 read up check up_check words "A low with VDD up"}
+                off_high {copy 0 read off check off_check words "VDD off after A high"}
+                off_low {copy 1 read off check off_check words "VDD off after A low"}
+            }
+            copies {0 "the copy held high before power-down" 1 "the copy held low before power-down"}
+            template {@CELL@ device voltages in every input and power state
+.include "@HEADER@"
+.include "@NETLIST@"
+
+* Gear with tighter tolerances, as for lsup_x1, so that edge peaks are caught.
+.option method=gear reltol=1e-4 trtol=1
+
+* SUPPLIES AND INPUTS
+VDDH vddh 0 {vddh}
+VDD vdd 0 pwl(0 {vdd} 100n {vdd} 200n 0 10m 0 10.0001m {vdd})
+VS0 s0 0 pwl(0 0 5n 0 5.02n 1 25n 1 25.02n 0 45n 0 45.02n 1)
+VS1 s1 0 pwl(0 1 5n 1 5.02n 0 25n 0 25.02n 1 45n 1 45.02n 0)
+BA0 a0 0 v=v(vddh)*v(s0)
+BA1 a1 0 v=v(vddh)*v(s1)
 
 * CELLS
 @INSTANCES@

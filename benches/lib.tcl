@@ -160,17 +160,25 @@ proc bench::read_text {path what} {
 # A side is a dict of prefix, cell, roles (a, y, vdd, vddh or vss for each
 # port in order) and seeds (the latch node that is high with A low, then the
 # one that is low). Every side has supply sources of its own and shares A.
-proc bench::comparison_deck {title includes sides} {
+# Rails name the supply, vdd or vddh, whose levels A and Y swing between.
+proc bench::comparison_deck {title includes sides {rails {a vdd y vddh}}} {
     variable comparison
     dict with comparison {}
+    foreach pin {a y} {
+        if {![dict exists $rails $pin] || [dict get $rails $pin] ni {vdd vddh}} {
+            return -code error "rails must give vdd or vddh for a and y, not: $rails"
+        }
+    }
+    set input [dict get $rails a]
+    set output [dict get $rails y]
     set lines [list $title]
     foreach path $includes {
         lappend lines ".include $path"
     }
 
     lappend lines "" "* INPUT"
-    lappend lines [format "VA a 0 pwl(0 0 %gn 0 %gn {vdd} %gn {vdd} %gn 0)" \
-        $rise_at [expr {$rise_at + $edge}] $fall_at [expr {$fall_at + $edge}]]
+    lappend lines [format "VA a 0 pwl(0 0 %gn 0 %gn {%s} %gn {%s} %gn 0)" \
+        $rise_at [expr {$rise_at + $edge}] $input $fall_at $input [expr {$fall_at + $edge}]]
 
     set seeds {}
     set index 0
@@ -198,8 +206,8 @@ proc bench::comparison_deck {title includes sides} {
         incr index
         set prefix [dict get $side prefix]
         lappend lines \
-            "meas tran ${prefix}rise trig v(a) val=\$&half_vdd rise=1 targ v(y_$index) val=\$&half_vddh rise=1" \
-            "meas tran ${prefix}fall trig v(a) val=\$&half_vdd fall=1 targ v(y_$index) val=\$&half_vddh fall=1" \
+            "meas tran ${prefix}rise trig v(a) val=\$&half_$input rise=1 targ v(y_$index) val=\$&half_$output rise=1" \
+            "meas tran ${prefix}fall trig v(a) val=\$&half_$input fall=1 targ v(y_$index) val=\$&half_$output fall=1" \
             "let ${prefix}power = -v(vdd_$index) * i(VVDD_$index) - v(vddh_$index) * i(VVDDH_$index)" \
             "meas tran ${prefix}energy integ ${prefix}power from=${from}n to=${to}n" \
             "meas tran ${prefix}power_high avg ${prefix}power from=${high_from}n to=${high_to}n" \
@@ -303,6 +311,53 @@ proc bench::comparison_figures {results prefix} {
     }
     return [dict create ${prefix}rise_ns [expr {$rise * 1e9}] ${prefix}fall_ns [expr {$fall * 1e9}] \
         ${prefix}energy_pj [expr {$switching * 1e12}]]
+}
+
+# Some devices of a kit cell's schematic as a subcircuit of their own, for a
+# kit cell that Magic cannot extract. Each device must be found once, a MOS
+# device with its drain, gate, source and bulk among the given nets.
+proc bench::kit_part {path cell devices part ports nets} {
+    set lines {}
+    set inside 0
+    set found 0
+    foreach line [runs::logical_lines [read_text $path "kit netlist"]] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+            incr found
+            set inside 1
+        } elseif {$inside && $keyword eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [lsearch -exact -nocase $devices [lindex $words 0]] >= 0} {
+            lappend lines $words
+        }
+    }
+    if {$found != 1} {
+        return -code error "kit netlist $path defines .subckt $cell $found times, not once"
+    }
+    if {$inside} {
+        return -code error "kit netlist $path: .subckt $cell has no .ends"
+    }
+
+    set body {}
+    foreach device $devices {
+        set matches [lsearch -all -inline -nocase -index 0 $lines $device]
+        if {[llength $matches] != 1} {
+            return -code error "kit netlist $path: .subckt $cell has [llength $matches] devices $device, not one"
+        }
+        set words [lindex $matches 0]
+        set terminals [lrange $words 1 4]
+        if {![regexp -nocase {^sg13_(lv|hv)_(n|p)mos$} [lindex $words 5]]} {
+            return -code error "kit netlist $path: $device of $cell is a '[lindex $words 5]', not a MOS device"
+        }
+        foreach net $terminals {
+            if {[lsearch -exact -nocase $nets $net] < 0} {
+                return -code error "kit netlist $path: $device of $cell reaches net $net, outside [join $nets {, }]"
+            }
+        }
+        lappend body [join $words]
+    }
+    return "* $devices of $cell in $path\n.subckt $part [join $ports]\n[join $body \n]\n.ends $part\n"
 }
 
 proc bench::gds_area {path cell} {

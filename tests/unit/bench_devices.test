@@ -199,8 +199,47 @@ test read-twice {a device name given twice} -body {
 } -returnCodes error -match glob -result {*twice.spice line 18: device XMK1 is named twice}
 
 test read-unknown-cell {a cell whose states are not written} -body {
-    devices::read_netlist [canned good.spice] lsdn_x1
-} -returnCodes error -result {no device-voltage states are written for cell lsdn_x1, only for lsup_x1}
+    devices::read_netlist [canned good.spice] lsmid_x1
+} -returnCodes error -result {no device-voltage states are written for cell lsmid_x1, only for lsup_x1 lsdn_x1}
+
+# INPUT PER CELL
+# A of lsup_x1 is a VDD signal and falls with VDD; A of lsdn_x1 is a VDDH signal
+# and stays up.
+proc input_lines {cell netlist} {
+    set circuit [devices::read_netlist $netlist $cell]
+    set text [dict get [devices::deck $circuit header.spice netlist.spice] text]
+    lsearch -all -inline -regexp [split $text \n] {^(BA[01]|X[01]|VDD) }
+}
+
+test input-lsup {lsup_x1's A follows VDD} -body {
+    input_lines lsup_x1 [canned good.spice]
+} -result [list "VDD vdd 0 pwl(0 {vdd} 100n {vdd} 200n 0 10m 0 10.0001m {vdd})" \
+    "BA0 a0 0 v=v(vdd)*v(s0)" "BA1 a1 0 v=v(vdd)*v(s1)" \
+    "X0 a0 y0 vdd vddh 0 lsup_x1" "X1 a1 y1 vdd vddh 0 lsup_x1"]
+
+test input-lsdn {lsdn_x1's A follows VDDH while VDD falls and comes back} -body {
+    input_lines lsdn_x1 [canned lsdn_good.spice]
+} -result [list "VDD vdd 0 pwl(0 {vdd} 100n {vdd} 200n 0 10m 0 10.0001m {vdd})" \
+    "BA0 a0 0 v=v(vddh)*v(s0)" "BA1 a1 0 v=v(vddh)*v(s1)" \
+    "X0 a0 y0 vdd vddh 0 lsdn_x1" "X1 a1 y1 vdd vddh 0 lsdn_x1"]
+
+test read-lsdn {lsdn_x1 in the schematic's form, with no short sg13_hv device} -body {
+    set circuit [devices::read_netlist [canned lsdn_good.spice] lsdn_x1]
+    list [llength [dict get $circuit devices]] [devices::nets $circuit] \
+        [lmap device [dict get $circuit devices] {devices::short $device}]
+} -result {8 {a_b a vddh vss n1 n2 vdd y} {0 0 0 0 0 0 0 0}}
+
+test read-lsdn-ports {lsdn_x1 with its ports in another order} -body {
+    set path [file join $scratch lsdn_ports.spice]
+    runs::write_file $path [string map {".subckt lsdn_x1 A Y VDD VDDH VSS" ".subckt lsdn_x1 A Y VDDH VDD VSS"} [runs::read_file [canned lsdn_good.spice]]]
+    devices::read_netlist $path lsdn_x1
+} -returnCodes error -match glob -result {netlist *lsdn_ports.spice: .subckt lsdn_x1 has ports "A Y VDDH VDD VSS", expected "A Y VDD VDDH VSS"}
+
+test read-lsdn-class-missing {lsdn_x1 without its sg13_hv_pmos} -body {
+    set path [file join $scratch lsdn_no_hv_pmos.spice]
+    runs::write_file $path [string map {"XMPI A_B A VDDH VDDH sg13_hv_pmos" "XMPI A_B A VDDH VDDH sg13_lv_pmos"} [runs::read_file [canned lsdn_good.spice]]]
+    devices::read_netlist $path lsdn_x1
+} -returnCodes error -match glob -result {netlist *lsdn_no_hv_pmos.spice has no sg13_hv_pmos device, and lsdn_x1 has some}
 
 # SHORT LENGTHS
 test short-nmos {an sg13_hv_nmos at 0.6 um is long enough and one 1 nm shorter is not} -body {
@@ -467,6 +506,65 @@ test hand-tt {one run of the bench's deck on the extracted cell at tt against th
         if {$ratio < 1.0 || $ratio > 1.15} {
             lappend misses [format "%s is %.3f of %s" $peak $ratio $settled]
         }
+    }
+    set misses
+} -result {}
+
+# By hand for lsdn_x1 at tt, VDD 1.2 V and VDDH 3.3 V. A and A_B swing from
+# VSS to VDDH and reach only hv gates, each of which sees VDDH against VSS or
+# VDDH in one state. N1, N2 and Y swing from VSS to VDD. With VDD off, A stays
+# at VDDH and every node on VDD falls to VSS, so the states with VDD up give
+# the figures. No hv device is short, so there is no short-gate figure. The
+# edges of A couple A_B, N1 and N2 past their rails, so the peaks carry no
+# hand figure here.
+set lsdn_figures {lv_max_v 1.20 hv_max_v 3.30}
+set lsdn_classes {sg13_lv_nmos 1.20 sg13_lv_pmos 1.20 sg13_hv_nmos 3.30 sg13_hv_pmos 3.30}
+set lsdn_gates {a 3.30 a_b 3.30 n1 1.20 n2 1.20}
+
+test hand-tt-lsdn {one run of lsdn_x1's deck on the extracted cell at tt against the hand figures} -body {
+    set netlist [file join $top build extracted lsdn_x1.spice]
+    require_simulation $netlist
+    set header [file join $scratch tt_header.spice]
+    runs::write_file $header [join [list [runs::model_lines tt] \
+        ".temp 25" ".param vdd=1.2" ".param vddh=3.3" ""] \n]
+    set measured [devices::measure lsdn_x1 $header $netlist [file join $scratch hand_lsdn]]
+    set circuit [dict get $measured circuit]
+    set readings [dict get $measured readings]
+
+    # Largest per class and largest VGS per gate net
+    set classes [dict create]
+    set gates [dict create]
+    foreach device [dict get $circuit devices] {
+        dict for {state volts} [dict get $readings states] {
+            foreach found [devices::terminal_voltages $device $volts] {
+                lassign $found quantity value
+                keep_larger classes [dict get $device class] $value
+                if {$quantity eq "VGS"} {
+                    keep_larger gates [dict get $device gate] $value
+                }
+            }
+        }
+    }
+    set figures [dict create]
+    foreach figure [dict get $measured figures] {
+        dict set figures [lindex $figure 0] [lindex $figure 1]
+    }
+
+    set misses {}
+    foreach {table hand} [list figures $lsdn_figures classes $lsdn_classes gates $lsdn_gates] {
+        dict for {name volts} $hand {
+            if {![dict exists [set $table] $name] || [dict get [set $table] $name] eq ""} {
+                lappend misses "$name [format %.3f $volts] by hand, none simulated"
+                continue
+            }
+            set simulated [dict get [set $table] $name]
+            if {abs($simulated - $volts) > 0.02} {
+                lappend misses [format "%s %.3f by hand, %.3f simulated" $name $volts $simulated]
+            }
+        }
+    }
+    if {[dict get $figures hv_short_gate_max_v] ne ""} {
+        lappend misses "a short-gate figure of [dict get $figures hv_short_gate_max_v] V, where no hv device is short"
     }
     set misses
 } -result {}

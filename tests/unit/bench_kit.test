@@ -211,6 +211,80 @@ test deck-latch {a seeded side's latch nodes are read over the energy's window, 
     {echo "RESULT latch_least_1 $&latch_least_1"} {echo "RESULT latch_most_1 $&latch_most_1"} \
     {echo "RESULT latch_least_2 $&latch_least_2"} {echo "RESULT latch_most_2 $&latch_most_2"}]]
 
+test deck-rails-down {a level-down cell's A swings to VDDH and its delays run from half VDDH to half VDD} -body {
+    set sides [list \
+        [dict create prefix "" cell lsdn_x1 roles {a y vdd vddh vss} seeds {}] \
+        [dict create prefix kit_ cell leveldown_inverters roles {vdd vss a y} seeds {}]]
+    set deck [bench::comparison_deck title {header.spice cells.spice} $sides {a vddh y vdd}]
+    lsearch -all -inline -regexp [split $deck \n] {^(VA|X[0-9]|\.ic|meas tran (kit_)?(rise|fall)) }
+} -result [list \
+    "VA a 0 pwl(0 0 2n 0 2.02n {vddh} 12n {vddh} 12.02n 0)" \
+    "X1 a y_1 vdd_1 vddh_1 0 lsdn_x1" \
+    "X2 vdd_2 0 a y_2 leveldown_inverters" \
+    {meas tran rise trig v(a) val=$&half_vddh rise=1 targ v(y_1) val=$&half_vdd rise=1} \
+    {meas tran fall trig v(a) val=$&half_vddh fall=1 targ v(y_1) val=$&half_vdd fall=1} \
+    {meas tran kit_rise trig v(a) val=$&half_vddh rise=1 targ v(y_2) val=$&half_vdd rise=1} \
+    {meas tran kit_fall trig v(a) val=$&half_vddh fall=1 targ v(y_2) val=$&half_vdd fall=1}]
+
+test deck-rails-unknown {a rail that is neither supply} -body {
+    bench::comparison_deck title {} {} {a vdd y vio}
+} -returnCodes error -result {rails must give vdd or vddh for a and y, not: a vdd y vio}
+
+# KIT PART
+# The inverter pair of sg13g2_LevelDown, from a stand-in of the kit's netlist
+set pair_devices {Xn_hvinv Xp_hvinv Xn_lvinv Xp_lvinv}
+set pair_nets {vdd vss padres padres_n core}
+proc pair {path} {
+    bench::kit_part $path sg13g2_LevelDown $::pair_devices leveldown_inverters {vdd vss padres core} $::pair_nets
+}
+
+proc leveldown_copy {name map} {
+    output_file $name [string map $map [canned leveldown.spi]]
+}
+
+test part-good {the four devices, a continuation line joined, and not the protection} -body {
+    lrange [split [pair [file join $cases leveldown.spi]] \n] 1 end
+} -result [list ".subckt leveldown_inverters vdd vss padres core" \
+    "Xn_hvinv vss padres padres_n vss sg13_hv_nmos l=0.45um w=2um" \
+    "Xp_hvinv vdd padres padres_n vdd sg13_hv_pmos l=0.45um w=4um" \
+    "Xn_lvinv core padres_n vss vss sg13_lv_nmos l=0.13um w=2um" \
+    "Xp_lvinv core padres_n vdd vdd sg13_lv_pmos l=0.13um w=4um" \
+    ".ends leveldown_inverters" ""]
+
+test part-missing-device {a device of the pair missing} -body {
+    pair [leveldown_copy no_lvinv.spi {"Xn_lvinv core padres_n vss vss sg13_lv_nmos l=0.13um w=2um\n" ""}]
+} -returnCodes error -match glob -result {kit netlist */no_lvinv.spi: .subckt sg13g2_LevelDown has 0 devices Xn_lvinv, not one}
+
+test part-device-twice {a device of the pair given twice} -body {
+    pair [leveldown_copy twice.spi {"Xp_lvinv core" "Xn_lvinv core"}]
+} -returnCodes error -match glob -result {kit netlist */twice.spi: .subckt sg13g2_LevelDown has 2 devices Xn_lvinv, not one}
+
+test part-other-net {a device of the pair reaching the protection's side} -body {
+    pair [leveldown_copy pad.spi {"Xn_hvinv vss padres padres_n" "Xn_hvinv vss pad padres_n"}]
+} -returnCodes error -match glob -result {kit netlist */pad.spi: Xn_hvinv of sg13g2_LevelDown reaches net pad, outside vdd, vss, padres, padres_n, core}
+
+test part-not-mos {a device of the pair that is no MOS device} -body {
+    pair [leveldown_copy resistor.spi {"padres_n vss sg13_hv_nmos" "padres_n vss rhigh"}]
+} -returnCodes error -match glob -result {kit netlist */resistor.spi: Xn_hvinv of sg13g2_LevelDown is a 'rhigh', not a MOS device}
+
+test part-no-cell {a netlist without the kit cell} -body {
+    pair [leveldown_copy other.spi {sg13g2_LevelDown sg13g2_LevelDown2}]
+} -returnCodes error -match glob -result {kit netlist */other.spi defines .subckt sg13g2_LevelDown 0 times, not once}
+
+test part-no-ends {a kit cell without .ends} -body {
+    pair [leveldown_copy no_ends.spi {".ends sg13g2_LevelDown" ""}]
+} -returnCodes error -match glob -result {kit netlist */no_ends.spi: .subckt sg13g2_LevelDown has no .ends}
+
+test part-no-file {a kit netlist that is not there} -body {
+    pair [file join $scratch absent.spi]
+} -returnCodes error -match glob -result {no kit netlist at */absent.spi}
+
+test part-kit {the kit's own netlist gives the four devices of the pair on the nets expected} -body {
+    set paths [runs::kit_paths]
+    set lines [lrange [split [pair [dict get $paths io]] \n] 2 end-2]
+    lmap line $lines {lrange $line 0 5}
+} -result {{Xn_hvinv vss padres padres_n vss sg13_hv_nmos} {Xp_hvinv vdd padres padres_n vdd sg13_hv_pmos} {Xn_lvinv core padres_n vss vss sg13_lv_nmos} {Xp_lvinv core padres_n vdd vdd sg13_lv_pmos}}
+
 # ENERGY OF A PURE LOAD
 # The comparison's deck and arithmetic, run by ngspice on ideal switches, must
 # give C VDDH^2 per cycle from a 45 fF load, and C VDD^2 more for a node
@@ -261,6 +335,19 @@ test pure-load-core {energy from VDD is counted too} -body {
     lassign [pure_load core_load] results figures
     share [dict get $figures kit_energy_pj] [expr {(45e-15 * 3.3 ** 2 + 100e-15 * 1.2 ** 2) * 1e12}]
 } -result 1.00
+
+test pure-load-down {a level-down load with A on VDDH takes C VDD^2 per cycle from VDD, with both delays positive} -body {
+    set sides [list \
+        [dict create prefix "" cell down_load roles {a y vdd vddh vss}] \
+        [dict create prefix kit_ cell down_load roles {a y vdd vddh vss}]]
+    set deck [bench::comparison_deck "pure level-down loads" \
+        [list [file join $::cases pure_load_header.spice] [file join $::cases switch_loads.spice]] $sides {a vddh y vdd}]
+    set task [runs::Single new [dict create deck pure_down.cir text $deck names [bench::comparison_names {"" kit_}]]]
+    runs::run_pool [list $task] [runs::prepare_workers [file join $::scratch pure_down] 1] 1
+    set figures [bench::comparison_figures [$task results] ""]
+    list [share [dict get $figures energy_pj] [expr {45e-15 * 1.2 ** 2 * 1e12}]] \
+        [expr {[dict get $figures rise_ns] > 0}] [expr {[dict get $figures fall_ns] > 0}]
+} -result {1.00 1 1}
 
 # SCRIPT
 test script-good {a real run's output gives every figure} -body {
@@ -341,6 +428,72 @@ test script-kit-gds-missing {the kit's GDS missing} -body {
 } -cleanup {
     file rename [file join $scratch kit.gds] $gds
 } -match glob -result {1 {bench: no GDS at */sg13g2_io.gds}}
+
+# SCRIPT FOR LSDN_X1
+# The stand-in kit netlist and a kit GDS holding sg13g2_LevelDown are put in
+# place for the run and the LevelUp ones back afterwards.
+proc run_lsdn {output spi args} {
+    set gds [file join $::kit_gds_folder sg13g2_io.gds]
+    set io [file join $::kit libs.ref sg13g2_io spice sg13g2_io.spi]
+    file rename $gds [file join $::scratch kit.gds]
+    file copy [file join $::scratch other.gds] $gds
+    set saved [runs::read_file $io]
+    if {$spi ne ""} {
+        runs::write_file $io [runs::read_file $spi]
+    }
+    runs::write_file [file join $::root lef lsdn_x1.lef] [string map {lsup_x1 lsdn_x1} [canned good.lef]]
+    set settings [dict merge [list SIGNOFF_NETLIST [file join $::top tests cases benches devices lsdn_good.spice]] $args]
+    set here [pwd]
+    cd $::root
+    set result [run_child env {*}[lmap {name value} [dict merge [list \
+        PATH [file join $::scratch bin]:$::env(PATH) \
+        PDK_ROOT [file join $::scratch pdk] \
+        SIGNOFF_HEADER [file join $::scratch header.spice] \
+        SIGNOFF_DIR [file join $::scratch run_lsdn] \
+        FAKE_OUTPUT $output FAKE_STATUS 0] $settings] {string cat $name = $value}] \
+        [info nameofexecutable] $::script lsdn_x1]
+    cd $here
+    file delete $gds [file join $::root lef lsdn_x1.lef]
+    file rename [file join $::scratch kit.gds] $gds
+    runs::write_file $io $saved
+    return $result
+}
+
+test script-lsdn-good {a real run's output gives lsdn_x1's figures, with no latch peaks} -body {
+    run_lsdn [file join $cases good_lsdn.log] [file join $cases leveldown.spi]
+} -result [list 0 [join {
+    "area_um2 = 90.72"
+    "kit_area_um2 = 80"
+    "rise_ns = 0.202011"
+    "kit_rise_ns = 0.0740995"
+    "fall_ns = 0.388914"
+    "kit_fall_ns = 0.440973"
+    "energy_pj = 0.170573"
+    "kit_energy_pj = 0.120025"
+} \n]]
+
+test script-lsdn-part {the run simulates the pair taken from the kit's netlist} -body {
+    run_lsdn [file join $cases good_lsdn.log] [file join $cases leveldown.spi]
+    set folder [file join $scratch run_lsdn kit_comparison]
+    list [lindex [split [runs::read_file [file join $folder leveldown_inverters.spice]] \n] 1] \
+        [llength [lsearch -all -regexp [split [runs::read_file [file join $folder worker1 comparison.cir]] \n] {^\.include .*leveldown_inverters\.spice$}]]
+} -result {{.subckt leveldown_inverters vdd vss padres core} 1}
+
+test script-lsdn-no-kit-cell {a kit netlist without sg13g2_LevelDown} -body {
+    run_lsdn [file join $cases good_lsdn.log] ""
+} -match glob -result {1 {bench: kit netlist */sg13g2_io.spi defines .subckt sg13g2_LevelDown 0 times, not once}}
+
+test script-lsdn-latch {a run log of lsdn_x1 with latch readings, which its deck does not ask for} -body {
+    run_lsdn [file join $cases good.log] [file join $cases leveldown.spi]
+} -match glob -result {1 {bench: deck */comparison.cir: unexpected result rail_vddh}}
+
+test script-lsdn-missing {one reading missing} -body {
+    run_lsdn [output_file missing_lsdn.log [string map {"RESULT kit_rise 7.40995E-11\n" ""} [canned good_lsdn.log]]] [file join $cases leveldown.spi]
+} -match glob -result {1 {bench: deck */comparison.cir: missing result kit_rise}}
+
+test script-lsdn-garbled {a reading that is not a number} -body {
+    run_lsdn [output_file garbled_lsdn.log [string map {"RESULT fall 3.88914E-10" "RESULT fall 3.88914E-10s"} [canned good_lsdn.log]]] [file join $cases leveldown.spi]
+} -match glob -result {1 {bench: deck */comparison.cir: unparsed result line * "RESULT fall 3.88914E-10s"}}
 
 test script-unknown-cell {a cell the script does not know} -body {
     set status [catch {exec [info nameofexecutable] $script lsup_x9 2>@1} printed]

@@ -33,3 +33,10 @@ S2 y vss vss a switch_on_low
 V1 n1 vss pwl(0 {vddh} 2.1n {vddh} 2.2n -0.25 2.4n 0)
 V2 n2 vss pwl(0 0 12.1n 0 12.2n {vddh + 0.15} 12.4n {vddh})
 .ends latched_load
+
+* A level-down load, whose Y swings on VDD and so takes C VDD^2 per cycle
+* from VDD alone.
+.subckt down_load a y vdd vddh vss
+S1 vdd y a vss switch_on_high
+S2 y vss vss a switch_on_low
+.ends down_load
