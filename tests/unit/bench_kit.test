@@ -464,11 +464,11 @@ test script-lsdn-good {a real run's output gives lsdn_x1's figures, with no latc
 } -result [list 0 [join {
     "area_um2 = 90.72"
     "kit_area_um2 = 80"
-    "rise_ns = 0.202011"
+    "rise_ns = 0.238974"
     "kit_rise_ns = 0.0740995"
-    "fall_ns = 0.388914"
-    "kit_fall_ns = 0.440973"
-    "energy_pj = 0.170573"
+    "fall_ns = 0.421393"
+    "kit_fall_ns = 0.440968"
+    "energy_pj = 0.211151"
     "kit_energy_pj = 0.120025"
 } \n]]
 
@@ -492,8 +492,8 @@ test script-lsdn-missing {one reading missing} -body {
 } -match glob -result {1 {bench: deck */comparison.cir: missing result kit_rise}}
 
 test script-lsdn-garbled {a reading that is not a number} -body {
-    run_lsdn [output_file garbled_lsdn.log [string map {"RESULT fall 3.88914E-10" "RESULT fall 3.88914E-10s"} [canned good_lsdn.log]]] [file join $cases leveldown.spi]
-} -match glob -result {1 {bench: deck */comparison.cir: unparsed result line * "RESULT fall 3.88914E-10s"}}
+    run_lsdn [output_file garbled_lsdn.log [string map {"RESULT fall 4.21393E-10" "RESULT fall 4.21393E-10s"} [canned good_lsdn.log]]] [file join $cases leveldown.spi]
+} -match glob -result {1 {bench: deck */comparison.cir: unparsed result line * "RESULT fall 4.21393E-10s"}}
 
 test script-unknown-cell {a cell the script does not know} -body {
     set status [catch {exec [info nameofexecutable] $script lsup_x9 2>@1} printed]

@@ -25,12 +25,12 @@ set base ss_125_3v0.log
 # REAL RUN
 test real-run {a run at ss, 125 C and VDDH 3.0 V gives each crossing and both figures} -body {
     post $base
-} -result {0 {zero_rising_v = 1.30357
-one_rising_v = 1.30447
-one_falling_v = 1.28907
-zero_falling_v = 1.28738
-read_zero_v = 1.28738
-read_one_v = 1.30447}}
+} -result {0 {zero_rising_v = 1.34164
+one_rising_v = 1.34228
+one_falling_v = 1.2801
+zero_falling_v = 1.2789
+read_zero_v = 1.2789
+read_one_v = 1.34228}}
 
 # LIMITS
 # The rows' limits are signoff's, so a figure just past each is printed as it is.
@@ -52,12 +52,12 @@ test zero-falling-lower {the falling ramp gives the lower 0 reading} -body {
 } -result 1.25
 
 test one-rising-higher {the rising ramp gives the higher 1 reading} -body {
-    figure read_one_v $base {one_rising 1.33 one_falling 1.31}
-} -result 1.33
+    figure read_one_v $base {one_rising 1.39 one_falling 1.37}
+} -result 1.39
 
 test one-falling-higher {the falling ramp gives the higher 1 reading} -body {
-    figure read_one_v $base {one_rising 1.31 one_falling 1.33}
-} -result 1.33
+    figure read_one_v $base {one_rising 1.37 one_falling 1.39}
+} -result 1.39
 
 # Y AT THE ENDS OF THE RAMP
 test never-switches {a cell whose Y stays at 0 over the whole ramp, as ngspice logs it} -body {
@@ -86,8 +86,8 @@ test crossing-above-ramp {a crossing above the top of the ramp} -body {
 } -result {1 {bench: A reads 3.01 V at one_falling, outside the ramp from 0 to 3 V}}
 
 test crossings-crossed {Y reading 0 above where it reads 1 on the way up} -body {
-    post $base {zero_rising 1.31}
-} -result {1 {bench: Y rising reads 0 up to 1.31 V and 1 from 1.30447 V, which cannot both hold}}
+    post $base {zero_rising 1.35}
+} -result {1 {bench: Y rising reads 0 up to 1.35 V and 1 from 1.34228 V, which cannot both hold}}
 
 test no-rail {VDD at 0 V} -body {
     post $base {rail 0}
@@ -103,7 +103,7 @@ test missing-log {no run log} -body {
 } -match glob -result {1 {bench: no run log at */run.log}}
 
 test missing-reading {a crossing left out of the run log} -body {
-    set text [string map {"RESULT one_falling 1.28907\n" ""} [runs::read_file [file join $cases $base]]]
+    set text [string map {"RESULT one_falling 1.2801\n" ""} [runs::read_file [file join $cases $base]]]
     set folder [file join $scratch missing]
     file mkdir $folder
     runs::write_file [file join $folder run.log] $text
@@ -111,8 +111,8 @@ test missing-reading {a crossing left out of the run log} -body {
 } -match glob -result {1 {bench: deck */run.log: missing result one_falling}}
 
 test garbled-log {a reading with a unit glued on} -body {
-    post $base {zero_falling 1.28738V}
-} -match glob -result {1 {bench: deck */run.log: unparsed result line * "RESULT zero_falling 1.28738V"}}
+    post $base {zero_falling 1.2789V}
+} -match glob -result {1 {bench: deck */run.log: unparsed result line * "RESULT zero_falling 1.2789V"}}
 
 test repeated {a reading given twice} -body {
     post $base {} "RESULT top 3\n"

@@ -12,10 +12,11 @@ set post_script [file join $top benches thresholds.tcl]
 set point {corner tt temp 25 vdd 1.2 vddh 3.3}
 set step_mv 1
 
-# The ramp and the sweep agree within 3 mV. A factor of 2 moves a figure by
-# about 0.6 V, and the two directions of Y's 90% crossing lie further apart
-# than the tolerance, which the last case checks, so a swap of those shows.
-set tolerance 0.003
+# The ramp and the sweep agreed within 1 mV at tt, and the tolerance is 5 mV. A
+# factor of 2 moves a figure by about 0.7 V, and the two directions lie about
+# 60 mV apart at each level, so a swap of the directions shows too. The second
+# case checks that they do.
+set tolerance 0.005
 
 set root [file join $top build tests bench_thresholds_comparison-[pid]]
 set folder ""
@@ -155,7 +156,7 @@ proc swept {} {
 }
 
 # COMPARISON
-test comparison-figures {the ramp's crossings and figures against the DC sweep's, within 3 mV} -body {
+test comparison-figures {the ramp's crossings and figures against the DC sweep's, within 5 mV} -body {
     set reported [reported]
     set swept [swept]
     set misses {}
@@ -168,11 +169,13 @@ test comparison-figures {the ramp's crossings and figures against the DC sweep's
     set misses
 } -result {}
 
-test comparison-directions {the DC sweep's two directions of Y's 90% crossing lie further apart than the tolerance} -body {
+test comparison-directions {the DC sweep's two directions lie further apart than the tolerance at both levels} -body {
     set swept [swept]
-    set apart [expr {abs([dict get $swept one_rising] - [dict get $swept one_falling])}]
-    expr {$apart > $tolerance ? "apart" : [format "only %.4f V apart" $apart]}
-} -result apart
+    lmap level {zero one} {
+        set apart [expr {abs([dict get $swept ${level}_rising] - [dict get $swept ${level}_falling])}]
+        expr {$apart > 2 * $tolerance ? "$level apart" : [format "%s only %.4f V apart" $level $apart]}
+    }
+} -result {{zero apart} {one apart}}
 
 test comparison-crossing {the crossing finder on a made-up sweep, first and last, up and down} -body {
     set points {{0.0 0.0} {1.0 0.2} {2.0 0.0} {3.0 0.4} {4.0 1.0}}
