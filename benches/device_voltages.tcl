@@ -476,6 +476,17 @@ proc devices::peak_entries {circuit readings oxide} {
     return $entries
 }
 
+proc devices::short_count {circuit} {
+    variable classes
+    set count 0
+    foreach device [dict get $circuit devices] {
+        if {[dict get $classes [dict get $device class] oxide] eq "hv" && [short $device]} {
+            incr count
+        }
+    }
+    return $count
+}
+
 # Each figure is {name volts device where}, or {name "" "" why} where no
 # device of its kind exists.
 proc devices::figures {circuit readings} {
@@ -556,6 +567,7 @@ if {[file normalize $::argv0] eq [file normalize [info script]]} {
                 bench::figure $name $volts
             }
         }
+        bench::figure hv_short_devices [devices::short_count $circuit]
         foreach figure $figures {
             lassign $figure name volts device where
             if {$volts eq ""} {

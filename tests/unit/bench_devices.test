@@ -285,6 +285,14 @@ test limit-none-short {no short sg13_hv device gives no short-gate figure rather
     figure $circuit [held $circuit {y 3.3 n1 0.0 vss 0.0}] hv_short_gate_max_v
 } -result {{} {no device of its kind in lsup_x1}}
 
+test short-count-none {a cell with every sg13_hv device at its full length counts none} -body {
+    devices::short_count [circuit {MNO sg13_hv_nmos y n1 vss 0.6} {MPO sg13_hv_pmos y n1 vddh 0.5}]
+} -result 0
+
+test short-count-just-short {an NMOS 0.01 um under 0.6 um and a PMOS 0.01 um under 0.5 um both count} -body {
+    devices::short_count [circuit {MNO sg13_hv_nmos y n1 vss 0.59} {MPO sg13_hv_pmos y n1 vddh 0.49} {MNI sg13_lv_nmos a_b a vss 0.13}]
+} -result 2
+
 # ORIENTATION
 test source-swapped {drain and source written either way give the same VGS} -body {
     set volts {a_b 0.0 n2 3.3 vss 0.0}
@@ -377,12 +385,12 @@ test log-real {the log of a real run at tt gives the settled and peak figures} -
 } -result {{lv_max_v 1.2000 X0} {hv_max_v 3.3000 X1} {hv_short_gate_max_v 1.2000 X4} {lv_peak_v 1.2301 X0} {hv_peak_v 3.5793 X12}}
 
 # NGSPICE OUTPUT THROUGH THE SCRIPT
-test script-good {the replayed run prints the five figures and their devices} -body {
+test script-good {the replayed run prints the five figures with their devices, and the count of short sg13_hv devices, a finger each} -body {
     lassign [bench_run {}] status output
     list $status [regexp -all -line {^\w+ = [0-9.]+$} $output] [regexp -all -line {^\w+ from X\d+ } $output] \
-        [regexp -line {^hv_short_gate_max_v = 1.2$} $output] \
+        [regexp -line {^hv_short_gate_max_v = 1.2$} $output] [regexp -line {^hv_short_devices = 6$} $output] \
         [file exists [file join $scratch signoff devices voltages.txt]]
-} -result {0 5 5 1 1}
+} -result {0 6 5 1 1 1}
 
 test script-empty {an ngspice that prints nothing} -body {
     bench_run {FAKE_MODE silent}
