@@ -1,7 +1,7 @@
-Characterisation and benches of lsup_x1
-=======================================
+Characterisation and benches
+============================
 
-lsup_x1 has a Liberty file at each of the two sign-off corners, a Verilog model and a bench for every row of the specification that concerns it. All of them simulate the netlist that ``signoff extract`` writes from the layout (build/extracted/lsup_x1.spice), with the kit's corner models.
+lsup_x1, lsdn_x1 and lsup_en_x1 each have their groups in the Liberty file of each of the two sign-off corners, a Verilog model and a bench for every row of the specification that concerns them. All of them simulate the netlist that ``signoff extract`` writes from the layout (build/extracted/CELL.spice), with the kit's corner models. Most of this note was written for lsup_x1, and the section Other cells gives what differs for the other two.
 
 Characteriser
 -------------
@@ -223,6 +223,83 @@ A one-off probe of the extracted cell, not kept in the repository, found where t
 - N2 and Y also rise above VDDH on the falling edge of A, to 3.685 and 3.618 V, whatever the dip.
 
 No change to the sizes brings the peak to 3.6 V without missing another row, so we keep the drawn cell. The peak stays in signoff/pending with both cells' figures.
+
+Other cells
+-----------
+
+lsdn_x1 and lsup_en_x1 go through the same characteriser. An arc's entry in char/cells.tcl names the levels that hold the cell's other inputs, so lsup_en_x1's A arc runs with EN at VDDH and its EN arc with A at VDD, and a deck that leaves an input open stops the build. lsup_en_x1 has four leakage states, one for each level of A and EN, each an operating point that is unique with VDD up, because with EN low the clamp sets the latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attribute
+     - lsdn_x1
+     - lsup_en_x1
+   * - level_shifter_type
+     - HL
+     - LH
+   * - A
+     - related_power_pin VDDH, input_signal_level VDDH, level_shifter_data_pin, input_voltage_range 3.0 to 3.6 V
+     - as lsup_x1's A
+   * - EN
+     -
+     - related_power_pin VDDH, input_signal_level VDDH, level_shifter_enable_pin, input_voltage_range 3.0 to 3.6 V
+   * - Y
+     - function A, related_power_pin VDD, output_voltage_range 1.08 to 1.32 V
+     - function A & EN, timing from A and from EN, related_power_pin VDDH
+
+Figures at 0.08 ns and 45 fF, from the files written by ``make liberty`` at commit fe49b1b. Energy and leakage are given as VDD plus VDDH, and lsup_en_x1's are those of the A arc with EN high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and corner
+     - Rise delay
+     - Fall delay
+     - Rise internal energy
+     - Fall internal energy
+     - Input capacitance
+     - Leakage, A high
+     - Leakage, A low
+   * - lsdn_x1, tt
+     - 0.259 ns
+     - 0.373 ns
+     - 0.032 − 0.011 pJ
+     - 0.031 + 0.074 pJ
+     - A 9.05 fF
+     - 79.5 + 0.3 pW
+     - 120.5 + 0.1 pW
+   * - lsdn_x1, ss
+     - 0.441 ns
+     - 0.637 ns
+     - 0.031 − 0.009 pJ
+     - 0.032 + 0.059 pJ
+     - A 8.70 fF
+     - 386.5 + 52.8 pW
+     - 729.6 + 11.3 pW
+   * - lsup_en_x1, tt
+     - 0.603 ns
+     - 1.255 ns
+     - 0.032 + 0.256 pJ
+     - 0.037 + 0.383 pJ
+     - A 2.47 fF, EN 36.79 fF
+     - 134.4 + 3.8 pW
+     - 183.4 + 4.0 pW
+   * - lsup_en_x1, ss
+     - 1.046 ns
+     - 2.132 ns
+     - 0.025 + 0.216 pJ
+     - 0.029 + 0.312 pJ
+     - A 2.38 fF, EN 35.04 fF
+     - 620.1 + 296.0 pW
+     - 1038.1 + 327.7 pW
+
+- lsdn_x1's VDDH group on its rising output is below zero, because A's rising edge couples charge through the input PMOS's gate into VDDH, and the same charge is taken back on the falling edge. The sum over the rails stays positive.
+- lsup_en_x1's EN arc is 0.451 ns rising and 0.614 ns falling at tt. The falling edge is the clamp charging N1, and the rising one is the footers letting MN1 pull N1 down.
+- lsup_en_x1's VDDH leakage with EN low is 1.1 pW (A high) and 1.0 pW (A low) at tt, against 3.8 and 4.0 pW with EN high, because each leg's stack is then off twice.
+- lsup_en_x1 is about 10% slower than lsup_x1 on both edges at tt, the cost of the footers' stack with the pull-downs widened to keep the contention margin.
+
+signoff's logic, liberty and arcs checks pass on both cells at tt and ss. The logic check reads the input levels of A (lsdn_x1) and EN from Liberty at tt and ss, and at sf and fs, which have no Liberty file, from the levels given in signoff/crossing.toml.
 
 Tests and second simulations
 ----------------------------
