@@ -15,6 +15,7 @@ namespace eval contention {
     variable cell_defaults {
         kind lsup wn 6.0 ngn 3 ln 0.45 wp 0.3 ngp 1 lp 0.6 keeper 1 wk 0.3 lk 1.0
         wyp 2.0 ngyp 2 lyp 0.5 wyn 1.76 ngyn 4 lyn 0.6
+        enable 0 wf 6.0 ngf 3 lf 0.6 wc 1.0 lc 0.5
     }
 }
 
@@ -36,8 +37,10 @@ proc contention::check_candidate {candidate} {
         if {$finger < 0.5 - 1e-9 || $finger > 2.2 + 1e-9} {
             error "candidate $name: pull-down finger of $finger um is outside 0.5 to 2.2 um"
         }
-        if {$wn > 6.0 + 1e-9} {
-            error "candidate $name: pull-down width $wn um is over 6 um"
+        # lsup_en_x1 holds four fingers per pull-down where lsup_x1 holds three
+        set most [expr {$enable ? 8.0 : 6.0}]
+        if {$wn > $most + 1e-9} {
+            error "candidate $name: pull-down width $wn um is over [format %g $most] um"
         }
         if {$ln < 0.45 - 1e-9} {
             error "candidate $name: pull-down L $ln um is under 0.45 um"
@@ -53,6 +56,12 @@ proc contention::check_candidate {candidate} {
         }
         if {$lyn < 0.6 - 1e-9 || $lyp < 0.5 - 1e-9} {
             error "candidate $name: output inverter L $lyn/$lyp um is under 0.6/0.5 um"
+        }
+        if {$enable && ($lf < 0.6 - 1e-9 || $wf / double($ngf) < 0.3 - 1e-9)} {
+            error "candidate $name: footer of $wf um in $ngf at L $lf um has a finger under 0.3 um or L under 0.6 um"
+        }
+        if {$enable && ($lc < 0.5 - 1e-9 || $wc < 0.3 - 1e-9)} {
+            error "candidate $name: clamp $wc/$lc um is under 0.3/0.5 um"
         }
     }
     return
@@ -70,6 +79,9 @@ proc contention::instance {candidate copy} {
         append line " w_load=${wp}u ng_load=$ngp l_load=${lp}u"
         append line " keeper=$keeper w_keep=${wk}u l_keep=${lk}u"
         append line " w_outp=${wyp}u ng_outp=$ngyp l_outp=${lyp}u w_outn=${wyn}u ng_outn=$ngyn l_outn=${lyn}u"
+        if {$enable} {
+            append line " enable=1 w_foot=${wf}u ng_foot=$ngf l_foot=${lf}u w_clamp=${wc}u l_clamp=${lc}u"
+        }
     }
     return $line
 }

@@ -250,6 +250,47 @@ test candidate-short-keeper {a keeper under 0.6 um} -body {
     contention::candidate short keeper 1 lk 0.5
 } -returnCodes error -match glob -result {candidate short: keeper *}
 
+# FOOTERS AND CLAMP
+test enable-wide {an 8 um pull-down is accepted on footers} -body {
+    dict get [contention::candidate wide enable 1 wn 8.0 ngn 4] wn
+} -result 8.0
+
+test enable-too-wide {a pull-down just over 8 um on footers} -body {
+    contention::candidate huge enable 1 wn 8.4 ngn 4
+} -returnCodes error -result {candidate huge: pull-down width 8.4 um is over 8 um}
+
+test enable-short-footer {a footer just under L 0.6 um, whose gate sees VDDH} -body {
+    contention::candidate short enable 1 lf 0.59
+} -returnCodes error -result {candidate short: footer of 6.0 um in 3 at L 0.59 um has a finger under 0.3 um or L under 0.6 um}
+
+test enable-narrow-footer {a footer finger just under 0.3 um} -body {
+    contention::candidate narrow enable 1 wf 0.58 ngf 2
+} -returnCodes error -match glob -result {candidate narrow: footer of 0.58 um in 2 *}
+
+test enable-short-clamp {a clamp just under L 0.5 um} -body {
+    contention::candidate short enable 1 lc 0.49
+} -returnCodes error -result {candidate short: clamp 1.0/0.49 um is under 0.3/0.5 um}
+
+test enable-instance {a candidate with footers passes their sizes and the clamp's to the study cell} -body {
+    set line [contention::instance [contention::candidate footed enable 1 wn 8.0 ngn 4 wf 4.0 ngf 2] 0]
+    string range $line [string first " enable=" $line] end
+} -result { enable=1 w_foot=4.0u ng_foot=2 l_foot=0.6u w_clamp=1.0u l_clamp=0.5u}
+
+test enable-off-instance {a candidate without footers leaves the study cell's enable at its default of 0} -body {
+    string match *enable* [contention::instance [contention::candidate drawn] 0]
+} -result 0
+
+test enable-resolved {the study cell with footers puts each pull-down on its footer and adds the clamp, with EN at VDDH} -body {
+    set text [contention::study_subcircuit [contention::candidate footed enable 1 wn 8.0 ngn 4 wf 4.0 ngf 2]]
+    lsearch -all -inline -regexp [split $text \n] {^XM(N1|N2|F1|F2|C) }
+} -result {{XMN1 N1 A_BUF F1 VSS sg13_hv_nmos w=8.0u l=0.45u ng=4} {XMN2 N2 A_B F2 VSS sg13_hv_nmos w=8.0u l=0.45u ng=4} {XMF1 F1 VDDH VSS VSS sg13_hv_nmos w=4.0u l=0.6u ng=2} {XMF2 F2 VDDH VSS VSS sg13_hv_nmos w=4.0u l=0.6u ng=2} {XMC N1 VDDH VDDH VDDH sg13_hv_pmos w=1.0u l=0.5u ng=1}}
+
+test enable-candidates {every candidate of the footer list is accepted, with lsup_x1 as drawn first} -body {
+    lmap candidate [source [file join $top studies contention enable_candidates.tcl]] {
+        format "%s %s" [dict get $candidate name] [dict get $candidate enable]
+    }
+} -result {{drawn 0} {n6_f2 1} {n6_f4 1} {n6_f6 1} {n8_f2 1} {n8_f4 1} {n8_f6 1}}
+
 # RUN POOL WITH THE STAND-IN
 test pool-search-just-past {a whole search through the pool} -body {
     searched 0.811
