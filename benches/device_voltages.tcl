@@ -17,6 +17,12 @@ namespace eval devices {
     # Copy 0 ends with A held high and copy 1 with A held low. Each sees both
     # edges of A first, then VDD falls with A following it, and finally VDD
     # comes back so that the peaks include a power-up.
+    # lsup_en_x1's copies 0 and 1 are lsup_x1's with EN high. Its copies 2
+    # and 3 are the same with EN falling at 60 ns, so that each holds EN low
+    # with VDD up and then with VDD off. The node between a pull-down and its
+    # footer floats once EN is low. At tt it creeps up to 1.03 V over 10 ms
+    # with VDD up and falls to 0.09 V over some 200 ms with VDD off, so this
+    # cell's states are read after 19 ms and 1 s.
     variable cells {
         lsup_x1 {
             ports {A Y VDD VDDH VSS}
@@ -54,6 +60,65 @@ C1 y1 0 45f
 
 .control
 tran 0.1n 10.0003m 0 10u
+@MEASURES@
+quit
+.endc
+.end
+}
+        }
+
+        lsup_en_x1 {
+            ports {A EN Y VDD VDDH VSS}
+            classes {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
+            nets {a a@COPY@ en en@COPY@ y y@COPY@ vdd vdd vddh vddh vss 0}
+            reads {up_check 10m up 19m off_check 0.5 off 1}
+            states {
+                a_high {copy 0 read up check up_check words "A high with EN high and VDD up"}
+                a_low {copy 1 read up check up_check words "A low with EN high and VDD up"}
+                off_high {copy 0 read off check off_check words "VDD off after A high with EN high"}
+                off_low {copy 1 read off check off_check words "VDD off after A low with EN high"}
+                enable_low_high {copy 2 read up check up_check words "EN low with A high and VDD up"}
+                enable_low_low {copy 3 read up check up_check words "EN low with A low and VDD up"}
+                enable_low_off_high {copy 2 read off check off_check words "VDD off after A high with EN low"}
+                enable_low_off_low {copy 3 read off check off_check words "VDD off after A low with EN low"}
+            }
+            copies {
+                0 "the copy held high with EN high"
+                1 "the copy held low with EN high"
+                2 "the copy held high before EN fell"
+                3 "the copy held low before EN fell"
+            }
+            template {@CELL@ device voltages in every input, enable and power state
+.include "@HEADER@"
+.include "@NETLIST@"
+
+* Gear with tighter tolerances, as for lsup_x1. Steps of up to 100 us keep
+* the long quiet spans short, and every edge is a breakpoint.
+.option method=gear reltol=1e-4 trtol=1
+
+* SUPPLIES AND INPUTS
+VDDH vddh 0 {vddh}
+VDD vdd 0 pwl(0 {vdd} 20m {vdd} 20.0001m 0 1 0 1.0001 {vdd})
+VS0 s0 0 pwl(0 0 5n 0 5.02n 1 25n 1 25.02n 0 45n 0 45.02n 1)
+VS1 s1 0 pwl(0 1 5n 1 5.02n 0 25n 0 25.02n 1 45n 1 45.02n 0)
+BA0 a0 0 v=v(vdd)*v(s0)
+BA1 a1 0 v=v(vdd)*v(s1)
+BA2 a2 0 v=v(vdd)*v(s0)
+BA3 a3 0 v=v(vdd)*v(s1)
+VEN0 en0 vddh 0
+VEN1 en1 vddh 0
+VEN2 en2 0 pwl(0 {vddh} 60n {vddh} 60.1n 0)
+VEN3 en3 0 pwl(0 {vddh} 60n {vddh} 60.1n 0)
+
+* CELLS
+@INSTANCES@
+C0 y0 0 45f
+C1 y1 0 45f
+C2 y2 0 45f
+C3 y3 0 45f
+
+.control
+tran 0.1n 1.0003 0 100u
 @MEASURES@
 quit
 .endc

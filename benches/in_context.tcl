@@ -1,9 +1,11 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-# Each cell with its ports in order, the arc's input and output, and the latch
-# nodes that are high and low with A low
+# Each cell with its ports in order and their roles, the arc's input and
+# output, and the latch nodes that are high and low with A low. lsup_en_x1's
+# EN is tied to VDDH, so that its arcs from A are read with EN high.
 set cells {
-    lsup_x1 {ports {A Y VDD VDDH VSS} input A output Y seeds {n1 n2}}
+    lsup_x1 {ports {A Y VDD VDDH VSS} roles {a y vdd vddh vss} input A output Y seeds {n1 n2}}
+    lsup_en_x1 {ports {A EN Y VDD VDDH VSS} roles {a vddh y vdd vddh vss} input A output Y seeds {n1 n2}}
 }
 set driver_ports {X A VDD VSS}
 
@@ -46,7 +48,7 @@ bench::main {
     # RUN
     set task [runs::Single new [dict create \
         deck in_context.cir \
-        text [bench::context_deck "$cell driven by kit buffers" [list $header $netlist $stdcells] $cell $seeds] \
+        text [bench::context_deck "$cell driven by kit buffers" [list $header $netlist $stdcells] $cell $seeds $roles] \
         names [bench::context_names]]]
     set folders [runs::prepare_workers [file join $env(SIGNOFF_DIR) in_context] 1]
     runs::run_pool [list $task] $folders 1

@@ -2,10 +2,16 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] char runs.tcl]
 
 # Each cell beside the kit's nearest cell, with the roles of their ports and
-# the latch nodes that are high and low with A low
+# the latch nodes that are high and low with A low. lsup_en_x1's EN is tied
+# to its own VDDH, so that it compares as a level shifter.
 set cells {
     lsup_x1 {
         ports {A Y VDD VDDH VSS} roles {a y vdd vddh vss} seeds {n1 n2}
+        kit sg13g2_LevelUp
+        kit_ports {vdd iovdd vss i o} kit_roles {vdd vddh vss a y} kit_seeds {lvld_n lvld}
+    }
+    lsup_en_x1 {
+        ports {A EN Y VDD VDDH VSS} roles {a vddh y vdd vddh vss} seeds {n1 n2}
         kit sg13g2_LevelUp
         kit_ports {vdd iovdd vss i o} kit_roles {vdd vddh vss a y} kit_seeds {lvld_n lvld}
     }

@@ -360,8 +360,10 @@ proc bench::context_names {} {
 }
 
 # Every chain is a kit buffer on VDD driving A of one cell, whose Y drives
-# one capacitor. All share the supplies and the buffers' input.
-proc bench::context_deck {title includes cell seeds} {
+# one capacitor. All share the supplies and the buffers' input. Roles give
+# each of the cell's ports in order as a, y, vdd, vddh or vss, so that an
+# enable can be tied to VDDH.
+proc bench::context_deck {title includes cell seeds {roles {a y vdd vddh vss}}} {
     variable context
     dict with context {}
     set lines [list $title]
@@ -380,7 +382,7 @@ proc bench::context_deck {title includes cell seeds} {
         dict with chain {}
         lappend lines "" "* [string toupper $label]" \
             "XD_$label a_$label in vdd 0 $driver" \
-            "X_$label a_$label y_$label vdd vddh 0 $cell" \
+            "X_$label [lmap role $roles {dict get [dict create a a_$label y y_$label vdd vdd vddh vddh vss 0] $role}] $cell" \
             "C_$label y_$label 0 ${load_ff}f"
         lappend initial "v(x_$label.$high)={vddh}" "v(x_$label.$low)=0" "v(y_$label)=0"
     }

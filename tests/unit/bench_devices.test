@@ -200,7 +200,7 @@ test read-twice {a device name given twice} -body {
 
 test read-unknown-cell {a cell whose states are not written} -body {
     devices::read_netlist [canned good.spice] lsdn_x1
-} -returnCodes error -result {no device-voltage states are written for cell lsdn_x1, only for lsup_x1}
+} -returnCodes error -result {no device-voltage states are written for cell lsdn_x1, only for lsup_x1 lsup_en_x1}
 
 # SHORT LENGTHS
 test short-nmos {an sg13_hv_nmos at 0.6 um is long enough and one 1 nm shorter is not} -body {
@@ -398,6 +398,71 @@ test script-unsettled {a node still moving in the replayed run} -body {
 test script-no-cell {no cell named} -body {
     bench_run {} {}
 } -result {1 {bench: usage: tclsh benches/device_voltages.tcl CELL}}
+
+# LSUP_EN_X1
+set enable_netlist [canned lsup_en_x1.spice]
+set enable [devices::read_netlist $enable_netlist lsup_en_x1]
+
+test enable-read {lsup_en_x1 gives its 15 devices, its footer nodes and two short pull-downs} -body {
+    set short {}
+    foreach device [dict get $enable devices] {
+        if {[devices::short $device]} {
+            lappend short [dict get $device name]
+        }
+    }
+    list [llength [dict get $enable devices]] [lsort [devices::nets $enable]] $short
+} -result {15 {a a_b a_buf en f1 f2 n1 n2 vdd vddh vss y} {XMN1 XMN2}}
+
+test enable-instances {four copies, the first two on EN tied to VDDH and the last two on an EN that falls} -body {
+    set text [dict get [devices::deck $enable header.spice netlist.spice] text]
+    list [lsearch -all -inline -regexp [split $text \n] {^(X[0-9]|VEN[0-9]) }] \
+        [regexp -line {^VDD vdd 0 pwl\(0 \{vdd\} 20m \{vdd\} 20.0001m 0 1 0 1.0001 \{vdd\}\)$} $text]
+} -result [list {{VEN0 en0 vddh 0} {VEN1 en1 vddh 0} {VEN2 en2 0 pwl(0 {vddh} 60n {vddh} 60.1n 0)} {VEN3 en3 0 pwl(0 {vddh} 60n {vddh} 60.1n 0)} {X0 a0 en0 y0 vdd vddh 0 lsup_en_x1} {X1 a1 en1 y1 vdd vddh 0 lsup_en_x1} {X2 a2 en2 y2 vdd vddh 0 lsup_en_x1} {X3 a3 en3 y3 vdd vddh 0 lsup_en_x1}} 1]
+
+test enable-states {every state of the table, the four with EN low read from copies 2 and 3} -body {
+    set job [devices::deck $enable header.spice netlist.spice]
+    set results [runs::parse_log [runs::read_file [canned tt_run_enable.log]] [dict get $job names] tt_run_enable.cir]
+    set readings [devices::readings $enable $results]
+    lmap state [dict keys [dict get $readings states]] {
+        format "%s %.3f" $state [dict get $readings states $state y]
+    }
+} -result {{a_high 3.300} {a_low 0.000} {off_high 3.300} {off_low 0.000} {enable_low_high 0.000} {enable_low_low 0.000} {enable_low_off_high 0.000} {enable_low_off_low 0.000}}
+
+test enable-settle-past {F1 moving by 10.1 mV with EN low and VDD up stops the bench} -body {
+    set index [lsearch -exact [devices::nets $enable] f1]
+    devices::check_settled $enable [uniform_results $enable 0.5 v2_up_$index 0.5101]
+} -returnCodes error -result {F1 moved by 0.0101 V between 10m and 19m, so the state EN low with A high and VDD up has not settled}
+
+test enable-settle-off-past {N2 moving by 10.1 mV with EN low and VDD off stops the bench} -body {
+    set index [lsearch -exact [devices::nets $enable] n2]
+    devices::check_settled $enable [uniform_results $enable 0.5 v3_off_$index 0.5101]
+} -returnCodes error -result {N2 moved by 0.0101 V between 0.5 and 1, so the state VDD off after A low with EN low has not settled}
+
+test enable-settle-inside {a footer node moving by 9.9 mV has settled} -body {
+    set index [lsearch -exact [devices::nets $enable] f2]
+    devices::check_settled $enable [uniform_results $enable 0.5 v3_off_$index 0.5099]
+} -result {}
+
+test enable-clamp-gate {the clamp's gate at EN against VDDH with EN low is read as an sg13_hv VGS} -body {
+    set circuit [circuit {XMC sg13_hv_pmos n1 en vddh 0.5}]
+    dict set circuit spellings en EN
+    figure $circuit [held $circuit {n1 3.0 en 0.0 vddh 3.6001}] hv_max_v
+} -result {XMC 3.6001 {VGS between EN and VDDH, A high with VDD up}}
+
+test enable-script {the replayed run of lsup_en_x1 prints the five figures and their devices} -body {
+    lassign [bench_run [list SIGNOFF_NETLIST $enable_netlist FAKE_LOG [canned tt_run_enable.log]] lsup_en_x1] status output
+    list $status [regexp -all -inline -line {^\w+ = [0-9.]+$} $output] [regexp -all -line {^\w+ from X\w+ } $output]
+} -result {0 {{lv_max_v = 1.2} {hv_max_v = 3.3} {hv_short_gate_max_v = 1.2} {lv_peak_v = 1.27222} {hv_peak_v = 3.83331}} 5}
+
+test enable-script-unsettled {a footer node still moving in the replayed run} -body {
+    set index [lsearch -exact [devices::nets $enable] f1]
+    bench_run [list SIGNOFF_NETLIST $enable_netlist FAKE_LOG [canned tt_run_enable.log] \
+        FAKE_EDIT "s/^RESULT v2_up_$index .*/RESULT v2_up_$index 0.9/"] lsup_en_x1
+} -result {1 {bench: F1 moved by 0.1237 V between 10m and 19m, so the state EN low with A high and VDD up has not settled}}
+
+test enable-script-wrong-cell {lsup_x1's netlist given for lsup_en_x1} -body {
+    bench_run {FAKE_LOG tt_run_enable.log} lsup_en_x1
+} -match glob -result {1 {bench: netlist */lsup_x1.spice holds no .subckt lsup_en_x1}}
 
 # HAND COMPARISON
 # By hand from the device table at tt, VDD 1.2 V and VDDH 3.3 V. With VDD up,

@@ -358,6 +358,73 @@ test deck-measures {delays from 50% of A to 50% of Y, slews from 20% to 80% of A
     lsearch -all -inline -regexp [split $deck \n] {^(let|meas tran \w+_buf_4_45ff)}
 } -result {{let half_vdd = rail_vdd * 0.5} {let half_vddh = rail_vddh * 0.5} {let low_vdd = rail_vdd * 0.2} {let high_vdd = rail_vdd * 0.8} {meas tran rise_buf_4_45ff trig v(a_buf_4_45ff) val=$&half_vdd rise=1 targ v(y_buf_4_45ff) val=$&half_vddh rise=1} {meas tran fall_buf_4_45ff trig v(a_buf_4_45ff) val=$&half_vdd fall=1 targ v(y_buf_4_45ff) val=$&half_vddh fall=1} {meas tran slew_rise_buf_4_45ff trig v(a_buf_4_45ff) val=$&low_vdd rise=1 targ v(a_buf_4_45ff) val=$&high_vdd rise=1} {meas tran slew_fall_buf_4_45ff trig v(a_buf_4_45ff) val=$&high_vdd fall=1 targ v(a_buf_4_45ff) val=$&low_vdd fall=1} {meas tran y_high_buf_4_45ff find v(y_buf_4_45ff) at=11.5n} {meas tran y_low_buf_4_45ff find v(y_buf_4_45ff) at=21.5n}}
 
+# LSUP_EN_X1 WITH EN TIED HIGH
+# flat_enable.lib gives the arc from A the delays of flat.lib and the arc from
+# EN 0.4 and 0.8 ns, so a ratio of 1 shows that the arc from A was read.
+set flat_enable [file join $cases flat_enable.lib]
+
+proc run_enable {text liberty args} {
+    set settings [dict create \
+        PATH [file join $::scratch bin]:$::env(PATH) \
+        PDK_ROOT [file join $::scratch pdk] \
+        SIGNOFF_HEADER [file join $::scratch header.spice] \
+        SIGNOFF_NETLIST [file join $::top tests cases benches standby_enable_low lsup_en_x1.spice] \
+        SIGNOFF_DIR [file join $::scratch enable] \
+        SIGNOFF_VDD 1.2 SIGNOFF_VDDH 3.3 SIGNOFF_TEMP 25 \
+        FAKE_OUTPUT [output_file enable.log $text] FAKE_STATUS 0]
+    set settings [dict merge $settings $args]
+    run_child env {*}[lmap {name value} $settings {string cat $name = $value}] \
+        [info nameofexecutable] $::script lsup_en_x1 $liberty
+}
+
+test enable-arc-from-a {lsup_en_x1's ratios come from its arc from A, not from EN} -body {
+    extremes [run_enable [unity_log] $flat_enable]
+} -result {1 1}
+
+test enable-arc-order {the arc from A read the same when it comes first} -body {
+    set text [runs::read_file $flat_enable]
+    set first [string first "      timing () \{\n        related_pin : \"EN\"" $text]
+    set second [string first "      timing () \{\n        related_pin : \"A\"" $text]
+    set end [string first "\n    \}\n  \}\n\}" $text]
+    set swapped [string range $text 0 $first-1][string range $text $second $end][string range $text $first $second-1][string range $text $end+1 end]
+    extremes [run_enable [unity_log] [output_file swapped_enable.lib $swapped]]
+} -result {1 1}
+
+test enable-deck {each copy of lsup_en_x1 has EN on VDDH} -body {
+    lassign [run_enable [unity_log] $flat_enable] status
+    set deck [runs::read_file [file join $scratch enable in_context worker1 in_context.cir]]
+    list $status [lsearch -all -inline -regexp [split $deck \n] {^X_}]
+} -result {0 {{X_buf_1_2p45ff a_buf_1_2p45ff vddh y_buf_1_2p45ff vdd vddh 0 lsup_en_x1} {X_buf_1_45ff a_buf_1_45ff vddh y_buf_1_45ff vdd vddh 0 lsup_en_x1} {X_buf_4_2p45ff a_buf_4_2p45ff vddh y_buf_4_2p45ff vdd vddh 0 lsup_en_x1} {X_buf_4_45ff a_buf_4_45ff vddh y_buf_4_45ff vdd vddh 0 lsup_en_x1}}}
+
+test enable-least-past {a rise of 0.18998 ns against the arc from A is 0.9499, under the least row's bound} -body {
+    lassign [extremes [run_enable [unity_log {rise_buf_1_45ff 1.8998E-10}] $flat_enable]] least greatest
+    list $least $greatest [expr {$least < [row_limit lsup_en_x1_in_context_least min]}]
+} -result {0.9499 1 1}
+
+test enable-greatest-past {a fall of 1.0501 ns against the arc from A is 1.0501, over the greatest row's bound} -body {
+    lassign [extremes [run_enable [unity_log {fall_buf_4_2p45ff 1.0501E-09}] $flat_enable]] least greatest
+    list $least $greatest [expr {$greatest > [row_limit lsup_en_x1_in_context_greatest max]}]
+} -result {1 1.0501 1}
+
+test enable-two-arcs {two arcs from A to Y} -body {
+    set text [runs::read_file $flat_enable]
+    run_enable [unity_log] [output_file two_arcs.lib [string map {{related_pin : "EN"} {related_pin : "A"}} $text]]
+} -result {1 {bench: pin Y of lsup_en_x1 has 2 timing groups from A, not one}}
+
+test enable-no-cell {a library without lsup_en_x1, as the typical Liberty before its characterisation} -body {
+    run_enable [unity_log] $typical
+} -result {1 {bench: the library has 0 cell groups named lsup_en_x1, not one}}
+
+test enable-netlist-ports {lsup_en_x1's netlist in lsup_x1's port order} -body {
+    set path [output_file enable_ports.spice [string map {".subckt lsup_en_x1 A EN Y" ".subckt lsup_en_x1 A Y EN"} \
+        [runs::read_file [file join $top tests cases benches standby_enable_low lsup_en_x1.spice]]]]
+    run_enable [unity_log] $flat_enable SIGNOFF_NETLIST $path
+} -match glob -result {1 {bench: netlist */enable_ports.spice: .subckt lsup_en_x1 has ports "A Y EN VDD VDDH VSS", expected "A EN Y VDD VDDH VSS"}}
+
+test enable-roles-default {without roles the deck keeps lsup_x1's port order} -body {
+    expr {[bench::context_deck title {} lsup_x1 {n1 n2}] eq [bench::context_deck title {} lsup_x1 {n1 n2} {a y vdd vddh vss}]}
+} -result 1
+
 # INTERPOLATION BY HAND
 # Slews 0.1, 0.3 and 0.7 ns, loads 0.01, 0.05 and 0.09 pF:
 #          0.01  0.05  0.09

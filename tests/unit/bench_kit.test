@@ -342,6 +342,42 @@ test script-kit-gds-missing {the kit's GDS missing} -body {
     file rename [file join $scratch kit.gds] $gds
 } -match glob -result {1 {bench: no GDS at */sg13g2_io.gds}}
 
+# LSUP_EN_X1 WITH EN TIED HIGH
+# The canned log is lsup_x1's, whose readings have the same names.
+proc run_enable {output {lef good_enable.lef} args} {
+    file copy -force [file join $::cases $lef] [file join $::root lef lsup_en_x1.lef]
+    set settings [dict create \
+        PATH [file join $::scratch bin]:$::env(PATH) \
+        PDK_ROOT [file join $::scratch pdk] \
+        SIGNOFF_HEADER [file join $::scratch header.spice] \
+        SIGNOFF_NETLIST [file join $::top tests cases benches standby_enable_low lsup_en_x1.spice] \
+        SIGNOFF_DIR [file join $::scratch enable] \
+        FAKE_OUTPUT $output FAKE_STATUS 0]
+    set settings [dict merge $settings $args]
+    set here [pwd]
+    cd $::root
+    set result [run_child env {*}[lmap {name value} $settings {string cat $name = $value}] \
+        [info nameofexecutable] $::script lsup_en_x1]
+    cd $here
+    return $result
+}
+
+test enable-deck {lsup_en_x1 takes its own VDDH on EN and is seeded like lsup_x1} -body {
+    lassign [run_enable [file join $cases good.log]] status output
+    set deck [runs::read_file [file join $scratch enable kit_comparison worker1 comparison.cir]]
+    list $status [lsearch -all -inline -regexp [split $deck \n] {^(X1|\.ic) }] [lindex [split $output \n] 0]
+} -result {0 {{X1 a vddh_1 y_1 vdd_1 vddh_1 0 lsup_en_x1} {.ic v(x1.n1)={vddh} v(x1.n2)=0 v(y_1)=0 v(x2.lvld_n)={vddh} v(x2.lvld)=0 v(y_2)=0}} {area_um2 = 108.864}}
+
+test enable-ports {a netlist in lsup_x1's port order} -body {
+    set path [output_file enable_ports.spice [string map {".subckt lsup_en_x1 A EN Y" ".subckt lsup_en_x1 A Y EN"} \
+        [runs::read_file [file join $top tests cases benches standby_enable_low lsup_en_x1.spice]]]]
+    run_enable [file join $cases good.log] good_enable.lef SIGNOFF_NETLIST $path
+} -match glob -result {1 {bench: netlist */enable_ports.spice: .subckt lsup_en_x1 has ports "A Y EN VDD VDDH VSS", expected "A EN Y VDD VDDH VSS"}}
+
+test enable-no-lef {a LEF without lsup_en_x1's macro} -body {
+    run_enable [file join $cases good.log] good.lef
+} -match glob -result {1 {bench: no MACRO lsup_en_x1 in lef/lsup_en_x1.lef}}
+
 test script-unknown-cell {a cell the script does not know} -body {
     set status [catch {exec [info nameofexecutable] $script lsup_x9 2>@1} printed]
     list $status [string match "bench: usage: *lsup_x1*" $printed]
