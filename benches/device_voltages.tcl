@@ -92,8 +92,10 @@ quit
 .include "@HEADER@"
 .include "@NETLIST@"
 
-* Gear with tighter tolerances, as for lsup_x1. Steps of up to 100 us keep
-* the long quiet spans short, and every edge is a breakpoint.
+* Gear with tighter tolerances, as for lsup_x1. Steps of up to 1 ms keep the
+* long quiet spans short, and every edge is a breakpoint. Against steps of up
+* to 100 us, at tt and VDDH 3.6 V, the settled readings agree within 2 mV and
+* the peaks within 1.1 mV.
 .option method=gear reltol=1e-4 trtol=1
 
 * SUPPLIES AND INPUTS
@@ -118,7 +120,7 @@ C2 y2 0 45f
 C3 y3 0 45f
 
 .control
-tran 0.1n 1.0003 0 100u
+tran 0.1n 1.0003 0 1m
 @MEASURES@
 quit
 .endc

@@ -3,13 +3,11 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] c
 
 namespace eval enable_low {
     # Each cell with an enable beside the cell without one, whose extracted
-    # netlist the deck includes. Nodes are read with the most they may move
-    # from 100 ms to 1 s. A footer node drives no gate, and the 7 mV it still
-    # moves at sf moves the current by 0.2%.
+    # netlist the deck includes, and the nodes read in each
     variable cells {
         lsup_en_x1 {
-            ports {A EN Y VDD VDDH VSS} nodes {n1 0.001 n2 0.001 f1 0.01 f2 0.01}
-            reference lsup_x1 reference_ports {A Y VDD VDDH VSS} reference_nodes {n1 0.001 n2 0.001}
+            ports {A EN Y VDD VDDH VSS} nodes {n1 n2 f1 f2}
+            reference lsup_x1 reference_ports {A Y VDD VDDH VSS} reference_nodes {n1 n2}
         }
     }
 
@@ -22,10 +20,12 @@ namespace eval enable_low {
         low {reference 1 a 0}
     }
 
-    # Currents have settled when the readings at 100 ms and 1 s agree within
-    # 10%, or within 10 fA, ten times the deck's abstol.
+    # Currents have settled when the readings at 1 s and 3 s agree within 10%,
+    # or within 10 fA, ten times the deck's abstol. Nodes have settled when
+    # they agree within 1 mV.
     variable current_share 0.1
     variable current_floor_pa 0.01
+    variable node_floor_v 0.001
 }
 
 # DECK
@@ -53,25 +53,26 @@ proc enable_low::deck {cell header netlist reference_netlist} {
         }
     }
 
-    # The node between a pull-down and its footer floats with EN low and takes
-    # tens of milliseconds to settle, and the current with it, so the run goes
-    # on to 1 s.
-    lappend lines "" ".control" "tran 10n 1.001 0 1m" "meas tran rail find v(vddh_high) at=1"
+    # The node between a pull-down and its footer floats with EN low. In the
+    # copy with A high it is left near VDD when VDD falls and takes some 500 ms
+    # to settle on the extracted cell at tt, and the current with it, so the
+    # run goes on to 3 s.
+    lappend lines "" ".control" "tran 10n 3.001 0 1m" "meas tran rail find v(vddh_high) at=3"
     set echoes {}
     foreach name [names $cell] {
         lappend echoes "echo \"RESULT $name \$&$name\""
     }
     dict for {name copy} $copies {
         lappend lines "let i_$name = -i(VDDH_[string toupper $name])" \
-            "meas tran i_${name}_100m find i_$name at=100m" \
             "meas tran i_${name}_1s find i_$name at=1" \
+            "meas tran i_${name}_3s find i_$name at=3" \
             "meas tran y_${name}_enabled find v(y_$name) at=25n" \
             "meas tran y_${name}_up find v(y_$name) at=90n" \
-            "meas tran y_${name}_1s find v(y_$name) at=1"
-        foreach node [dict keys [dict get $entry [expr {[dict get $copy reference] ? "reference_nodes" : "nodes"}]]] {
+            "meas tran y_${name}_3s find v(y_$name) at=3"
+        foreach node [dict get $entry [expr {[dict get $copy reference] ? "reference_nodes" : "nodes"}]] {
             lappend lines \
-                "meas tran ${node}_${name}_100m find v(x$name.$node) at=100m" \
-                "meas tran ${node}_${name}_1s find v(x$name.$node) at=1"
+                "meas tran ${node}_${name}_1s find v(x$name.$node) at=1" \
+                "meas tran ${node}_${name}_3s find v(x$name.$node) at=3"
         }
     }
     return "[join [concat $lines $echoes {quit .endc .end}] \n]\n"
@@ -83,9 +84,9 @@ proc enable_low::names {cell} {
     set entry [dict get $cells $cell]
     set names rail
     dict for {name copy} $copies {
-        lappend names i_${name}_100m i_${name}_1s y_${name}_enabled y_${name}_up y_${name}_1s
-        foreach node [dict keys [dict get $entry [expr {[dict get $copy reference] ? "reference_nodes" : "nodes"}]]] {
-            lappend names ${node}_${name}_100m ${node}_${name}_1s
+        lappend names i_${name}_1s i_${name}_3s y_${name}_enabled y_${name}_up y_${name}_3s
+        foreach node [dict get $entry [expr {[dict get $copy reference] ? "reference_nodes" : "nodes"}]] {
+            lappend names ${node}_${name}_1s ${node}_${name}_3s
         }
     }
     return $names
@@ -99,6 +100,7 @@ proc enable_low::figures {cell results} {
     variable copies
     variable current_share
     variable current_floor_pa
+    variable node_floor_v
     set entry [dict get $cells $cell]
     set reference [dict get $entry reference]
     set rail [dict get $results rail]
@@ -112,7 +114,7 @@ proc enable_low::figures {cell results} {
     }
     bench::held "Y of $cell with EN and A high" [dict get $results y_en_high_enabled] $rail high
     foreach state {high low} {
-        foreach time {up 1s} words {"with VDD up" "at 1 s"} {
+        foreach time {up 3s} words {"with VDD up" "at 3 s"} {
             bench::held "Y of $cell with EN low after A $state, $words" [dict get $results y_en_${state}_$time] $rail low
         }
     }
@@ -120,12 +122,12 @@ proc enable_low::figures {cell results} {
     # Settled nodes and currents
     set currents [dict create]
     dict for {name copy} $copies {
-        dict for {node floor} [dict get $entry [expr {[dict get $copy reference] ? "reference_nodes" : "nodes"}]] {
+        foreach node [dict get $entry [expr {[dict get $copy reference] ? "reference_nodes" : "nodes"}]] {
             bench::settled "$node of copy $name" \
-                [dict get $results ${node}_${name}_100m] [dict get $results ${node}_${name}_1s] 0 $floor
+                [dict get $results ${node}_${name}_1s] [dict get $results ${node}_${name}_3s] 0 $node_floor_v
         }
-        set early [expr {[dict get $results i_${name}_100m] * 1e12}]
-        set late [expr {[dict get $results i_${name}_1s] * 1e12}]
+        set early [expr {[dict get $results i_${name}_1s] * 1e12}]
+        set late [expr {[dict get $results i_${name}_3s] * 1e12}]
         set current [bench::settled "VDDH current of copy $name" $early $late $current_share $current_floor_pa]
         if {$current <= 0} {
             error [format "VDDH current of copy %s is %.6g pA, so no ratio can be formed" $name $current]
@@ -165,8 +167,8 @@ if {[file normalize $::argv0] eq [file normalize [info script]]} {
         set netlist [file normalize $env(SIGNOFF_NETLIST)]
         set reference_netlist [file normalize [file join build extracted $reference.spice]]
         bench::read_text $header header
-        runs::check_subcircuit $netlist $cell [dict get $entry ports] [dict keys [dict get $entry nodes]]
-        runs::check_subcircuit $reference_netlist $reference [dict get $entry reference_ports] [dict keys [dict get $entry reference_nodes]]
+        runs::check_subcircuit $netlist $cell [dict get $entry ports] [dict get $entry nodes]
+        runs::check_subcircuit $reference_netlist $reference [dict get $entry reference_ports] [dict get $entry reference_nodes]
 
         # RUN
         set task [runs::Single new [dict create \

@@ -22,10 +22,10 @@ proc share {log changes} {
 }
 
 # REAL RUN
-test real-run {a run at tt and 25 C gives Y with EN low, then with VDD off, as shares of VDDH} -body {
+test real-run {a run of the extracted cell at tt and 25 C gives Y with EN low, then with VDD off, as shares of VDDH} -body {
     post $base
-} -result {0 {enable_low_share = 2.89946e-10
-clamp_share = 1.50581e-10}}
+} -result {0 {enable_low_share = 7.98664e-11
+clamp_share = 7.26945e-11}}
 
 # LIMIT
 # The row's limit is signoff's, so a share just past it is printed as it is
@@ -77,8 +77,8 @@ test empty-log {an empty run log} -body {
 } -match glob -result {1 {bench: deck */run.log: missing result rail}}
 
 test garbled-log {a reading with a unit glued on} -body {
-    post $base {y_vdd_off 4.96916E-10V}
-} -match glob -result {1 {bench: deck */run.log: unparsed result line * "RESULT y_vdd_off 4.96916E-10V"}}
+    post $base {y_vdd_off 2.39892E-10V}
+} -match glob -result {1 {bench: deck */run.log: unparsed result line * "RESULT y_vdd_off 2.39892E-10V"}}
 
 test failed-meas {a measure that failed leaves an empty reading} -body {
     post $base {y_vdd_off ""}

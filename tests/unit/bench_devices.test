@@ -400,10 +400,10 @@ test script-no-cell {no cell named} -body {
 } -result {1 {bench: usage: tclsh benches/device_voltages.tcl CELL}}
 
 # LSUP_EN_X1
-set enable_netlist [canned lsup_en_x1.spice]
+set enable_netlist [file join $top tests cases contention lsup_en_x1_extracted.spice]
 set enable [devices::read_netlist $enable_netlist lsup_en_x1]
 
-test enable-read {lsup_en_x1 gives its 15 devices, its footer nodes and two short pull-downs} -body {
+test enable-read {the extracted lsup_en_x1 gives its 31 devices, its footer nodes and eight short pull-down fingers} -body {
     set short {}
     foreach device [dict get $enable devices] {
         if {[devices::short $device]} {
@@ -411,7 +411,7 @@ test enable-read {lsup_en_x1 gives its 15 devices, its footer nodes and two shor
         }
     }
     list [llength [dict get $enable devices]] [lsort [devices::nets $enable]] $short
-} -result {15 {a a_b a_buf en f1 f2 n1 n2 vdd vddh vss y} {XMN1 XMN2}}
+} -result {31 {a a_b a_buf en f1 f2 n1 n2 vdd vddh vss y} {X2 X6 X10 X12 X15 X17 X26 X29}}
 
 test enable-instances {four copies, the first two on EN tied to VDDH and the last two on an EN that falls} -body {
     set text [dict get [devices::deck $enable header.spice netlist.spice] text]
@@ -431,12 +431,12 @@ test enable-states {every state of the table, the four with EN low read from cop
 test enable-settle-past {F1 moving by 10.1 mV with EN low and VDD up stops the bench} -body {
     set index [lsearch -exact [devices::nets $enable] f1]
     devices::check_settled $enable [uniform_results $enable 0.5 v2_up_$index 0.5101]
-} -returnCodes error -result {F1 moved by 0.0101 V between 10m and 19m, so the state EN low with A high and VDD up has not settled}
+} -returnCodes error -result {f1 moved by 0.0101 V between 10m and 19m, so the state EN low with A high and VDD up has not settled}
 
 test enable-settle-off-past {N2 moving by 10.1 mV with EN low and VDD off stops the bench} -body {
     set index [lsearch -exact [devices::nets $enable] n2]
     devices::check_settled $enable [uniform_results $enable 0.5 v3_off_$index 0.5101]
-} -returnCodes error -result {N2 moved by 0.0101 V between 0.5 and 1, so the state VDD off after A low with EN low has not settled}
+} -returnCodes error -result {n2 moved by 0.0101 V between 0.5 and 1, so the state VDD off after A low with EN low has not settled}
 
 test enable-settle-inside {a footer node moving by 9.9 mV has settled} -body {
     set index [lsearch -exact [devices::nets $enable] f2]
@@ -452,13 +452,13 @@ test enable-clamp-gate {the clamp's gate at EN against VDDH with EN low is read 
 test enable-script {the replayed run of lsup_en_x1 prints the five figures and their devices} -body {
     lassign [bench_run [list SIGNOFF_NETLIST $enable_netlist FAKE_LOG [canned tt_run_enable.log]] lsup_en_x1] status output
     list $status [regexp -all -inline -line {^\w+ = [0-9.]+$} $output] [regexp -all -line {^\w+ from X\w+ } $output]
-} -result {0 {{lv_max_v = 1.2} {hv_max_v = 3.3} {hv_short_gate_max_v = 1.2} {lv_peak_v = 1.27222} {hv_peak_v = 3.83331}} 5}
+} -result {0 {{lv_max_v = 1.2} {hv_max_v = 3.3} {hv_short_gate_max_v = 1.2} {lv_peak_v = 1.26707} {hv_peak_v = 3.75388}} 5}
 
 test enable-script-unsettled {a footer node still moving in the replayed run} -body {
     set index [lsearch -exact [devices::nets $enable] f1]
     bench_run [list SIGNOFF_NETLIST $enable_netlist FAKE_LOG [canned tt_run_enable.log] \
         FAKE_EDIT "s/^RESULT v2_up_$index .*/RESULT v2_up_$index 0.9/"] lsup_en_x1
-} -result {1 {bench: F1 moved by 0.1237 V between 10m and 19m, so the state EN low with A high and VDD up has not settled}}
+} -result {1 {bench: f1 moved by 0.1280 V between 10m and 19m, so the state EN low with A high and VDD up has not settled}}
 
 test enable-script-wrong-cell {lsup_x1's netlist given for lsup_en_x1} -body {
     bench_run {FAKE_LOG tt_run_enable.log} lsup_en_x1

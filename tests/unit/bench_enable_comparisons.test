@@ -155,14 +155,14 @@ proc simulate {} {
         dict set found $name [$task results]
     }
 
-    # Seeded with the standby transient's state at 1 s
+    # Seeded with the standby transient's state at 3 s
     set transient [dict get $found standby]
     set nodeset {}
     foreach {copy nodes} {en_high {n1 n2 f1 f2} en_low {n1 n2 f1 f2} high {n1 n2} low {n1 n2}} {
         foreach node $nodes {
-            lappend nodeset "v(x$copy.$node)=[dict get $transient ${node}_${copy}_1s]"
+            lappend nodeset "v(x$copy.$node)=[dict get $transient ${node}_${copy}_3s]"
         }
-        lappend nodeset "v(y_$copy)=[dict get $transient y_${copy}_1s]"
+        lappend nodeset "v(y_$copy)=[dict get $transient y_${copy}_3s]"
     }
     set task [task standby_op [standby_op [join $nodeset " "]]]
     runs::run_pool [list $task] $folders 1
@@ -241,12 +241,12 @@ test quiescent-against-op {the transient's currents and Y with EN low against an
 } -result {{vdd_high agrees} {vddh_high agrees} {y_a_high agrees} {vdd_low agrees} {vddh_low agrees} {y_a_low agrees}}
 
 # STANDBY WITH EN LOW
-test standby-against-op {each copy's current at 1 s against an operating point seeded with its state} -body {
+test standby-against-op {each copy's current at 3 s against an operating point seeded with its state} -body {
     set results [simulate]
     set transient [dict get $results standby]
     set op [dict get $results standby_op]
     lmap name {en_high en_low high low} {
-        compare i_$name [dict get $transient i_${name}_1s] [dict get $op i_${name}_op] 0.1
+        compare i_$name [dict get $transient i_${name}_3s] [dict get $op i_${name}_op] 0.1
     }
 } -result {{i_en_high agrees} {i_en_low agrees} {i_high agrees} {i_low agrees}}
 

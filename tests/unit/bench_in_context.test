@@ -368,7 +368,7 @@ proc run_enable {text liberty args} {
         PATH [file join $::scratch bin]:$::env(PATH) \
         PDK_ROOT [file join $::scratch pdk] \
         SIGNOFF_HEADER [file join $::scratch header.spice] \
-        SIGNOFF_NETLIST [file join $::top tests cases benches standby_enable_low lsup_en_x1.spice] \
+        SIGNOFF_NETLIST [file join $::top tests cases contention lsup_en_x1_extracted.spice] \
         SIGNOFF_DIR [file join $::scratch enable] \
         SIGNOFF_VDD 1.2 SIGNOFF_VDDH 3.3 SIGNOFF_TEMP 25 \
         FAKE_OUTPUT [output_file enable.log $text] FAKE_STATUS 0]
@@ -417,7 +417,7 @@ test enable-no-cell {a library without lsup_en_x1, as the typical Liberty before
 
 test enable-netlist-ports {lsup_en_x1's netlist in lsup_x1's port order} -body {
     set path [output_file enable_ports.spice [string map {".subckt lsup_en_x1 A EN Y" ".subckt lsup_en_x1 A Y EN"} \
-        [runs::read_file [file join $top tests cases benches standby_enable_low lsup_en_x1.spice]]]]
+        [runs::read_file [file join $top tests cases contention lsup_en_x1_extracted.spice]]]]
     run_enable [unity_log] $flat_enable SIGNOFF_NETLIST $path
 } -match glob -result {1 {bench: netlist */enable_ports.spice: .subckt lsup_en_x1 has ports "A Y EN VDD VDDH VSS", expected "A EN Y VDD VDDH VSS"}}
 

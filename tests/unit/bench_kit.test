@@ -350,7 +350,7 @@ proc run_enable {output {lef good_enable.lef} args} {
         PATH [file join $::scratch bin]:$::env(PATH) \
         PDK_ROOT [file join $::scratch pdk] \
         SIGNOFF_HEADER [file join $::scratch header.spice] \
-        SIGNOFF_NETLIST [file join $::top tests cases benches standby_enable_low lsup_en_x1.spice] \
+        SIGNOFF_NETLIST [file join $::top tests cases contention lsup_en_x1_extracted.spice] \
         SIGNOFF_DIR [file join $::scratch enable] \
         FAKE_OUTPUT $output FAKE_STATUS 0]
     set settings [dict merge $settings $args]
@@ -370,7 +370,7 @@ test enable-deck {lsup_en_x1 takes its own VDDH on EN and is seeded like lsup_x1
 
 test enable-ports {a netlist in lsup_x1's port order} -body {
     set path [output_file enable_ports.spice [string map {".subckt lsup_en_x1 A EN Y" ".subckt lsup_en_x1 A Y EN"} \
-        [runs::read_file [file join $top tests cases benches standby_enable_low lsup_en_x1.spice]]]]
+        [runs::read_file [file join $top tests cases contention lsup_en_x1_extracted.spice]]]]
     run_enable [file join $cases good.log] good_enable.lef SIGNOFF_NETLIST $path
 } -match glob -result {1 {bench: netlist */enable_ports.spice: .subckt lsup_en_x1 has ports "A Y EN VDD VDDH VSS", expected "A EN Y VDD VDDH VSS"}}
 

@@ -21,7 +21,7 @@ runs::write_file [file join $kit libs.tech ngspice .spiceinit] "* scratch\n"
 runs::write_file [file join $kit libs.ref sg13g2_io spice sg13g2_io.spi] "* scratch\n"
 file copy [file join $top tests cases contention lsup_x1_extracted.spice] [file join $root build extracted lsup_x1.spice]
 runs::write_file [file join $scratch header.spice] "* scratch header\n"
-set netlist [file join $cases lsup_en_x1.spice]
+set netlist [file join $top tests cases contention lsup_en_x1_extracted.spice]
 
 set fake [file join $scratch bin ngspice]
 runs::write_file $fake {#!/bin/sh
@@ -66,7 +66,7 @@ proc results {args} {
 proc steady {args} {
     set changes {}
     foreach {copy value} $args {
-        lappend changes i_${copy}_100m $value i_${copy}_1s $value
+        lappend changes i_${copy}_1s $value i_${copy}_3s $value
     }
     return $changes
 }
@@ -80,16 +80,16 @@ proc ratio {changes} {
 }
 
 # REAL RUN
-test real-run {the real run at tt on the schematic netlist gives every current and the ratio} -body {
+test real-run {the real run at tt on the extracted cell gives every current and the ratio} -body {
     run_script [file join $cases tt.log]
 } -result [list 0 [join {
-    "en_a_high_pa = 0.564518"
-    "en_a_low_pa = 0.564531"
-    "lsup_x1_a_high_pa = 0.813934"
-    "lsup_x1_a_low_pa = 0.981713"
-    "en_greatest_pa = 0.564531"
-    "lsup_x1_least_pa = 0.813934"
-    "ratio = 0.693583"
+    "en_a_high_pa = 0.304352"
+    "en_a_low_pa = 0.304591"
+    "lsup_x1_a_high_pa = 0.813939"
+    "lsup_x1_a_low_pa = 0.981555"
+    "en_greatest_pa = 0.304591"
+    "lsup_x1_least_pa = 0.813939"
+    "ratio = 0.374218"
 } \n]]
 
 # THE ROW'S LIMIT
@@ -138,28 +138,28 @@ test zero-current {a reference current of zero gives no ratio} -body {
 
 # SETTLING
 test settle-current-past {currents 10.01% apart have not settled} -body {
-    enable_low::figures lsup_en_x1 [results i_en_low_100m 1.1001e-12 i_en_low_1s 1e-12]
+    enable_low::figures lsup_en_x1 [results i_en_low_1s 1.1001e-12 i_en_low_3s 1e-12]
 } -returnCodes error -result {VDDH current of copy en_low has not settled: 1.1001, then 1}
 
 test settle-current-inside {currents 9.99% apart have settled} -body {
-    figure en_a_low_pa {i_en_low_100m 1.0999e-12 i_en_low_1s 1e-12}
+    figure en_a_low_pa {i_en_low_1s 1.0999e-12 i_en_low_3s 1e-12}
 } -result 1.0
 
 test settle-latch-past {N2 of lsup_x1 with A high moving by 1.0001 mV} -body {
-    enable_low::figures lsup_en_x1 [results n2_high_100m 3.3 n2_high_1s 3.2989999]
+    enable_low::figures lsup_en_x1 [results n2_high_1s 3.3 n2_high_3s 3.2989999]
 } -returnCodes error -result {n2 of copy high has not settled: 3.3, then 3.299}
 
 test settle-latch-inside {N1 of lsup_en_x1 moving by 0.9999 mV} -body {
-    format %.6g [figure ratio {n1_en_high_100m 3.3 n1_en_high_1s 3.2990001}]
-} -result 0.693583
+    format %.6g [figure ratio {n1_en_high_1s 3.3 n1_en_high_3s 3.2990001}]
+} -result 0.374218
 
-test settle-footer-past {F1 of lsup_en_x1 moving by 10.001 mV} -body {
-    enable_low::figures lsup_en_x1 [results f1_en_high_100m 0.1 f1_en_high_1s 0.089999]
-} -returnCodes error -result {f1 of copy en_high has not settled: 0.1, then 0.089999}
+test settle-footer-past {F1 of lsup_en_x1 moving by 1.0001 mV} -body {
+    enable_low::figures lsup_en_x1 [results f1_en_high_1s 0.1 f1_en_high_3s 0.0989999]
+} -returnCodes error -result {f1 of copy en_high has not settled: 0.1, then 0.0989999}
 
-test settle-footer-inside {F2 of lsup_en_x1 moving by 9.999 mV} -body {
-    format %.6g [figure ratio {f2_en_low_100m 0.1 f2_en_low_1s 0.090001}]
-} -result 0.693583
+test settle-footer-inside {F2 of lsup_en_x1 moving by 0.9999 mV} -body {
+    format %.6g [figure ratio {f2_en_low_1s 0.1 f2_en_low_3s 0.0990001}]
+} -result 0.374218
 
 # HELD STATES
 test held-reference-past {lsup_x1's Y with A high just under 90% of VDDH} -body {
@@ -178,13 +178,13 @@ test held-enable-low-up {lsup_en_x1's Y still high with EN low and VDD up} -body
     enable_low::figures lsup_en_x1 [results y_en_high_up 3.3]
 } -returnCodes error -result {Y of lsup_en_x1 with EN low after A high, with VDD up reads 3.3 V against a rail of 3.3 V, so it is not low}
 
-test held-enable-low-end {lsup_en_x1's Y just over 10% of VDDH at 1 s} -body {
-    enable_low::figures lsup_en_x1 [results y_en_low_1s 0.33033]
-} -returnCodes error -result {Y of lsup_en_x1 with EN low after A low, at 1 s reads 0.33033 V against a rail of 3.3 V, so it is not low}
+test held-enable-low-end {lsup_en_x1's Y just over 10% of VDDH at 3 s} -body {
+    enable_low::figures lsup_en_x1 [results y_en_low_3s 0.33033]
+} -returnCodes error -result {Y of lsup_en_x1 with EN low after A low, at 3 s reads 0.33033 V against a rail of 3.3 V, so it is not low}
 
-test held-enable-low-inside {lsup_en_x1's Y just under 10% of VDDH at 1 s} -body {
-    format %.6g [figure ratio {y_en_low_1s 0.32967}]
-} -result 0.693583
+test held-enable-low-inside {lsup_en_x1's Y just under 10% of VDDH at 3 s} -body {
+    format %.6g [figure ratio {y_en_low_3s 0.32967}]
+} -result 0.374218
 
 test no-rail {VDDH at 0 V} -body {
     enable_low::figures lsup_en_x1 [results rail 0]
@@ -214,18 +214,18 @@ test script-empty {ngspice printing nothing} -body {
 } -match glob -result {1 {bench: deck */standby_enable_low.cir: missing result rail}}
 
 test script-missing {one reading missing} -body {
-    run_script [output_file missing.log [regsub -line {^RESULT i_low_1s .*\n} [runs::read_file [file join $cases tt.log]] ""]]
-} -match glob -result {1 {bench: deck */standby_enable_low.cir: missing result i_low_1s}}
+    run_script [output_file missing.log [regsub -line {^RESULT i_low_3s .*\n} [runs::read_file [file join $cases tt.log]] ""]]
+} -match glob -result {1 {bench: deck */standby_enable_low.cir: missing result i_low_3s}}
 
 test script-garbled {a reading that is not a number} -body {
-    run_script [output_file garbled.log [regsub -line {^RESULT i_en_high_1s .*$} [runs::read_file [file join $cases tt.log]] "RESULT i_en_high_1s 5.6E-1.3"]]
-} -match glob -result {1 {bench: deck */standby_enable_low.cir: unparsed result line * "RESULT i_en_high_1s 5.6E-1.3"}}
+    run_script [output_file garbled.log [regsub -line {^RESULT i_en_high_3s .*$} [runs::read_file [file join $cases tt.log]] "RESULT i_en_high_3s 5.6E-1.3"]]
+} -match glob -result {1 {bench: deck */standby_enable_low.cir: unparsed result line * "RESULT i_en_high_3s 5.6E-1.3"}}
 
 test script-failed-measure {a failed measure, as ngspice prints it} -body {
-    set text [regsub -line {^RESULT f1_en_low_1s .*$} [runs::read_file [file join $cases tt.log]] \
-        "Error: measure  f1_en_low_1s  : out of interval\nRESULT f1_en_low_1s "]
+    set text [regsub -line {^RESULT f1_en_low_3s .*$} [runs::read_file [file join $cases tt.log]] \
+        "Error: measure  f1_en_low_3s  : out of interval\nRESULT f1_en_low_3s "]
     run_script [output_file failed.log $text]
-} -match glob -result {1 {bench: deck */standby_enable_low.cir: ngspice reported "Error: measure  f1_en_low_1s  : out of interval" (line *)}}
+} -match glob -result {1 {bench: deck */standby_enable_low.cir: ngspice reported "Error: measure  f1_en_low_3s  : out of interval" (line *)}}
 
 test script-exit-status {ngspice exiting non-zero with every reading printed} -body {
     run_script [file join $cases tt.log] FAKE_STATUS 1
