@@ -24,12 +24,12 @@ Findings of the first review
      - In lsup_en_x1 the clamp fights a live pull-down whenever EN is low with VDD up and A high.
      - high
      - EN-gated hv NMOS footers in both legs.
-     - Not covered yet. lsup_en_x1 and its quiescent row (EN low, A high and low) are still to be built.
+     - The row lsup_en_x1_quiescent_enable_low reads the VDD and VDDH currents of the extracted cell with VDD up and EN falling after Y has risen, with A held high and low, at every corner and at -40, 25 and 125 °C with VDDH at 3.0 and 3.6 V. It reads at most 0.0066 uA against the 1 uA limit at tt and ss. A second simulation, an operating point with EN low, gives the same currents within 1 nA and the same Y within 1 mV (tests/unit/bench_enable_comparisons.test). The contention study was run again for the stacked legs (Contention and standby study for lsup_x1, section Stacked legs of lsup_en_x1).
    * - R3
      - Standby leakage depends on which state the latch held when VDD fell, and an unseeded operating point gives neither.
      - high
      - Standby is read after a transient power-down from each held state. lsup_x1 now also has keepers, so the low node no longer floats (see case 2 below).
-     - The standby bench reads each state of the extracted cell on its own VDDH source, after VDD falls, at tt and sf and 25 °C, and stops unless the latch nodes and the current have settled between 1 ms and 10 ms. Its tests feed the two states in both orders, and a second simulation seeded with ``.nodeset`` from the transient's end state gives the same currents (Characterisation and benches of lsup_x1, section Tests and second simulations).
+     - The standby bench reads each state of the extracted cell on its own VDDH source, after VDD falls, at tt and sf and 25 °C, and stops unless the latch nodes and the current have settled between 1 ms and 10 ms. Its tests feed the two states in both orders, and a second simulation seeded with ``.nodeset`` from the transient's end state gives the same currents (Characterisation and benches of lsup_x1, section Tests and second simulations). lsup_en_x1 has the same standby rows, and the row lsup_en_x1_standby_enable_low divides its VDDH current with EN low, the greater after A high and after A low, by the lesser of lsup_x1's two held states from the same run. At sf that ratio is 1.77, so the row is not met there.
    * - R4
      - A shared input on ulc_x1 puts up to 3.6 V on thin oxide, whose limit is 1.65 V (SG13G2 Process Specification, sections 2.1 and 2.2), and draws a crowbar current in the VDDH inverter.
      - high
@@ -49,7 +49,7 @@ Findings of the first review
      - An operating-point clamp bench passes with the clamp removed, and a floating clamp gate crashes ngspice.
      - medium
      - The fault removes the clamp device, and the clamp row reads Y 1 us after VDD falls from Y high.
-     - Not covered yet. lsup_en_x1, its clamp row and the fault are still to be built.
+     - The row lsup_en_x1_clamp reads Y of the extracted cell 1 us after VDD falls, having started from Y high with EN and VDD up and then lowered EN, at every corner and at -40, 25 and 125 °C with VDDH at 3.0 and 3.6 V. Its post script refuses a run whose Y was not high before EN fell. The cell reads at most 4.6e-8 of VDDH at tt and ss. A copy with tests/faults/lsup_en_x1_clamp_floating.patch applied reads 1.00 of VDDH at every point at tt, ss, sf and fs, and the same miss comes from the unit test that removes the clamp from the extracted netlist (tests/unit/bench_enable_comparisons.test).
    * - R8
      - Characterisation and sign-off overran the 60-minute CI budget on 2 cores.
      - high

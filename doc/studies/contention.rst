@@ -266,6 +266,88 @@ Keeper choice
 
 0.3/0.6 um is the smallest keeper allowed. 0.3 um is the lower end of the sg13_hv model's width range and 0.6 um the shortest L for which the SG13G2 Process Specification (section 2.4 HV-NMOS) gives a limit with VDDH on the gate. It holds the low node at 0.000 V at every point probed (``tclsh studies/contention/standby.tcl -candidate n6_p07_k06``), and so does the drawn 0.3/1.0 um keeper in the table above. A longer keeper holds the same and wins back part of the contention margin that the keeper costs, against more fall delay and charge. We draw 1.0 um, which costs no area in the cell.
 
+Stacked legs of lsup_en_x1
+--------------------------
+
+lsup_en_x1 is lsup_x1 with a blocking enable, Y = A & EN, with EN and Y in the VDDH domain. An sg13_hv_nmos footer gated by EN sits between each pull-down and VSS, and an sg13_hv_pmos clamp from VDDH to N1, also gated by EN, sets the latch to Y = 0 while EN is low.
+
+=============  =============  =======  ======  ==
+Device         Model          w (um)   l (um)  ng
+=============  =============  =======  ======  ==
+MN1, MN2       sg13_hv_nmos   8.0      0.45    4
+MF1, MF2       sg13_hv_nmos   6.0      0.6     3
+MC             sg13_hv_pmos   1.0      0.5     1
+=============  =============  =======  ======  ==
+
+Every other device is sized as in lsup_x1. With EN high the footers conduct and the clamp is off, so the cell converts like lsup_x1, but each leg is now a stack of two devices. The footer's drop takes gate drive and drain voltage from the pull-down while it fights the load, so the lowest VDD that converts rises unless the pull-down or the footer grows.
+
+Method
+~~~~~~
+
+The study's subcircuit takes the footers and the clamp when its parameter enable is 1, and ties EN to VDDH inside, so the footers conduct and the clamp is off. The sweep, the definition of converting and the static cross-check are those of the sections above, schematic-level at VDDH 3.6 V. The candidates are in ``studies/contention/enable_candidates.tcl``, with lsup_x1 as drawn first as the reference.
+
+- Every footer is at L 0.6 um, because its gate sees VDDH (SG13G2 Process Specification, section 2.4 HV-NMOS), in fingers of 2.0 um.
+- Every pull-down is at L 0.45 um in fingers of 2.0 um, 6 um as in lsup_x1 or 8 um.
+- The clamp is 1.0/0.5 um in every candidate. It is off throughout the sweep and adds only its drain to N1.
+
+The names give the pull-down and the footer width, so n8_f6 is lsup_en_x1 as drawn.
+
+Results
+~~~~~~~
+
+Made by ``tclsh studies/contention/sweep.tcl -candidates studies/contention/enable_candidates.tcl -jobs 2`` at commit 42469fa, 552 runs of at most 637 in 291 s on 2 workers. Voltages are in V. The delay and charge columns are at tt, 1.2 V, 3.3 V and 25 °C into 45 fF. The drawn row carries lsup_x1's input stage, which the table of the section Lowest VDD that converts predates, so its delays differ from that table.
+
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====  ========  =======  =======  ====
+candidate  tt/-40  tt/125  ss/-40  ss/125  sf/-40  sf/125  fs/-40  fs/125  ff/-40  ff/125  worst  worst at  rise ns  fall ns  Q fC
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====  ========  =======  =======  ====
+drawn      0.82    0.76    0.87    0.81    0.86    0.80    0.77    0.71    0.76    0.70    0.87   ss/-40    0.489    0.990    289
+n6_f2      0.87    0.82    0.93    0.87    0.93    0.87    0.82    0.77    0.82    0.76    0.93   ss/-40    0.660    1.080    302
+n6_f4      0.85    0.79    0.90    0.84    0.89    0.84    0.80    0.74    0.79    0.73    0.90   ss/-40    0.572    1.042    296
+n6_f6      0.84    0.78    0.89    0.83    0.88    0.82    0.79    0.73    0.78    0.72    0.89   ss/-40    0.545    1.030    295
+n8_f2      0.84    0.78    0.90    0.84    0.89    0.83    0.80    0.73    0.79    0.72    0.90   ss/-40    0.647    1.115    306
+n8_f4      0.82    0.75    0.87    0.81    0.86    0.80    0.77    0.70    0.76    0.69    0.87   ss/-40    0.564    1.076    301
+n8_f6      0.81    0.74    0.86    0.80    0.85    0.79    0.76    0.69    0.75    0.68    0.86   ss/-40    0.538    1.063    300
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====  ========  =======  =======  ====
+
+``tclsh studies/contention/hold.tcl -candidates studies/contention/enable_candidates.tcl -jobs 2``, at the same commit, gives the static barrier at -40 °C. Voltages are in V.
+
+=========  ========  ===========  ========  ===========
+Candidate  ss DC     ss sweep     sf DC     sf sweep
+=========  ========  ===========  ========  ===========
+drawn      0.868     0.87         0.856     0.86
+n6_f2      0.919     0.93         0.919     0.93
+n6_f4      0.894     0.90         0.888     0.89
+n6_f6      0.885     0.89         0.877     0.88
+n8_f2      0.892     0.90         0.888     0.89
+n8_f4      0.866     0.87         0.857     0.86
+n8_f6      0.858     0.86         0.846     0.85
+=========  ========  ===========  ========  ===========
+
+- ss at -40 °C is still the worst point for every candidate, with sf at -40 °C within 10 mV.
+- The static barrier lies 2 to 11 mV below the sweep's figure for every candidate, so with footers the threshold is still the DC barrier that the keepers make.
+- On 6 um pull-downs the footer costs 20 mV at the worst point when it is 6 um wide, 30 mV at 4 um and 60 mV at 2 um. n6_f4 sits on the 0.90 V limit and n6_f2 misses it.
+- Widening the pull-downs to 8 um wins back 30 mV for every footer. n8_f6 converts down to 0.86 V, 10 mV below lsup_x1 as drawn, and n8_f4 matches lsup_x1.
+- The footers slow both edges at tt, by 50 to 170 ps on the rise and by 40 to 125 ps on the fall, and add 6 to 17 fC of VDDH charge per cycle. The wider footer is faster on both edges.
+- n8_f6, as drawn, has the most margin of the candidates, 40 mV inside the 0.90 V limit at ss and -40 °C. No candidate reaches the 0.75 V stretch goal at ss or sf cold.
+
+Extracted cell
+~~~~~~~~~~~~~~
+
+The contention bench of the specification (``benches/lsup_en_x1_contention.cir`` with ``benches/contention.tcl``) runs the same bisection on the netlist that ``signoff extract signoff/crossing.toml lsup_en_x1`` writes, with EN tied to VDDH, at VDDH 3.6 V. Made by ``signoff sim -j 2 signoff/crossing.toml contention_lsup_en_x1 --corner tt,ss,sf,fs --samples 0`` at commit aae1907. Voltages are in V.
+
+======  ======  =====  ======
+Corner  -40 °C  25 °C  125 °C
+======  ======  =====  ======
+tt      0.81    0.79   0.74
+ss      0.86    0.85   0.80
+sf      0.85    0.84   0.79
+fs      0.76    0.75   0.70
+======  ======  =====  ======
+
+- The worst point is ss at -40 °C with 0.86 V, 40 mV inside the limit, as at schematic level. At the points that both runs share, the extracted cell lies within 10 mV of n8_f6.
+- With mismatch, the 30 samples of the row at tt and 25 °C convert down to 0.79 to 0.80 V (the same command with ``--corner tt,ss`` and samples left on).
+- The 0.75 V stretch goal is met only at tt and 125 °C and at fs at 25 and 125 °C.
+
 Running the study
 -----------------
 
@@ -279,5 +361,7 @@ Command                                        Runs                            T
 ``tclsh tests/unit/contention.test``           no simulation                   1 s
 ``tclsh tests/unit/extracted.test``            no simulation                   3 s
 =============================================  ==============================  ================
+
+The runs of the section Stacked legs of lsup_en_x1 were made on 2 workers: the sweep with the footer candidates in 291 s (552 runs of at most 637, 1.04 s per run) and the static cross-check in 6 s (14 runs).
 
 The drivers need ``PDK_ROOT`` set and ngspice on the path. Each driver writes only in its own run folder under ``build/contention``, or under ``DIR/contention`` with ``-build DIR``, and prints the folder's name first. extracted.tcl needs both extracted netlists first, which ``make extracted`` builds. ``-out FILE`` writes the sweep's table as CSV, ``-only``, ``-corners`` and ``-temps`` narrow it, and ``-candidates FILE`` reads another list in the form of ``studies/contention/candidates.tcl``. The unit tests replace ngspice with a stand-in script and read kept ngspice output from ``tests/cases/contention``.

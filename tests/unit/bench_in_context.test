@@ -411,8 +411,8 @@ test enable-two-arcs {two arcs from A to Y} -body {
     run_enable [unity_log] [output_file two_arcs.lib [string map {{related_pin : "EN"} {related_pin : "A"}} $text]]
 } -result {1 {bench: pin Y of lsup_en_x1 has 2 timing groups from A, not one}}
 
-test enable-no-cell {a library without lsup_en_x1, as the typical Liberty before its characterisation} -body {
-    run_enable [unity_log] $typical
+test enable-no-cell {a library without lsup_en_x1} -body {
+    run_enable [unity_log] $flat
 } -result {1 {bench: the library has 0 cell groups named lsup_en_x1, not one}}
 
 test enable-netlist-ports {lsup_en_x1's netlist in lsup_x1's port order} -body {
