@@ -4,6 +4,8 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] c
 # Each cell beside the kit's nearest cell, with the roles of their ports, the
 # latch nodes that are high and low with A low, and the rails of A and Y.
 # lsdn_x1's latch needs no seeds, because A low sets it at the operating point.
+# lsup_en_x1's EN is tied to its own VDDH, so that it compares as a level
+# shifter.
 set cells {
     lsup_x1 {
         ports {A Y VDD VDDH VSS} roles {a y vdd vddh vss} seeds {n1 n2}
@@ -20,6 +22,12 @@ set cells {
             devices {Xn_hvinv Xp_hvinv Xn_lvinv Xp_lvinv}
             nets {vdd vss padres padres_n core}
         }
+    }
+    lsup_en_x1 {
+        ports {A EN Y VDD VDDH VSS} roles {a vddh y vdd vddh vss} seeds {n1 n2}
+        rails {a vdd y vddh} latch_peaks 1
+        kit sg13g2_LevelUp kit_cell sg13g2_LevelUp
+        kit_ports {vdd iovdd vss i o} kit_roles {vdd vddh vss a y} kit_seeds {lvld_n lvld}
     }
 }
 
