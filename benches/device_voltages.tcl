@@ -22,8 +22,9 @@ namespace eval devices {
     # and 3 are the same with EN falling at 60 ns, so that each holds EN low
     # with VDD up and then with VDD off. The node between a pull-down and its
     # footer floats once EN is low. At tt it creeps up to 1.03 V over 10 ms
-    # with VDD up and falls to 0.09 V over some 200 ms with VDD off, so this
-    # cell's states are read after 19 ms and 1 s.
+    # with VDD up and falls to 0.09 V over some 200 ms with VDD off, and at sf
+    # it still moved 11 mV between 10 ms and 19 ms, so this cell's states are
+    # read after 190 ms with VDD up and 1 s after VDD falls.
     variable cells {
         lsup_x1 {
             ports {A Y VDD VDDH VSS}
@@ -112,7 +113,7 @@ quit
             ports {A EN Y VDD VDDH VSS}
             classes {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
             nets {a a@COPY@ en en@COPY@ y y@COPY@ vdd vdd vddh vddh vss 0}
-            reads {up_check 10m up 19m off_check 0.5 off 1}
+            reads {up_check 100m up 190m off_check 0.7 off 1.2}
             states {
                 a_high {copy 0 read up check up_check words "A high with EN high and VDD up"}
                 a_low {copy 1 read up check up_check words "A low with EN high and VDD up"}
@@ -141,7 +142,7 @@ quit
 
 * SUPPLIES AND INPUTS
 VDDH vddh 0 {vddh}
-VDD vdd 0 pwl(0 {vdd} 20m {vdd} 20.0001m 0 1 0 1.0001 {vdd})
+VDD vdd 0 pwl(0 {vdd} 200m {vdd} 200.0001m 0 1.2 0 1.2001 {vdd})
 VS0 s0 0 pwl(0 0 5n 0 5.02n 1 25n 1 25.02n 0 45n 0 45.02n 1)
 VS1 s1 0 pwl(0 1 5n 1 5.02n 0 25n 0 25.02n 1 45n 1 45.02n 0)
 BA0 a0 0 v=v(vdd)*v(s0)
@@ -161,7 +162,7 @@ C2 y2 0 45f
 C3 y3 0 45f
 
 .control
-tran 0.1n 1.0003 0 1m
+tran 0.1n 1.2003 0 1m
 @MEASURES@
 quit
 .endc

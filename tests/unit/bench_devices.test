@@ -463,7 +463,7 @@ test enable-read {the extracted lsup_en_x1 gives its 31 devices, its footer node
 test enable-instances {four copies, the first two on EN tied to VDDH and the last two on an EN that falls} -body {
     set text [dict get [devices::deck $enable header.spice netlist.spice] text]
     list [lsearch -all -inline -regexp [split $text \n] {^(X[0-9]|VEN[0-9]) }] \
-        [regexp -line {^VDD vdd 0 pwl\(0 \{vdd\} 20m \{vdd\} 20.0001m 0 1 0 1.0001 \{vdd\}\)$} $text]
+        [regexp -line {^VDD vdd 0 pwl\(0 \{vdd\} 200m \{vdd\} 200.0001m 0 1.2 0 1.2001 \{vdd\}\)$} $text]
 } -result [list {{VEN0 en0 vddh 0} {VEN1 en1 vddh 0} {VEN2 en2 0 pwl(0 {vddh} 60n {vddh} 60.1n 0)} {VEN3 en3 0 pwl(0 {vddh} 60n {vddh} 60.1n 0)} {X0 a0 en0 y0 vdd vddh 0 lsup_en_x1} {X1 a1 en1 y1 vdd vddh 0 lsup_en_x1} {X2 a2 en2 y2 vdd vddh 0 lsup_en_x1} {X3 a3 en3 y3 vdd vddh 0 lsup_en_x1}} 1]
 
 test enable-states {every state of the table, the four with EN low read from copies 2 and 3} -body {
@@ -478,12 +478,12 @@ test enable-states {every state of the table, the four with EN low read from cop
 test enable-settle-past {F1 moving by 10.1 mV with EN low and VDD up stops the bench} -body {
     set index [lsearch -exact [devices::nets $enable] f1]
     devices::check_settled $enable [uniform_results $enable 0.5 v2_up_$index 0.5101]
-} -returnCodes error -result {f1 moved by 0.0101 V between 10m and 19m, so the state EN low with A high and VDD up has not settled}
+} -returnCodes error -result {f1 moved by 0.0101 V between 100m and 190m, so the state EN low with A high and VDD up has not settled}
 
 test enable-settle-off-past {N2 moving by 10.1 mV with EN low and VDD off stops the bench} -body {
     set index [lsearch -exact [devices::nets $enable] n2]
     devices::check_settled $enable [uniform_results $enable 0.5 v3_off_$index 0.5101]
-} -returnCodes error -result {n2 moved by 0.0101 V between 0.5 and 1, so the state VDD off after A low with EN low has not settled}
+} -returnCodes error -result {n2 moved by 0.0101 V between 0.7 and 1.2, so the state VDD off after A low with EN low has not settled}
 
 test enable-settle-inside {a footer node moving by 9.9 mV has settled} -body {
     set index [lsearch -exact [devices::nets $enable] f2]
@@ -505,7 +505,7 @@ test enable-script-unsettled {a footer node still moving in the replayed run} -b
     set index [lsearch -exact [devices::nets $enable] f1]
     bench_run [list SIGNOFF_NETLIST $enable_netlist FAKE_LOG [canned tt_run_enable.log] \
         FAKE_EDIT "s/^RESULT v2_up_$index .*/RESULT v2_up_$index 0.9/"] lsup_en_x1
-} -result {1 {bench: f1 moved by 0.1280 V between 10m and 19m, so the state EN low with A high and VDD up has not settled}}
+} -result {1 {bench: f1 moved by 0.1281 V between 100m and 190m, so the state EN low with A high and VDD up has not settled}}
 
 test enable-script-wrong-cell {lsup_x1's netlist given for lsup_en_x1} -body {
     bench_run {FAKE_LOG tt_run_enable.log} lsup_en_x1
