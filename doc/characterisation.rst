@@ -124,6 +124,14 @@ Each row of the specification has a bench under benches/, which signoff runs on 
      - lsup_x1 beside the kit's sg13g2_LevelUp, extracted from the kit's layout by ``signoff extract signoff/kit_reference.toml``, into 45 fF with the same edges. It prints both cells' area, delays and energy per cycle, and each cell's latch-node peak (the largest voltage that a latch node puts across a gate it drives, VDDH less the node's lowest voltage or the node's highest). The kit cell has no LEF macro, so its area is the box around its layers in the kit's GDS
    * - in_context_lsup_x1
      - The kit's sg13g2_buf_1 and sg13g2_buf_4 netlists on VDD drive A from a straight 167 ps edge, into 2.45 fF (one sg13g2_buf_1 input) and 45 fF on Y, in one ngspice run at tt. The script prints each arc's delay over the typical Liberty's at the slew measured on A and that load, looked up as OpenSTA does and refused outside the table, and the least and greatest of the eight ratios
+   * - thresholds_lsdn_x1
+     - A ramps from 0 to VDDH and back at 0.33 mV/us, so that the latch follows its own branch each way. The script reads A where Y first leaves 10% and last passes 90% of VDD on the way up, and the same on the way down, and prints the lower of the two 10% readings as the highest input read as 0 and the higher of the two 90% readings as the lowest read as 1
+   * - quiescent_enable_low_lsup_en_x1
+     - As quiescent_lsup_x1, with Y first raised and EN then lowered in the copy with A high, so that both copies hold EN low with VDD up
+   * - standby_enable_low_lsup_en_x1
+     - Two lsup_en_x1 copies, each brought from Y held high or low through EN low and then VDD off, beside two lsup_x1 copies in their held states from build/extracted/lsup_x1.spice, each on its own VDDH source. The currents are read at 1 s and 3 s, because the node between a pull-down and its footer settles over some 500 ms, and the script prints the greater lsup_en_x1 current over the lesser lsup_x1 one
+   * - clamp_lsup_en_x1
+     - One copy starts with VDD and EN up and A high, so Y is high. EN falls, then VDD, and Y is read 1 us later as a share of VDDH. The script refuses a run whose Y was not high before EN fell
 
 Figures of the sign-off run of ``make check`` at commit c12aa41, worst over corners and the ``at`` points:
 
@@ -301,6 +309,57 @@ Figures at 0.08 ns and 45 fF, from the files written by ``make liberty`` at comm
 
 signoff's logic, liberty and arcs checks pass on both cells at tt and ss. The logic check reads the input levels of A (lsdn_x1) and EN from Liberty at tt and ss, and at sf and fs, which have no Liberty file, from the levels given in signoff/crossing.toml.
 
+The other benches of lsdn_x1 and lsup_en_x1 are the decks of lsup_x1 written for each cell, with the same post scripts. lsdn_x1's decks read VDD as the output's rail and hold A at its VDDH level while VDD falls. lsup_en_x1's hold EN at VDDH unless the row says otherwise, and its device-voltage bench adds two copies that hold EN low with VDD up and with VDD off. lsdn_x1's kit comparison uses the inverter pair of the kit's sg13g2_LevelDown, read at run time from the kit's schematic netlist (sg13g2_io.spi) and driven at the node after its ESD protection, because ``signoff extract`` cannot take that cell (its vss and iovss both tap the substrate). That side has no parasitics, and its area is the whole cell's box.
+
+Figures of the sign-off run of ``make check`` at commit 919f334, worst over corners and the ``at`` points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Where
+   * - lsdn_x1_input_low
+     - 1.174 V
+     - fs, -40 °C, 3.0 V
+   * - lsdn_x1_input_high
+     - 1.613 V
+     - sf, 125 °C, 3.6 V
+   * - lsdn_x1_quiescent
+     - 0.0098 uA
+     - sf, 125 °C, 3.0 V
+   * - lsdn_x1_standby_a_high, _a_low
+     - 0.319 pA, 0.023 pA
+     - sf, tt
+   * - lsdn_x1_well_spacing
+     - 1.80 um
+     -
+   * - lsup_en_x1_contention
+     - 0.86 V
+     - ss, -40 °C, 3.6 V
+   * - lsup_en_x1_quiescent, _quiescent_enable_low
+     - 0.0126 uA each
+     - sf, 125 °C, 3.0 V
+   * - lsup_en_x1_standby_a_high, _a_low
+     - 1.15 pA, 1.22 pA
+     - tt
+   * - lsup_en_x1_standby_enable_low
+     - 1.77, not met
+     - sf
+   * - lsup_en_x1_clamp
+     - 7.7e-8 of VDDH
+     - sf, 125 °C, 3.0 V
+   * - lsup_en_x1_in_context_least, _greatest
+     - 1.001, 1.018
+     - tt
+   * - lsup_en_x1_well_spacing
+     - 2.22 um
+     -
+
+Both cells' swing rows read at least 0.9998 and at most 4.3e-5 of the output rail. The enable-low standby ratio is 0.37 at tt, 0.81 at ss and 0.09 at fs. At sf lsup_en_x1 draws 0.794 pA against lsup_x1's 0.450 pA, because with Y held at 0 its output PMOS is the off device, and at sf a PMOS leaks far more than the NMOS that is off in lsup_x1 with Y high. The row stands in signoff/pending. The device-voltage rows of lsup_en_x1 gave no value at sf and 3.6 V in that run, because the footer node was still moving when read. They are read later since commit abc8897, and ``signoff sim`` of that bench at all four corners then met every row.
+
+Beside the kit at tt, lsdn_x1 reads 61.7 against 221.4 um² (the kit's whole cell), 0.239 against 0.074 ns rising, 0.421 against 0.441 ns falling and 0.211 against 0.120 pJ per cycle. The kit's pair is two inverters with no latch, so it is faster and lighter, but its first inverter runs on VDD, so it switches below 1.2 V and its thresholds are not centred for a 3.3 V signal. We have not measured them. lsup_en_x1 reads 130.6 against 95.2 um², 0.572 against 0.617 ns, 1.226 against 0.711 ns and 1.199 against 1.090 pJ beside sg13g2_LevelUp.
+
 Tests and second simulations
 ----------------------------
 
@@ -350,5 +409,17 @@ Each kind of figure that signoff does not simulate again is compared once with a
    * - Transition tables
      - Both written tables carry the stand-in ngspice's 0.2 ns rising and 0.4 ns falling edges at every point, worked by hand
      - char.test
+   * - Input thresholds
+     - A DC sweep of A up and down on the extracted lsdn_x1 at tt gives the four crossings and both figures within 5 mV of the ramp. The two directions lie 58 mV apart, so swapped directions would fail
+     - bench_thresholds_comparison.test
+   * - Quiescent current with EN low
+     - An operating point with EN low gives the transient's currents within 1 nA and Y within 1 mV
+     - bench_enable_comparisons.test
+   * - Standby with EN low and its ratio
+     - Operating points seeded with each copy's state give each current and the ratio
+     - bench_enable_comparisons.test
+   * - Clamp
+     - The clamp holding N1 at VDDH gives Y under a thousandth of VDDH by hand, an operating point with VDD off agrees, and the extracted netlist with the clamp removed keeps Y high and fails
+     - bench_enable_comparisons.test
 
 The quiescent row catches the cross-coupled PMOS gates swapped in schematic and layout, a planted fault that signoff's faults check runs. By hand on a scratch netlist that copy draws 29 to 79 uA with A held.

@@ -49,7 +49,7 @@ Findings of the first review
      - An operating-point clamp bench passes with the clamp removed, and a floating clamp gate crashes ngspice.
      - medium
      - The fault removes the clamp device, and the clamp row reads Y 1 us after VDD falls from Y high.
-     - The row lsup_en_x1_clamp reads Y of the extracted cell 1 us after VDD falls, having started from Y high with EN and VDD up and then lowered EN, at every corner and at -40, 25 and 125 °C with VDDH at 3.0 and 3.6 V. Its post script refuses a run whose Y was not high before EN fell. The cell reads at most 4.6e-8 of VDDH at tt and ss. A copy with tests/faults/lsup_en_x1_clamp_floating.patch applied reads 1.00 of VDDH at every point at tt, ss, sf and fs, and the same miss comes from the unit test that removes the clamp from the extracted netlist (tests/unit/bench_enable_comparisons.test).
+     - The row lsup_en_x1_clamp reads Y of the extracted cell 1 us after VDD falls, having started from Y high with EN and VDD up and then lowered EN, at every corner and at -40, 25 and 125 °C with VDDH at 3.0 and 3.6 V. Its post script refuses a run whose Y was not high before EN fell. The cell reads at most 4.6e-8 of VDDH at tt and ss. A copy with tests/faults/lsup_en_x1_clamp_floating.patch applied reads 1.00 of VDDH at every point at tt, ss, sf and fs, and the same miss comes from the unit test that removes the clamp from the extracted netlist (tests/unit/bench_enable_comparisons.test). The patch is a [[fault]] of signoff/crossing.toml that must fail the clamp row, and it did in the sign-off run of ``make check`` at commit 919f334.
    * - R8
      - Characterisation and sign-off overran the 60-minute CI budget on 2 cores.
      - high

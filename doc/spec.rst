@@ -363,7 +363,7 @@ lsdn_x1 converts a VDDH signal down to VDD, so Y = A. An hv inverter on VDDH mak
      - 0.13
      - 1
 
-The input threshold is set less by the inverter than by MN1 against MP1, because MN1 takes A directly and pulls N1, and so Y, before the latch flips. With 0.3 um loads the threshold sat near 1.36 V at tt, and a slow input ramp then crossed Y's threshold before the 50% point of VDDH, which made the rise delay at 1.5 ns and 1 fF negative. With 0.6 um loads it sits near half of VDDH at tt and ss. The input-threshold rows hold it inside the LVCMOS 3.3 V levels at every corner.
+The input threshold is set less by the inverter than by MN1 against MP1, because MN1 takes A directly and pulls N1, and so Y, before the latch flips. With 0.3 um loads, as first drawn at commit 13ca2d3, the threshold sat near 1.36 V at tt, so a slow input ramp crossed it well before the 50% point of VDDH, and the characteriser stopped on a negative rise delay at 1.5 ns and 1 fF. The 0.6 um loads move it towards half of VDDH. In the sign-off run of ``make check`` at commit 919f334 the highest input read as 0 is at least 1.17 V and the lowest read as 1 at most 1.61 V, over every corner, temperature and VDDH of the rows.
 
 With VDD at 0 V the loads and the output inverter have no supply, so nothing is held, and the only path from VDDH is the input inverter. The cell is therefore safe to leave with A driven while the core is off, and it has no keepers.
 
@@ -405,7 +405,7 @@ Each row holds at every corner, on the extracted netlist, unless it says otherwi
      - at most 0.90 V, stretch 0.75 V
    * - Input thresholds
      - lsdn_x1
-     - highest input read as 0 and lowest read as 1
+     - highest input read as 0 and lowest read as 1 on a slow ramp of A up and down, Y being read as 0 at most 0.1 of VDD and as 1 at least 0.9 of VDD in both directions
      - at least 0.8 V and at most 2.0 V
    * - Standby leakage
      - every cell
