@@ -16,8 +16,8 @@ namespace eval devices {
 
     # Copy 0 ends with A held high and copy 1 with A held low. Each sees both
     # edges of A first, then VDD falls, and finally VDD comes back so that the
-    # peaks include a power-up. A follows VDD in lsup_x1 and lsup_en_x1 and
-    # stays at its VDDH level in lsdn_x1.
+    # peaks include a power-up. A follows its input rail, so it falls with VDD
+    # in lsup_x1 and lsup_en_x1 and stays at its VDDH level in lsdn_x1.
     # lsup_en_x1's copies 0 and 1 are lsup_x1's with EN high. Its copies 2
     # and 3 are the same with EN falling at 60 ns, so that each holds EN low
     # with VDD up and then with VDD off. The node between a pull-down and its
@@ -38,6 +38,7 @@ namespace eval devices {
                 off_low {copy 1 read off check off_check words "VDD off after A low"}
             }
             copies {0 "the copy held high before power-down" 1 "the copy held low before power-down"}
+            input_rail vdd
             template {@CELL@ device voltages in every input and power state
 .include "@HEADER@"
 .include "@NETLIST@"
@@ -52,8 +53,8 @@ VDDH vddh 0 {vddh}
 VDD vdd 0 pwl(0 {vdd} 100n {vdd} 200n 0 10m 0 10.0001m {vdd})
 VS0 s0 0 pwl(0 0 5n 0 5.02n 1 25n 1 25.02n 0 45n 0 45.02n 1)
 VS1 s1 0 pwl(0 1 5n 1 5.02n 0 25n 0 25.02n 1 45n 1 45.02n 0)
-BA0 a0 0 v=v(vdd)*v(s0)
-BA1 a1 0 v=v(vdd)*v(s1)
+BA0 a0 0 v=v(@INPUT_RAIL@)*v(s0)
+BA1 a1 0 v=v(@INPUT_RAIL@)*v(s1)
 
 * CELLS
 @INSTANCES@
@@ -69,46 +70,7 @@ quit
 }
         }
 
-        lsdn_x1 {
-            ports {A Y VDD VDDH VSS}
-            classes {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
-            nets {a a@COPY@ y y@COPY@ vdd vdd vddh vddh vss 0}
-            reads {up_check 85n up 95n off_check 1m off 10m}
-            states {
-                a_high {copy 0 read up check up_check words "A high with VDD up"}
-                a_low {copy 1 read up check up_check words "A low with VDD up"}
-                off_high {copy 0 read off check off_check words "VDD off after A high"}
-                off_low {copy 1 read off check off_check words "VDD off after A low"}
-            }
-            copies {0 "the copy held high before power-down" 1 "the copy held low before power-down"}
-            template {@CELL@ device voltages in every input and power state
-.include "@HEADER@"
-.include "@NETLIST@"
-
-* Gear with tighter tolerances, as for lsup_x1, so that edge peaks are caught.
-.option method=gear reltol=1e-4 trtol=1
-
-* SUPPLIES AND INPUTS
-VDDH vddh 0 {vddh}
-VDD vdd 0 pwl(0 {vdd} 100n {vdd} 200n 0 10m 0 10.0001m {vdd})
-VS0 s0 0 pwl(0 0 5n 0 5.02n 1 25n 1 25.02n 0 45n 0 45.02n 1)
-VS1 s1 0 pwl(0 1 5n 1 5.02n 0 25n 0 25.02n 1 45n 1 45.02n 0)
-BA0 a0 0 v=v(vddh)*v(s0)
-BA1 a1 0 v=v(vddh)*v(s1)
-
-* CELLS
-@INSTANCES@
-C0 y0 0 45f
-C1 y1 0 45f
-
-.control
-tran 0.1n 10.0003m 0 10u
-@MEASURES@
-quit
-.endc
-.end
-}
-        }
+        lsdn_x1 {same_as lsup_x1 input_rail vddh}
         lsup_en_x1 {
             ports {A EN Y VDD VDDH VSS}
             classes {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
@@ -174,12 +136,18 @@ quit
 
 # NETLIST
 
+# An entry may take another's states and deck with same_as, giving only what
+# differs.
 proc devices::cell_entry {cell} {
     variable cells
     if {![dict exists $cells $cell]} {
         error "no device-voltage states are written for cell $cell, only for [dict keys $cells]"
     }
-    return [dict get $cells $cell]
+    set entry [dict get $cells $cell]
+    if {[dict exists $entry same_as]} {
+        set entry [dict merge [dict get $cells [dict get $entry same_as]] [dict remove $entry same_as]]
+    }
+    return $entry
 }
 
 # Lengths are in metres with an optional SPICE scale, and come back in um.
@@ -426,8 +394,9 @@ proc devices::deck {circuit header netlist} {
         }
     }
 
+    set rail [expr {[dict exists $entry input_rail] ? [dict get $entry input_rail] : "vdd"}]
     set text [runs::fill [dict get $entry template] [list \
-        @CELL@ $cell @HEADER@ $header @NETLIST@ $netlist \
+        @CELL@ $cell @HEADER@ $header @NETLIST@ $netlist @INPUT_RAIL@ $rail \
         @INSTANCES@ [join $instances \n] \
         @MEASURES@ [join [concat $measures $echoes] \n]]]
     return [dict create deck devices.cir text $text names $names]
