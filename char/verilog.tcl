@@ -101,14 +101,44 @@ proc verilog::module_text {cell source} {
     }
     set terms [concat [lmap pin $powers {string cat "$pin === 1'b1"}] \
         [lmap pin $grounds {string cat "$pin === 1'b0"}]]
+
+    # A level shifter's enable isolates its output, which then needs only the
+    # output's own rails, so that it holds its level with the input side off.
+    set enables {}
+    foreach pin [liberty::groups $cell pin] {
+        if {[liberty::has $pin level_shifter_enable_pin] && [liberty::attribute $pin level_shifter_enable_pin] eq "true"} {
+            lappend enables [lindex $pin 1 0]
+        }
+    }
+    if {[llength $enables] > 1} {
+        error "$name has [llength $enables] level_shifter_enable_pin inputs, and this writer knows one"
+    }
+    set isolated {}
+    foreach pin [liberty::groups $cell pin] {
+        if {[llength $enables] && [liberty::attribute $pin direction] eq "output"} {
+            set output [lindex $pin 1 0]
+            set rails [list [liberty::attribute $pin related_power_pin] [liberty::attribute $pin related_ground_pin]]
+            foreach rail $rails {
+                if {$rail ni $supplies} {
+                    error "$name pin $output is related to $rail, which is no pg_pin"
+                }
+            }
+            dict set isolated $output [join [list "[lindex $rails 0] === 1'b1" "[lindex $rails 1] === 1'b0"] { && }]
+        }
+    }
     lappend lines "" \
         "`ifdef USE_POWER_PINS" \
         "    inout [join $supplies {, }];" \
-        "    wire powered = [join $terms { && }];" \
-        "`else" \
-        "    wire powered = 1'b1;" \
-        "`endif" \
-        ""
+        "    wire powered = [join $terms { && }];"
+    dict for {output rails_up} $isolated {
+        lappend lines "    wire ${output}_powered = $rails_up;"
+    }
+    lappend lines "`else" \
+        "    wire powered = 1'b1;"
+    dict for {output rails_up} $isolated {
+        lappend lines "    wire ${output}_powered = 1'b1;"
+    }
+    lappend lines "`endif" ""
 
     # FUNCTION
     foreach pin [liberty::groups $cell pin] {
@@ -116,7 +146,16 @@ proc verilog::module_text {cell source} {
             continue
         }
         set output [lindex $pin 1 0]
-        lappend lines "    assign $output = powered ? [expression [liberty::attribute $pin function] $inputs] : 1'bx;"
+        set function [expression [liberty::attribute $pin function] $inputs]
+        if {[dict exists $isolated $output]} {
+            set enable [lindex $enables 0]
+            set held [regsub -all "\\m$enable\\M" $function "1'b0"]
+            lappend lines "    assign $output = !${output}_powered ? 1'bx" \
+                "        : $enable === 1'b0 ? $held" \
+                "        : powered ? $function : 1'bx;"
+        } else {
+            lappend lines "    assign $output = powered ? $function : 1'bx;"
+        }
     }
 
     # TIMING

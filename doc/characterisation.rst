@@ -64,7 +64,7 @@ The files follow the kit's units (ns, pF, uA, pW) and add what a cell on two rai
    * - cell
      - is_level_shifter, level_shifter_type LH, leakage_power when A and when !A on each of VDD and VDDH
 
-``tclsh char/verilog.tcl LIBERTY FOLDER`` writes the Verilog model from the typical Liberty file. Its specify delays are the centre entry (0.25 ns, 45 fF) of cell_rise and cell_fall. The supply pins stand behind ``USE_POWER_PINS``, and with them the output is X unless VDD and VDDH are 1 and VSS is 0.
+``tclsh char/verilog.tcl LIBERTY FOLDER`` writes the Verilog model from the typical Liberty file. Its specify delays are the centre entry (0.25 ns, 45 fF) of cell_rise and cell_fall. The supply pins stand behind ``USE_POWER_PINS``, and with them the output is X unless VDD and VDDH are 1 and VSS is 0. A cell with a level_shifter_enable_pin is the exception: with its enable at 0 the output takes the function's value with the enable at 0 whenever its own rails (related_power_pin and related_ground_pin) are up, so lsup_en_x1's model holds Y at 0 with VDD off, as the cell does. char.test simulates such a model with Icarus Verilog through its supply and enable states.
 
 Figures at 0.08 ns and 45 fF, from the files written by ``make liberty`` at commit c12aa41. Energy and leakage are given as VDD plus VDDH:
 

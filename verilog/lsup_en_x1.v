@@ -14,11 +14,15 @@ module lsup_en_x1 (A, EN, Y
 `ifdef USE_POWER_PINS
     inout VDD, VDDH, VSS;
     wire powered = VDD === 1'b1 && VDDH === 1'b1 && VSS === 1'b0;
+    wire Y_powered = VDDH === 1'b1 && VSS === 1'b0;
 `else
     wire powered = 1'b1;
+    wire Y_powered = 1'b1;
 `endif
 
-    assign Y = powered ? A & EN : 1'bx;
+    assign Y = !Y_powered ? 1'bx
+        : EN === 1'b0 ? A & 1'b0
+        : powered ? A & EN : 1'bx;
 
     specify
         (A +=> Y) = (0.6808, 1.3271);

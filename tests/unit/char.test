@@ -429,6 +429,33 @@ test verilog-power {supplies stand behind USE_POWER_PINS} -body {
         [regexp {wire powered = VDD === 1'b1 && VDDH === 1'b1 && VSS === 1'b0;} $text]
 } -result {1 1}
 
+test verilog-enable-text {an enable pin isolates the output, which then needs only its own rails} -body {
+    set library [liberty::read [file join $cases enable.lib]]
+    set text [verilog::module_text [lindex [liberty::groups $library cell] 0] enable.lib]
+    list [regexp {wire Y_powered = VDDH === 1'b1 && VSS === 1'b0;} $text] \
+        [regexp {assign Y = !Y_powered \? 1'bx\n        : EN === 1'b0 \? A & 1'b0\n        : powered \? A & EN : 1'bx;} $text]
+} -result {1 1}
+
+# The model with EN low must hold Y at 0 with VDD off and A unknown, and give
+# X once EN rises with VDD still off or once VDDH is off.
+test verilog-enable-simulated {the written model isolates in simulation} -body {
+    set library [liberty::read [file join $cases enable.lib]]
+    set model [file join $scratch lsup_en_x1.v]
+    runs::write_file $model [verilog::module_text [lindex [liberty::groups $library cell] 0] enable.lib]
+    set binary [file join $scratch enable_bench.vvp]
+    exec iverilog -DUSE_POWER_PINS -o $binary [file join $cases enable_bench.v] $model
+    lmap line [split [string trim [exec vvp -n $binary]] \n] {
+        expr {[string match "*\$finish*" $line] || [string match "VCD*" $line] ? [continue] : $line}
+    }
+} -result {{enabled_high 1} {enabled_low 0} {disabled 0} {disabled_core_off 0} {enabled_core_off x} {disabled_vddh_off x}}
+
+test verilog-two-enables {a cell with two enable pins} -body {
+    set text [runs::read_file [file join $cases enable.lib]]
+    set text [string map {"level_shifter_data_pin : true;" "level_shifter_enable_pin : true;"} $text]
+    set library [liberty::parse $text two.lib]
+    verilog::module_text [lindex [liberty::groups $library cell] 0] two.lib
+} -returnCodes error -result {lsup_en_x1 has 2 level_shifter_enable_pin inputs, and this writer knows one}
+
 test verilog-no-file {a missing Liberty file} -body {
     run_child [info nameofexecutable] $writer [file join $scratch none.lib] [file join $scratch v]
 } -result [list 1 "verilog: no Liberty file [file join $scratch none.lib]"]

@@ -51,5 +51,6 @@ The project is judged by the `signoff` command, which comes with the machine. On
 | Python 3 with the klayout module | The well-spacing measurement, the tie check of every built cell and the kit cell's area in the kit comparison |
 | tclsh 8.6 with tcllib and tcltest | Characteriser, bench scripts, unit tests and study scripts |
 | OpenSTA (`sta`) and Yosys | Unit tests that read the built Liberty files, compare the in-context bench's lookup with `report_dcalc`, and compare `report_power` with the per-rail power groups |
+| Icarus Verilog (`iverilog`, `vvp`) | The unit test that simulates the written model of a cell with an enable through its supply states |
 
-The IHP SG13G2 kit must be installed under `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the Debian packages it needs (tcl, tcllib, make, patch) and the klayout Python package where it is missing.
+The IHP SG13G2 kit must be installed under `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the Debian packages it needs (tcl, tcllib, make, patch, iverilog) and the klayout Python package where it is missing.
