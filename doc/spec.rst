@@ -276,7 +276,7 @@ The cell is 26 sites wide (12.48 by 7.56 um). layout/lsup_x1.tcl draws it throug
 lsup_en_x1
 ----------
 
-lsup_en_x1 is lsup_x1 with a blocking enable, so Y = A & EN. EN is active high and belongs to VDDH. An sg13_hv_nmos footer gated by EN sits in series with each pull-down, and an sg13_hv_pmos clamp from VDDH to N1, also gated by EN, sets the latch to the state with Y = 0 while EN is low. Because both footers are then off, nothing fights the clamp, and Y stays at 0 whatever A and VDD do. This is the cell that isolates a VDDH input while the core is switched off.
+lsup_en_x1 is lsup_x1 with a blocking enable, so Y = A & EN. EN is active high and belongs to VDDH. An sg13_hv_nmos footer gated by EN sits in series with each pull-down, and an sg13_hv_pmos clamp from VDDH to N1, also gated by EN, sets the latch to the state with Y = 0 while EN is low. Because both footers are then off, nothing fights the clamp, and Y stays at 0 whatever A and VDD do. It is the cell for a core signal whose VDDH loads must see a defined 0 while the core is switched off.
 
 The devices of lsup_x1 keep their sizes except the pull-downs, which are 8 um wide against 6 um, because each leg is now a stack of two devices. Only the devices that differ are listed.
 
