@@ -17,7 +17,7 @@ bench::main {
     set results [bench::results [bench::run_log] $names]
     set rail [dict get $results rail]
     if {$rail <= 0} {
-        error "VDDH reads $rail V"
+        error "the output's rail reads $rail V"
     }
 
 

@@ -16,7 +16,7 @@ bench::main {
     set results [bench::results [bench::run_log] $names]
     set rail [dict get $results rail]
     if {$rail <= 0} {
-        error "VDDH reads $rail V"
+        error "the output's rail reads $rail V"
     }
 
     # Held states before the power-down

@@ -99,7 +99,7 @@ test held-shares {the output level of each state is printed as a share of VDDH} 
 
 test no-rail {VDDH at 0 V} -body {
     post $base {rail 0}
-} -result {1 {bench: VDDH reads 0 V}}
+} -result {1 {bench: the output's rail reads 0 V}}
 
 # BROKEN RUN LOGS
 test missing-log {no run log} -body {

@@ -51,7 +51,7 @@ vol_share = 0.00666667}}}
 
 test no-rail {VDDH at 0 V} -body {
     post $base {rail 0}
-} -result {1 {bench: VDDH reads 0 V}}
+} -result {1 {bench: the output's rail reads 0 V}}
 
 # BROKEN RUN LOGS
 test missing-log {no run log} -body {
