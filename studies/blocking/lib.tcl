@@ -1,6 +1,7 @@
 package require Tcl 8.6
 
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] char runs.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] report.tcl]
 
 namespace eval blocking {
     variable here [file dirname [file normalize [info script]]]
@@ -119,27 +120,6 @@ proc blocking::rows {results} {
     return $rows
 }
 
-proc blocking::table {header rows} {
-    set widths [lmap title $header {string length $title}]
-    foreach cells $rows {
-        set index 0
-        foreach cell $cells {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule [lmap width $widths {string repeat = $width}]
-    set lines {}
-    foreach cells [list $rule $header $rule {*}$rows $rule] {
-        set parts {}
-        foreach cell $cells width $widths {
-            lappend parts [format %-${width}s $cell]
-        }
-        lappend lines [string trimright [join $parts "  "]]
-    }
-    return [join $lines \n]
-}
-
 proc blocking::report {results} {
-    table {{g drives} g gb {A (V)} {Y (V)}} [rows $results]
+    report::table {{g drives} g gb {A (V)} {Y (V)}} [rows $results]
 }

@@ -140,7 +140,7 @@ if {$swing_part} {
     puts "Swing of the extracted cells, Y read 5 ns after each edge of A as a share of VDDH."
     puts "Points are temperature (C)/VDDH (V)/load (fF)."
     puts ""
-    puts [contention::table {cell corner "least V_OH" at "greatest V_OL" at limit} $rows]
+    puts [report::table {cell corner "least V_OH" at "greatest V_OL" at limit} $rows]
     puts ""
 
     set rows {}
@@ -153,7 +153,7 @@ if {$swing_part} {
     }
     puts "ss, 125 C, VDD 1.08 V, VDDH 3.0 V, 90 fF"
     puts ""
-    puts [contention::table {cell V_OH V_OL "rise ns" "rise time ns" limit} $rows]
+    puts [report::table {cell V_OH V_OL "rise ns" "rise time ns" limit} $rows]
     puts ""
 
     set rows {}
@@ -168,7 +168,7 @@ if {$swing_part} {
     puts "Delay from 50% of VDD on A to 50% of VDDH on Y, and 10% to 90% rise time of Y, into 45 fF."
     puts "Points are corner/temperature (C)/VDD (V)/VDDH (V)."
     puts ""
-    puts [contention::table {cell point "rise ns" "fall ns" "rise time ns"} $rows]
+    puts [report::table {cell point "rise ns" "fall ns" "rise time ns"} $rows]
     puts ""
 
     if {${-out} ne ""} {
@@ -207,7 +207,7 @@ if {$contention_part} {
     }
     puts "Lowest VDD that converts (V) for the extracted cells at VDDH $contention_vddh V, Y read 20 ns after each edge"
     puts ""
-    puts [contention::table [list cell {*}$columns worst "worst at"] $rows]
+    puts [report::table [list cell {*}$columns worst "worst at"] $rows]
     puts ""
 }
 

@@ -43,6 +43,6 @@ foreach row $rows {
 }
 puts "VDD (V) at which the state with Y low vanishes with A high, VDDH ${-vddh} V, DC sweep in 1 mV steps"
 puts ""
-puts [contention::table {candidate corner flip} $table]
+puts [report::table {candidate corner flip} $table]
 puts ""
 puts [runs::run_summary $counts ${-jobs}]

@@ -95,9 +95,9 @@ foreach row $rows {
 puts "Standby of ${-candidate} after VDD falls to 0 V at 0.2 us, VDDH 3.3 V, limit [amps ${-limit}] at tt and 25 C"
 puts "op: operating point with VDD at 0 V seeded with the held state"
 puts ""
-puts [contention::table $header $table]
+puts [report::table $header $table]
 puts ""
 if {${-out} ne ""} {
-    runs::write_file ${-out} "[contention::table $header $table]\n"
+    runs::write_file ${-out} "[report::table $header $table]\n"
 }
 puts [runs::run_summary $counts ${-jobs}]

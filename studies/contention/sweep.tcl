@@ -77,7 +77,7 @@ set header [list candidate {*}$columns worst "worst at" "rise ns" "fall ns" "Q f
 puts "Lowest VDD that converts (V) at VDDH ${-vddh} V, Y read ${-window} ns after each edge,"
 puts "and delay and VDDH charge per cycle into 45 fF at tt, 1.2 V, 3.3 V, 25 C"
 puts ""
-puts [contention::table $header $rows]
+puts [report::table $header $rows]
 puts ""
 
 if {${-out} ne ""} {
