@@ -316,7 +316,7 @@ proc lsdn::core {cell width} {
     set plan [floorplan $cell $width]
     dict with plan {}
 
-    template::right_band $band_left
+    template::band right $band_left
     template::bars
     set pulls [pull_downs $plan $sizes]
     set input [input_pmos $plan $sizes]

@@ -489,7 +489,7 @@ proc lsup::core {cell width} {
     set plan [floorplan $cell $width]
     dict with plan {}
 
-    template::band $band_right
+    template::band left $band_right
     template::island $island_left $island_bottom $island_right [y upper $island_bottom]
     template::bars
     set stage [stage $sizes]

@@ -160,26 +160,10 @@ proc template::substrate_ties {} {
 
 # 1.2 V NWELL BAND
 
-# The band starts 0.24 um outside the left side, as a kit cell's well does,
-# so it merges with a left neighbour's and meets no notch rule.
-proc template::band {right} {
-    variable band_bottom
-    variable band_top
-    variable well_reach
-    variable vdd_y
-    variable rail_tie_half
-    variable tie_well_enclosure
-    variable contact_enclosure
-
-    rect nwell [expr {-$well_reach}] $band_bottom $right $band_top
-    set tie_right [expr {$right - $tie_well_enclosure}]
-    rect nsd 0 [expr {$vdd_y - $rail_tie_half}] $tie_right [expr {$vdd_y + $rail_tie_half}]
-    site_contacts nsc $contact_enclosure [expr {$tie_right - $contact_enclosure}] $vdd_y
-}
-
-# The mirror image of the band above, for a cell whose band is on its right:
-# it ends 0.24 um past the right side, with its tie running out to that side.
-proc template::right_band {left} {
+# The band runs from the cell's left or right side to its inner edge. It
+# reaches 0.24 um past that side, as a kit cell's well does, so it merges
+# with a neighbour's and meets no notch rule, and its tie runs out to the side.
+proc template::band {side inner} {
     variable width
     variable band_bottom
     variable band_top
@@ -189,10 +173,24 @@ proc template::right_band {left} {
     variable tie_well_enclosure
     variable contact_enclosure
 
-    rect nwell $left $band_bottom [expr {$width + $well_reach}] $band_top
-    set tie_left [expr {$left + $tie_well_enclosure}]
-    rect nsd $tie_left [expr {$vdd_y - $rail_tie_half}] $width [expr {$vdd_y + $rail_tie_half}]
-    site_contacts nsc [expr {$tie_left + $contact_enclosure}] [expr {$width - $contact_enclosure}] $vdd_y
+    switch -- $side {
+        left {
+            set well [list [expr {-$well_reach}] $inner]
+            set tie [list 0 [expr {$inner - $tie_well_enclosure}]]
+        }
+        right {
+            set well [list $inner [expr {$width + $well_reach}]]
+            set tie [list [expr {$inner + $tie_well_enclosure}] $width]
+        }
+        default {
+            error "template: a band is on the left or right side, not $side"
+        }
+    }
+    lassign $well well_left well_right
+    lassign $tie tie_left tie_right
+    rect nwell $well_left $band_bottom $well_right $band_top
+    rect nsd $tie_left [expr {$vdd_y - $rail_tie_half}] $tie_right [expr {$vdd_y + $rail_tie_half}]
+    site_contacts nsc [expr {$tie_left + $contact_enclosure}] [expr {$tie_right - $contact_enclosure}] $vdd_y
 }
 
 # 3.3 V NWELL ISLAND
