@@ -91,8 +91,7 @@ proc lsdn::floorplan {cell width} {
     set load_y [expr {$template::band_bottom + $thin}]
     set load_top [expr {$load_y + [device::width 2 $load_length]}]
     set input_p_top [expr {$input_p_y + $input_p_width}]
-    set input_pad_y [expr {$input_p_top + $device::poly_contact_to_diffusion + $template::contact / 2.0}]
-    set tie_bottom [expr {$input_pad_y + 0.25}]
+    set tie_bottom [expr {$input_p_top + 0.47}]
     set tie_top [expr {$tie_bottom + 0.41}] ;# Act.d, 0.122 um2 on 0.30 um
     set island_bottom [expr {$input_p_y - $thick}]
     set island_top [expr {$tie_top + $thick}]
@@ -133,15 +132,16 @@ proc lsdn::floorplan {cell width} {
     set plan [dict create]
     foreach name {island_left input_p_x input_p_right island_right band_left room_left room_right
             y_x output_x output_source_x load_x load_right input_n_x input_n_right pull_x pull_right
-            pull_bottom pull_top load_y load_top input_pad_y tie_bottom tie_top
+            pull_bottom pull_top load_y load_top tie_bottom tie_top
             island_bottom island_top output_p_y output_n_y} {
         dict set plan $name [set $name]
     }
 
-    # Metal2 rows of N1 and N2 below the island, and N1's step over the VDD rail
+    # Metal2 rows of N1 and N2 below the island, and N1's bridge across the
+    # VDD rail in the gap between the wells, where the rail has no tie
     dict set plan n2_run_y [expr {$pull_bottom + 0.19}]
     dict set plan n1_run_y [expr {$pull_top - 0.26}]
-    dict set plan n1_step_y [expr {$template::vdd_y + $template::rail_half + 0.20}]
+    dict set plan n1_bridge_x [expr {($island_right + $band_left) / 2.0}]
     return $plan
 }
 
@@ -177,13 +177,13 @@ proc lsdn::pull_downs {plan sizes} {
     template::rect poly [lindex $n2_gate 0] $bar_bottom [lindex $n2_gate 1] [expr {$pad_y + 0.15}]
     device::gate_contact $n2_pad_x $pad_y
 
-    set input_gate [lindex [dict get $input gates] 0]
-    return [dict create a_pad [list $a_pad_x $pad_y] a_gate_x [expr {([lindex $input_gate 0] + [lindex $input_gate 1]) / 2.0}] \
+    return [dict create a_pad [list $a_pad_x $pad_y] \
         input_drain $input_drain n1_x $n1_x n2_x $n2_x n2_pad [list $n2_pad_x $pad_y]]
 }
 
 # The input PMOS, the island's tie above it on the source column and the
-# source's way to both VDDH bars. Returns the gate pad and the drain column.
+# source's way to the upper VDDH bar. Its gate reaches down across the rail
+# to A's poly bar. Returns the drain column.
 proc lsdn::input_pmos {plan sizes} {
     variable input_p_y
     dict with sizes {}
@@ -194,24 +194,19 @@ proc lsdn::input_pmos {plan sizes} {
     lassign [dict get $pmos columns] source drain
     lassign [lindex [dict get $pmos gates] 0] gate_left gate_right
     set top [expr {$input_p_y + $input_p_width}]
-
-    # Gate pad above the active
-    set pad_x [expr {($gate_left + $gate_right) / 2.0}]
-    template::rect poly $gate_left $top $gate_right $input_pad_y
-    device::gate_contact $pad_x $input_pad_y
+    template::rect poly $gate_left [expr {$pull_top + $device::poly_to_diffusion}] [expr {$gate_left + 0.30}] $input_p_y
 
     # Tie, joined to the source by Metal1
     template::island_tie [expr {$source - 0.15}] $tie_bottom [expr {$source + 0.15}] $tie_top
     template::rect m1 [expr {$source - 0.08}] [expr {$top - 0.05}] [expr {$source + 0.08}] [expr {$tie_bottom + 0.05}]
 
-    # VDDH spine from the source to both bars, across the VDD rail
+    # Source down to the upper bar
     set via_y [expr {$top - 0.25}]
     template::via1 $source $via_y 0
-    template::rect m2 [expr {$source - 0.10}] $template::bar_low [expr {$source + 0.10}] $via_y
-    template::via2 $source $template::bar_low
+    template::rect m2 [expr {$source - 0.10}] $template::bar_high [expr {$source + 0.10}] $via_y
     template::via2 $source $template::bar_high
 
-    return [dict create pad [list $pad_x $input_pad_y] drain $drain]
+    return [dict create drain $drain]
 }
 
 # LOADS
@@ -254,10 +249,11 @@ proc lsdn::loads {plan sizes} {
     template::rect m1 [expr {$load_x + 0.02}] [expr {$vdd_row_y - 0.08}] $riser_right [expr {$vdd_row_y + 0.08}]
     template::rect m1 $riser_left [expr {$vdd_row_y - 0.08}] $riser_right $template::vdd_y
 
-    # N2's via on its contact, down the Metal2 to the pad's via
-    narrow_via1 $centre $n2_y 0
+    # N2's via on its contact, long across the page so that its Metal2 stays
+    # clear of the rail band, down the Metal2 to the pad's via
+    narrow_via1 $centre $n2_y 1
     template::rect m1 [expr {$load_x + 0.02}] [expr {$n2_y - 0.21}] [expr {$load_right - 0.02}] [expr {$n2_y + 0.145}] ;# M1.d
-    template::rect m2 [expr {$centre - 0.10}] [expr {$n2_pad_y - 0.10}] [expr {$centre + 0.10}] [expr {$n2_y + 0.15}]
+    template::rect m2 [expr {$centre - 0.10}] [expr {$n2_pad_y - 0.10}] [expr {$centre + 0.10}] [expr {$n2_y + 0.10}]
     template::rect m2 [expr {$centre - 0.10}] [expr {$n2_pad_y - 0.10}] [expr {$n2_pad_x + 0.145}] [expr {$n2_pad_y + 0.10}]
 
     return [dict create n1 [list $n1_pad_x $n1_pad_y] n2 [list $centre $n2_pad_y]]
@@ -317,39 +313,31 @@ proc lsdn::core {cell width} {
     dict with plan {}
 
     template::band right $band_left
-    template::bars
+    template::bars high
     set pulls [pull_downs $plan $sizes]
     set input [input_pmos $plan $sizes]
     set loads [loads $plan $sizes]
     set y_pin [output $plan $sizes]
 
-    # A: the pin on the poly pad left of MNI, Metal1 along to a via, Metal2 up
-    # past the rail and across to MPI's gate
+    # A: the pin on the poly pad left of MNI, whose bar carries A to MN1's
+    # gate and to MPI's gate reaching down from the island
     lassign [dict get $pulls a_pad] a_pad_x a_pad_y
-    set a_via_x [dict get $pulls a_gate_x]
     set a_pin [list 0.26 [expr {$a_pad_y - 0.22}] [expr {$a_pad_x + 0.15}] [expr {$a_pad_y + 0.22}]]
     template::rect m1 {*}$a_pin
-    template::rect m1 0.26 [expr {$a_pad_y - 0.06}] [expr {$a_via_x + 0.15}] [expr {$a_pad_y + 0.22}]
-    set a_via_y [expr {$a_pad_y + 0.07}]
-    template::via1 $a_via_x $a_via_y 0
-    lassign [dict get $input pad] input_pad_x input_pad_y
-    template::rect m2 [expr {$a_via_x - 0.10}] $a_via_y [expr {$a_via_x + 0.10}] [expr {$input_pad_y + 0.10}]
-    template::rect m2 [expr {$a_via_x - 0.10}] [expr {$input_pad_y - 0.10}] [expr {$input_pad_x + 0.15}] [expr {$input_pad_y + 0.10}]
-    template::via1 $input_pad_x $input_pad_y 1
 
-    # A_B: MNI's drain up to a Metal1 run over to MN2's gate pad, and Metal2
-    # up past the rail to MPI's drain
+    # A_B: MNI's drain up to a Metal1 run over to MN2's gate pad and to a
+    # bridge right of MPI, then Metal1 to MPI's drain
     set a_b_x [dict get $pulls input_drain]
     lassign [dict get $pulls n2_pad] n2_pad_x n2_pad_y
     set a_b_y [expr {$n2_pad_y + 0.57}]
+    set bridge_x [expr {$input_p_right + $device::poly_to_diffusion + 0.15 + 0.06}]
+    lassign [template::bridge $bridge_x 0.30 0] bridge_low bridge_high
     template::rect m1 [expr {$a_b_x - 0.08}] [expr {$pull_top - 0.05}] [expr {$a_b_x + 0.08}] [expr {$a_b_y + 0.10}]
-    template::rect m1 [expr {$a_b_x - 0.08}] [expr {$a_b_y - 0.10}] [expr {$n2_pad_x + 0.15}] [expr {$a_b_y + 0.10}]
+    template::rect m1 [expr {$a_b_x - 0.08}] [expr {$a_b_y - 0.10}] [expr {$bridge_x + 0.15}] [expr {$a_b_y + 0.10}]
     template::rect m1 [expr {$n2_pad_x - 0.15}] $n2_pad_y [expr {$n2_pad_x + 0.15}] $a_b_y
+    template::rect m1 [expr {$bridge_x - 0.15}] [expr {$a_b_y - 0.10}] [expr {$bridge_x + 0.15}] $bridge_low
     set input_drain [dict get $input drain]
-    set drain_via_y [expr {$template::vdd_y + $template::rail_half + 0.45}]
-    template::via1 $input_drain $a_b_y 0
-    template::via1 $input_drain $drain_via_y 0
-    template::rect m2 [expr {$input_drain - 0.10}] $a_b_y [expr {$input_drain + 0.10}] $drain_via_y
+    template::rect m1 [expr {$input_drain - 0.08}] [expr {$bridge_high - 0.15}] [expr {$bridge_x + 0.15}] [expr {$bridge_high + 0.15}]
 
     # N2: up MN2's drain to its Metal2 run and along to the loads
     set n2_x [dict get $pulls n2_x]
@@ -358,14 +346,17 @@ proc lsdn::core {cell width} {
     template::rect m2 [expr {$n2_x - 0.10}] [expr {$n2_run_y - 0.10}] [expr {$n2_end_x + 0.10}] [expr {$n2_run_y + 0.10}]
     template::rect m2 [expr {$n2_end_x - 0.10}] [expr {$n2_run_y - 0.10}] [expr {$n2_end_x + 0.10}] $n2_end_y
 
-    # N1: along its run to the loads, up past the rail and over to the output gates
+    # N1: along its run to the loads, and over a bridge in the gap between the
+    # wells, then up and over to the output gates
     set n1_x [dict get $pulls n1_x]
     lassign [dict get $loads n1] n1_end_x n1_end_y
     template::via1 $n1_x $n1_run_y 0
     template::rect m2 [expr {$n1_x - 0.10}] [expr {$n1_run_y - 0.10}] [expr {$n1_end_x + 0.10}] [expr {$n1_run_y + 0.10}]
-    template::rect m2 [expr {$n1_end_x - 0.10}] [expr {$n1_run_y - 0.10}] [expr {$n1_end_x + 0.10}] [expr {$n1_step_y + 0.10}]
-    template::rect m2 [expr {$n1_end_x - 0.10}] [expr {$n1_step_y - 0.10}] [expr {$output_source_x + 0.10}] [expr {$n1_step_y + 0.10}]
-    template::rect m2 [expr {$output_source_x - 0.10}] [expr {$n1_step_y - 0.10}] [expr {$output_source_x + 0.10}] $output_gate_y
+    template::rect m2 [expr {$n1_end_x - 0.10}] [expr {$n1_run_y - 0.10}] [expr {$n1_end_x + 0.10}] $n1_end_y
+    template::bridge $n1_bridge_x
+    template::rect m2 [expr {$n1_bridge_x - 0.10}] [expr {$n1_run_y - 0.10}] [expr {$n1_bridge_x + 0.10}] $bridge_low
+    template::rect m2 [expr {$n1_bridge_x - 0.10}] $bridge_high [expr {$n1_bridge_x + 0.10}] [expr {$output_gate_y + 0.10}]
+    template::rect m2 [expr {$n1_bridge_x - 0.10}] [expr {$output_gate_y - 0.10}] [expr {$output_source_x + 0.10}] [expr {$output_gate_y + 0.10}]
 
     return [dict create a_pin $a_pin y_pin $y_pin]
 }

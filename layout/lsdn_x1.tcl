@@ -12,7 +12,7 @@ set pins [lsdn::core $cell $width]
 # PINS
 template::pin A m1 {*}[dict get $pins a_pin] input signal
 template::pin Y m1 {*}[dict get $pins y_pin] output signal
-template::supply_pins
+template::supply_pins high
 
 template::finish $cell [file join $out gds] [file join $out lef]
 quit -noprompt

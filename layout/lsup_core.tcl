@@ -175,15 +175,21 @@ proc lsup::floorplan {cell width} {
     dict set plan run_y [expr {$strip_bottom + 0.32}]
     dict set plan output_gate_y [expr {$strip_bottom + $output_n_finger + 0.39}]
     dict set plan cross_y [expr {$load_y - 0.32}]
-    dict set plan left_crossing_x [expr {($pull_right + $island_left) / 2.0}]
     dict set plan output_gate_x [expr {$output_p_x + [device::end_extension] + $output_p_length / 2.0}]
-    dict set plan right_crossing_x [expr {[dict get $plan output_gate_x] + 0.50}]
+
+    # Bridges across the VDD rail: A_B's poly right of the input stage, N1's
+    # between the pull-downs and the island, N2's right of Y's
+    dict set plan a_b_poly_x [expr {[dict get [stage_plan $sizes] right] + 0.30}]
+    dict set plan left_crossing_x [expr {($pull_right + $island_left) / 2.0}]
+    dict set plan right_crossing_x [expr {$output_y_x + 0.48}]
 
     # Each leg's footer node on its own Metal2 row, and EN on a Metal1 bar
-    # above the footers' gate pads
+    # above the footers' gate pads. N1's bridge stands right of EN's poly,
+    # clear of the clamp's source.
     if {[info exists footer_fingers]} {
         dict set plan footer_node_y [expr {$strip_bottom + 0.84}]
         dict set plan enable_y [expr {$strip_bottom + $pull_finger + 0.39}]
+        dict set plan left_crossing_x [expr {$clamp_x - 0.35}]
     }
     return $plan
 }
@@ -242,42 +248,24 @@ proc lsup::stage_inverter {side n_width p_width fingers pad_column} {
     return [dict create columns $columns pad [list $pad_x $stage_gate_y] p_top $p_top]
 }
 
-# A enters on Metal1 at the input inverter's gate contact. A_B rises past the
-# rail to the buffer's contact, and A_BUF comes back down on the left.
-# Returns the A pin's box, A_B's Metal2 column and A_BUF's Metal2 end.
+# The input inverter sits in the upper half, beside MN2 that its output A_B
+# drives, and the buffer in the lower half, beside MN1 that A_BUF drives, so
+# only A_B crosses the VDD rail, on poly to the buffer's gates. Returns the A
+# pin's box, A_B's drain column, the buffer's gate bar and A_BUF's column.
 proc lsup::stage {sizes} {
     dict with sizes {}
-    set input [stage_inverter lower $input_n_width $input_p_width 1 0]
-    set buffer [stage_inverter upper $buffer_n_finger $buffer_p_finger $buffer_fingers end]
+    set input [stage_inverter upper $input_n_width $input_p_width 1 0]
+    set buffer [stage_inverter lower $buffer_n_finger $buffer_p_finger $buffer_fingers end]
 
-    # A's Metal1 up to the gate contact
+    # A's Metal1 out to the side from the gate contact
     lassign [dict get $input pad] a_x a_y
+    set a_y [y upper $a_y]
+    set a_pin [list 0.26 [expr {$a_y - 0.22}] [expr {$a_x - 0.10}] [expr {$a_y + 0.22}]]
     template::rect m1 0.26 [expr {$a_y - 0.22}] [expr {$a_x + 0.15}] [expr {$a_y + 0.22}]
 
-    # A_B from the input drain, right and up to the buffer's contact
     set a_b_x [lindex [dict get $input columns] 1]
-    set a_b_y [expr {[dict get $input p_top] - 0.17}]
-    lassign [dict get $buffer pad] buffer_pad_x buffer_pad_y
-    set buffer_pad_y [y upper $buffer_pad_y]
-    set a_b_column [expr {$buffer_pad_x + 0.33}]
-    template::via1 $a_b_x $a_b_y 0
-    template::rect m2 [expr {$a_b_x - 0.10}] [expr {$a_b_y - 0.10}] [expr {$a_b_column + 0.10}] [expr {$a_b_y + 0.10}]
-    template::rect m2 [expr {$a_b_column - 0.10}] [expr {$a_b_y - 0.10}] [expr {$a_b_column + 0.10}] [expr {$buffer_pad_y + 0.15}]
-    template::rect m2 [expr {$buffer_pad_x - 0.10}] [expr {$buffer_pad_y - 0.15}] [expr {$a_b_column + 0.10}] [expr {$buffer_pad_y + 0.15}]
-    template::via1 $buffer_pad_x $buffer_pad_y 0
-
-    # A_BUF from the buffer's drain, left, down past the rail and along
-    # above the A pin
-    set buffer_x [lindex [dict get $buffer columns] 1]
-    set buffer_y [y upper [expr {[dict get $buffer p_top] - 0.38}]]
-    set down_x [lindex [dict get $buffer columns] 0]
-    set run_y [expr {$a_y + 0.58}]
-    template::via1 $buffer_x $buffer_y 0
-    template::rect m2 [expr {$down_x - 0.10}] [expr {$buffer_y - 0.10}] [expr {$buffer_x + 0.10}] [expr {$buffer_y + 0.10}]
-    template::rect m2 [expr {$down_x - 0.10}] [expr {$run_y - 0.10}] [expr {$down_x + 0.10}] [expr {$buffer_y + 0.10}]
-
-    return [dict create a_pin [list 0.26 [expr {$a_y - 0.22}] [expr {$a_x - 0.10}] [expr {$a_y + 0.22}]] \
-        a_b $a_b_column a_buf [list $down_x $run_y]]
+    set a_buf_x [lindex [dict get $buffer columns] 1]
+    return [dict create a_pin $a_pin a_b $a_b_x buffer_pad [dict get $buffer pad] a_buf $a_buf_x]
 }
 
 # LATCH HALVES
@@ -353,15 +341,15 @@ proc lsup::half {side plan sizes} {
 
     # Load and output sources to the VDDH bar
     set output_source [expr {$output_p_x + [device::column_offset]}]
-    set spine_x [expr {($supply_x + $output_source) / 2.0}]
+    set bar_via_x [expr {($supply_x + $output_source) / 2.0}]
     foreach x [list $supply_x $output_source] {
         via1 $side $x 2.75 1
     }
     rect $side m2 [expr {$supply_x - 0.15}] 2.60 [expr {$output_source + 0.15}] 3.04
-    via2 $side $spine_x $template::bar_low
+    via2 $side $bar_via_x $template::bar_low
 
     return [dict create drains $drains pad [list $pad_x $pad_y] cross [list $cross_x $cross_y] \
-        node_x $node_x spine_x $spine_x footer $footer]
+        node_x $node_x footer $footer]
 }
 
 # FOOTERS
@@ -391,11 +379,11 @@ proc lsup::footer {side plan sizes first_node} {
 
 # CLAMP
 
-# A PMOS from VDDH to N1, left of MP1 in the lower half, with its gate pad
-# below it on the cross row. Above the load's width its diffusion stops
-# 0.07 um short of the load's gate (Gat.d), so the shared N1 column keeps its
-# contact within the load's width and the clamp's drain reaches it through the
-# diffusion. Returns the gate pad.
+# A PMOS from VDDH to N1, left of MP1 in the lower half, with its gate
+# reaching down to the cross row for EN. Above the load's width its diffusion
+# stops 0.07 um short of the load's gate (Gat.d), so the shared N1 column
+# keeps its contact within the load's width and the clamp's drain reaches it
+# through the diffusion. Returns the gate's left edge.
 proc lsup::clamp {plan sizes} {
     dict with sizes {}
     dict with plan {}
@@ -406,8 +394,6 @@ proc lsup::clamp {plan sizes} {
 
     template::rect hvpdiff $clamp_x $load_y $drain_right $top
     template::rect poly $gate_left [expr {$cross_y - 0.15}] $gate_right [expr {$top + $device::endcap}]
-    set pad_x [expr {($gate_left + $gate_right) / 2.0}]
-    device::gate_contact $pad_x $cross_y
 
     # Source to the VDDH strap
     set source_x [expr {$clamp_x + [device::column_offset]}]
@@ -417,35 +403,31 @@ proc lsup::clamp {plan sizes} {
     template::via1 $source_x 2.75 1
     set supply_x [expr {$load_x + [device::width 1 $load_length] - [device::column_offset]}]
     template::rect m2 [expr {$source_x - 0.15}] 2.60 $supply_x 3.04
-    return [list $pad_x $cross_y]
+    return $gate_left
 }
 
 # ENABLE
 
-# EN runs on a Metal1 bar above each half's footers, across the rail on
-# Metal2 from the first footer gate, and from the lower bar down past the
-# pull-downs' end to the clamp's pad. Returns the box of the EN pin, on the
-# lower bar right of the via.
-proc lsup::enable {plan gates clamp_pad} {
+# EN is poly from the lower footers' gate bar: up across the rail to the
+# upper footers' bar at the last finger, and down past the pull-downs' end
+# along the cross row to the clamp's gate. Its pin is a Metal1 bar on the
+# lower footers' gate pad. Returns the box of the pin.
+proc lsup::enable {plan sizes gates clamp_gate} {
+    dict with sizes {}
     dict with plan {}
-    set bar_left [lindex $gates 0 0]
-    set via_x [expr {([lindex $gates 0 0] + [lindex $gates 0 1]) / 2.0}]
-    set drop_x [expr {$pull_right + 0.30}]
-    set bottom [expr {$enable_y - 0.20}]
-    set top [expr {$enable_y + 0.20}]
+    lassign [lindex $gates end] last_left last_right
+    set bar_top [expr {$strip_bottom + $footer_finger + $device::poly_contact_to_diffusion + $template::contact / 2.0 + 0.15}]
+    set drop_left [expr {$pull_right + 0.09}]
+    set drop_right [expr {$drop_left + 0.20}]
 
-    template::rect m1 $bar_left $bottom [expr {$drop_x + 0.10}] $top
-    rect upper m1 $bar_left $bottom $pull_right $top
-    foreach side {lower upper} {
-        via1 $side $via_x $enable_y 0
-    }
-    template::rect m2 [expr {$via_x - 0.10}] $enable_y [expr {$via_x + 0.10}] [y upper $enable_y]
+    template::rect poly $last_left $bar_top $last_right [y upper $bar_top]
+    template::rect poly $last_right [expr {$bar_top - 0.30}] $drop_right $bar_top
+    template::rect poly $drop_left [expr {$cross_y - 0.15}] $drop_right $bar_top
+    template::rect poly $drop_left [expr {$cross_y - 0.15}] $clamp_gate [expr {$cross_y + 0.15}]
 
-    # Down to the clamp
-    lassign $clamp_pad pad_x pad_y
-    template::rect m1 [expr {$drop_x - 0.10}] [expr {$pad_y - 0.15}] [expr {$drop_x + 0.10}] $top
-    template::rect m1 [expr {$drop_x - 0.10}] [expr {$pad_y - 0.15}] $pad_x [expr {$pad_y + 0.15}]
-    return [list [expr {$via_x + 0.15}] $bottom $pull_right $top]
+    set pin [list [lindex $gates 0 0] [expr {$enable_y - 0.20}] $pull_right [expr {$enable_y + 0.20}]]
+    template::rect m1 {*}$pin
+    return $pin
 }
 
 # OUTPUT HALVES
@@ -476,7 +458,6 @@ proc lsup::output_half {side plan sizes} {
     }
     rect $side m1 [expr {$middle - 0.13}] [expr {$strip_bottom + 0.02}] [expr {$middle + 0.13}] 3.30
     rect $side m1 [expr {$drain - 0.08}] 2.62 [expr {$middle + 0.13}] 2.78
-    via1 $side $middle 3.15 0
     return [dict create pin [list [expr {$middle - 0.13}] 1.20 [expr {$middle + 0.13}] 2.95]]
 }
 
@@ -496,38 +477,50 @@ proc lsup::core {cell width} {
     set lower [half lower $plan $sizes]
     half upper $plan $sizes
     if {[dict exists $plan clamp_x]} {
-        set clamp_pad [clamp $plan $sizes]
-        dict set plan en_pin [enable $plan [dict get $lower footer gates] $clamp_pad]
+        dict set plan en_pin [enable $plan $sizes [dict get $lower footer gates] [clamp $plan $sizes]]
     }
 
-    # A_BUF along to MN1, A_B across from its column to MN2
-    lassign [dict get $stage a_buf] a_buf_x a_buf_y
+    # A_BUF from the buffer's drain over to MN1's gate pad
     lassign [dict get $lower pad] pad_x pad_y
+    set a_buf_x [dict get $stage a_buf]
+    set a_buf_y [expr {$pad_y - 0.63}]
+    template::via1 $a_buf_x $a_buf_y 0
     template::rect m2 [expr {$a_buf_x - 0.10}] [expr {$a_buf_y - 0.10}] [expr {$pad_x + 0.10}] [expr {$a_buf_y + 0.10}]
     template::rect m2 [expr {$pad_x - 0.10}] [expr {$a_buf_y - 0.10}] [expr {$pad_x + 0.10}] $pad_y
     template::via1 $pad_x $pad_y 0
+
+    # A_B on poly from MN2's gate bar, left and down across the rail to the
+    # buffer's gate bar, and on Metal1 from the input's drain to a contact on
+    # that poly
     set a_b_x [dict get $stage a_b]
     set upper_pad_y [y upper $pad_y]
-    template::rect m2 [expr {$a_b_x - 0.10}] [expr {$upper_pad_y - 0.10}] [expr {$pad_x + 0.10}] [expr {$upper_pad_y + 0.10}]
-    template::via1 $pad_x $upper_pad_y 0
+    lassign [dict get $stage buffer_pad] buffer_pad_x buffer_pad_y
+    set poly_left [expr {$a_b_poly_x - 0.10}]
+    set poly_right [expr {$a_b_poly_x + 0.10}]
+    template::rect poly $buffer_pad_x [expr {$buffer_pad_y - 0.15}] $poly_right [expr {$buffer_pad_y + 0.15}]
+    template::rect poly $poly_left [expr {$buffer_pad_y - 0.15}] $poly_right [expr {$upper_pad_y + 0.15}]
+    template::rect poly $poly_left [expr {$upper_pad_y - 0.15}] $pad_x [expr {$upper_pad_y + 0.15}]
+    set contact_x [expr {$poly_left + 0.18}]
+    device::gate_contact $contact_x $upper_pad_y
+    template::rect m1 [expr {$a_b_x - 0.08}] [expr {$upper_pad_y - 0.15}] $contact_x [expr {$upper_pad_y + 0.15}]
 
-    # N1 runs along the lower drains, up the left crossing and along the upper gates
+    # N1 runs along the lower drains, over the left bridge and along the upper gates
+    lassign [template::bridge $left_crossing_x] bridge_low bridge_high
     set run_left [expr {[lindex [dict get $lower drains] 0] - 0.10}]
     template::rect m2 $run_left [expr {$run_y - 0.10}] [expr {$output_gate_x + 0.10}] [expr {$run_y + 0.10}]
     set upper_cross_y [y upper $cross_y]
-    template::rect m2 [expr {$left_crossing_x - 0.10}] [expr {$run_y - 0.10}] [expr {$left_crossing_x + 0.10}] [expr {$upper_cross_y + 0.10}]
+    template::rect m2 [expr {$left_crossing_x - 0.10}] [expr {$run_y - 0.10}] [expr {$left_crossing_x + 0.10}] $bridge_low
+    template::rect m2 [expr {$left_crossing_x - 0.10}] $bridge_high [expr {$left_crossing_x + 0.10}] [expr {$upper_cross_y + 0.10}]
     template::rect m2 [expr {$left_crossing_x - 0.10}] [expr {$upper_cross_y - 0.10}] [expr {$output_gate_x + 0.10}] [expr {$upper_cross_y + 0.10}]
 
-    # N2 runs along the upper drains, down the right crossing and to the lower gates
+    # N2 runs along the upper drains, over the right bridge and to the lower gates
+    template::bridge $right_crossing_x
     set upper_run_y [y upper $run_y]
     template::rect m2 $run_left [expr {$upper_run_y - 0.10}] [expr {$right_crossing_x + 0.10}] [expr {$upper_run_y + 0.10}]
-    template::rect m2 [expr {$right_crossing_x - 0.10}] [expr {$cross_y - 0.10}] [expr {$right_crossing_x + 0.10}] $upper_run_y
+    template::rect m2 [expr {$right_crossing_x - 0.10}] $bridge_high [expr {$right_crossing_x + 0.10}] $upper_run_y
+    template::rect m2 [expr {$right_crossing_x - 0.10}] [expr {$cross_y - 0.10}] [expr {$right_crossing_x + 0.10}] $bridge_low
     set cross_x [lindex [dict get $lower cross] 0]
     template::rect m2 $cross_x [expr {$cross_y - 0.10}] [expr {$right_crossing_x + 0.10}] [expr {$cross_y + 0.10}]
-
-    # VDDH bars joined across the rail
-    set spine_x [dict get $lower spine_x]
-    template::rect m2 [expr {$spine_x - 0.10}] 2.60 [expr {$spine_x + 0.10}] [y upper 2.60]
 
     dict set plan a_pin [dict get $stage a_pin]
     dict set plan n1_ends [list [list $output_gate_x $run_y] [list $output_gate_x $upper_cross_y]]
@@ -547,6 +540,6 @@ proc lsup::output {cell plan} {
     template::rect m2 [expr {$output_gate_x - 0.10}] [y upper $output_gate_y] [expr {$output_gate_x + 0.10}] [lindex $upper 1]
 
     # Y's halves joined across the rail
-    template::rect m2 [expr {$output_y_x - 0.10}] 3.15 [expr {$output_y_x + 0.10}] [y upper 3.15]
+    template::bridge $output_y_x 0.30 0
     return $pin
 }
