@@ -14,7 +14,7 @@ TYPICAL := build/lib/irid_crossing_typ_1p20V_3p30V_25C.lib
 SLOW := build/lib/irid_crossing_slow_1p08V_3p00V_125C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all netlists layouts extracted liberty verilog views check unit signoff clean
+.PHONY: all netlists layouts extracted liberty verilog views rail_pads check unit signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts extracted liberty verilog
@@ -70,6 +70,10 @@ views: $(CELLS:%=build/lef/%.lef) $(TYPICAL) $(SLOW) $(VERILOG)
 	mkdir -p lib verilog
 	cp $(TYPICAL) $(SLOW) lib/
 	cp $(VERILOG) verilog/
+
+# RAIL PADS
+rail_pads:
+	openroad -no_init -no_splash -threads 1 -exit layout/rail_pads.tcl
 
 # CHECKS
 check: all
