@@ -14,6 +14,8 @@ VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
 THICKGATEOX = (44, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
 PRBND = (189, 4)
 
 LABEL_DATATYPES = (25, 2)  # text and pin
