@@ -26,6 +26,9 @@ RAIL_HALF = 0.22
 METALS = {"Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4, "Metal5": METAL5}
 PIN_DATATYPE = 2  # Magic writes pin boxes here, and its text on datatype 25 carries no metal
 SPACING = 0.21  # Mn.b
+WIDE_SPACING = 0.24  # Mn.e
+WIDE = 0.39
+WIDE_RUN = 1.0
 
 DECIMALS = 4
 
@@ -55,7 +58,7 @@ def read_pads(path, dbu):
                                    f"found {len(words)} fields")
             name, layer = words[0], words[2]
             try:
-                centre, bottom, top, _ = (to_units(word, dbu) for word in words[1:2] + words[3:])
+                centre, bottom, top, width = (to_units(word, dbu) for word in words[1:2] + words[3:])
             except ValueError:
                 raise MeasureError(f"{where}: centre, bottom, top and width must be numbers")
             if rails.get(centre) != name:
@@ -66,7 +69,10 @@ def read_pads(path, dbu):
                 raise MeasureError(f"{where}: pad bottom {words[3]} um is above its top {words[4]} um")
             if (centre, layer) in pads:
                 raise MeasureError(f"{where}: a second {layer} pad on the {name} rail at y = {words[1]} um")
-            pads[(centre, layer)] = (bottom, top)
+            # A pad wider than 0.39 um both ways, longer than 1.0 um along
+            # the rail, takes Mn.e from any shape that may run beside it.
+            wide = min(top - bottom, width) > to_units(WIDE, dbu) and width > to_units(WIDE_RUN, dbu)
+            pads[(centre, layer)] = (bottom, top, to_units(WIDE_SPACING if wide else SPACING, dbu))
 
     missing = [f"{layer} on the {name} rail at y = {centre:.3f} um"
                for name, centre in RAILS for layer in METALS if (to_units(centre, dbu), layer) not in pads]
@@ -84,16 +90,16 @@ def keep_outs(pads, boundary, dbu):
         for name, value in RAILS:
             centre = to_units(value, dbu)
             for layer in METALS:
-                spans = [(centre - half, centre + half), pads[(centre, layer)]]
+                spans = [(centre - half, centre + half, to_units(SPACING, dbu)), pads[(centre, layer)]]
                 if orientation != "as drawn":
-                    spans = [(height - top, height - bottom) for bottom, top in spans]
-                spans = [(boundary.bottom + bottom, boundary.bottom + top) for bottom, top in spans]
+                    spans = [(height - top, height - bottom, spacing) for bottom, top, spacing in spans]
+                spans = [(boundary.bottom + bottom, boundary.bottom + top, spacing) for bottom, top, spacing in spans]
                 zones.append((layer, name, value, orientation, spans))
     return zones
 
 
-def clearance(low, high, spans):
-    return min(max(0, bottom - high, low - top) for bottom, top in spans)
+def margin_to(low, high, spans):
+    return min((max(0, bottom - high, low - top) - spacing, spacing) for bottom, top, spacing in spans)
 
 
 # MAIN
@@ -105,7 +111,6 @@ def measure(arguments):
     if boundary.height() != to_units(HEIGHT, dbu):
         raise MeasureError(f"cell {cell.name} is {boundary.height() * dbu:.3f} um high, not {HEIGHT:.3f} um")
     zones = keep_outs(read_pads(arguments.pads, dbu), boundary, dbu)
-    spacing = to_units(SPACING, dbu)
 
     least = None
     offenders = []
@@ -118,9 +123,9 @@ def measure(arguments):
             for zone_layer, name, centre, orientation, spans in zones:
                 if zone_layer != layer:
                     continue
-                margin = clearance(box.bottom, box.top, spans) - spacing
+                margin, spacing = margin_to(box.bottom, box.top, spans)
                 if worst is None or margin < worst[0]:
-                    worst = (margin, name, centre, orientation)
+                    worst = (margin, name, centre, orientation, spacing)
             if least is None or worst[0] < least:
                 least = worst[0]
             if worst[0] < 0:
@@ -133,8 +138,8 @@ def measure(arguments):
     lines = [f"shapes_in_band = {len(offenders)}", f"least_margin_um = {margin}"]
     notes = [f"{layer} shape ({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f}) um "
              f"is {(worst + spacing) * dbu:.3f} um from the {name} rail at y = {centre:.3f} um {orientation}, "
-             f"{SPACING:.3f} um needed"
-             for layer, box, worst, name, centre, orientation in offenders]
+             f"{spacing * dbu:.3f} um needed"
+             for layer, box, worst, name, centre, orientation, spacing in offenders]
     return lines, notes
 
 

@@ -181,6 +181,34 @@ test metal5-own-pad {Metal5 one unit inside its own pad's keep-out, which is 0.1
     readings metal5_inside $offset
 } -result {shapes_in_band 1 least_margin_um -0.0010}
 
+# WIDE PADS
+# Mn.e asks 0.24 um beside a pad wider than 0.39 um both ways and longer than 1.0 um along the rail
+set platform_like [pads_changed platform_like {VDD 3.780 Metal5 3.560 4.000 0.380} {VDD 3.780 Metal5 3.470 4.090 1.930}]
+
+test wide-pad-inside {Metal5 one unit inside 0.24 um of a pad 0.62 by 1.93 um} -body {
+    readings metal5_wide_inside $platform_like
+} -result {shapes_in_band 1 least_margin_um -0.0010}
+
+test wide-pad-outside {Metal5 exactly 0.24 um above a pad 0.62 by 1.93 um} -body {
+    readings metal5_wide_outside $platform_like
+} -result {shapes_in_band 0 least_margin_um 0.0000}
+
+test pad-height-at-limit {a pad 0.39 um tall keeps Mn.b, 0.21 um} -body {
+    readings metal5_above_pad [pads_changed height_at_limit {VDD 3.780 Metal5 3.560 4.000 0.380} {VDD 3.780 Metal5 3.700 4.090 1.930}]
+} -result {shapes_in_band 0 least_margin_um 0.0000}
+
+test pad-height-past-limit {a pad 0.40 um tall takes Mn.e, 0.24 um} -body {
+    readings metal5_above_pad [pads_changed height_past_limit {VDD 3.780 Metal5 3.560 4.000 0.380} {VDD 3.780 Metal5 3.690 4.090 1.930}]
+} -result {shapes_in_band 1 least_margin_um -0.0300}
+
+test pad-run-at-limit {a pad 1.00 um long keeps Mn.b} -body {
+    readings metal5_above_pad [pads_changed run_at_limit {VDD 3.780 Metal5 3.560 4.000 0.380} {VDD 3.780 Metal5 3.470 4.090 1.000}]
+} -result {shapes_in_band 0 least_margin_um 0.0000}
+
+test pad-run-past-limit {a pad 1.01 um long takes Mn.e} -body {
+    readings metal5_above_pad [pads_changed run_past_limit {VDD 3.780 Metal5 3.560 4.000 0.380} {VDD 3.780 Metal5 3.470 4.090 1.010}]
+} -result {shapes_in_band 1 least_margin_um -0.0300}
+
 test metal2-pin {a Metal2 pin box with no drawing under it is read} -body {
     readings pin_inside
 } -result {shapes_in_band 1 least_margin_um -0.0010}
@@ -237,43 +265,43 @@ test pads-missing-file {missing pads file fails} -body {
 } -match glob -result {rail_band: error: *absent.txt: no such file}
 
 test pads-missing-line {a rail and layer without a pad fails} -body {
-    pads_failure missing_line {VDD 3.780 Metal4 3.560 4.000 2.200} {}
+    pads_failure missing_line {VDD 3.780 Metal4 3.560 4.000 0.380} {}
 } -match glob -result {rail_band: error: *missing_line.txt: no pad for Metal4 on the VDD rail at y = 3.780 um}
 
 test pads-duplicate {a second pad on one rail and layer fails} -body {
-    pads_failure duplicate {VSS 7.560 Metal5 7.340 7.780 2.200} "VSS 7.560 Metal5 7.340 7.780 2.200\nVSS 0.000 Metal2 -0.220 0.220 2.200"
+    pads_failure duplicate {VSS 7.560 Metal5 7.340 7.780 0.380} "VSS 7.560 Metal5 7.340 7.780 0.380\nVSS 0.000 Metal2 -0.220 0.220 0.380"
 } -match glob -result {rail_band: error: *duplicate.txt line 14: a second Metal2 pad on the VSS rail at y = 0.000 um}
 
 test pads-unknown-layer {a layer outside Metal2 to Metal5 fails} -body {
-    pads_failure unknown_layer {VSS 7.560 Metal5 7.340 7.780 2.200} {VSS 7.560 Metal6 7.340 7.780 2.200}
+    pads_failure unknown_layer {VSS 7.560 Metal5 7.340 7.780 0.380} {VSS 7.560 Metal6 7.340 7.780 0.380}
 } -match glob -result {rail_band: error: *unknown_layer.txt line 13: unknown layer Metal6}
 
 test pads-unknown-rail {a rail name that is not VSS or VDD fails} -body {
-    pads_failure unknown_rail {VDD 3.780 Metal2 3.560 4.000 2.200} {VDDH 3.780 Metal2 3.560 4.000 2.200}
+    pads_failure unknown_rail {VDD 3.780 Metal2 3.560 4.000 0.380} {VDDH 3.780 Metal2 3.560 4.000 0.380}
 } -match glob -result {rail_band: error: *unknown_rail.txt line 3: no VDDH rail at y = 3.780 um}
 
 test pads-wrong-rail {VSS at the VDD centre fails} -body {
-    pads_failure wrong_rail {VDD 3.780 Metal2 3.560 4.000 2.200} {VSS 3.780 Metal2 3.560 4.000 2.200}
+    pads_failure wrong_rail {VDD 3.780 Metal2 3.560 4.000 0.380} {VSS 3.780 Metal2 3.560 4.000 0.380}
 } -match glob -result {rail_band: error: *wrong_rail.txt line 3: no VSS rail at y = 3.780 um}
 
 test pads-off-centre {a centre on no rail fails} -body {
-    pads_failure off_centre {VDD 3.780 Metal2 3.560 4.000 2.200} {VDD 3.800 Metal2 3.560 4.000 2.200}
+    pads_failure off_centre {VDD 3.780 Metal2 3.560 4.000 0.380} {VDD 3.800 Metal2 3.560 4.000 0.380}
 } -match glob -result {rail_band: error: *off_centre.txt line 3: no VDD rail at y = 3.800 um}
 
 test pads-not-number {a word where a number belongs fails} -body {
-    pads_failure not_number {VDD 3.780 Metal2 3.560 4.000 2.200} {VDD 3.780 Metal2 3.560 top 2.200}
+    pads_failure not_number {VDD 3.780 Metal2 3.560 4.000 0.380} {VDD 3.780 Metal2 3.560 top 0.380}
 } -match glob -result {rail_band: error: *not_number.txt line 3: centre, bottom, top and width must be numbers}
 
 test pads-not-finite {nan as a width fails} -body {
-    pads_failure not_finite {VDD 3.780 Metal2 3.560 4.000 2.200} {VDD 3.780 Metal2 3.560 4.000 nan}
+    pads_failure not_finite {VDD 3.780 Metal2 3.560 4.000 0.380} {VDD 3.780 Metal2 3.560 4.000 nan}
 } -match glob -result {rail_band: error: *not_finite.txt line 3: centre, bottom, top and width must be numbers}
 
 test pads-upside-down {a bottom above its top fails} -body {
-    pads_failure upside_down {VDD 3.780 Metal2 3.560 4.000 2.200} {VDD 3.780 Metal2 4.000 3.560 2.200}
+    pads_failure upside_down {VDD 3.780 Metal2 3.560 4.000 0.380} {VDD 3.780 Metal2 4.000 3.560 0.380}
 } -match glob -result {rail_band: error: *upside_down.txt line 3: pad bottom 4.000 um is above its top 3.560 um}
 
 test pads-short-line {a line without its width fails} -body {
-    pads_failure short_line {VDD 3.780 Metal2 3.560 4.000 2.200} {VDD 3.780 Metal2 3.560 4.000}
+    pads_failure short_line {VDD 3.780 Metal2 3.560 4.000 0.380} {VDD 3.780 Metal2 3.560 4.000}
 } -match glob -result {rail_band: error: *short_line.txt line 3: expected rail, centre, layer, bottom, top and width, found 5 fields}
 
 test no-klayout-module {a Python without the klayout module fails clearly} -body {
