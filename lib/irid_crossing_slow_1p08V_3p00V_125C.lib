@@ -84,9 +84,9 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       input_signal_level : VDDH;
-      capacitance : 0.00869783;
-      rise_capacitance : 0.00870191;
-      fall_capacitance : 0.00869376;
+      capacitance : 0.00815971;
+      rise_capacitance : 0.00816337;
+      fall_capacitance : 0.00815605;
       max_transition : 1.5;
       level_shifter_data_pin : true;
       input_voltage_range (3, 3.6);
@@ -106,44 +106,44 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.158239, 0.258913, 0.420048, 0.614053, 1.00211", \
-            "0.183493, 0.279444, 0.441035, 0.635272, 1.02347", \
-            "0.261157, 0.341171, 0.501691, 0.696148, 1.08453", \
-            "0.42127, 0.497187, 0.656375, 0.850659, 1.23909", \
-            "0.718458, 0.794893, 0.956357, 1.15292, 1.54272" \
+            "0.15865, 0.258606, 0.419746, 0.613792, 1.00187", \
+            "0.183963, 0.279391, 0.440955, 0.635225, 1.02344", \
+            "0.261321, 0.341026, 0.50153, 0.696013, 1.08442", \
+            "0.421139, 0.496593, 0.655778, 0.850081, 1.23852", \
+            "0.718096, 0.794167, 0.955686, 1.15227, 1.5421" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.111877, 0.12192, 0.298723, 0.572526, 1.12817", \
-            "0.106345, 0.120759, 0.298616, 0.57253, 1.12818", \
-            "0.0854499, 0.11322, 0.298203, 0.572518, 1.12818", \
-            "0.085459, 0.112882, 0.298065, 0.57249, 1.12819", \
-            "0.0919307, 0.11643, 0.303467, 0.578057, 1.13141" \
+            "0.110964, 0.121383, 0.298736, 0.572613, 1.12825", \
+            "0.105837, 0.120332, 0.298643, 0.572617, 1.12826", \
+            "0.0856555, 0.112952, 0.298244, 0.572606, 1.12826", \
+            "0.0849825, 0.112569, 0.298147, 0.572584, 1.12827", \
+            "0.0913291, 0.116122, 0.303559, 0.578165, 1.1315" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.591938, 0.638448, 0.772539, 0.938646, 1.26896", \
-            "0.457452, 0.503164, 0.636771, 0.802493, 1.13256", \
-            "0.469688, 0.515465, 0.648704, 0.814216, 1.14424", \
-            "0.550449, 0.596228, 0.729311, 0.894774, 1.22483", \
-            "0.736397, 0.782592, 0.916306, 1.08241, 1.41318" \
+            "0.583497, 0.630673, 0.765139, 0.931244, 1.26154", \
+            "0.455085, 0.501479, 0.635433, 0.801161, 1.13123", \
+            "0.469286, 0.515723, 0.649321, 0.81486, 1.14491", \
+            "0.55267, 0.599097, 0.732549, 0.898049, 1.22812", \
+            "0.74141, 0.788324, 0.922382, 1.08849, 1.41925" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0327922, 0.0732198, 0.238803, 0.459347, 0.902271", \
-            "0.0333447, 0.0734518, 0.238846, 0.459361, 0.902279", \
-            "0.033807, 0.0735956, 0.238904, 0.459363, 0.902276", \
-            "0.0338736, 0.0737131, 0.238904, 0.459373, 0.902282", \
-            "0.0346152, 0.0745521, 0.239941, 0.460902, 0.903293" \
+            "0.0334636, 0.0739477, 0.239085, 0.459481, 0.902376", \
+            "0.0338134, 0.0741522, 0.239115, 0.459487, 0.902386", \
+            "0.0345364, 0.0742992, 0.239189, 0.459497, 0.902387", \
+            "0.0344934, 0.0744452, 0.239188, 0.45951, 0.902395", \
+            "0.035374, 0.0752375, 0.240239, 0.460983, 0.903361" \
           );
         }
       }
@@ -154,22 +154,22 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0313485, 0.0306, 0.0304063, 0.0303626, 0.0303371", \
-            "0.0316831, 0.0309736, 0.0308673, 0.0308595, 0.030855", \
-            "0.03546, 0.034876, 0.0347944, 0.0348183, 0.0348418", \
-            "0.0495611, 0.0489177, 0.0486886, 0.0486918, 0.0487243", \
-            "0.0777985, 0.0770953, 0.0767364, 0.0766707, 0.0766732" \
+            "0.0314337, 0.0306976, 0.030518, 0.0304786, 0.0304551", \
+            "0.0318085, 0.0311065, 0.0310078, 0.0310025, 0.031", \
+            "0.0355576, 0.0349802, 0.0349035, 0.0349303, 0.0349548", \
+            "0.0495886, 0.0489529, 0.0487256, 0.0487298, 0.0487623", \
+            "0.0778258, 0.077136, 0.0767824, 0.0767177, 0.0767202" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0536504, 0.0539702, 0.0543439, 0.0544901, 0.0545511", \
-            "0.0314597, 0.0316593, 0.031959, 0.0320374, 0.0320568", \
-            "0.0250469, 0.0252329, 0.0254652, 0.0255286, 0.0255391", \
-            "0.0233293, 0.023508, 0.023714, 0.023763, 0.0237874", \
-            "0.0231385, 0.023301, 0.0234818, 0.0235338, 0.0235644" \
+            "0.0513918, 0.0517089, 0.0520812, 0.0522237, 0.0522803", \
+            "0.0303255, 0.0305213, 0.0308153, 0.0308915, 0.0309118", \
+            "0.024243, 0.0244255, 0.0246545, 0.0247183, 0.0247313", \
+            "0.0228559, 0.023035, 0.0232405, 0.0232904, 0.0233165", \
+            "0.0229706, 0.0231273, 0.0233088, 0.0233612, 0.0233923" \
           );
         }
       }
@@ -180,22 +180,22 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "-0.00746217, -0.00746056, -0.00746172, -0.00746168, -0.00746234", \
-            "-0.00865773, -0.00865732, -0.00865799, -0.00865773, -0.00865775", \
-            "-0.00625401, -0.00625382, -0.00625382, -0.00625383, -0.00625385", \
-            "0.00294112, 0.00294111, 0.00294097, 0.00294093, 0.00294089", \
-            "0.0311817, 0.0311816, 0.0311815, 0.0311816, 0.0311815" \
+            "-0.00543696, -0.00543837, -0.00543737, -0.00543815, -0.00543732", \
+            "-0.00663695, -0.00663674, -0.00663718, -0.00663702, -0.00663704", \
+            "-0.00425823, -0.00425809, -0.00425811, -0.00425813, -0.00425815", \
+            "0.00490426, 0.00490427, 0.00490415, 0.00490413, 0.0049041", \
+            "0.0331069, 0.0331068, 0.0331068, 0.0331069, 0.0331068" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.061943, 0.0619163, 0.061951, 0.061917, 0.0619171", \
-            "0.0587434, 0.0587463, 0.0587794, 0.0587441, 0.0587465", \
-            "0.0619019, 0.0618848, 0.0618849, 0.061902, 0.0618833", \
-            "0.0720096, 0.0720017, 0.0720093, 0.0720019, 0.0720092", \
-            "0.100903, 0.100905, 0.100902, 0.100902, 0.100905" \
+            "0.0606251, 0.0606137, 0.060635, 0.0606142, 0.0606143", \
+            "0.0574023, 0.0574052, 0.0574215, 0.0574028, 0.0574053", \
+            "0.0605042, 0.0604951, 0.0604952, 0.0605042, 0.0604936", \
+            "0.0705798, 0.070576, 0.0705802, 0.0705762, 0.0705801", \
+            "0.0994382, 0.0994389, 0.0994373, 0.0994373, 0.0994389" \
           );
         }
       }
@@ -264,9 +264,9 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDD;
-      capacitance : 0.00237983;
-      rise_capacitance : 0.00238106;
-      fall_capacitance : 0.0023786;
+      capacitance : 0.00238604;
+      rise_capacitance : 0.00238725;
+      fall_capacitance : 0.00238483;
       max_transition : 1.5;
       level_shifter_data_pin : true;
       input_voltage_range (1.08, 1.32);
@@ -276,9 +276,9 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       input_signal_level : VDDH;
-      capacitance : 0.0350428;
-      rise_capacitance : 0.0351626;
-      fall_capacitance : 0.034923;
+      capacitance : 0.0342615;
+      rise_capacitance : 0.0343788;
+      fall_capacitance : 0.0341443;
       max_transition : 1.5;
       level_shifter_enable_pin : true;
       input_voltage_range (3, 3.6);
@@ -298,44 +298,44 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.654773, 0.751306, 1.01342, 1.33211, 1.96349", \
-            "0.687297, 0.783853, 1.04597, 1.36466, 1.99604", \
-            "0.767547, 0.864122, 1.12624, 1.44492, 2.0763", \
-            "0.927701, 1.02424, 1.28633, 1.605, 2.23637", \
-            "1.22089, 1.31742, 1.5795, 1.89816, 2.52953" \
+            "0.653341, 0.748929, 1.01011, 1.32807, 1.95865", \
+            "0.685865, 0.78147, 1.04266, 1.36062, 1.9912", \
+            "0.76614, 0.861752, 1.12294, 1.4409, 2.07147", \
+            "0.925795, 1.02136, 1.28252, 1.60047, 2.23104", \
+            "1.21548, 1.31102, 1.57217, 1.8901, 2.52068" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0927607, 0.180091, 0.49515, 0.935054, 1.82626", \
-            "0.0929701, 0.180226, 0.495182, 0.935065, 1.82626", \
-            "0.09332, 0.180197, 0.4952, 0.935054, 1.82626", \
-            "0.0933289, 0.180239, 0.495167, 0.935036, 1.82625", \
-            "0.093074, 0.180195, 0.495148, 0.935029, 1.82624" \
+            "0.0952898, 0.181723, 0.495655, 0.934971, 1.8268", \
+            "0.0954808, 0.181811, 0.495684, 0.934978, 1.82681", \
+            "0.0957721, 0.181955, 0.495708, 0.934988, 1.82681", \
+            "0.095681, 0.181933, 0.495669, 0.93496, 1.8268", \
+            "0.0955232, 0.181906, 0.495654, 0.934949, 1.82679" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "1.67257, 1.8037, 2.10048, 2.36436, 2.77995", \
-            "1.70395, 1.83508, 2.13187, 2.39575, 2.81134", \
-            "1.78139, 1.91254, 2.20932, 2.47322, 2.8888", \
-            "1.92931, 2.06041, 2.35717, 2.62104, 3.03663", \
-            "2.22048, 2.35151, 2.64815, 2.91198, 3.32755" \
+            "1.6775, 1.80749, 2.10422, 2.36848, 2.7847", \
+            "1.70887, 1.83886, 2.1356, 2.39986, 2.81608", \
+            "1.78631, 1.91632, 2.21307, 2.47733, 2.89355", \
+            "1.93372, 2.06366, 2.36035, 2.6246, 3.04081", \
+            "2.22117, 2.35103, 2.64761, 2.91182, 3.32802" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.194847, 0.294258, 0.509624, 0.722264, 1.11087", \
-            "0.194989, 0.294312, 0.509662, 0.72229, 1.11089", \
-            "0.195097, 0.294402, 0.509715, 0.722335, 1.11092", \
-            "0.195132, 0.294425, 0.509697, 0.722326, 1.1109", \
-            "0.195136, 0.294425, 0.50968, 0.722346, 1.11091" \
+            "0.199281, 0.297536, 0.512801, 0.725719, 1.11462", \
+            "0.199398, 0.297595, 0.512822, 0.725749, 1.11464", \
+            "0.199567, 0.297701, 0.512901, 0.725786, 1.11465", \
+            "0.199503, 0.297696, 0.512874, 0.725784, 1.11467", \
+            "0.199609, 0.297653, 0.51288, 0.725794, 1.11467" \
           );
         }
       }
@@ -346,22 +346,22 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0250048, 0.0250048, 0.0250048, 0.0250048, 0.0250049", \
-            "0.0249371, 0.024937, 0.0249371, 0.0249371, 0.0249371", \
-            "0.0248683, 0.0248683, 0.0248682, 0.0248682, 0.0248683", \
-            "0.024908, 0.0249081, 0.024908, 0.024908, 0.0249081", \
-            "0.0255915, 0.025591, 0.025591, 0.025591, 0.025591" \
+            "0.0243415, 0.0243415, 0.0243415, 0.0243415, 0.0243416", \
+            "0.024273, 0.0242729, 0.024273, 0.0242731, 0.0242731", \
+            "0.0242052, 0.0242053, 0.0242053, 0.0242053, 0.0242054", \
+            "0.0242636, 0.0242636, 0.0242636, 0.0242636, 0.0242637", \
+            "0.02496, 0.0249596, 0.0249596, 0.0249596, 0.0249596" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0287906, 0.0287688, 0.028763, 0.0287631, 0.0287631", \
-            "0.0286726, 0.0286576, 0.0286564, 0.028653, 0.028653", \
-            "0.0285277, 0.0285172, 0.0285143, 0.0285159, 0.0285148", \
-            "0.0285905, 0.0285868, 0.0285865, 0.0285858, 0.0285864", \
-            "0.0293621, 0.0293621, 0.0293617, 0.0293617, 0.0293619" \
+            "0.0281268, 0.0280947, 0.0280855, 0.0280855, 0.0280856", \
+            "0.0280057, 0.0279822, 0.0279784, 0.0279749, 0.0279749", \
+            "0.027868, 0.0278523, 0.0278479, 0.0278495, 0.0278483", \
+            "0.0279504, 0.0279449, 0.0279441, 0.0279434, 0.027944", \
+            "0.0287342, 0.0287341, 0.0287337, 0.0287337, 0.0287339" \
           );
         }
       }
@@ -372,22 +372,22 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.222699, 0.218021, 0.21562, 0.216106, 0.216963", \
-            "0.222699, 0.218016, 0.215615, 0.216106, 0.216963", \
-            "0.222604, 0.217916, 0.215519, 0.216006, 0.216863", \
-            "0.22225, 0.217567, 0.21518, 0.215675, 0.216533", \
-            "0.222139, 0.217465, 0.215068, 0.215564, 0.216422" \
+            "0.225888, 0.221513, 0.219737, 0.220586, 0.221693", \
+            "0.225889, 0.221506, 0.219731, 0.220576, 0.221683", \
+            "0.225779, 0.221391, 0.219618, 0.220466, 0.221573", \
+            "0.225383, 0.221, 0.219241, 0.220085, 0.221193", \
+            "0.22523, 0.220855, 0.219089, 0.219944, 0.221052" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.342034, 0.334151, 0.311889, 0.300011, 0.289741", \
-            "0.343515, 0.334515, 0.311883, 0.300002, 0.289733", \
-            "0.34592, 0.334998, 0.311741, 0.299859, 0.289587", \
-            "0.347412, 0.334581, 0.31072, 0.29883, 0.288555", \
-            "0.348368, 0.334614, 0.310451, 0.298545, 0.288264" \
+            "0.342085, 0.334476, 0.312281, 0.300223, 0.289599", \
+            "0.343598, 0.334853, 0.312275, 0.300215, 0.289591", \
+            "0.346062, 0.335357, 0.312134, 0.300071, 0.289445", \
+            "0.347632, 0.334965, 0.311109, 0.299037, 0.288407", \
+            "0.348642, 0.335011, 0.310835, 0.298745, 0.288109" \
           );
         }
       }
@@ -399,44 +399,44 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.449707, 0.546065, 0.807976, 1.12664, 1.75799", \
-            "0.466228, 0.562584, 0.824496, 1.14315, 1.77451", \
-            "0.474435, 0.570705, 0.832227, 1.15069, 1.78204", \
-            "0.467848, 0.566735, 0.827352, 1.14439, 1.7749", \
-            "0.394486, 0.499761, 0.767326, 1.08298, 1.71197" \
+            "0.453099, 0.548489, 0.809454, 1.12737, 1.75793", \
+            "0.469851, 0.565223, 0.826192, 1.1441, 1.77467", \
+            "0.478068, 0.573411, 0.833991, 1.15172, 1.78227", \
+            "0.471658, 0.56942, 0.82911, 1.14543, 1.77517", \
+            "0.399154, 0.503239, 0.769738, 1.08466, 1.71286" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.092434, 0.179595, 0.494792, 0.934838, 1.82615", \
-            "0.0925678, 0.179716, 0.494839, 0.934851, 1.82616", \
-            "0.092965, 0.179814, 0.494852, 0.934838, 1.82615", \
-            "0.098968, 0.186038, 0.496044, 0.934846, 1.8261", \
-            "0.11249, 0.203185, 0.506603, 0.938829, 1.82756" \
+            "0.0949233, 0.181172, 0.495268, 0.934755, 1.82671", \
+            "0.0952015, 0.181309, 0.495306, 0.93477, 1.82671", \
+            "0.0953069, 0.181271, 0.495341, 0.934759, 1.82671", \
+            "0.101656, 0.187451, 0.49652, 0.934784, 1.82668", \
+            "0.115115, 0.204685, 0.507052, 0.938716, 1.82811" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.621634, 0.72218, 0.95433, 1.16375, 1.5039", \
-            "0.611026, 0.713358, 0.949501, 1.16179, 1.50374", \
-            "0.661252, 0.764509, 1.00286, 1.21716, 1.5607", \
-            "0.815606, 0.918807, 1.15721, 1.37181, 1.71586", \
-            "1.27156, 1.37378, 1.60956, 1.823, 2.16632" \
+            "0.624818, 0.723945, 0.954614, 1.16358, 1.50386", \
+            "0.614908, 0.715913, 0.950802, 1.16287, 1.50519", \
+            "0.665301, 0.767175, 1.0043, 1.21839, 1.56236", \
+            "0.819577, 0.921482, 1.15865, 1.37305, 1.71752", \
+            "1.27535, 1.3762, 1.61093, 1.82424, 2.16802" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.116228, 0.191145, 0.371534, 0.556934, 0.931481", \
-            "0.120127, 0.196357, 0.378403, 0.563373, 0.935296", \
-            "0.121943, 0.198926, 0.38253, 0.567864, 0.938374", \
-            "0.121925, 0.199034, 0.382987, 0.568734, 0.939217", \
-            "0.128034, 0.203032, 0.384354, 0.569077, 0.939229" \
+            "0.118267, 0.191733, 0.371007, 0.556798, 0.932311", \
+            "0.12232, 0.197202, 0.378287, 0.563712, 0.93649", \
+            "0.124156, 0.199744, 0.382398, 0.568222, 0.939605", \
+            "0.124341, 0.200022, 0.382908, 0.569124, 0.940472", \
+            "0.13031, 0.203883, 0.384394, 0.569584, 0.940533" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.00813678, 0.00813711, 0.00813693, 0.00813674, 0.00813674", \
-            "0.00813791, 0.00813783, 0.00813767, 0.00813771, 0.0081377", \
-            "0.00813498, 0.00813488, 0.00813486, 0.00813485, 0.00813485", \
-            "0.00813672, 0.00813636, 0.00813635, 0.00813635, 0.00813641", \
-            "0.0081353, 0.00813531, 0.00813531, 0.00813531, 0.00813531" \
+            "0.00941516, 0.00941507, 0.00941527, 0.00941488, 0.00941527", \
+            "0.00941635, 0.00941626, 0.00941611, 0.00941614, 0.00941614", \
+            "0.00941326, 0.00941315, 0.00941312, 0.00941312, 0.00941312", \
+            "0.00941497, 0.00941459, 0.00941457, 0.00941458, 0.00941464", \
+            "0.00941354, 0.00941354, 0.00941354, 0.00941354, 0.00941355" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "-0.0077535, -0.0077726, -0.00777482, -0.00777635, -0.00777871", \
-            "-0.00779056, -0.00778968, -0.00776314, -0.00779309, -0.00779533", \
-            "-0.00776216, -0.00777598, -0.00777749, -0.0077652, -0.00778193", \
-            "-0.00774829, -0.0077536, -0.00774887, -0.00775637, -0.00775279", \
-            "-0.0076746, -0.00766989, -0.00767168, -0.00767299, -0.00767343" \
+            "-0.00902921, -0.00904173, -0.00904411, -0.00904562, -0.00904798", \
+            "-0.00906016, -0.00905939, -0.00903942, -0.0090629, -0.00906513", \
+            "-0.00903783, -0.00904866, -0.00905028, -0.0090411, -0.00905472", \
+            "-0.00902381, -0.00902794, -0.00902458, -0.0090308, -0.00902851", \
+            "-0.00894952, -0.0089455, -0.00894693, -0.00894827, -0.00894926" \
           );
         }
       }
@@ -473,22 +473,22 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.207821, 0.203197, 0.200912, 0.201456, 0.202323", \
-            "0.206989, 0.202348, 0.200049, 0.200596, 0.201463", \
-            "0.208757, 0.204104, 0.201577, 0.202006, 0.202883", \
-            "0.224094, 0.218525, 0.214198, 0.213745, 0.214113", \
-            "0.276503, 0.269078, 0.26138, 0.258874, 0.257722" \
+            "0.211758, 0.207452, 0.205796, 0.206686, 0.207803", \
+            "0.211008, 0.206685, 0.205014, 0.205906, 0.207023", \
+            "0.21285, 0.208513, 0.206614, 0.207386, 0.208503", \
+            "0.228148, 0.222934, 0.219258, 0.219155, 0.219763", \
+            "0.280608, 0.27358, 0.266542, 0.264374, 0.263452" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.383348, 0.374747, 0.364817, 0.361392, 0.358466", \
-            "0.370234, 0.361347, 0.350742, 0.346964, 0.343811", \
-            "0.370388, 0.361327, 0.350256, 0.346409, 0.343117", \
-            "0.384216, 0.375135, 0.363898, 0.359961, 0.356728", \
-            "0.443642, 0.433708, 0.420463, 0.415575, 0.411691" \
+            "0.378063, 0.37013, 0.361419, 0.358517, 0.355917", \
+            "0.365686, 0.35739, 0.347986, 0.344768, 0.341973", \
+            "0.365997, 0.357483, 0.347625, 0.344356, 0.341449", \
+            "0.379867, 0.37132, 0.361284, 0.357931, 0.355082", \
+            "0.439283, 0.42991, 0.417875, 0.413574, 0.410077" \
           );
         }
       }
@@ -537,9 +537,9 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDD;
-      capacitance : 0.00238288;
-      rise_capacitance : 0.0023841;
-      fall_capacitance : 0.00238167;
+      capacitance : 0.00238486;
+      rise_capacitance : 0.00238604;
+      fall_capacitance : 0.00238369;
       max_transition : 1.5;
       level_shifter_data_pin : true;
       input_voltage_range (1.08, 1.32);
@@ -559,44 +559,44 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.563874, 0.655449, 0.912456, 1.23039, 1.86138", \
-            "0.59637, 0.687951, 0.944967, 1.26289, 1.89388", \
-            "0.676656, 0.768257, 1.02528, 1.34319, 1.97418", \
-            "0.831097, 0.922687, 1.17969, 1.4976, 2.12858", \
-            "1.10125, 1.19283, 1.44979, 1.7677, 2.39868" \
+            "0.562975, 0.654051, 0.91047, 1.22785, 1.85836", \
+            "0.59546, 0.68655, 0.942975, 1.26035, 1.89086", \
+            "0.675779, 0.766874, 1.0233, 1.34067, 1.97118", \
+            "0.829302, 0.920383, 1.17679, 1.49415, 2.12466", \
+            "1.09551, 1.18655, 1.44293, 1.76029, 2.39079" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0857394, 0.16977, 0.489173, 0.932034, 1.82469", \
-            "0.085953, 0.169871, 0.489203, 0.932039, 1.8247", \
-            "0.0863342, 0.169878, 0.489228, 0.932046, 1.8247", \
-            "0.0862096, 0.169989, 0.48916, 0.932021, 1.82469", \
-            "0.0862117, 0.169989, 0.489158, 0.93202, 1.82469" \
+            "0.087799, 0.171272, 0.489597, 0.932123, 1.82534", \
+            "0.0879648, 0.171404, 0.489624, 0.932132, 1.82534", \
+            "0.0884662, 0.171429, 0.489663, 0.932141, 1.82535", \
+            "0.0883153, 0.171356, 0.48962, 0.932121, 1.82534", \
+            "0.0883893, 0.171465, 0.48962, 0.932121, 1.82534" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "1.49843, 1.62328, 1.90658, 2.15963, 2.56097", \
-            "1.5297, 1.65455, 1.93786, 2.19091, 2.59225", \
-            "1.60696, 1.73184, 2.01515, 2.26819, 2.66954", \
-            "1.7523, 1.8771, 2.16037, 2.4134, 2.81474", \
-            "2.03204, 2.15676, 2.4399, 2.6929, 3.09423" \
+            "1.50616, 1.63052, 1.91455, 2.16846, 2.57106", \
+            "1.53742, 1.66178, 1.94582, 2.19974, 2.60233", \
+            "1.61469, 1.73905, 2.0231, 2.27702, 2.67962", \
+            "1.75933, 1.88365, 2.16763, 2.42154, 2.82413", \
+            "2.03495, 2.15912, 2.44299, 2.69686, 3.09944" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.183243, 0.277136, 0.48423, 0.692534, 1.07845", \
-            "0.183353, 0.277202, 0.484266, 0.692557, 1.07846", \
-            "0.183568, 0.277335, 0.484323, 0.692586, 1.07849", \
-            "0.183486, 0.277255, 0.484324, 0.692612, 1.07848", \
-            "0.183478, 0.277266, 0.484332, 0.692619, 1.07849" \
+            "0.187262, 0.280625, 0.488108, 0.696857, 1.08308", \
+            "0.187404, 0.280692, 0.488138, 0.696885, 1.0831", \
+            "0.187519, 0.280781, 0.488171, 0.696926, 1.08313", \
+            "0.187466, 0.280829, 0.488199, 0.696935, 1.08312", \
+            "0.187584, 0.280712, 0.488212, 0.696925, 1.08314" \
           );
         }
       }
@@ -607,22 +607,22 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0204653, 0.0204654, 0.0204654, 0.0204654, 0.0204655", \
-            "0.0203908, 0.0203908, 0.0203908, 0.0203909, 0.0203909", \
-            "0.0203114, 0.0203115, 0.0203118, 0.0203118, 0.0203118", \
-            "0.0203874, 0.0203875, 0.0203874, 0.0203874, 0.0203875", \
-            "0.0211197, 0.02112, 0.02112, 0.02112, 0.0211199" \
+            "0.0199872, 0.0199872, 0.0199873, 0.0199873, 0.0199874", \
+            "0.0199116, 0.0199115, 0.0199117, 0.0199117, 0.0199117", \
+            "0.019836, 0.0198359, 0.0198361, 0.0198361, 0.0198362", \
+            "0.0199296, 0.0199296, 0.0199296, 0.0199296, 0.0199297", \
+            "0.0206766, 0.0206769, 0.0206769, 0.0206769, 0.0206769" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0239756, 0.023955, 0.0239506, 0.0239506, 0.0239507", \
-            "0.0238439, 0.0238302, 0.0238303, 0.0238269, 0.0238269", \
-            "0.0236879, 0.0236786, 0.0236769, 0.0236786, 0.0236761", \
-            "0.0237835, 0.0237807, 0.0237808, 0.0237801, 0.0237808", \
-            "0.0246156, 0.0246157, 0.0246153, 0.0246154, 0.0246156" \
+            "0.0233396, 0.0233143, 0.0233088, 0.0233088, 0.0233089", \
+            "0.0232066, 0.0231892, 0.0231884, 0.0231849, 0.0231849", \
+            "0.0230642, 0.0230531, 0.0230505, 0.023052, 0.0230515", \
+            "0.0231802, 0.0231767, 0.0231767, 0.023176, 0.0231766", \
+            "0.0240249, 0.0240251, 0.0240247, 0.0240247, 0.0240249" \
           );
         }
       }
@@ -633,22 +633,22 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.194411, 0.190846, 0.190343, 0.191527, 0.192746", \
-            "0.194402, 0.190837, 0.190335, 0.191517, 0.192735", \
-            "0.194282, 0.190719, 0.190221, 0.191407, 0.192625", \
-            "0.194016, 0.190457, 0.189968, 0.191157, 0.192375", \
-            "0.194083, 0.190516, 0.190003, 0.191186, 0.192415" \
+            "0.196333, 0.192964, 0.192874, 0.194277, 0.195666", \
+            "0.196322, 0.192953, 0.192863, 0.194267, 0.195655", \
+            "0.196188, 0.19282, 0.192736, 0.194147, 0.195525", \
+            "0.195884, 0.192522, 0.192447, 0.193857, 0.195235", \
+            "0.195904, 0.192537, 0.192442, 0.193856, 0.195235" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.312994, 0.302007, 0.280081, 0.269544, 0.260523", \
-            "0.313649, 0.302131, 0.280069, 0.26953, 0.260509", \
-            "0.31456, 0.302177, 0.279895, 0.269357, 0.260334", \
-            "0.314573, 0.301413, 0.278931, 0.268384, 0.259357", \
-            "0.315182, 0.301709, 0.279127, 0.268566, 0.259537" \
+            "0.315884, 0.305157, 0.283156, 0.272383, 0.263023", \
+            "0.316588, 0.305293, 0.283142, 0.27237, 0.263009", \
+            "0.317579, 0.305354, 0.282962, 0.272186, 0.262822", \
+            "0.317686, 0.304614, 0.281999, 0.271217, 0.261849", \
+            "0.318342, 0.304925, 0.282196, 0.2714, 0.262031" \
           );
         }
       }

@@ -84,9 +84,9 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       input_signal_level : VDDH;
-      capacitance : 0.00904668;
-      rise_capacitance : 0.00905198;
-      fall_capacitance : 0.00904138;
+      capacitance : 0.00850863;
+      rise_capacitance : 0.00851346;
+      fall_capacitance : 0.00850381;
       max_transition : 1.5;
       level_shifter_data_pin : true;
       input_voltage_range (3, 3.6);
@@ -106,44 +106,44 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.075588, 0.135885, 0.238703, 0.362588, 0.610267", \
-            "0.102267, 0.156342, 0.259133, 0.383201, 0.631011", \
-            "0.161389, 0.210744, 0.312305, 0.436319, 0.684147", \
-            "0.253504, 0.299678, 0.402424, 0.528318, 0.776102", \
-            "0.413366, 0.459655, 0.561723, 0.686217, 0.935825" \
+            "0.076239, 0.136133, 0.23895, 0.362858, 0.610551", \
+            "0.102768, 0.156678, 0.259454, 0.383541, 0.631362", \
+            "0.161496, 0.210806, 0.312394, 0.436425, 0.684265", \
+            "0.253309, 0.299308, 0.402058, 0.527964, 0.775758", \
+            "0.413156, 0.459363, 0.561508, 0.686015, 0.935622" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0499908, 0.0754044, 0.192413, 0.369845, 0.729364", \
-            "0.0476681, 0.0729413, 0.192264, 0.369852, 0.729375", \
-            "0.0571571, 0.0728133, 0.192193, 0.36987, 0.729387", \
-            "0.0514341, 0.0728964, 0.196233, 0.372995, 0.730455", \
-            "0.0541316, 0.0741713, 0.195391, 0.37355, 0.734712" \
+            "0.0497394, 0.0751185, 0.192423, 0.369895, 0.72941", \
+            "0.0476023, 0.0727514, 0.192281, 0.369901, 0.72942", \
+            "0.0574514, 0.0727665, 0.192231, 0.369921, 0.729432", \
+            "0.0512379, 0.0728233, 0.196285, 0.373062, 0.730519", \
+            "0.0538745, 0.0741035, 0.195469, 0.373615, 0.73476" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.316119, 0.344929, 0.425912, 0.525207, 0.722568", \
-            "0.264084, 0.292507, 0.37299, 0.472021, 0.669321", \
-            "0.308898, 0.337486, 0.417783, 0.516749, 0.714056", \
-            "0.390899, 0.419665, 0.500328, 0.599385, 0.796721", \
-            "0.59951, 0.629605, 0.712473, 0.812537, 1.01044" \
+            "0.31438, 0.343628, 0.424885, 0.524188, 0.721553", \
+            "0.264329, 0.293183, 0.373938, 0.472993, 0.670307", \
+            "0.309798, 0.338814, 0.4194, 0.518395, 0.715719", \
+            "0.393608, 0.422728, 0.503684, 0.602739, 0.800093", \
+            "0.603198, 0.633664, 0.716716, 0.816746, 1.01464" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0203624, 0.0450186, 0.144358, 0.277076, 0.54405", \
-            "0.0212243, 0.0452514, 0.144419, 0.277088, 0.544067", \
-            "0.0223154, 0.0457028, 0.144504, 0.277149, 0.54408", \
-            "0.022515, 0.0460306, 0.144992, 0.27738, 0.544072", \
-            "0.0237863, 0.0480153, 0.14758, 0.279321, 0.545572" \
+            "0.0207785, 0.0454988, 0.144568, 0.277171, 0.544116", \
+            "0.0215914, 0.0456992, 0.144645, 0.277188, 0.544134", \
+            "0.0225772, 0.0461253, 0.144723, 0.277242, 0.544132", \
+            "0.0224212, 0.0465557, 0.145162, 0.277416, 0.544143", \
+            "0.0238242, 0.0487731, 0.147609, 0.279343, 0.545584" \
           );
         }
       }
@@ -154,22 +154,22 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0312175, 0.0305554, 0.0304177, 0.0303849, 0.0303652", \
-            "0.03285, 0.0322161, 0.0322002, 0.0322239, 0.0322402", \
-            "0.0419961, 0.0411065, 0.0409042, 0.0409208, 0.0409511", \
-            "0.061024, 0.0601496, 0.0596721, 0.0596047, 0.059613", \
-            "0.101021, 0.100121, 0.0995458, 0.0993865, 0.0993288" \
+            "0.0314453, 0.0307965, 0.030675, 0.0306469, 0.0306302", \
+            "0.0331003, 0.0324757, 0.0324659, 0.0324929, 0.0325132", \
+            "0.0421588, 0.0412781, 0.0410832, 0.0411018, 0.0411351", \
+            "0.0610818, 0.0602163, 0.0597381, 0.0596707, 0.05968", \
+            "0.101104, 0.10022, 0.0996508, 0.0994925, 0.0994348" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0515533, 0.0519223, 0.0524122, 0.0525757, 0.0526061", \
-            "0.0308748, 0.0311318, 0.0314775, 0.0315422, 0.0315556", \
-            "0.0279829, 0.0282318, 0.0285102, 0.0285794, 0.0285937", \
-            "0.0262279, 0.0264128, 0.0266573, 0.0267177, 0.026753", \
-            "0.0305958, 0.0307481, 0.0309759, 0.0310461, 0.0310893" \
+            "0.0499553, 0.0503216, 0.0508076, 0.0509666, 0.0509962", \
+            "0.0300626, 0.0303144, 0.0306548, 0.0307207, 0.0307372", \
+            "0.027351, 0.0275891, 0.0278652, 0.0279361, 0.0279537", \
+            "0.0259935, 0.0261785, 0.0264229, 0.0264844, 0.0265211", \
+            "0.0304675, 0.0306196, 0.0308477, 0.0309183, 0.0309619" \
           );
         }
       }
@@ -180,22 +180,22 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "-0.0101884, -0.0101883, -0.0101928, -0.0101904, -0.0101927", \
-            "-0.0105997, -0.0106001, -0.0106001, -0.0106002, -0.0106002", \
-            "-0.0027868, -0.00278546, -0.0027858, -0.0027859, -0.00278595", \
-            "0.0192818, 0.0192831, 0.0192834, 0.0192835, 0.0192835", \
-            "0.0819996, 0.0819997, 0.0819999, 0.0819999, 0.0819999" \
+            "-0.00774155, -0.00774145, -0.00774127, -0.00774381, -0.00774378", \
+            "-0.00816459, -0.00816456, -0.00816495, -0.00816487, -0.0081649", \
+            "-0.000395514, -0.000394259, -0.000394572, -0.000394642, -0.000394688", \
+            "0.0216315, 0.0216323, 0.0216325, 0.0216326, 0.0216326", \
+            "0.0842975, 0.0842979, 0.084298, 0.0842981, 0.0842981" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.075968, 0.0759357, 0.0759357, 0.075936, 0.0759361", \
-            "0.0737704, 0.0737749, 0.0738156, 0.0737728, 0.073775", \
-            "0.083311, 0.0832926, 0.0832927, 0.0833136, 0.0832904", \
-            "0.106588, 0.106572, 0.106582, 0.106573, 0.106582", \
-            "0.170126, 0.170123, 0.17012, 0.17012, 0.170124" \
+            "0.0743794, 0.0743656, 0.0743654, 0.0743657, 0.0743658", \
+            "0.072122, 0.0721262, 0.0721466, 0.072124, 0.0721263", \
+            "0.0815952, 0.0815849, 0.0815851, 0.0815962, 0.0815828", \
+            "0.10483, 0.104821, 0.104826, 0.104822, 0.104826", \
+            "0.168322, 0.16832, 0.168319, 0.168319, 0.168321" \
           );
         }
       }
@@ -203,7 +203,7 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
   }
   cell (lsup_en_x1) {
     area : 130.637;
-    cell_leakage_power : 161.383;
+    cell_leakage_power : 161.384;
     is_level_shifter : true;
     level_shifter_type : LH;
     leakage_power () {
@@ -214,7 +214,7 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
     leakage_power () {
       when : "A&EN";
       related_pg_pin : VDDH;
-      value : 3.80773;
+      value : 3.80782;
     }
     leakage_power () {
       when : "A&!EN";
@@ -224,7 +224,7 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
     leakage_power () {
       when : "A&!EN";
       related_pg_pin : VDDH;
-      value : 1.0724;
+      value : 1.07259;
     }
     leakage_power () {
       when : "!A&EN";
@@ -234,17 +234,17 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
     leakage_power () {
       when : "!A&EN";
       related_pg_pin : VDDH;
-      value : 4.01483;
+      value : 4.01476;
     }
     leakage_power () {
       when : "!A&!EN";
       related_pg_pin : VDD;
-      value : 183.373;
+      value : 183.374;
     }
     leakage_power () {
       when : "!A&!EN";
       related_pg_pin : VDDH;
-      value : 1.00541;
+      value : 1.00536;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -264,9 +264,9 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDD;
-      capacitance : 0.00246863;
-      rise_capacitance : 0.00246985;
-      fall_capacitance : 0.00246741;
+      capacitance : 0.00247484;
+      rise_capacitance : 0.00247606;
+      fall_capacitance : 0.00247363;
       max_transition : 1.5;
       level_shifter_data_pin : true;
       input_voltage_range (1.08, 1.32);
@@ -276,9 +276,9 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       input_signal_level : VDDH;
-      capacitance : 0.036794;
-      rise_capacitance : 0.0369307;
-      fall_capacitance : 0.0366572;
+      capacitance : 0.0360127;
+      rise_capacitance : 0.0361463;
+      fall_capacitance : 0.0358791;
       max_transition : 1.5;
       level_shifter_enable_pin : true;
       input_voltage_range (3, 3.6);
@@ -298,44 +298,44 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.356051, 0.409583, 0.571257, 0.773686, 1.17418", \
-            "0.387718, 0.441288, 0.602959, 0.805385, 1.20587", \
-            "0.465563, 0.519132, 0.6808, 0.883201, 1.28368", \
-            "0.596897, 0.650449, 0.812097, 1.01449, 1.41497", \
-            "0.807671, 0.861231, 1.02282, 1.22521, 1.62569" \
+            "0.354777, 0.407796, 0.568925, 0.770879, 1.1709", \
+            "0.386447, 0.439502, 0.600631, 0.802574, 1.20259", \
+            "0.464289, 0.51734, 0.678463, 0.880391, 1.28039", \
+            "0.594481, 0.647536, 0.808638, 1.01056, 1.41056", \
+            "0.802529, 0.855609, 1.01666, 1.21858, 1.61858" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0482305, 0.0993968, 0.307478, 0.587287, 1.14928", \
-            "0.0485795, 0.0996261, 0.307505, 0.587292, 1.14929", \
-            "0.0493574, 0.0998329, 0.307503, 0.587297, 1.14928", \
-            "0.0493859, 0.0998333, 0.307481, 0.587279, 1.14927", \
-            "0.0493215, 0.0998223, 0.307507, 0.587292, 1.14928" \
+            "0.0496601, 0.100341, 0.307735, 0.587239, 1.14968", \
+            "0.0500816, 0.100499, 0.307776, 0.587256, 1.14969", \
+            "0.0508398, 0.100838, 0.307779, 0.587254, 1.14969", \
+            "0.0508038, 0.100807, 0.307783, 0.58725, 1.14969", \
+            "0.0505908, 0.100738, 0.307804, 0.587258, 1.14969" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.962304, 1.04219, 1.22499, 1.38937, 1.65146", \
-            "0.99217, 1.07207, 1.25489, 1.41928, 1.68136", \
-            "1.06436, 1.14425, 1.32705, 1.49144, 1.75353", \
-            "1.18548, 1.26531, 1.44801, 1.61238, 1.87446", \
-            "1.3908, 1.47061, 1.65327, 1.8176, 2.07966" \
+            "0.964854, 1.04407, 1.22686, 1.39145, 1.65388", \
+            "0.994714, 1.07394, 1.25675, 1.42134, 1.68378", \
+            "1.0667, 1.14594, 1.32874, 1.49335, 1.75578", \
+            "1.1866, 1.26576, 1.44844, 1.61302, 1.87545", \
+            "1.38858, 1.46768, 1.65027, 1.81482, 2.07723" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.120528, 0.181366, 0.314038, 0.447694, 0.695743", \
-            "0.120755, 0.18148, 0.314113, 0.447747, 0.695766", \
-            "0.120931, 0.181664, 0.314174, 0.447796, 0.69581", \
-            "0.120977, 0.181653, 0.314176, 0.447811, 0.695813", \
-            "0.121015, 0.181558, 0.314204, 0.447799, 0.695813" \
+            "0.123242, 0.183364, 0.315967, 0.449778, 0.697977", \
+            "0.123408, 0.183474, 0.316028, 0.449816, 0.698002", \
+            "0.12363, 0.183638, 0.31611, 0.449849, 0.698042", \
+            "0.123568, 0.183629, 0.316128, 0.449895, 0.698056", \
+            "0.123637, 0.183643, 0.316128, 0.449876, 0.698057" \
           );
         }
       }
@@ -346,22 +346,22 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0324339, 0.0324339, 0.0324339, 0.0324339, 0.032434", \
-            "0.0323325, 0.0323315, 0.0323326, 0.0323319, 0.0323319", \
-            "0.0323034, 0.0323043, 0.0323032, 0.0323039, 0.0323043", \
-            "0.0328444, 0.032845, 0.0328446, 0.0328443, 0.0328445", \
-            "0.0350038, 0.0350044, 0.0350039, 0.0350045, 0.0350037" \
+            "0.0316278, 0.0316278, 0.0316278, 0.0316278, 0.0316279", \
+            "0.0315216, 0.0315212, 0.031521, 0.031521, 0.0315209", \
+            "0.0315069, 0.0315085, 0.0315078, 0.0315084, 0.0315089", \
+            "0.0320708, 0.0320703, 0.0320702, 0.0320694, 0.0320691", \
+            "0.034238, 0.0342378, 0.0342381, 0.0342393, 0.0342403" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0372088, 0.0372045, 0.0372045, 0.0372044, 0.0372045", \
-            "0.037008, 0.0370083, 0.0370124, 0.0370076, 0.0370082", \
-            "0.0369653, 0.0369637, 0.0369625, 0.0369648, 0.0369682", \
-            "0.037633, 0.0376321, 0.0376324, 0.0376315, 0.0376323", \
-            "0.0402322, 0.0402326, 0.0402321, 0.040232, 0.0402324" \
+            "0.0363739, 0.0363694, 0.0363695, 0.0363695, 0.0363696", \
+            "0.0361753, 0.0361748, 0.0361792, 0.0361749, 0.0361748", \
+            "0.0361555, 0.0361536, 0.0361522, 0.0361539, 0.0361571", \
+            "0.036857, 0.0368564, 0.0368568, 0.036856, 0.0368568", \
+            "0.0394512, 0.0394516, 0.039451, 0.039451, 0.0394513" \
           );
         }
       }
@@ -372,22 +372,22 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.258937, 0.255578, 0.256022, 0.25796, 0.25981", \
-            "0.25892, 0.25557, 0.256007, 0.25794, 0.25979", \
-            "0.25857, 0.255226, 0.255676, 0.25762, 0.25947", \
-            "0.258239, 0.254883, 0.255324, 0.25726, 0.2591", \
-            "0.258643, 0.255274, 0.255622, 0.25755, 0.25939" \
+            "0.262732, 0.259712, 0.260941, 0.26332, 0.26548", \
+            "0.262729, 0.259711, 0.260934, 0.26331, 0.26546", \
+            "0.262309, 0.259311, 0.260546, 0.26292, 0.26508", \
+            "0.261924, 0.258897, 0.260136, 0.26251, 0.26465", \
+            "0.262254, 0.259201, 0.260365, 0.26274, 0.2649" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.43143, 0.413974, 0.383069, 0.367981, 0.354961", \
-            "0.431392, 0.41392, 0.383015, 0.367926, 0.354904", \
-            "0.430843, 0.413348, 0.382439, 0.367335, 0.354296", \
-            "0.430088, 0.412552, 0.381596, 0.366487, 0.353454", \
-            "0.432819, 0.415256, 0.38425, 0.369115, 0.356077" \
+            "0.431844, 0.414559, 0.383651, 0.36833, 0.354868", \
+            "0.431807, 0.414507, 0.383597, 0.368274, 0.354813", \
+            "0.431253, 0.41392, 0.383006, 0.367669, 0.354186", \
+            "0.430399, 0.413022, 0.382059, 0.366712, 0.353237", \
+            "0.432991, 0.415581, 0.384555, 0.369182, 0.355703" \
           );
         }
       }
@@ -399,44 +399,44 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.228178, 0.28161, 0.44326, 0.645654, 1.04611", \
-            "0.235945, 0.289378, 0.450934, 0.653298, 1.05377", \
-            "0.227534, 0.281402, 0.441694, 0.643467, 1.04373", \
-            "0.179691, 0.236479, 0.398081, 0.59964, 0.999365", \
-            "0.0177923, 0.0810468, 0.247774, 0.448681, 0.848097" \
+            "0.230038, 0.282946, 0.444043, 0.645953, 1.04594", \
+            "0.23791, 0.290813, 0.451818, 0.653696, 1.0537", \
+            "0.229502, 0.282811, 0.442578, 0.643887, 1.04368", \
+            "0.182108, 0.238267, 0.399283, 0.600352, 0.999617", \
+            "0.0207, 0.0832378, 0.249317, 0.449748, 0.848692" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0480802, 0.099147, 0.3073, 0.58715, 1.14921", \
-            "0.0485604, 0.0993631, 0.307313, 0.587158, 1.14921", \
-            "0.0514907, 0.101024, 0.307461, 0.587132, 1.1492", \
-            "0.0558741, 0.107575, 0.310423, 0.588453, 1.14938", \
-            "0.0681858, 0.122955, 0.318858, 0.593314, 1.15283" \
+            "0.0494868, 0.100068, 0.307547, 0.58711, 1.14962", \
+            "0.0498989, 0.100212, 0.307574, 0.587121, 1.14963", \
+            "0.052894, 0.101913, 0.307737, 0.58711, 1.14962", \
+            "0.057429, 0.108324, 0.310626, 0.588407, 1.14981", \
+            "0.069456, 0.123839, 0.319057, 0.593272, 1.15323" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.396137, 0.459309, 0.606582, 0.740891, 0.960513", \
-            "0.398758, 0.463293, 0.613546, 0.7501, 0.971103", \
-            "0.464305, 0.529024, 0.679976, 0.81739, 1.03931", \
-            "0.635991, 0.700518, 0.851054, 0.988323, 1.2103", \
-            "1.09499, 1.16398, 1.31774, 1.45446, 1.67536" \
+            "0.398304, 0.460618, 0.606993, 0.740993, 0.960686", \
+            "0.401361, 0.465063, 0.614598, 0.751017, 0.972274", \
+            "0.46688, 0.530859, 0.681068, 0.818335, 1.04052", \
+            "0.638491, 0.702288, 0.85211, 0.98925, 1.21148", \
+            "1.09764, 1.16578, 1.3188, 1.45547, 1.67668" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.074182, 0.12135, 0.235705, 0.354467, 0.595988", \
-            "0.0775272, 0.125652, 0.241183, 0.359613, 0.599012", \
-            "0.0784759, 0.126479, 0.242724, 0.361692, 0.600675", \
-            "0.0784188, 0.126438, 0.242672, 0.361687, 0.600793", \
-            "0.0949354, 0.143941, 0.252399, 0.365965, 0.602047" \
+            "0.0755304, 0.121801, 0.23543, 0.354407, 0.596538", \
+            "0.0790541, 0.126342, 0.241233, 0.359911, 0.599844", \
+            "0.0798799, 0.127233, 0.242722, 0.361957, 0.601481", \
+            "0.0798563, 0.12721, 0.242716, 0.361988, 0.601608", \
+            "0.0962769, 0.144361, 0.25243, 0.366338, 0.602933" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0120936, 0.0120931, 0.012093, 0.0120929, 0.0120927", \
-            "0.0121119, 0.0121116, 0.0121115, 0.0121117, 0.0121119", \
-            "0.0120964, 0.0120939, 0.0120947, 0.0120949, 0.0120949", \
-            "0.0120809, 0.012081, 0.0120806, 0.0120806, 0.0120808", \
-            "0.0120905, 0.0120902, 0.0120908, 0.0120909, 0.0120909" \
+            "0.0136576, 0.0136576, 0.0136569, 0.0136565, 0.0136569", \
+            "0.0136758, 0.0136754, 0.0136753, 0.0136756, 0.0136758", \
+            "0.01366, 0.0136575, 0.0136583, 0.0136586, 0.0136585", \
+            "0.0136439, 0.0136442, 0.0136435, 0.0136435, 0.0136437", \
+            "0.0136539, 0.0136534, 0.0136539, 0.0136541, 0.0136541" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "-0.011558, -0.0115808, -0.0115688, -0.0115832, -0.0115849", \
-            "-0.0116155, -0.0116136, -0.0115801, -0.0116154, -0.011617", \
-            "-0.0115575, -0.011574, -0.011575, -0.0115592, -0.0115784", \
-            "-0.0115166, -0.0115222, -0.011515, -0.011523, -0.0115175", \
-            "-0.0113773, -0.0113706, -0.0113708, -0.0113708, -0.011369" \
+            "-0.0131178, -0.0131324, -0.0131266, -0.0131347, -0.0131365", \
+            "-0.0131677, -0.0131658, -0.0131402, -0.0131677, -0.0131693", \
+            "-0.0131169, -0.0131299, -0.0131309, -0.0131189, -0.0131343", \
+            "-0.0130761, -0.0130805, -0.0130749, -0.0130814, -0.0130774", \
+            "-0.0129361, -0.0129304, -0.0129299, -0.0129301, -0.0129288" \
           );
         }
       }
@@ -473,22 +473,22 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.239422, 0.236133, 0.236748, 0.23875, 0.24058", \
-            "0.238901, 0.235594, 0.236082, 0.23805, 0.23991", \
-            "0.250396, 0.246171, 0.244793, 0.2461, 0.24773", \
-            "0.285914, 0.280185, 0.276025, 0.27603, 0.27699", \
-            "0.399444, 0.390413, 0.380696, 0.37727, 0.37563" \
+            "0.24412, 0.241188, 0.242576, 0.245, 0.24712", \
+            "0.243708, 0.240756, 0.242021, 0.24441, 0.24656", \
+            "0.25525, 0.251409, 0.250825, 0.25255, 0.25447", \
+            "0.29088, 0.285572, 0.282195, 0.28261, 0.28385", \
+            "0.404438, 0.395915, 0.387, 0.38398, 0.38259" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.482874, 0.471198, 0.457093, 0.452114, 0.447876", \
-            "0.464696, 0.452548, 0.437207, 0.431667, 0.427027", \
-            "0.473174, 0.460909, 0.445125, 0.439561, 0.434828", \
-            "0.510167, 0.497808, 0.481644, 0.475875, 0.471168", \
-            "0.646639, 0.631675, 0.609746, 0.600782, 0.59335" \
+            "0.476671, 0.46573, 0.45307, 0.448741, 0.444895", \
+            "0.459738, 0.448167, 0.434224, 0.429373, 0.425174", \
+            "0.468342, 0.456598, 0.442197, 0.437331, 0.43306", \
+            "0.505367, 0.49353, 0.478733, 0.473661, 0.469412", \
+            "0.641664, 0.627319, 0.606835, 0.598592, 0.59164" \
           );
         }
       }
@@ -507,7 +507,7 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
     leakage_power () {
       when : "A";
       related_pg_pin : VDDH;
-      value : 2.68612;
+      value : 2.68611;
     }
     leakage_power () {
       when : "!A";
@@ -517,7 +517,7 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDH;
-      value : 3.23964;
+      value : 3.23954;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -537,9 +537,9 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDD;
-      capacitance : 0.00247152;
-      rise_capacitance : 0.00247299;
-      fall_capacitance : 0.00247005;
+      capacitance : 0.00247356;
+      rise_capacitance : 0.00247484;
+      fall_capacitance : 0.00247227;
       max_transition : 1.5;
       level_shifter_data_pin : true;
       input_voltage_range (1.08, 1.32);
@@ -559,44 +559,44 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.303042, 0.353378, 0.513242, 0.715013, 1.11517", \
-            "0.334704, 0.385085, 0.544934, 0.746698, 1.14684", \
-            "0.411813, 0.462223, 0.622065, 0.823814, 1.22395", \
-            "0.533273, 0.583673, 0.743473, 0.945213, 1.34535", \
-            "0.725024, 0.775386, 0.935099, 1.13685, 1.53699" \
+            "0.301921, 0.351982, 0.511445, 0.712868, 1.11275", \
+            "0.333587, 0.383681, 0.543132, 0.744551, 1.14443", \
+            "0.410631, 0.460776, 0.620216, 0.821613, 1.22148", \
+            "0.530671, 0.580819, 0.740218, 0.941608, 1.34147", \
+            "0.719469, 0.769587, 0.928909, 1.1303, 1.53017" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0441444, 0.0935709, 0.304659, 0.58543, 1.14832", \
-            "0.0445198, 0.0937922, 0.30467, 0.585439, 1.14832", \
-            "0.0451178, 0.0939868, 0.304684, 0.585445, 1.14832", \
-            "0.0449048, 0.0939803, 0.304671, 0.585437, 1.14832", \
-            "0.0453253, 0.0939466, 0.304709, 0.585454, 1.14833" \
+            "0.0452638, 0.0943692, 0.304849, 0.585501, 1.14876", \
+            "0.045541, 0.0945965, 0.304874, 0.585513, 1.14876", \
+            "0.0460779, 0.0947944, 0.304881, 0.58551, 1.14877", \
+            "0.045923, 0.0947627, 0.304895, 0.58552, 1.14877", \
+            "0.0462309, 0.0947836, 0.304911, 0.58553, 1.14877" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.860949, 0.937208, 1.11217, 1.27029, 1.52418", \
-            "0.890759, 0.967013, 1.142, 1.30012, 1.55401", \
-            "0.962115, 1.03834, 1.21334, 1.37146, 1.62535", \
-            "1.07987, 1.1561, 1.33097, 1.48908, 1.74296", \
-            "1.2743, 1.35037, 1.52518, 1.68325, 1.93712" \
+            "0.865242, 0.941221, 1.11661, 1.27523, 1.52984", \
+            "0.89503, 0.97103, 1.14643, 1.30506, 1.55966", \
+            "0.966181, 1.04218, 1.21756, 1.37619, 1.6308", \
+            "1.08249, 1.15838, 1.33369, 1.4923, 1.7469", \
+            "1.27322, 1.34902, 1.52423, 1.68279, 1.93739" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.113405, 0.170972, 0.298921, 0.430302, 0.677185", \
-            "0.113592, 0.171083, 0.298979, 0.430347, 0.677211", \
-            "0.113788, 0.171295, 0.299094, 0.430355, 0.677234", \
-            "0.113779, 0.171143, 0.299011, 0.430433, 0.677257", \
-            "0.113823, 0.171188, 0.299109, 0.43037, 0.67724" \
+            "0.115867, 0.173096, 0.301259, 0.432883, 0.679907", \
+            "0.116079, 0.173197, 0.301337, 0.432932, 0.679929", \
+            "0.116254, 0.173307, 0.301409, 0.433003, 0.679982", \
+            "0.116386, 0.173355, 0.301402, 0.432971, 0.679939", \
+            "0.116366, 0.173331, 0.301425, 0.432985, 0.67995" \
           );
         }
       }
@@ -607,22 +607,22 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0264414, 0.0264414, 0.0264415, 0.0264414, 0.0264415", \
-            "0.0263263, 0.0263267, 0.0263255, 0.0263258, 0.0263259", \
-            "0.0262726, 0.0262751, 0.0262746, 0.0262753, 0.0262756", \
-            "0.0268904, 0.0268899, 0.0268901, 0.0268897, 0.0268895", \
-            "0.0292097, 0.0292144, 0.029215, 0.0292168, 0.0292179" \
+            "0.0258613, 0.0258613, 0.0258614, 0.0258614, 0.0258615", \
+            "0.0257409, 0.0257409, 0.0257403, 0.0257404, 0.0257403", \
+            "0.0256934, 0.0256958, 0.0256949, 0.0256955, 0.0256959", \
+            "0.0263377, 0.0263365, 0.0263375, 0.0263375, 0.0263372", \
+            "0.0286667, 0.0286677, 0.0286657, 0.0286644, 0.0286648" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0308879, 0.0308837, 0.0308837, 0.0308836, 0.0308837", \
-            "0.0306663, 0.0306666, 0.0306706, 0.0306664, 0.0306664", \
-            "0.0306588, 0.0306577, 0.0306564, 0.0306569, 0.0306634", \
-            "0.0313759, 0.031375, 0.0313756, 0.0313747, 0.0313755", \
-            "0.0341047, 0.0341051, 0.0341046, 0.0341045, 0.0341049" \
+            "0.030097, 0.0300927, 0.0300928, 0.0300927, 0.0300928", \
+            "0.0298772, 0.0298768, 0.029881, 0.0298769, 0.0298764", \
+            "0.0298958, 0.0298932, 0.0298939, 0.0298948, 0.0298888", \
+            "0.0306314, 0.0306297, 0.0306301, 0.0306291, 0.0306299", \
+            "0.0333706, 0.0333711, 0.0333706, 0.0333705, 0.0333709" \
           );
         }
       }
@@ -633,22 +633,22 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.225671, 0.223846, 0.226659, 0.22924, 0.23132", \
-            "0.225658, 0.223824, 0.226637, 0.2292, 0.23128", \
-            "0.225337, 0.223537, 0.226377, 0.22896, 0.23103", \
-            "0.225286, 0.223488, 0.226276, 0.22883, 0.2309", \
-            "0.225829, 0.223997, 0.226656, 0.22924, 0.23135" \
+            "0.227843, 0.226247, 0.229602, 0.23247, 0.23476", \
+            "0.227818, 0.226209, 0.229567, 0.23242, 0.2347", \
+            "0.227489, 0.225917, 0.22928, 0.23214, 0.23442", \
+            "0.227287, 0.225731, 0.229085, 0.23194, 0.23421", \
+            "0.227827, 0.226166, 0.229357, 0.23219, 0.23448" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.389879, 0.372787, 0.343851, 0.330436, 0.31894", \
-            "0.389802, 0.372715, 0.343779, 0.330359, 0.318866", \
-            "0.389183, 0.372071, 0.343126, 0.329687, 0.318173", \
-            "0.389079, 0.371934, 0.342945, 0.329509, 0.318004", \
-            "0.392163, 0.374988, 0.345944, 0.332489, 0.320987" \
+            "0.393803, 0.376792, 0.347682, 0.333966, 0.322049", \
+            "0.393745, 0.376722, 0.347618, 0.333906, 0.321978", \
+            "0.393069, 0.376039, 0.346918, 0.333198, 0.321275", \
+            "0.392959, 0.375879, 0.346711, 0.332972, 0.321046", \
+            "0.395844, 0.378735, 0.349505, 0.335749, 0.323827" \
           );
         }
       }

@@ -25,8 +25,8 @@ module lsup_en_x1 (A, EN, Y
         : powered ? A & EN : 1'bx;
 
     specify
-        (A +=> Y) = (0.6808, 1.3271);
-        (EN +=> Y) = (0.4417, 0.6800);
+        (A +=> Y) = (0.6785, 1.3287);
+        (EN +=> Y) = (0.4426, 0.6811);
     endspecify
 endmodule
 `endcelldefine
