@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-A review of the plan before any design work found ten faults (R1 to R10), and a second reading of the plan and the specification raised five more cases. A review of lsup_x1 once drawn found three faults in the cell itself (L1 to L3), and a review of the contention study found two in the study (S1 and S2). A review of the characterised lsup_x1 at commit cac8a5b found the Liberty fast with a real driver, a heavy input pin and power that could not be split by rail (R11a, R11b and R12). A reading of the kit's SG13G2 Process Specification against our device limits, and faults planted at review in copies of the project, found four more (R13 to R16). This note keeps one row for each finding: the case that fails, how bad it is, the fix, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part stands in signoff/pending.
+A review of the plan before any design work found ten faults (R1 to R10), and a second reading of the plan and the specification raised five more cases. A review of lsup_x1 once drawn found three faults in the cell itself (L1 to L3), and a review of the contention study found two in the study (S1 and S2). A review of the characterised lsup_x1 at commit cac8a5b found the Liberty fast with a real driver, a heavy input pin and power that could not be split by rail (R11a, R11b and R12). A reading of the kit's SG13G2 Process Specification against our device limits, and faults planted at review in copies of the project, found four more (R13 to R16). A block with the three landed cells, taken through a full flow of the ihp-sg13g2 platform, found that the platform's power grid could short VDD to VDDH through any of them (R17 to R19). This note keeps one row for each finding: the case that fails, how bad it is, the fix, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part stands in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -19,7 +19,7 @@ Findings of the first review
      - A VDDH pin on Metal3 above the VDD rail would meet the Metal3 pads of the platform's VDD via stacks, so pdngen would short VDD to VDDH or drop the VDD stacks.
      - high
      - VDDH is two Metal3 bars at y = 2.94 and 4.62 um, clear of the stack pads. Drawn in layout/template.tcl and used by lsup_x1.
-     - Not covered yet. signoff's drc, lef and abutment checks pass on the cell, but none of them looks at the clearance between the bars and the platform's VDD via stacks. The cover is the demo block (pdngen with no PDN-0195 warning, check_power_grid on all three nets, and signoff's routed check), which stands in signoff/pending until it is built.
+     - Partly covered. The rail band rows hold the bars, with every other Metal2 to Metal5 shape, clear of the pads that the platform's stacks put on each rail (R17). The rest of the cover is the demo block (pdngen with no PDN-0195 warning, check_power_grid on all three nets, and signoff's routed check), which stands in signoff/pending until it is built.
    * - R2
      - In lsup_en_x1 the clamp fights a live pull-down whenever EN is low with VDD up and A high.
      - high
@@ -90,9 +90,9 @@ Cases from the second reading
      - The standby probe of the Contention and standby study for lsup_x1 shows N1 settling at 0.80 V and 8.2 uA at sf and 25 °C without keepers, and at 0.000 V with them. The specification's standby row therefore also reads sf at 25 °C. The standby bench on the extracted cell reads 0.81 pA with A high and 1.06 pA with A low, the worst of tt and sf.
    * - 3
      - A VDD stripe's via stack has Metal2 and Metal3 pads over the VDD rail, and a crossing cell has Metal2 there. A cell under a stripe shorts VDD to a signal or to VDDH.
-     - held for the plan
-     - Crossing cells must not sit under a VDD stripe. The demo block keeps them out with placement blockages and checks the placed cells against the stripes.
-     - A one-off KLayout query of the built GDS of lsup_x1 with its input stage, not kept in the repository, finds six Metal2 shapes between y = 3.56 and 4.00 um (A_BUF, A_B, N1, the VDDH join, N2 and Y). The block, its blockages and its check are pending.
+     - replaced by R17
+     - First, crossing cells were to stay out from under VDD stripes. The review of three cells in a real block (R17) replaced that rule: the cells now keep Metal2 and above clear of every rail, so they may sit anywhere.
+     - The rail band rows of every cell (R17). The demo block, with one instance of each row cell under a VDD stripe, is pending.
    * - 4
      - Changing ulc_x1 from pass to down mode passes through the up code or leaves a 3.3 V load on the down path's lv output inverter, above the 1.65 V that the SG13G2 Process Specification (sections 2.1 and 2.2) allows on thin oxide.
      - not built yet
@@ -215,3 +215,34 @@ Findings of the review of device limits and planted faults
      - medium
      - None needed in the writer.
      - The case driver-transitions of tests/unit/char.test holds both written tables, at all 25 points, to the stand-in ngspice's 0.2 ns rising and 0.4 ns falling edges. The planted fault tests/faults/liberty_transitions_swapped.patch swaps the tables in the writer, and signoff's faults check requires that case to fail on it.
+
+Findings of the review of three landed cells in a real block
+------------------------------------------------------------
+
+A block of the platform's own with lsup_x1, lsup_en_x1 and lsdn_x1 on its ports, at commit cd22d8d, placed and routed clean, but its LVS joined VDD and VDDH.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The platform's PDN drops a via stack from Metal1 to TopMetal1 on every rail wherever a TopMetal1 stripe crosses it, before any cell is placed. In the block, the stack's Metal2 pad on the VDD rail landed on lsup_x1's Metal2 link between its VDDH bars. Every cell had such a link, and every cell took signals across the VDD rail on Metal2, so a cell was shorted or not depending only on where it landed. Route and DRC were clean, because merged metal is legal.
+     - high
+     - No Metal2 to Metal5 shape of a cell comes within that layer's spacing of a rail's band or of the largest pad the platform's stacks put on that rail. The VDDH bars are not joined by metal, and signals cross the VDD rail on poly bridges where the rail has no tie. The pads are read from the platform's PDN on a trial floorplan (layout/rail_pads.tcl, which writes tests/fixtures/rail_pads.txt). On Metal5 the pad is 0.62 um tall, wider than the rail, and Mn.e's 0.24 um applies beside it.
+     - The rail band rows (layout/rail_band.py) on every cell, with the cell as drawn and flipped, and their unit tests in tests/unit/rail_band.test. The planted fault tests/faults/lsup_x1_vddh_bars_linked.patch puts the Metal2 link back, and signoff's faults check requires the rail band row of lsup_x1 to fail on it. tests/unit/rail_pads.test regenerates the pads from the platform and requires the committed fixture. The block side, one instance of each row cell under a VDD stripe with the block's LVS passing, waits for the demo block in signoff/pending.
+   * - R18
+     - The plan strapped VDDH only in the double rows that hold a crossing cell, but the PDN is laid at floorplan, before placement, so a crossing cell placed in an unstrapped row had its VDDH open, and the rows hit changed with any change of the netlist.
+     - high
+     - Both VDDH straps in every double row, on the tracks 2.94 and 4.62 um above its bottom, 2 of its 18 Metal3 tracks.
+     - Not covered yet. The demo block, with check_power_grid on VDDH and the strap check of R19, stands in signoff/pending.
+   * - R19
+     - Both bars tie into one VDDH NWell island, so extraction and LVS join them through the well. A block that straps only one track passes LVS while half of the cell is fed through the well.
+     - medium
+     - The specification (section The double-height template) says that a block must strap both bars. Our own check of the routed block requires every VDDH pin shape of every crossing instance to touch a VDDH strap, with a planted fault that lays only the 2.94 um track.
+     - Not covered yet. The check and its fault come with the demo block and stand in signoff/pending.
+

@@ -174,8 +174,8 @@ The site is ``DoubleSite``, class CORE, 0.48 by 7.56 um, symmetry X and Y. A cel
      - Metal1, 0.44 um wide
      - centred on y = 3.78 um, across the whole width
    * - VDDH bars
-     - Metal3, 0.20 um wide, joined inside the cell
-     - centred on y = 2.94 and 4.62 um, stopping 0.20 um short of each side
+     - Metal3, 0.20 um wide, not joined by metal inside the cell
+     - centred on y = 2.94 and 4.62 um, stopping 0.20 um short of each side. A cell whose VDDH devices all sit in one half has only that half's bar
    * - Substrate ties
      - p+ Activ with one contact a site
      - under both VSS rails, across the whole width
@@ -186,15 +186,41 @@ The site is ``DoubleSite``, class CORE, 0.48 by 7.56 um, symmetry X and Y. A cel
      - NWell tied to VDDH by N+ ties inside it
      - in the cell's interior
 
-A double row is VSS, VDD and VSS, as two kit rows (R0 below, MX above) give, so a cell may be flipped in X. A flip swaps the two VDDH bars, so one Metal3 strap per double row on the track 2.94 um above its bottom meets every crossing cell in that row. The bars keep 0.52 um from the Metal3 pad of a VDD via stack on the VDD rail. A block that uses the library sets its Metal3 tracks on a 0.42 um pitch from 0 with its core's bottom on a multiple of 7.56 um.
+A double row is VSS, VDD and VSS, as two kit rows (R0 below, MX above) give, so a cell may be flipped in X. A flip swaps the two VDDH bars. The two bars of a cell meet only through its VDDH NWell island, which joins them for extraction and LVS but is no supply path. A block must therefore strap both bars of every crossing cell, and it lays Metal3 VDDH straps on both tracks, 2.94 and 4.62 um above the bottom of every double row, because its power grid is laid before placement and any double row may receive a crossing cell. LVS cannot see a missing strap, so the block's own check requires every VDDH pin shape of every crossing instance to touch a strap. A block that uses the library sets its Metal3 tracks on a 0.42 um pitch from 0 with its core's bottom on a multiple of 7.56 um, so both tracks are tracks of every double row.
 
 The spacing between a 1.2 V and a 3.3 V NWell is fixed at 1.80 um minimum (SG13G2 Layout Rules, NW.b1), measured from our layout with a kit neighbour's band included. A kit cell's well reaches 0.24 um past its side, so the island keeps at least 2.04 um from a side within the band's height. The cell's own band is on the side away from the island. Our measurement, layout/well_spacing.py, reports the spacing for every cell as a row of the sign-off run.
 
 LVS sees one substrate node and the kit's latch-up rule (SG13G2 Layout Rules, LU.b) allows 20 um to a tie, so neither notices a rail whose substrate tie is missing while the other rail keeps its own. Our tie check, layout/ties.py, therefore traces each tie of a built GDS through its contacts and metal to the pin labels, leaving the substrate and the wells out of the trace. It requires a contacted substrate tie on VSS within 0.22 um of each rail's centre, an NWell tie on VDD in the band and one on VDDH in every island (an NWell that touches ThickGateOx). tests/unit/ties.test runs it on every built cell.
 
-Thick-oxide devices are covered by ThickGateOx with the TGO rules' margins. Their diffusion keeps 0.71 um from the cell's sides and from the centre line of a VSS rail, which is half of TGO.e plus TGO.a and 0.01 um for Magic's rounding of the marker, so that a mirrored neighbour's ThickGateOx stays TGO.e away. Internal wiring is on Metal1 and Metal2, and Metal3 carries only the VDDH pin. Signals cross the VDD rail on Metal2.
+Thick-oxide devices are covered by ThickGateOx with the TGO rules' margins. Their diffusion keeps 0.71 um from the cell's sides and from the centre line of a VSS rail, which is half of TGO.e plus TGO.a and 0.01 um for Magic's rounding of the marker, so that a mirrored neighbour's ThickGateOx stays TGO.e away. Internal wiring is on Metal1 and Metal2, and Metal3 carries only the VDDH pin.
 
-Every crossing cell has Metal2 over the VDD rail, between y = 3.56 and 4.00 um, where the platform's VDD via stacks have their Metal2 and Metal3 pads. lsup_x1 has six such crossings, for A_BUF, A_B, N1, the join of the VDDH bars, N2 and Y. lsup_en_x1 has the same six and one more for EN, and lsdn_x1 has four, for A, A_B, N1 and the join of the VDDH bars. A crossing cell must therefore never be placed under a VDD stripe. The block must keep the stripes' footprint free of crossing cells with placement blockages and check the placed cells against the stripes.
+A block's power grid drops a via stack from Metal1 to TopMetal1 on every rail wherever a stripe crosses it, before any cell is placed, with pads on Metal2 to Metal5. Any shape of a cell on those layers near a rail would be shorted to the rail by whichever stripe it lands under, and neither the router nor DRC would see it. The rail bands are therefore kept free above Metal1. The table gives the largest pad that the ihp-sg13g2 platform's grid puts on a rail, read by layout/rail_pads.tcl from a trial floorplan of DoubleSite rows into tests/fixtures/rail_pads.txt. The pads on the VSS rails are the same about their centres.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Pad on the VDD rail (um)
+     - Widest along the rail (um)
+     - Spacing kept (um)
+   * - Metal2
+     - y = 3.635 to 3.925
+     - 1.84
+     - 0.21 (Mn.b)
+   * - Metal3
+     - y = 3.680 to 3.880
+     - 1.93
+     - 0.21 (Mn.b)
+   * - Metal4
+     - y = 3.635 to 3.925
+     - 1.84
+     - 0.21 (Mn.b)
+   * - Metal5
+     - y = 3.470 to 4.090
+     - 1.93
+     - 0.24 (Mn.e, the pad being wider than 0.39 um both ways)
+
+No Metal2 to Metal5 shape of a cell comes within that spacing of the pad, nor within 0.21 um of a rail's band (y = -0.22 to 0.22, 3.56 to 4.00 and 7.34 to 7.78 um), with the cell as drawn and flipped. Our rail band check, layout/rail_band.py, measures it for every cell as a row of the sign-off run. So no metal joins the two VDDH bars, and signals cross the VDD rail on poly bridges, each a 0.20 or 0.30 um wide poly line with a contact and its Metal1 3.15 um above each VSS rail. A bridge stands where the VDD rail has no tie, in the gap between the wells or over the VDDH island. A 0.30 um bridge is about 4 squares of silicided poly at 7 ohm and two poly contacts at 15 ohm (SG13G2 Process Specification, sections 2.7 and 2.14), about 60 ohm, so it adds under 10 ps into 90 fF.
 
 lsup_x1
 -------
@@ -271,7 +297,33 @@ We chose this two-inverter stage over a three-inverter chain that also drives MN
 
 The pull-downs only see VDD on their gates while the PMOS they fight see VDDH, so they are wide. The sizes were chosen in the Contention and standby study for lsup_x1 (sections Chosen sizes and Extracted cell). The keepers are there because, with VDD off, nothing else drives the low side of the latch. Without them that node drifts up and half opens the output NMOS. The study's standby probe reads the cell without keepers at 0.84 pA from VDDH at tt and 25 °C, inside the standby limit, and at 8.2 uA at sf and 25 °C, where the node settles at 0.80 V (section Standby). A standby figure at tt alone would therefore pass a cell that has lost its keepers, so the standby row also reads sf at 25 °C against the same limit. With the keepers the probe reads 2.1 pA there. The standby bench of the sign-off run also refuses such a cell at tt, because its low node is still moving at 10 ms.
 
-The cell is 26 sites wide (12.48 by 7.56 um). layout/lsup_x1.tcl draws it through the shared level-up core in layout/lsup_core.tcl, whose size table holds the sizes above. From left to right the core holds the input stage in the 1.2 V band (the input inverter below the VDD rail, the buffer above it), the pull-downs, the VDDH island with the loads and the output PMOS, and the keepers and output NMOS in the strips below and above the island. The band ends at x = 2.23 um and the island spans x = 6.26 to 10.17 um, so by hand the island lies 4.03 um from the own band, 6.02 um from a left neighbour's reach and 2.07 um from a right neighbour's. The well-spacing measurement reports the same three figures for the built GDS.
+The cell is 26 sites wide (12.48 by 7.56 um). layout/lsup_x1.tcl draws it through the shared level-up core in layout/lsup_core.tcl, whose size table holds the sizes above. From left to right the core holds the input stage in the 1.2 V band (the input inverter above the VDD rail beside MN2, the buffer below it beside MN1), the pull-downs, the VDDH island with the loads and the output PMOS, and the keepers and output NMOS in the strips below and above the island. Four signals cross the VDD rail, all on poly. A_B runs from MN2's gate bar down to the buffer's gates, right of the band's tie. N1 crosses between the pull-downs and the island, and N2 and Y cross at the island's right edge. The band ends at x = 2.23 um and the island spans x = 6.26 to 10.17 um, so by hand the island lies 4.03 um from the own band, 6.02 um from a left neighbour's reach and 2.07 um from a right neighbour's. The well-spacing measurement reports the same three figures for the built GDS.
+
+The three cells kept their widths when their Metal2 left the rail bands, at commit 3c8a910. Their Liberty from ``make`` at that commit moved little against the committed Liberty of commit cd22d8d, over every point of the tables at tt and ss. lsdn_x1's A lost its Metal2 run across the rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width
+     - Delays
+     - Transitions
+     - Input capacitance
+   * - lsup_x1
+     - 26 sites, unchanged
+     - -0.8% to +0.5%
+     - 0% to +2.5%
+     - A +0.1%
+   * - lsup_en_x1
+     - 36 sites, unchanged
+     - -0.7% to +1.2%, and +16% (17.8 to 20.7 ps) for EN rising at 1.5 ns and 1 fF at tt
+     - -0.1% to +3.1%
+     - A +0.3%, EN -2.1% to -2.2%
+   * - lsdn_x1
+     - 17 sites, unchanged
+     - -1.4% to +0.9%
+     - -0.8% to +2.2%
+     - A -6%
 
 lsup_en_x1
 ----------
@@ -310,7 +362,7 @@ The devices of lsup_x1 keep their sizes except the pull-downs, which are 8 um wi
 
 The footers and the clamp have VDDH on their gates, so they take the lengths of sections 2.4 and 2.5 of the SG13G2 Process Specification. The footer widths and the wider pull-downs were chosen in the Contention and standby study (section Stacked legs of lsup_en_x1). EN weighs about 37 fF at tt, mostly the footers' gates, so it wants a driver of its own.
 
-The cell is 36 sites wide (17.28 by 7.56 um). layout/lsup_en_x1.tcl draws it through the shared level-up core, whose size table has a row for it. Each footer shares diffusion with its pull-down, with the footer node contacted and joined on Metal2, and the clamp sits at the left of the island beside MP1, with which it shares N1's column. EN runs on a Metal1 bar above each half's footer gates, and the two bars are joined across the VDD rail on Metal2.
+The cell is 36 sites wide (17.28 by 7.56 um). layout/lsup_en_x1.tcl draws it through the shared level-up core, whose size table has a row for it. Each footer shares diffusion with its pull-down, with the footer node contacted and joined on Metal2, and the clamp sits at the left of the island beside MP1, with which it shares N1's column. EN is poly. The lower footers' gate bar carries it up across the VDD rail to the upper footers' bar, and down past the footers' end along the cross row to the clamp's gate. Its pin is a Metal1 bar on the lower footers' gate pad.
 
 lsdn_x1
 -------
@@ -367,7 +419,7 @@ The input threshold is set less by the inverter than by MN1 against MP1, because
 
 With VDD at 0 V the loads and the output inverter have no supply, so nothing is held, and the only path from VDDH is the input inverter. The cell is therefore safe to leave with A driven while the core is off, and it has no keepers.
 
-The cell is 17 sites wide (8.16 by 7.56 um). layout/lsdn_x1.tcl draws it through layout/lsdn_core.tcl, whose size table holds the sizes above. The VDDH island with MPI is on A's side, 2.04 um from the left side, and the 1.2 V band is on Y's side, 1.80 um beyond the island, so the cell's well spacing sits exactly at the limit. The thick-oxide NMOS lie in one row below the island, the loads with horizontal gates in the lower half of the band and the output inverter in its upper half.
+The cell is 17 sites wide (8.16 by 7.56 um). layout/lsdn_x1.tcl draws it through layout/lsdn_core.tcl, whose size table holds the sizes above. The VDDH island with MPI is on A's side, 2.04 um from the left side, and the 1.2 V band is on Y's side, 1.80 um beyond the island, so the cell's well spacing sits exactly at the limit. The thick-oxide NMOS lie in one row below the island, the loads with horizontal gates in the lower half of the band and the output inverter in its upper half. MPI is the cell's only VDDH device, so the cell has one VDDH bar, at 4.62 um. A reaches MPI's gate on poly, which runs down from the island across the VDD rail to A's poly bar over the pull-downs. A_B crosses on a poly bridge right of MPI, and N1 on one in the gap between the island and the band, where the rail has no tie.
 
 Rules for cells to come
 -----------------------
@@ -439,10 +491,18 @@ Each row holds at every corner, on the extracted netlist, unless it says otherwi
      - the demo block
      - each net's driver rail against each load pin's related_power_pin and input_signal_level
      - no mismatch
+   * - Rail band
+     - every cell
+     - least clearance of a Metal2 to Metal5 shape, beyond that layer's spacing, to a rail's band or to the largest via pad the platform's power grid puts on that rail, with the cell as drawn and flipped
+     - at least 0 um
    * - Stripe clearance
      - the demo block
-     - crossing cells under a VDD stripe
-     - none
+     - one instance of each row cell placed under a VDD stripe, with the block's LVS
+     - VDD, VSS and VDDH kept apart
+   * - VDDH straps
+     - the demo block
+     - VDDH straps on both tracks of every double row, and VDDH pin shapes of crossing instances that touch no strap
+     - none untouched, and a block with only the 2.94 um track laid fails
    * - In-context delay
      - every cell with a VDD input
      - each arc's delay with the kit's sg13g2_buf_1 and sg13g2_buf_4 driving the VDD input, into one sg13g2_buf_1 input (2.45 fF) and 45 fF, over the typical Liberty's delay at the slew measured on the input and that load, at tt

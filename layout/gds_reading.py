@@ -47,6 +47,22 @@ def read_layout(path):
     return layout
 
 
+def check_netlist(path, cell, nets):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path, errors="replace") as stream:
+        text = stream.read().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = [word for word in words[2:] if "=" not in word]
+            missing = [net for net in nets if net not in ports]
+            if missing:
+                raise MeasureError(f"{path}: subcircuit {cell} has no port {', '.join(missing)}")
+            return
+    raise MeasureError(f"{path}: no subcircuit {cell}")
+
+
 def find_top_cell(layout, name):
     if name is not None:
         if not layout.has_cell(name):

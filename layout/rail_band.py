@@ -14,13 +14,14 @@ except ImportError:
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from gds_reading import (  # noqa: E402
-    METAL2, METAL3, METAL4, METAL5, MeasureError, cell_boundary, find_top_cell, flat_region,
-    read_layout)
+    METAL2, METAL3, METAL4, METAL5, MeasureError, cell_boundary, check_netlist, find_top_cell,
+    flat_region, read_layout)
 
 # RAILS
 HEIGHT = 7.56
 RAILS = (("VSS", 0.0), ("VDD", 3.78), ("VSS", 7.56))
 RAIL_HALF = 0.22
+SUPPLIES = ("VDD", "VDDH", "VSS")
 
 # METALS
 METALS = {"Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4, "Metal5": METAL5}
@@ -111,6 +112,8 @@ def measure(arguments):
     if boundary.height() != to_units(HEIGHT, dbu):
         raise MeasureError(f"cell {cell.name} is {boundary.height() * dbu:.3f} um high, not {HEIGHT:.3f} um")
     zones = keep_outs(read_pads(arguments.pads, dbu), boundary, dbu)
+    if arguments.netlist is not None:
+        check_netlist(arguments.netlist, cell.name, SUPPLIES)
 
     least = None
     offenders = []
@@ -148,6 +151,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("--cell")
     parser.add_argument("--pads", required=True)
+    parser.add_argument("--netlist")
     arguments = parser.parse_args()
 
     try:

@@ -15,7 +15,7 @@ except ImportError:
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from gds_reading import (  # noqa: E402
     ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2, MeasureError,
-    cell_boundary, find_top_cell, flat_region, net_labels, read_layout, register_labels)
+    cell_boundary, check_netlist, find_top_cell, flat_region, net_labels, read_layout, register_labels)
 
 # NEIGHBOUR WELLS
 NEIGHBOUR_REACH = 0.24
@@ -25,23 +25,6 @@ ROW_BAND_GAP = 1.75
 OUTER_MARGIN = 100.0
 
 DECIMALS = 4
-
-
-# INPUT
-def check_netlist(path, cell, nets):
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path, errors="replace") as stream:
-        text = stream.read().replace("\n+", " ")
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            ports = [word for word in words[2:] if "=" not in word]
-            missing = [net for net in nets if net not in ports]
-            if missing:
-                raise MeasureError(f"{path}: subcircuit {cell} has no port {', '.join(missing)}")
-            return
-    raise MeasureError(f"{path}: no subcircuit {cell}")
 
 
 # NETS OF THE WELLS

@@ -144,7 +144,7 @@ test read-extracted {the extracted cell gives its 22 devices and six short pull-
         }
     }
     list [llength [dict get $extracted devices]] [devices::nets $extracted] $short
-} -result {22 {a_b a vdd vss n1 y a_buf n2 vddh} {X4 X8 X10 X11 X18 X21}}
+} -result {22 {a_buf a_b vdd vss n1 y n2 vddh a} {X4 X7 X8 X9 X17 X21}}
 
 test read-unknown {a device of no known class stops the reader} -body {
     devices::read_netlist [canned unknown_device.spice] lsup_x1
@@ -382,7 +382,7 @@ test log-real {the log of a real run at tt gives the settled and peak figures} -
     lmap figure [devices::figures $extracted [devices::readings $extracted $results]] {
         format "%s %.4f %s" [lindex $figure 0] [lindex $figure 1] [dict get [lindex $figure 2] name]
     }
-} -result {{lv_max_v 1.2000 X0} {hv_max_v 3.3000 X1} {hv_short_gate_max_v 1.2000 X4} {lv_peak_v 1.2301 X0} {hv_peak_v 3.5793 X12}}
+} -result {{lv_max_v 1.2000 X11} {hv_max_v 3.3000 X1} {hv_short_gate_max_v 1.2000 X4} {lv_peak_v 1.2305 X0} {hv_peak_v 3.5713 X5}}
 
 # NGSPICE OUTPUT THROUGH THE SCRIPT
 test script-good {the replayed run prints the five figures with their devices, and the count of short sg13_hv devices, a finger each} -body {

@@ -259,6 +259,24 @@ test no-metal {cell with no Metal2 to Metal5 fails} -body {
     failure [gds no_metal] --cell no_metal --pads $bands
 } -result {rail_band: error: cell no_metal has no Metal2 to Metal5 shape}
 
+# NETLIST
+test netlist-ports {a netlist whose subcircuit carries the three supplies is read} -body {
+    set result [run $python $script [gds vdd_outside] --cell vdd_outside --pads $bands --netlist [file join $cases vdd_outside.spice]]
+    list [dict get $result status] [dict get $result stdout]
+} -result [list 0 "shapes_in_band = 0\nleast_margin_um = 0.0000"]
+
+test netlist-missing-port {a subcircuit without VDDH fails} -body {
+    failure [gds vdd_outside] --cell vdd_outside --pads $bands --netlist [file join $cases vdd_outside_no_vddh.spice]
+} -match glob -result {rail_band: error: *vdd_outside_no_vddh.spice: subcircuit vdd_outside has no port VDDH}
+
+test netlist-other-cell {a netlist of another cell fails} -body {
+    failure [gds vdd_outside] --cell vdd_outside --pads $bands --netlist [file join $cases other_cell.spice]
+} -match glob -result {rail_band: error: *other_cell.spice: no subcircuit vdd_outside}
+
+test netlist-missing-file {a missing netlist fails} -body {
+    failure [gds vdd_outside] --cell vdd_outside --pads $bands --netlist [file join $work absent.spice]
+} -match glob -result {rail_band: error: *absent.spice: no such file}
+
 # PADS FAILURES
 test pads-missing-file {missing pads file fails} -body {
     failure [gds vdd_inside] --cell vdd_inside --pads [file join $work absent.txt]

@@ -192,9 +192,9 @@ test band-on-vddh {the band's tie on a net labelled VDDH fails} -body {
     edited band_on_vddh --relabel VDD VDDH
 } -result {1 {bottom_rail VSS top_rail VSS band VDDH island VDDH} {{cell lsup_x1 has no VDD label} {band on the wrong net}}}
 
-test vdd-joined-to-vddh {a Via1 from the VDD rail to the VDDH spine puts both wells on both nets} -body {
-    edited vdd_joined_to_vddh --add Via1 8.17 3.685 8.36 3.875
-} -result {1 {bottom_rail VSS top_rail VSS band VDD,VDDH island VDD,VDDH} {{band on the wrong net} {island on the wrong net}}}
+test vdd-joined-to-vddh {Metal2 from the lower VDDH strap with a Via1 onto the VDD rail puts the band and the lower island tie on both nets, while the upper island tie stays on VDDH} -body {
+    edited vdd_joined_to_vddh --add Metal2 8.17 2.90 8.36 3.875 --add Via1 8.17 3.685 8.36 3.875
+} -result {1 {bottom_rail VSS top_rail VSS band VDD,VDDH island VDD,VDDH,VDDH} {{band on the wrong net} {island on the wrong net}}}
 
 test bottom-rail-off-vss {the bottom rail's tie on an unlabelled net fails while the top one is on VSS} -body {
     edited bottom_off_vss --relabel-at VSS - 0

@@ -11,6 +11,7 @@ LAYERS = {
     "Metal1": (8, 0),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Metal2": (10, 0),
     "ThickGateOx": (44, 0),
     "prBnd": (189, 4),
 }

@@ -1,0 +1,2 @@
+.subckt lsmid_x1 A Y VDD VDDH VSS
+.ends

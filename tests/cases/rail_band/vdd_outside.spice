@@ -1,0 +1,2 @@
+.subckt vdd_outside A Y VDD VDDH VSS
+.ends

@@ -19,7 +19,9 @@ Cells still to come are listed in signoff/pending. The specification is doc/spec
 
 `make views` copies the built LEF, Liberty and Verilog files over the committed ones in lef/, lib/ and verilog/, after a change to a cell or to the characteriser. The Liberty files and Verilog models are written by char/characterise.tcl and char/verilog.tcl, and are never edited by hand.
 
-char/ holds the characteriser and benches/ the benches of the specification's rows, which `signoff run` runs. doc/characterisation.rst describes both. layout/ holds, beside the layout scripts, two checks of the built GDS: layout/well_spacing.py, a row of the sign-off run, and layout/ties.py, which tests/unit/ties.test runs on every cell.
+char/ holds the characteriser and benches/ the benches of the specification's rows, which `signoff run` runs. doc/characterisation.rst describes both. layout/ holds, beside the layout scripts, three checks of the built GDS. layout/well_spacing.py and layout/rail_band.py are rows of the sign-off run, and layout/ties.py is run on every cell by tests/unit/ties.test.
+
+`make rail_pads` reruns layout/rail_pads.tcl, which reads the via pads that the ihp-sg13g2 platform's power grid puts on each rail from a trial floorplan, into tests/fixtures/rail_pads.txt. The rail band check reads that file, and tests/unit/rail_pads.test requires it to match the platform.
 
 studies/ holds the design studies, whose drivers run ngspice outside `make check` and write only under build/. Their reports are in doc/studies/. The blocking circuit's study is one short run, which tests/unit/blocking.test repeats in `make check` to hold the recorded truth table.
 
@@ -48,7 +50,8 @@ The project is judged by the `signoff` command, which comes with the machine. On
 | xschem | Schematics and their netlists |
 | ngspice 45 | Characterisation, benches and studies |
 | netgen, KLayout | Used by signoff for LVS and DRC |
-| Python 3 with the klayout module | The well-spacing measurement, the tie check of every built cell and the kit cell's area in the kit comparison |
+| Python 3 with the klayout module | The well-spacing measurement, the rail band check, the tie check of every built cell and the kit cell's area in the kit comparison |
+| OpenROAD | The trial floorplan that reads the platform's via pads on the rails |
 | tclsh 8.6 with tcllib and tcltest | Characteriser, bench scripts, unit tests and study scripts |
 | OpenSTA (`sta`) and Yosys | Unit tests that read the built Liberty files, compare the in-context bench's lookup with `report_dcalc`, and compare `report_power` with the per-rail power groups |
 | Icarus Verilog (`iverilog`, `vvp`) | The unit test that simulates the written model of a cell with an enable through its supply states |
