@@ -418,6 +418,9 @@ Each kind of figure that signoff does not simulate again is compared once with a
    * - Standby with EN low and its ratio
      - Operating points seeded with each copy's state give each current and the ratio
      - bench_enable_comparisons.test
+   * - Rail band margin
+     - By hand, a poly bridge's Via1 pad reaches 3.30 um, 0.05 um short of the 3.35 um that keeps Mn.b's 0.21 um below the VDD rail's band, and lsdn_x1's N2 via reaches 3.33 um, 0.02 um short. The rail band rows of the sign-off run of ``make check`` at commit 3499505 read 0.05 um for lsup_x1 and lsup_en_x1 and 0.02 um for lsdn_x1. Shapes drawn one database unit inside and exactly at each rail's and pad's distance give -0.001 and 0 um
+     - rail_band.test
    * - Clamp
      - The clamp holding N1 at VDDH gives Y under a thousandth of VDDH by hand, an operating point with VDD off agrees, and the extracted netlist with the clamp removed keeps Y high and fails
      - bench_enable_comparisons.test

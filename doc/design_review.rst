@@ -234,7 +234,7 @@ A block of the platform's own with lsup_x1, lsup_en_x1 and lsdn_x1 on its ports,
      - The platform's PDN drops a via stack from Metal1 to TopMetal1 on every rail wherever a TopMetal1 stripe crosses it, before any cell is placed. In the block, the stack's Metal2 pad on the VDD rail landed on lsup_x1's Metal2 link between its VDDH bars. Every cell had such a link, and every cell took signals across the VDD rail on Metal2, so a cell was shorted or not depending only on where it landed. Route and DRC were clean, because merged metal is legal.
      - high
      - No Metal2 to Metal5 shape of a cell comes within that layer's spacing of a rail's band or of the largest pad the platform's stacks put on that rail. The VDDH bars are not joined by metal, and signals cross the VDD rail on poly bridges where the rail has no tie. The pads are read from the platform's PDN on a trial floorplan (layout/rail_pads.tcl, which writes tests/fixtures/rail_pads.txt). On Metal5 the pad is 0.62 um tall, wider than the rail, and Mn.e's 0.24 um applies beside it.
-     - The rail band rows (layout/rail_band.py) on every cell, with the cell as drawn and flipped, and their unit tests in tests/unit/rail_band.test. The planted fault tests/faults/lsup_x1_vddh_bars_linked.patch puts the Metal2 link back, and signoff's faults check requires the rail band row of lsup_x1 to fail on it. tests/unit/rail_pads.test regenerates the pads from the platform and requires the committed fixture. The block side, one instance of each row cell under a VDD stripe with the block's LVS passing, waits for the demo block in signoff/pending.
+     - The rail band rows (layout/rail_band.py) on every cell, with the cell as drawn and flipped, and their unit tests in tests/unit/rail_band.test. In the sign-off run of ``make check`` at commit 3499505 the rows read 0.05 um for lsup_x1 and lsup_en_x1 and 0.02 um for lsdn_x1. The planted fault tests/faults/lsup_x1_vddh_bars_linked.patch puts the Metal2 link back, and signoff's faults check requires the rail band row of lsup_x1 to fail on it, which it did in that run. tests/unit/rail_pads.test regenerates the pads from the platform and requires the committed fixture. The block side, one instance of each row cell under a VDD stripe with the block's LVS passing, waits for the demo block in signoff/pending.
    * - R18
      - The plan strapped VDDH only in the double rows that hold a crossing cell, but the PDN is laid at floorplan, before placement, so a crossing cell placed in an unstrapped row had its VDDH open, and the rows hit changed with any change of the netlist.
      - high

@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-import argparse
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from gds_cases import write_cases  # noqa: E402
 
 # LAYERS
 ACTIV = (1, 0)
@@ -216,21 +219,5 @@ def cases():
     ]
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("folder")
-    folder = parser.parse_args().folder
-    os.makedirs(folder, exist_ok=True)
-
-    for drawing in cases():
-        drawing.write(folder)
-
-    # A GDS cut short inside its records
-    with open(os.path.join(folder, "own_180.gds"), "rb") as stream:
-        whole = stream.read()
-    with open(os.path.join(folder, "truncated.gds"), "wb") as stream:
-        stream.write(whole[: len(whole) // 2])
-
-
 if __name__ == "__main__":
-    main()
+    write_cases(cases, "own_180")
