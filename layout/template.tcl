@@ -81,8 +81,9 @@ proc template::via2 {x y} {
 
 # Signals cross the VDD rail on poly, because a block's power grid may drop a
 # via stack with pads on Metal2 and above anywhere on the rail. Each end has a
-# contact, its Metal1 and a Via1, clear of the rail's Metal1 and of the band
-# that the rail band check keeps free on Metal2.
+# contact and its Metal1, and a Via1 unless the caller joins that end on
+# Metal1, all clear of the rail's Metal1 and of the band that the rail band
+# check keeps free on Metal2.
 proc template::bridge {x {width 0.30} {vias 1}} {
     variable bridge_end
     variable height
