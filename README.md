@@ -30,7 +30,7 @@ studies/ holds the design studies, whose drivers run ngspice outside `make check
 A new cell is added in these places:
 
 - Makefile: its name in `CELLS`.
-- signoff/crossing.toml: its name in `[library] cells`, with its own [[bench]], [[rebuilt]] and [[fault]] entries.
+- signoff/crossing.toml: its name in `[library] cells`, with its own [[bench]] entries (among them its well spacing and rail band measurements), [[rebuilt]] and [[fault]] entries.
 - Device table: an xschem schematic and symbol in xschem/, its devices in tests/cases/schematic/CELL_devices.txt, and, for a cell with a level-up core, a row of sizes in the table of layout/lsup_core.tcl, which a short layout/CELL.tcl draws through `lsup::core`, and through `lsup::output` where the cell has the core's output inverter. A level-down cell has its row in layout/lsdn_core.tcl instead.
 - char/cells.tcl: its ports, related rails, arcs with the levels that hold their other inputs, and leakage states, from which the characteriser writes its Liberty groups and the Verilog writer its model. An input on VDDH also needs its drive levels in a [[cell]] entry of signoff/crossing.toml, because signoff's logic check has no Liberty file at sf and fs to read them from.
 - benches/: its decks, and its rows in signoff/crossing.limits.toml.
