@@ -91,7 +91,7 @@ Cases from the second reading
    * - 3
      - A VDD stripe's via stack has Metal2 and Metal3 pads over the VDD rail, and a crossing cell has Metal2 there. A cell under a stripe shorts VDD to a signal or to VDDH.
      - replaced by R17
-     - First, crossing cells were to stay out from under VDD stripes. The review of three cells in a real block (R17) replaced that rule: the cells now keep Metal2 and above clear of every rail, so they may sit anywhere.
+     - First, crossing cells were to stay out from under VDD stripes. The review of three cells in a real block (R17) replaced that rule. The cells now keep Metal2 and above clear of every rail, so they may sit anywhere.
      - The rail band rows of every cell (R17). The demo block, with one instance of each row cell under a VDD stripe, is pending.
    * - 4
      - Changing ulc_x1 from pass to down mode passes through the up code or leaves a 3.3 V load on the down path's lv output inverter, above the 1.65 V that the SG13G2 Process Specification (sections 2.1 and 2.2) allows on thin oxide.
