@@ -330,7 +330,9 @@ proc lsdn::core {cell width} {
     set a_b_x [dict get $pulls input_drain]
     lassign [dict get $pulls n2_pad] n2_pad_x n2_pad_y
     set a_b_y [expr {$n2_pad_y + 0.57}]
-    set bridge_x [expr {$input_p_right + $device::poly_to_diffusion + 0.15 + 0.06}]
+    # The bridge's pad starts 0.13 um right of MPI's active, which keeps
+    # Gat.d from the active and 0.20 um (M1.b 0.18) from MPI's drain Metal1.
+    set bridge_x [expr {$input_p_right + 0.13 + 0.15}]
     lassign [template::bridge $bridge_x 0.30 0] bridge_low bridge_high
     template::rect m1 [expr {$a_b_x - 0.08}] [expr {$pull_top - 0.05}] [expr {$a_b_x + 0.08}] [expr {$a_b_y + 0.10}]
     template::rect m1 [expr {$a_b_x - 0.08}] [expr {$a_b_y - 0.10}] [expr {$bridge_x + 0.15}] [expr {$a_b_y + 0.10}]
