@@ -20,6 +20,33 @@ namespace eval char {
     variable settle 5.0
     variable settle_per_load 100.0
 
+    # TIME STEPS
+    # ngspice lands on every corner of a PWL source and cuts its step after
+    # each, so the input's source holds its level with a corner every
+    # edge_step ns for edge_time ns after each ramp. That keeps the step fine
+    # while the cell switches and lets it grow to largest_step where nothing
+    # moves. Times are in ns and loads in pF.
+    variable ramp_pieces 20
+    variable edge_step 0.01
+    variable edge_time 2.0
+    variable settle_step 0.04
+    variable settle_time_per_load 20.0
+    variable largest_step 0.2
+
+    # The reference decks keep one fine step throughout
+    variable fine_step 0.001
+
+    # An edge deck's figure may differ from a fine deck's by a share of the
+    # fine figure, or by a floor in ns. A rail's internal energy is held to its
+    # share of the larger of itself and a tenth of the point's energy over all
+    # rails, because a rail that draws almost nothing is within the
+    # integration's noise.
+    variable time_share 0.005
+    variable time_floor 0.001
+    variable energy_share 0.005
+    variable energy_floor_share 0.1
+    variable capacitance_share 0.01
+
     # Share of the rail by which the output must have settled before the
     # next edge
     variable settled_share 0.001
@@ -128,6 +155,78 @@ proc char::edge_times {transition load} {
     return [dict create ramp $ramp rise $rise fall $fall stop $stop window $window]
 }
 
+proc char::largest_step {ramp steps} {
+    variable ramp_pieces
+    variable largest_step
+    variable fine_step
+    switch -- $steps {
+        edge {return $largest_step}
+        fine {return [expr {min($fine_step, $ramp / $ramp_pieces)}]}
+    }
+    error "steps must be edge or fine, not $steps"
+}
+
+# Steps that cover a time, with a share of a step's rounding let off
+proc char::steps_in {time step} {
+    return [expr {int(ceil($time / $step - 1e-6))}]
+}
+
+# The input's PWL corners as text, times in ns. The edge decks split each ramp
+# into pieces no longer than the edge step and hold the level with a corner
+# every edge step after it. The fine decks draw each ramp straight.
+proc char::input_corners {times level load steps} {
+    variable ramp_pieces
+    variable edge_step
+    variable edge_time
+    variable settle_step
+    variable settle_time_per_load
+    if {$steps ni {edge fine}} {
+        error "steps must be edge or fine, not $steps"
+    }
+    dict with times {}
+    set corners [list 0 0]
+    if {$steps eq "fine"} {
+        lappend corners $rise 0 [expr {$rise + $ramp}] $level $fall $level [expr {$fall + $ramp}] 0
+    } else {
+        set pieces [expr {max($ramp_pieces, int(ceil($ramp / $edge_step)))}]
+        set settle_time [expr {$settle_time_per_load * $load}]
+        foreach {start from to next} [list $rise 0 $level $fall $fall $level 0 $stop] {
+            for {set piece 0} {$piece <= $pieces} {incr piece} {
+                lappend corners [expr {$start + $ramp * $piece / $pieces}] \
+                    [expr {$from + ($to - $from) * $piece / double($pieces)}]
+            }
+            set end [expr {$start + $ramp}]
+            set held {}
+            for {set count 1} {$count <= [steps_in $edge_time $edge_step]} {incr count} {
+                lappend held [expr {$end + $count * $edge_step}]
+            }
+            set end [expr {$end + $edge_time}]
+            for {set count 1} {$count <= [steps_in $settle_time $settle_step]} {incr count} {
+                lappend held [expr {$end + $count * $settle_step}]
+            }
+            foreach time $held {
+                if {$time >= $next} {
+                    error "held corners reach the next edge at $next ns"
+                }
+                lappend corners $time $to
+            }
+        }
+    }
+    set lines {}
+    set line {}
+    foreach {time value} $corners {
+        lappend line [format %.6fn $time] [format %.6g $value]
+        if {[llength $line] == 16} {
+            lappend lines [join $line]
+            set line {}
+        }
+    }
+    if {[llength $line] > 0} {
+        lappend lines [join $line]
+    }
+    return [join $lines "\n+ "]
+}
+
 # The levels that hold an arc's other inputs, each 0 or 1. Every input but
 # the arc's own must be held, so that no gate is left floating.
 proc char::side_levels {description arc} {
@@ -179,7 +278,9 @@ proc char::arc_names {rails} {
 
 # gmin and abstol are lowered for the static power, and reltol is tightened
 # because at its default ngspice integrates a pure load's energy 0.4% short.
-proc char::arc_deck {cell arc corner_name transition load netlist} {
+# The edge decks keep abstol at 1e-14, because at 1e-15 the held corners
+# stopped one deck of lsdn_x1 with a time step too small.
+proc char::arc_deck {cell arc corner_name transition load netlist {steps edge}} {
     variable cells
     variable corners
     variable delay_share
@@ -200,17 +301,15 @@ proc char::arc_deck {cell arc corner_name transition load netlist} {
     set out_mid [expr {$delay_share * $out_rail}]
     set out_low [expr {$slew_low * $out_rail}]
     set out_high [expr {$slew_high * $out_rail}]
-    set rise_end [expr {$rise + $ramp}]
-    set fall_end [expr {$fall + $ramp}]
 
     set lines [list \
         "$cell $input to $output, transition $transition ns, load $load pF, $corner_name" \
         [runs::model_lines [dict get $corner process]] \
         ".include $netlist" \
         ".temp [dict get $corner temp]" \
-        ".option gmin=1e-15 abstol=1e-15 reltol=1e-4" \
+        ".option gmin=1e-15 abstol=[expr {$steps eq "fine" ? "1e-15" : "1e-14"}] reltol=1e-4" \
         [supply_lines $corner] \
-        "V$input $in 0 pwl(0 0 ${rise}n 0 ${rise_end}n $in_rail ${fall}n $in_rail ${fall_end}n 0)"]
+        "V$input $in 0 pwl([input_corners $times $in_rail $load $steps])"]
     foreach {name level} $side {
         set level_rail [rail_voltage $corner [dict get $description inputs $name rail]]
         lappend lines "V$name [string tolower $name] 0 [expr {$level * $level_rail}]"
@@ -219,7 +318,7 @@ proc char::arc_deck {cell arc corner_name transition load netlist} {
         [instance $cell $description] \
         "CLOAD $out 0 ${load}p" \
         ".control" \
-        "tran 1p ${stop}n 0 [format %.4g [expr {min(0.01, $ramp / 20.0)}]]n" \
+        "tran 1p ${stop}n 0 [format %.4g [largest_step $ramp $steps]]n" \
         "let drive = -i(V$input)" \
         "meas tran delay_rise trig v($in) val=$in_mid rise=1 targ v($out) val=$out_mid rise=1" \
         "meas tran delay_fall trig v($in) val=$in_mid fall=1 targ v($out) val=$out_mid fall=1" \
@@ -447,4 +546,77 @@ proc char::mean {values} {
         error "mean of nothing"
     }
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# STEP COMPARISON
+
+# Each figure of an edge deck's point against the fine deck's, as its
+# difference over the difference allowed. A score above 1 is out of bounds.
+proc char::step_scores {reference candidate} {
+    variable time_share
+    variable time_floor
+    variable energy_share
+    variable energy_floor_share
+    variable capacitance_share
+    set scores [dict create]
+    foreach figure {cell_rise cell_fall rise_transition fall_transition} {
+        lassign [step_pair $reference $candidate $figure] fine edge
+        set allowed [expr {max($time_share * abs($fine), $time_floor)}]
+        dict set scores $figure [expr {abs($edge - $fine) / $allowed}]
+    }
+    foreach figure {rise_capacitance fall_capacitance} {
+        lassign [step_pair $reference $candidate $figure] fine edge
+        if {$fine <= 0} {
+            error "fine $figure is $fine pF, not positive"
+        }
+        dict set scores $figure [expr {abs($edge - $fine) / ($capacitance_share * $fine)}]
+    }
+    if {![dict exists $reference power] || [dict size [dict get $reference power]] == 0} {
+        error "fine point has no power"
+    }
+    set rails [dict keys [dict get $reference power]]
+    foreach kind {rise_power fall_power} {
+        set total 0.0
+        foreach rail $rails {
+            set total [expr {$total + abs([lindex [step_pair $reference $candidate power $rail $kind] 0])}]
+        }
+        foreach rail $rails {
+            lassign [step_pair $reference $candidate power $rail $kind] fine edge
+            set allowed [expr {$energy_share * max(abs($fine), $energy_floor_share * $total)}]
+            if {$allowed <= 0} {
+                error "fine $kind is zero on every rail"
+            }
+            dict set scores "$rail $kind" [expr {abs($edge - $fine) / $allowed}]
+        }
+    }
+    return $scores
+}
+
+proc char::step_pair {reference candidate args} {
+    set pair {}
+    foreach {name point} [list fine $reference edge $candidate] {
+        if {![dict exists $point {*}$args]} {
+            error "$name point has no $args"
+        }
+        set value [dict get $point {*}$args]
+        if {![runs::number $value]} {
+            error "$name $args is \"$value\", not a number"
+        }
+        lappend pair $value
+    }
+    return $pair
+}
+
+# The greatest score and its figure, the first of equals
+proc char::worst_score {scores} {
+    if {[dict size $scores] == 0} {
+        error "no scores"
+    }
+    set worst {}
+    dict for {figure score} $scores {
+        if {$worst eq "" || $score > [lindex $worst 1]} {
+            set worst [list $figure $score]
+        }
+    }
+    return $worst
 }

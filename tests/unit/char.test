@@ -347,13 +347,19 @@ test side-no-output {an arc to a pin that is no output} -body {
     char::side_levels $enable_cell {A Z {EN 1}}
 } -returnCodes error -result {arc A to Z ends at Z, which is no output}
 
-# Each held input sits at its own rail, EN at VDDH and A at VDD.
+# Each held input sits at its own rail, EN at VDDH and A at VDD, and the
+# ramped one reaches its own rail.
 test side-deck {each arc's deck holds the other input at its own rail} -body {
     lmap arc {{A Y {EN 1}} {EN Y {A 1}}} {
         set deck [char::arc_deck lsup_en_x1 $arc ss 0.08 0.01 cell.spice]
-        lsearch -all -inline -regexp [split $deck \n] {^V(A|EN) }
+        set lines [runs::logical_lines $deck]
+        set ramped [lindex [lsearch -all -inline -regexp $lines "^V[lindex $arc 0] "] 0]
+        regexp {pwl\((.*)\)} $ramped -> corners
+        set levels [lmap {time level} $corners {set level}]
+        list [lrange $ramped 0 2] [tcl::mathfunc::max {*}$levels] \
+            [lsearch -all -inline -regexp $lines "^V[lindex $arc 2 0] "]
     }
-} -result {{{VA a 0 pwl(0 0 5.0n 0 5.133333333333333n 1.08 11.266666666666666n 1.08 11.399999999999999n 0)} {VEN en 0 3.0}} {{VEN en 0 pwl(0 0 5.0n 0 5.133333333333333n 3.0 11.266666666666666n 3.0 11.399999999999999n 0)} {VA a 0 1.08}}}
+} -result {{{VA a 0} 1.08 {{VEN en 0 3.0}}} {{VEN en 0} 3 {{VA a 0 1.08}}}}
 
 test driver-enable {lsup_en_x1's Liberty has its enable pin, both arcs and four leakage states} -body {
     lassign [characterise tt none "" lsup_en_x1] status output out
