@@ -9,6 +9,7 @@ Characteriser
 ``tclsh char/characterise.tcl -corner tt`` (or ``ss``) writes the corner's Liberty file into build/lib, and ``make liberty`` runs both corners. ``make views`` copies the built files to lib/ and verilog/, and signoff's rebuilt check holds the committed copies equal to freshly built ones.
 
 - Every table point is one ngspice deck with a rising and a falling edge of A. The input is a straight ramp whose 20% to 80% time is the table's transition. Each edge is followed by a window of 5 ns plus 100 ns per pF of load plus two ramps, and the deck stops the build when Y has not settled within 0.1% of its rail by the end of a window.
+- The time step is fine where the cell switches and coarse where it has settled (section Time steps).
 - Each leakage state is an operating point with A held, which is unique while VDD is up.
 - Runs go through the project's run pool (char/runs.tcl) with one ngspice thread each, a job count of the machine's cores up to 8, and one folder per worker under build/char/CORNER-PID. A failed run, a missing reading or an unparsed line stops the build and names the deck, and no Liberty file is written.
 - The driver prints its run count and the seconds per run.
@@ -40,6 +41,61 @@ Each group names its rail with related_pg_pin, so a power tool can tell VDD's sh
 We add the input's gate leakage to the rail of its related power pin. The current comes from A's source, which in a design is the output of a driver on that rail, so that rail's supply pays for it. At tt with A high it is 16.5 pW of VDD's 134.4 pW, and with A low it is zero (the leakage runs of ``make liberty`` at commit c12aa41).
 
 The tables are 5 by 5, over transitions of 0.01, 0.08, 0.25, 0.6 and 1.5 ns and loads of 1, 10, 45, 90 and 180 fF. The first transition is 10 ps because a kit buffer drives the light A pin with 15 to 19 ps edges, which a table starting at 20 ps would leave outside its range. max_capacitance of Y is 180 fF and max_transition of A is 1.5 ns.
+
+Time steps
+~~~~~~~~~~
+
+ngspice lands on every corner of a PWL source and cuts its step after each one, so the input's source carries the corners that set the step. We call these decks edge decks.
+
+- Each ramp comes in straight pieces of at most 10 ps, and in at least 20 pieces. The 10 ps table ramp thus has pieces of 0.83 ps.
+- After each ramp the source holds its level with a corner every 10 ps for 2 ns, then every 40 ps for 20 ns per pF of load.
+- Elsewhere the step may grow to 0.2 ns.
+- The edge decks set abstol to 1e-14 A. At 1e-15 A, one deck of lsdn_x1 at tt (1.5 ns into 180 fF) stopped with a time step too small at a held corner, and at 1e-14 A none did. abstol decides only where currents are as small as the static ones, and the static power over a whole window is below 1 aJ.
+
+Before this change every deck ran at one largest step of 10 ps, or a twentieth of the ramp where that was shorter. The 10 ps decks thus took 0.83 ps steps through windows of up to 23 ns in which nothing moved, and they took most of the characteriser's time.
+
+We hold the edge decks to fine decks, which draw each ramp straight and keep a largest step of 1 ps, or a twentieth of a shorter ramp, throughout. ``tclsh char/steps.tcl -corner tt`` runs both kinds of deck at every point of every cell and prints each figure's worst score, which is its difference over the difference allowed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Allowed difference from the fine deck
+   * - cell_rise, cell_fall, rise_transition, fall_transition
+     - 0.5% or 1 ps, whichever is larger
+   * - rise_power, fall_power of each rail
+     - 0.5% of the larger of the figure and a tenth of the point's figures summed over the rails in magnitude
+   * - rise and fall capacitance of the input, at each point
+     - 1%
+
+The floor on the energy is there for lsdn_x1's VDDH figure on the rising output, about -0.4 fJ against some 30 fJ on VDD. The fine and the old decks already differ by 4% on it.
+
+We ran the comparison at tt and at ss on the three cells with the characteriser of commit 0ebb9b5, 100 edge and 100 fine decks at each corner on 3 workers. At ss the edge decks ran a second time, with ``-fine`` reading the first run's fine readings, after abstol had changed. None of the 1,000 scores at either corner is above 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst score at tt
+     - Worst score at ss
+   * - cell_rise, cell_fall
+     - 0.20
+     - 0.09
+   * - rise_transition, fall_transition
+     - 0.29
+     - 0.19
+   * - rise and fall capacitance
+     - 0.17
+     - 0.26
+   * - rise_power, fall_power
+     - 0.59
+     - 0.67
+
+The pin capacitances, as means over the 25 points, lie within 0.08% of the fine decks' at both corners. An edge deck took 2.0 s and a fine deck 12.9 s at tt, on a shared machine.
+
+The old decks were not fine at ramps of 0.25 ns and slower, where they kept 10 ps. There, at the smallest load, they read transitions up to 1.7 ps away from the fine decks. lsdn_x1's fall_transition at 0.25 ns and 1 fF read 22.58 ps in ``make liberty`` at commit f2bd41b, against 20.85 ps in the fine deck and 20.98 ps in the edge deck. The Liberty's fastest transitions therefore move by up to that much with the edge decks.
+
+tests/unit/char_steps.test runs the edge decks of lsup_x1 at tt at three points, among them 10 ps into 180 fF, and compares them with the fine decks' readings in tests/cases/char/fine_steps_tt.txt, which char/steps.tcl wrote with ``-reference``. The file records the MD5 sum of the extracted netlist it was made from, and the test fails on any other netlist, so the reference must be written again whenever the cell changes.
 
 Liberty
 -------

@@ -84,9 +84,9 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       input_signal_level : VDDH;
-      capacitance : 0.00815971;
-      rise_capacitance : 0.00816337;
-      fall_capacitance : 0.00815605;
+      capacitance : 0.00815983;
+      rise_capacitance : 0.00816417;
+      fall_capacitance : 0.0081555;
       max_transition : 1.5;
       level_shifter_data_pin : true;
       input_voltage_range (3, 3.6);
@@ -106,44 +106,44 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.15865, 0.258606, 0.419746, 0.613792, 1.00187", \
-            "0.183963, 0.279391, 0.440955, 0.635225, 1.02344", \
-            "0.261321, 0.341026, 0.50153, 0.696013, 1.08442", \
-            "0.421139, 0.496593, 0.655778, 0.850081, 1.23852", \
-            "0.718096, 0.794167, 0.955686, 1.15227, 1.5421" \
+            "0.158588, 0.258528, 0.41967, 0.613713, 1.00179", \
+            "0.18415, 0.27965, 0.441192, 0.63547, 1.02369", \
+            "0.261712, 0.34141, 0.501879, 0.696373, 1.08479", \
+            "0.421664, 0.496964, 0.656138, 0.850441, 1.23889", \
+            "0.718633, 0.794569, 0.95608, 1.15267, 1.5425" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.110964, 0.121383, 0.298736, 0.572613, 1.12825", \
-            "0.105837, 0.120332, 0.298643, 0.572617, 1.12826", \
-            "0.0856555, 0.112952, 0.298244, 0.572606, 1.12826", \
-            "0.0849825, 0.112569, 0.298147, 0.572584, 1.12827", \
-            "0.0913291, 0.116122, 0.303559, 0.578165, 1.1315" \
+            "0.110934, 0.121392, 0.298779, 0.572632, 1.12827", \
+            "0.106018, 0.120328, 0.298626, 0.572624, 1.12827", \
+            "0.0854458, 0.11262, 0.298149, 0.572596, 1.12827", \
+            "0.0846901, 0.112299, 0.29809, 0.572593, 1.12827", \
+            "0.090986, 0.115691, 0.303506, 0.578156, 1.1315" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.583497, 0.630673, 0.765139, 0.931244, 1.26154", \
-            "0.455085, 0.501479, 0.635433, 0.801161, 1.13123", \
-            "0.469286, 0.515723, 0.649321, 0.81486, 1.14491", \
-            "0.55267, 0.599097, 0.732549, 0.898049, 1.22812", \
-            "0.74141, 0.788324, 0.922382, 1.08849, 1.41925" \
+            "0.583365, 0.630552, 0.765018, 0.931125, 1.26142", \
+            "0.455154, 0.501532, 0.635504, 0.801233, 1.13131", \
+            "0.469337, 0.515671, 0.649307, 0.81486, 1.14491", \
+            "0.552654, 0.599003, 0.732501, 0.898008, 1.22809", \
+            "0.741398, 0.788211, 0.922299, 1.08843, 1.41918" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0334636, 0.0739477, 0.239085, 0.459481, 0.902376", \
-            "0.0338134, 0.0741522, 0.239115, 0.459487, 0.902386", \
-            "0.0345364, 0.0742992, 0.239189, 0.459497, 0.902387", \
-            "0.0344934, 0.0744452, 0.239188, 0.45951, 0.902395", \
-            "0.035374, 0.0752375, 0.240239, 0.460983, 0.903361" \
+            "0.0335446, 0.0740139, 0.239104, 0.459494, 0.902389", \
+            "0.0335961, 0.0740353, 0.239127, 0.459499, 0.90239", \
+            "0.0337005, 0.074039, 0.239122, 0.459502, 0.902391", \
+            "0.0337995, 0.0741598, 0.239131, 0.459502, 0.902393", \
+            "0.0345097, 0.0749056, 0.240177, 0.460967, 0.903355" \
           );
         }
       }
@@ -154,22 +154,22 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0314337, 0.0306976, 0.030518, 0.0304786, 0.0304551", \
-            "0.0318085, 0.0311065, 0.0310078, 0.0310025, 0.031", \
-            "0.0355576, 0.0349802, 0.0349035, 0.0349303, 0.0349548", \
-            "0.0495886, 0.0489529, 0.0487256, 0.0487298, 0.0487623", \
-            "0.0778258, 0.077136, 0.0767824, 0.0767177, 0.0767202" \
+            "0.0314243, 0.0306889, 0.0305083, 0.0304686, 0.0304481", \
+            "0.0318516, 0.0311466, 0.0310474, 0.0310415, 0.031043", \
+            "0.0356227, 0.0350437, 0.0349666, 0.0349933, 0.0350208", \
+            "0.0496505, 0.0490197, 0.0487896, 0.0487928, 0.0488283", \
+            "0.0778784, 0.0771893, 0.0768364, 0.0767707, 0.0767742" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0513918, 0.0517089, 0.0520812, 0.0522237, 0.0522803", \
-            "0.0303255, 0.0305213, 0.0308153, 0.0308915, 0.0309118", \
-            "0.024243, 0.0244255, 0.0246545, 0.0247183, 0.0247313", \
-            "0.0228559, 0.023035, 0.0232405, 0.0232904, 0.0233165", \
-            "0.0229706, 0.0231273, 0.0233088, 0.0233612, 0.0233923" \
+            "0.0513704, 0.0516924, 0.052057, 0.0522068, 0.0522633", \
+            "0.0303472, 0.0305427, 0.0308261, 0.0309125, 0.0309332", \
+            "0.0242524, 0.0244408, 0.0246703, 0.0247289, 0.0247474", \
+            "0.0228616, 0.0230448, 0.0232487, 0.023299, 0.0233248", \
+            "0.0229664, 0.02313, 0.0233124, 0.0233655, 0.0233953" \
           );
         }
       }
@@ -180,22 +180,22 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "-0.00543696, -0.00543837, -0.00543737, -0.00543815, -0.00543732", \
-            "-0.00663695, -0.00663674, -0.00663718, -0.00663702, -0.00663704", \
-            "-0.00425823, -0.00425809, -0.00425811, -0.00425813, -0.00425815", \
-            "0.00490426, 0.00490427, 0.00490415, 0.00490413, 0.0049041", \
-            "0.0331069, 0.0331068, 0.0331068, 0.0331069, 0.0331068" \
+            "-0.00543346, -0.00543321, -0.00543301, -0.00543297, -0.00543295", \
+            "-0.00663574, -0.00663584, -0.00663596, -0.00663598, -0.006636", \
+            "-0.00426071, -0.00426073, -0.0042608, -0.00426082, -0.00426084", \
+            "0.00490391, 0.0049039, 0.00490387, 0.00490387, 0.00490385", \
+            "0.0331075, 0.0331075, 0.0331075, 0.0331075, 0.0331075" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0606251, 0.0606137, 0.060635, 0.0606142, 0.0606143", \
-            "0.0574023, 0.0574052, 0.0574215, 0.0574028, 0.0574053", \
-            "0.0605042, 0.0604951, 0.0604952, 0.0605042, 0.0604936", \
-            "0.0705798, 0.070576, 0.0705802, 0.0705762, 0.0705801", \
-            "0.0994382, 0.0994389, 0.0994373, 0.0994373, 0.0994389" \
+            "0.0606007, 0.0606015, 0.0606021, 0.0606022, 0.0606023", \
+            "0.0574302, 0.0574302, 0.0574303, 0.0574303, 0.0574303", \
+            "0.0605031, 0.0605032, 0.0605032, 0.0605032, 0.0605032", \
+            "0.0705756, 0.0705787, 0.0705783, 0.070576, 0.0705779", \
+            "0.0994391, 0.0994388, 0.0994391, 0.0994382, 0.0994388" \
           );
         }
       }
@@ -264,9 +264,9 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDD;
-      capacitance : 0.00238604;
-      rise_capacitance : 0.00238725;
-      fall_capacitance : 0.00238483;
+      capacitance : 0.0023862;
+      rise_capacitance : 0.00238694;
+      fall_capacitance : 0.00238546;
       max_transition : 1.5;
       level_shifter_data_pin : true;
       input_voltage_range (1.08, 1.32);
@@ -276,9 +276,9 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       input_signal_level : VDDH;
-      capacitance : 0.0342615;
-      rise_capacitance : 0.0343788;
-      fall_capacitance : 0.0341443;
+      capacitance : 0.034268;
+      rise_capacitance : 0.0343849;
+      fall_capacitance : 0.0341511;
       max_transition : 1.5;
       level_shifter_enable_pin : true;
       input_voltage_range (3, 3.6);
@@ -298,44 +298,44 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.653341, 0.748929, 1.01011, 1.32807, 1.95865", \
-            "0.685865, 0.78147, 1.04266, 1.36062, 1.9912", \
-            "0.76614, 0.861752, 1.12294, 1.4409, 2.07147", \
-            "0.925795, 1.02136, 1.28252, 1.60047, 2.23104", \
-            "1.21548, 1.31102, 1.57217, 1.8901, 2.52068" \
+            "0.653336, 0.74893, 1.01012, 1.32807, 1.95866", \
+            "0.685875, 0.781468, 1.04266, 1.36061, 1.99119", \
+            "0.76608, 0.86166, 1.12284, 1.44079, 2.07138", \
+            "0.925725, 1.02128, 1.28242, 1.60037, 2.23094", \
+            "1.21539, 1.31093, 1.57205, 1.88999, 2.52057" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0952898, 0.181723, 0.495655, 0.934971, 1.8268", \
-            "0.0954808, 0.181811, 0.495684, 0.934978, 1.82681", \
-            "0.0957721, 0.181955, 0.495708, 0.934988, 1.82681", \
-            "0.095681, 0.181933, 0.495669, 0.93496, 1.8268", \
-            "0.0955232, 0.181906, 0.495654, 0.934949, 1.82679" \
+            "0.0953362, 0.181759, 0.495686, 0.934993, 1.82691", \
+            "0.0953414, 0.181751, 0.495683, 0.934991, 1.82687", \
+            "0.095366, 0.181736, 0.495663, 0.934982, 1.82686", \
+            "0.0952906, 0.181668, 0.495619, 0.934956, 1.82685", \
+            "0.0952453, 0.181641, 0.4956, 0.934946, 1.82685" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "1.6775, 1.80749, 2.10422, 2.36848, 2.7847", \
-            "1.70887, 1.83886, 2.1356, 2.39986, 2.81608", \
-            "1.78631, 1.91632, 2.21307, 2.47733, 2.89355", \
-            "1.93372, 2.06366, 2.36035, 2.6246, 3.04081", \
-            "2.22117, 2.35103, 2.64761, 2.91182, 3.32802" \
+            "1.67749, 1.80748, 2.10421, 2.36846, 2.78468", \
+            "1.70891, 1.8389, 2.13558, 2.39988, 2.8161", \
+            "1.78633, 1.91632, 2.21304, 2.47728, 2.89352", \
+            "1.9337, 2.06363, 2.36031, 2.62455, 3.04077", \
+            "2.22116, 2.351, 2.64754, 2.91175, 3.32795" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.199281, 0.297536, 0.512801, 0.725719, 1.11462", \
-            "0.199398, 0.297595, 0.512822, 0.725749, 1.11464", \
-            "0.199567, 0.297701, 0.512901, 0.725786, 1.11465", \
-            "0.199503, 0.297696, 0.512874, 0.725784, 1.11467", \
-            "0.199609, 0.297653, 0.51288, 0.725794, 1.11467" \
+            "0.199329, 0.29755, 0.512883, 0.725802, 1.11472", \
+            "0.1993, 0.297565, 0.512891, 0.725848, 1.11476", \
+            "0.199343, 0.297552, 0.512988, 0.72579, 1.11472", \
+            "0.199312, 0.297571, 0.512881, 0.725879, 1.1147", \
+            "0.199298, 0.297561, 0.512826, 0.725758, 1.11477" \
           );
         }
       }
@@ -346,22 +346,22 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0243415, 0.0243415, 0.0243415, 0.0243415, 0.0243416", \
-            "0.024273, 0.0242729, 0.024273, 0.0242731, 0.0242731", \
-            "0.0242052, 0.0242053, 0.0242053, 0.0242053, 0.0242054", \
-            "0.0242636, 0.0242636, 0.0242636, 0.0242636, 0.0242637", \
-            "0.02496, 0.0249596, 0.0249596, 0.0249596, 0.0249596" \
+            "0.024344, 0.024344, 0.024344, 0.024344, 0.0243441", \
+            "0.0242739, 0.0242738, 0.0242739, 0.0242739, 0.0242739", \
+            "0.0241991, 0.0241992, 0.0241992, 0.0241992, 0.0241993", \
+            "0.0242721, 0.0242721, 0.0242721, 0.024272, 0.0242721", \
+            "0.0249587, 0.0249587, 0.0249587, 0.0249587, 0.0249587" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0281268, 0.0280947, 0.0280855, 0.0280855, 0.0280856", \
-            "0.0280057, 0.0279822, 0.0279784, 0.0279749, 0.0279749", \
-            "0.027868, 0.0278523, 0.0278479, 0.0278495, 0.0278483", \
-            "0.0279504, 0.0279449, 0.0279441, 0.0279434, 0.027944", \
-            "0.0287342, 0.0287341, 0.0287337, 0.0287337, 0.0287339" \
+            "0.028123, 0.0280982, 0.0280903, 0.02809, 0.02809", \
+            "0.0280131, 0.027991, 0.0279855, 0.0279851, 0.0279849", \
+            "0.0278684, 0.0278546, 0.0278517, 0.0278513, 0.0278513", \
+            "0.0279487, 0.0279453, 0.0279437, 0.0279429, 0.0279433", \
+            "0.0287343, 0.0287341, 0.0287336, 0.0287336, 0.0287334" \
           );
         }
       }
@@ -372,22 +372,22 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.225888, 0.221513, 0.219737, 0.220586, 0.221693", \
-            "0.225889, 0.221506, 0.219731, 0.220576, 0.221683", \
-            "0.225779, 0.221391, 0.219618, 0.220466, 0.221573", \
-            "0.225383, 0.221, 0.219241, 0.220085, 0.221193", \
-            "0.22523, 0.220855, 0.219089, 0.219944, 0.221052" \
+            "0.22585, 0.22149, 0.219738, 0.220586, 0.221683", \
+            "0.225844, 0.221474, 0.219733, 0.220586, 0.221673", \
+            "0.225744, 0.22137, 0.219618, 0.220466, 0.221563", \
+            "0.225345, 0.220984, 0.219234, 0.220095, 0.221203", \
+            "0.22523, 0.220848, 0.219087, 0.219944, 0.221062" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.342085, 0.334476, 0.312281, 0.300223, 0.289599", \
-            "0.343598, 0.334853, 0.312275, 0.300215, 0.289591", \
-            "0.346062, 0.335357, 0.312134, 0.300071, 0.289445", \
-            "0.347632, 0.334965, 0.311109, 0.299037, 0.288407", \
-            "0.348642, 0.335011, 0.310835, 0.298745, 0.288109" \
+            "0.343232, 0.334532, 0.31222, 0.300206, 0.289607", \
+            "0.344, 0.335157, 0.312193, 0.300205, 0.289599", \
+            "0.346328, 0.335474, 0.31206, 0.300057, 0.289449", \
+            "0.347731, 0.334894, 0.311054, 0.299031, 0.288412", \
+            "0.348545, 0.334935, 0.31081, 0.29874, 0.28811" \
           );
         }
       }
@@ -399,44 +399,44 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.453099, 0.548489, 0.809454, 1.12737, 1.75793", \
-            "0.469851, 0.565223, 0.826192, 1.1441, 1.77467", \
-            "0.478068, 0.573411, 0.833991, 1.15172, 1.78227", \
-            "0.471658, 0.56942, 0.82911, 1.14543, 1.77517", \
-            "0.399154, 0.503239, 0.769738, 1.08466, 1.71286" \
+            "0.453067, 0.548467, 0.809423, 1.12734, 1.7579", \
+            "0.46984, 0.565208, 0.826172, 1.14409, 1.77465", \
+            "0.478062, 0.573353, 0.833923, 1.15165, 1.78221", \
+            "0.471659, 0.569382, 0.829041, 1.14538, 1.77512", \
+            "0.399174, 0.503214, 0.769681, 1.08461, 1.71282" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0949233, 0.181172, 0.495268, 0.934755, 1.82671", \
-            "0.0952015, 0.181309, 0.495306, 0.93477, 1.82671", \
-            "0.0953069, 0.181271, 0.495341, 0.934759, 1.82671", \
-            "0.101656, 0.187451, 0.49652, 0.934784, 1.82668", \
-            "0.115115, 0.204685, 0.507052, 0.938716, 1.82811" \
+            "0.0949783, 0.181224, 0.495299, 0.934777, 1.82677", \
+            "0.095025, 0.181251, 0.495307, 0.934779, 1.82679", \
+            "0.0949199, 0.181144, 0.495297, 0.934756, 1.82675", \
+            "0.101244, 0.187206, 0.496484, 0.93479, 1.82672", \
+            "0.114748, 0.204492, 0.506982, 0.938722, 1.82812" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.624818, 0.723945, 0.954614, 1.16358, 1.50386", \
-            "0.614908, 0.715913, 0.950802, 1.16287, 1.50519", \
-            "0.665301, 0.767175, 1.0043, 1.21839, 1.56236", \
-            "0.819577, 0.921482, 1.15865, 1.37305, 1.71752", \
-            "1.27535, 1.3762, 1.61093, 1.82424, 2.16802" \
+            "0.624807, 0.723955, 0.954639, 1.16361, 1.5039", \
+            "0.614969, 0.715951, 0.950823, 1.16288, 1.50519", \
+            "0.665347, 0.767218, 1.00431, 1.21839, 1.56234", \
+            "0.819638, 0.9215, 1.15864, 1.37303, 1.71749", \
+            "1.27534, 1.37619, 1.61091, 1.82421, 2.16798" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.118267, 0.191733, 0.371007, 0.556798, 0.932311", \
-            "0.12232, 0.197202, 0.378287, 0.563712, 0.93649", \
-            "0.124156, 0.199744, 0.382398, 0.568222, 0.939605", \
-            "0.124341, 0.200022, 0.382908, 0.569124, 0.940472", \
-            "0.13031, 0.203883, 0.384394, 0.569584, 0.940533" \
+            "0.118371, 0.191784, 0.371061, 0.556845, 0.932346", \
+            "0.122228, 0.197146, 0.378232, 0.563686, 0.93648", \
+            "0.123906, 0.199626, 0.382303, 0.568189, 0.939597", \
+            "0.123957, 0.199803, 0.38284, 0.569064, 0.940445", \
+            "0.129945, 0.203717, 0.384316, 0.569511, 0.940504" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.00941516, 0.00941507, 0.00941527, 0.00941488, 0.00941527", \
-            "0.00941635, 0.00941626, 0.00941611, 0.00941614, 0.00941614", \
-            "0.00941326, 0.00941315, 0.00941312, 0.00941312, 0.00941312", \
-            "0.00941497, 0.00941459, 0.00941457, 0.00941458, 0.00941464", \
-            "0.00941354, 0.00941354, 0.00941354, 0.00941354, 0.00941355" \
+            "0.00941689, 0.00941751, 0.00941831, 0.00941701, 0.0094181", \
+            "0.00941256, 0.0094125, 0.0094125, 0.00941249, 0.00941249", \
+            "0.00941257, 0.00941254, 0.00941252, 0.00941252, 0.00941252", \
+            "0.00941372, 0.0094137, 0.00941368, 0.00941367, 0.00941367", \
+            "0.00941383, 0.00941381, 0.00941381, 0.0094138, 0.0094138" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "-0.00902921, -0.00904173, -0.00904411, -0.00904562, -0.00904798", \
-            "-0.00906016, -0.00905939, -0.00903942, -0.0090629, -0.00906513", \
-            "-0.00903783, -0.00904866, -0.00905028, -0.0090411, -0.00905472", \
-            "-0.00902381, -0.00902794, -0.00902458, -0.0090308, -0.00902851", \
-            "-0.00894952, -0.0089455, -0.00894693, -0.00894827, -0.00894926" \
+            "-0.00904572, -0.00904569, -0.00904752, -0.00904937, -0.00905169", \
+            "-0.00904136, -0.00904146, -0.00904322, -0.00904503, -0.0090473", \
+            "-0.00905031, -0.00904994, -0.00905148, -0.00905325, -0.00905549", \
+            "-0.00902813, -0.00902304, -0.00902441, -0.00903034, -0.00902844", \
+            "-0.00894744, -0.00894548, -0.00894492, -0.00894652, -0.00894917" \
           );
         }
       }
@@ -473,22 +473,22 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.211758, 0.207452, 0.205796, 0.206686, 0.207803", \
-            "0.211008, 0.206685, 0.205014, 0.205906, 0.207023", \
-            "0.21285, 0.208513, 0.206614, 0.207386, 0.208503", \
-            "0.228148, 0.222934, 0.219258, 0.219155, 0.219763", \
-            "0.280608, 0.27358, 0.266542, 0.264374, 0.263452" \
+            "0.211743, 0.207442, 0.205798, 0.206696, 0.207803", \
+            "0.210986, 0.206663, 0.205011, 0.205906, 0.207023", \
+            "0.212831, 0.2085, 0.206609, 0.207386, 0.208503", \
+            "0.22815, 0.222931, 0.219258, 0.219155, 0.219773", \
+            "0.280607, 0.273579, 0.266542, 0.264374, 0.263462" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.378063, 0.37013, 0.361419, 0.358517, 0.355917", \
-            "0.365686, 0.35739, 0.347986, 0.344768, 0.341973", \
-            "0.365997, 0.357483, 0.347625, 0.344356, 0.341449", \
-            "0.379867, 0.37132, 0.361284, 0.357931, 0.355082", \
-            "0.439283, 0.42991, 0.417875, 0.413574, 0.410077" \
+            "0.378019, 0.370122, 0.361407, 0.358505, 0.355903", \
+            "0.365751, 0.357455, 0.348003, 0.344836, 0.342041", \
+            "0.365974, 0.357486, 0.347631, 0.344336, 0.341457", \
+            "0.379858, 0.371333, 0.361285, 0.357933, 0.355083", \
+            "0.439287, 0.429909, 0.417879, 0.413575, 0.410075" \
           );
         }
       }
@@ -537,9 +537,9 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDD;
-      capacitance : 0.00238486;
-      rise_capacitance : 0.00238604;
-      fall_capacitance : 0.00238369;
+      capacitance : 0.00238506;
+      rise_capacitance : 0.0023858;
+      fall_capacitance : 0.00238432;
       max_transition : 1.5;
       level_shifter_data_pin : true;
       input_voltage_range (1.08, 1.32);
@@ -559,44 +559,44 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.562975, 0.654051, 0.91047, 1.22785, 1.85836", \
-            "0.59546, 0.68655, 0.942975, 1.26035, 1.89086", \
-            "0.675779, 0.766874, 1.0233, 1.34067, 1.97118", \
-            "0.829302, 0.920383, 1.17679, 1.49415, 2.12466", \
-            "1.09551, 1.18655, 1.44293, 1.76029, 2.39079" \
+            "0.562974, 0.654055, 0.910478, 1.22785, 1.85837", \
+            "0.595461, 0.686542, 0.942965, 1.26034, 1.89085", \
+            "0.675682, 0.766756, 1.02317, 1.34054, 1.97105", \
+            "0.829216, 0.920259, 1.17665, 1.49402, 2.12453", \
+            "1.09541, 1.18644, 1.4428, 1.76017, 2.39068" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.087799, 0.171272, 0.489597, 0.932123, 1.82534", \
-            "0.0879648, 0.171404, 0.489624, 0.932132, 1.82534", \
-            "0.0884662, 0.171429, 0.489663, 0.932141, 1.82535", \
-            "0.0883153, 0.171356, 0.48962, 0.932121, 1.82534", \
-            "0.0883893, 0.171465, 0.48962, 0.932121, 1.82534" \
+            "0.087921, 0.171305, 0.489631, 0.932144, 1.82541", \
+            "0.0878371, 0.171314, 0.489619, 0.932141, 1.82543", \
+            "0.0878442, 0.171299, 0.489603, 0.932134, 1.82539", \
+            "0.0877927, 0.171233, 0.489572, 0.93212, 1.82541", \
+            "0.0878547, 0.171223, 0.489583, 0.932119, 1.82537" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "1.50616, 1.63052, 1.91455, 2.16846, 2.57106", \
-            "1.53742, 1.66178, 1.94582, 2.19974, 2.60233", \
-            "1.61469, 1.73905, 2.0231, 2.27702, 2.67962", \
-            "1.75933, 1.88365, 2.16763, 2.42154, 2.82413", \
-            "2.03495, 2.15912, 2.44299, 2.69686, 3.09944" \
+            "1.50613, 1.6305, 1.91452, 2.16844, 2.57104", \
+            "1.53746, 1.66183, 1.94585, 2.19976, 2.60236", \
+            "1.6147, 1.73906, 2.02308, 2.27699, 2.67959", \
+            "1.75933, 1.88362, 2.16758, 2.42149, 2.82408", \
+            "2.03489, 2.15909, 2.44293, 2.69679, 3.09937" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.187262, 0.280625, 0.488108, 0.696857, 1.08308", \
-            "0.187404, 0.280692, 0.488138, 0.696885, 1.0831", \
-            "0.187519, 0.280781, 0.488171, 0.696926, 1.08313", \
-            "0.187466, 0.280829, 0.488199, 0.696935, 1.08312", \
-            "0.187584, 0.280712, 0.488212, 0.696925, 1.08314" \
+            "0.187288, 0.280657, 0.488197, 0.696945, 1.08322", \
+            "0.187327, 0.280639, 0.488222, 0.696981, 1.08318", \
+            "0.187284, 0.28066, 0.488189, 0.696926, 1.08317", \
+            "0.187318, 0.280636, 0.488138, 0.69694, 1.08315", \
+            "0.187282, 0.280644, 0.48814, 0.696899, 1.08323" \
           );
         }
       }
@@ -607,22 +607,22 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0199872, 0.0199872, 0.0199873, 0.0199873, 0.0199874", \
-            "0.0199116, 0.0199115, 0.0199117, 0.0199117, 0.0199117", \
-            "0.019836, 0.0198359, 0.0198361, 0.0198361, 0.0198362", \
-            "0.0199296, 0.0199296, 0.0199296, 0.0199296, 0.0199297", \
-            "0.0206766, 0.0206769, 0.0206769, 0.0206769, 0.0206769" \
+            "0.0199902, 0.0199903, 0.0199903, 0.0199903, 0.0199904", \
+            "0.0199116, 0.0199115, 0.0199116, 0.0199117, 0.0199117", \
+            "0.0198251, 0.0198251, 0.0198252, 0.0198252, 0.0198253", \
+            "0.0199212, 0.0199211, 0.0199211, 0.0199211, 0.0199212", \
+            "0.0206765, 0.0206765, 0.0206765, 0.0206765, 0.0206764" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0233396, 0.0233143, 0.0233088, 0.0233088, 0.0233089", \
-            "0.0232066, 0.0231892, 0.0231884, 0.0231849, 0.0231849", \
-            "0.0230642, 0.0230531, 0.0230505, 0.023052, 0.0230515", \
-            "0.0231802, 0.0231767, 0.0231767, 0.023176, 0.0231766", \
-            "0.0240249, 0.0240251, 0.0240247, 0.0240247, 0.0240249" \
+            "0.023338, 0.0233198, 0.0233137, 0.0233134, 0.0233134", \
+            "0.0232149, 0.0231989, 0.0231951, 0.0231946, 0.0231944", \
+            "0.0230667, 0.0230573, 0.0230548, 0.0230544, 0.0230543", \
+            "0.0231774, 0.0231757, 0.0231744, 0.0231736, 0.023174", \
+            "0.0240251, 0.0240249, 0.0240245, 0.0240245, 0.0240243" \
           );
         }
       }
@@ -633,22 +633,22 @@ library (irid_crossing_slow_1p08V_3p00V_125C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.196333, 0.192964, 0.192874, 0.194277, 0.195666", \
-            "0.196322, 0.192953, 0.192863, 0.194267, 0.195655", \
-            "0.196188, 0.19282, 0.192736, 0.194147, 0.195525", \
-            "0.195884, 0.192522, 0.192447, 0.193857, 0.195235", \
-            "0.195904, 0.192537, 0.192442, 0.193856, 0.195235" \
+            "0.196325, 0.192961, 0.192875, 0.194287, 0.195666", \
+            "0.196312, 0.192949, 0.192867, 0.194277, 0.195655", \
+            "0.196179, 0.192818, 0.192736, 0.194147, 0.195525", \
+            "0.195877, 0.192521, 0.192448, 0.193867, 0.195245", \
+            "0.195897, 0.192534, 0.192439, 0.193856, 0.195245" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.315884, 0.305157, 0.283156, 0.272383, 0.263023", \
-            "0.316588, 0.305293, 0.283142, 0.27237, 0.263009", \
-            "0.317579, 0.305354, 0.282962, 0.272186, 0.262822", \
-            "0.317686, 0.304614, 0.281999, 0.271217, 0.261849", \
-            "0.318342, 0.304925, 0.282196, 0.2714, 0.262031" \
+            "0.316359, 0.30506, 0.283115, 0.272375, 0.263028", \
+            "0.316749, 0.305305, 0.28309, 0.272368, 0.263017", \
+            "0.3176, 0.305289, 0.282919, 0.272186, 0.262832", \
+            "0.317625, 0.304514, 0.281965, 0.271215, 0.261852", \
+            "0.318272, 0.304876, 0.282184, 0.271398, 0.262031" \
           );
         }
       }

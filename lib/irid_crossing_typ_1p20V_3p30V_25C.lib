@@ -84,9 +84,9 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       input_signal_level : VDDH;
-      capacitance : 0.00850863;
-      rise_capacitance : 0.00851346;
-      fall_capacitance : 0.00850381;
+      capacitance : 0.00851027;
+      rise_capacitance : 0.00851447;
+      fall_capacitance : 0.00850607;
       max_transition : 1.5;
       level_shifter_data_pin : true;
       input_voltage_range (3, 3.6);
@@ -106,44 +106,44 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.076239, 0.136133, 0.23895, 0.362858, 0.610551", \
-            "0.102768, 0.156678, 0.259454, 0.383541, 0.631362", \
-            "0.161496, 0.210806, 0.312394, 0.436425, 0.684265", \
-            "0.253309, 0.299308, 0.402058, 0.527964, 0.775758", \
-            "0.413156, 0.459363, 0.561508, 0.686015, 0.935622" \
+            "0.0761062, 0.135937, 0.238786, 0.362685, 0.610382", \
+            "0.102771, 0.156643, 0.259401, 0.383511, 0.63133", \
+            "0.162146, 0.211219, 0.312769, 0.436805, 0.684659", \
+            "0.253989, 0.299867, 0.402555, 0.528475, 0.776281", \
+            "0.413995, 0.46005, 0.56213, 0.686675, 0.93629" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0497394, 0.0751185, 0.192423, 0.369895, 0.72941", \
-            "0.0476023, 0.0727514, 0.192281, 0.369901, 0.72942", \
-            "0.0574514, 0.0727665, 0.192231, 0.369921, 0.729432", \
-            "0.0512379, 0.0728233, 0.196285, 0.373062, 0.730519", \
-            "0.0538745, 0.0741035, 0.195469, 0.373615, 0.73476" \
+            "0.0496632, 0.0751505, 0.192472, 0.369917, 0.729433", \
+            "0.0475221, 0.0726217, 0.192244, 0.369912, 0.729431", \
+            "0.0570281, 0.0723169, 0.192099, 0.369895, 0.729431", \
+            "0.0507938, 0.0720941, 0.1962, 0.373019, 0.730506", \
+            "0.0533227, 0.0734037, 0.195359, 0.373583, 0.734772" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.31438, 0.343628, 0.424885, 0.524188, 0.721553", \
-            "0.264329, 0.293183, 0.373938, 0.472993, 0.670307", \
-            "0.309798, 0.338814, 0.4194, 0.518395, 0.715719", \
-            "0.393608, 0.422728, 0.503684, 0.602739, 0.800093", \
-            "0.603198, 0.633664, 0.716716, 0.816746, 1.01464" \
+            "0.314279, 0.343554, 0.424808, 0.524109, 0.721472", \
+            "0.264335, 0.293208, 0.373988, 0.473048, 0.670369", \
+            "0.309844, 0.338687, 0.419315, 0.518331, 0.71567", \
+            "0.393553, 0.42258, 0.503599, 0.602657, 0.800015", \
+            "0.603163, 0.633524, 0.716612, 0.81666, 1.01456" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0207785, 0.0454988, 0.144568, 0.277171, 0.544116", \
-            "0.0215914, 0.0456992, 0.144645, 0.277188, 0.544134", \
-            "0.0225772, 0.0461253, 0.144723, 0.277242, 0.544132", \
-            "0.0224212, 0.0465557, 0.145162, 0.277416, 0.544143", \
-            "0.0238242, 0.0487731, 0.147609, 0.279343, 0.545584" \
+            "0.0209327, 0.0456013, 0.144591, 0.277195, 0.54413", \
+            "0.0210946, 0.0456101, 0.144611, 0.277195, 0.544131", \
+            "0.0209794, 0.0456833, 0.144612, 0.277191, 0.544132", \
+            "0.0212318, 0.0459611, 0.145067, 0.277398, 0.544133", \
+            "0.0227342, 0.0480888, 0.147558, 0.279295, 0.545563" \
           );
         }
       }
@@ -154,22 +154,22 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0314453, 0.0307965, 0.030675, 0.0306469, 0.0306302", \
-            "0.0331003, 0.0324757, 0.0324659, 0.0324929, 0.0325132", \
-            "0.0421588, 0.0412781, 0.0410832, 0.0411018, 0.0411351", \
-            "0.0610818, 0.0602163, 0.0597381, 0.0596707, 0.05968", \
-            "0.101104, 0.10022, 0.0996508, 0.0994925, 0.0994348" \
+            "0.0313971, 0.0307497, 0.0306296, 0.0305999, 0.0305852", \
+            "0.0331062, 0.0324841, 0.032473, 0.0325019, 0.0325222", \
+            "0.0422712, 0.0414281, 0.0412192, 0.0412358, 0.0412691", \
+            "0.0612043, 0.0603518, 0.0598761, 0.0598087, 0.059818", \
+            "0.101237, 0.100357, 0.0997898, 0.0996315, 0.0995738" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0499553, 0.0503216, 0.0508076, 0.0509666, 0.0509962", \
-            "0.0300626, 0.0303144, 0.0306548, 0.0307207, 0.0307372", \
-            "0.027351, 0.0275891, 0.0278652, 0.0279361, 0.0279537", \
-            "0.0259935, 0.0261785, 0.0264229, 0.0264844, 0.0265211", \
-            "0.0304675, 0.0306196, 0.0308477, 0.0309183, 0.0309619" \
+            "0.0499277, 0.0502991, 0.0507841, 0.0509433, 0.0509727", \
+            "0.0301066, 0.0303501, 0.0306783, 0.0307578, 0.0307743", \
+            "0.0273794, 0.0276162, 0.0278943, 0.0279592, 0.027983", \
+            "0.0259662, 0.0261857, 0.026431, 0.0264941, 0.0265298", \
+            "0.0304416, 0.0306211, 0.0308525, 0.0309233, 0.0309669" \
           );
         }
       }
@@ -180,22 +180,22 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "-0.00774155, -0.00774145, -0.00774127, -0.00774381, -0.00774378", \
-            "-0.00816459, -0.00816456, -0.00816495, -0.00816487, -0.0081649", \
-            "-0.000395514, -0.000394259, -0.000394572, -0.000394642, -0.000394688", \
-            "0.0216315, 0.0216323, 0.0216325, 0.0216326, 0.0216326", \
-            "0.0842975, 0.0842979, 0.084298, 0.0842981, 0.0842981" \
+            "-0.00772759, -0.00772749, -0.00772739, -0.00772732, -0.00772732", \
+            "-0.00815343, -0.00815352, -0.00815367, -0.00815372, -0.00815376", \
+            "-0.000400379, -0.000400392, -0.000400443, -0.000400476, -0.000400501", \
+            "0.0216343, 0.0216343, 0.0216343, 0.0216343, 0.0216343", \
+            "0.0842975, 0.0842975, 0.0842976, 0.0842976, 0.0842976" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0743794, 0.0743656, 0.0743654, 0.0743657, 0.0743658", \
-            "0.072122, 0.0721262, 0.0721466, 0.072124, 0.0721263", \
-            "0.0815952, 0.0815849, 0.0815851, 0.0815962, 0.0815828", \
-            "0.10483, 0.104821, 0.104826, 0.104822, 0.104826", \
-            "0.168322, 0.16832, 0.168319, 0.168319, 0.168321" \
+            "0.0743518, 0.0743529, 0.0743539, 0.0743541, 0.0743542", \
+            "0.0721766, 0.0721766, 0.0721766, 0.0721766, 0.0721767", \
+            "0.0815669, 0.0815671, 0.0815671, 0.0815671, 0.0815671", \
+            "0.104821, 0.104824, 0.104824, 0.104821, 0.104824", \
+            "0.168321, 0.16832, 0.168321, 0.16832, 0.168321" \
           );
         }
       }
@@ -264,9 +264,9 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDD;
-      capacitance : 0.00247484;
-      rise_capacitance : 0.00247606;
-      fall_capacitance : 0.00247363;
+      capacitance : 0.00247506;
+      rise_capacitance : 0.00247582;
+      fall_capacitance : 0.00247429;
       max_transition : 1.5;
       level_shifter_data_pin : true;
       input_voltage_range (1.08, 1.32);
@@ -276,9 +276,9 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       input_signal_level : VDDH;
-      capacitance : 0.0360127;
-      rise_capacitance : 0.0361463;
-      fall_capacitance : 0.0358791;
+      capacitance : 0.0360253;
+      rise_capacitance : 0.0361631;
+      fall_capacitance : 0.0358875;
       max_transition : 1.5;
       level_shifter_enable_pin : true;
       input_voltage_range (3, 3.6);
@@ -298,44 +298,44 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.354777, 0.407796, 0.568925, 0.770879, 1.1709", \
-            "0.386447, 0.439502, 0.600631, 0.802574, 1.20259", \
-            "0.464289, 0.51734, 0.678463, 0.880391, 1.28039", \
-            "0.594481, 0.647536, 0.808638, 1.01056, 1.41056", \
-            "0.802529, 0.855609, 1.01666, 1.21858, 1.61858" \
+            "0.354781, 0.407806, 0.568934, 0.770885, 1.1709", \
+            "0.386428, 0.439449, 0.600578, 0.802529, 1.20254", \
+            "0.464137, 0.517155, 0.678276, 0.880223, 1.28023", \
+            "0.594331, 0.647332, 0.808437, 1.01037, 1.41038", \
+            "0.802443, 0.855443, 1.0165, 1.21843, 1.61844" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0496601, 0.100341, 0.307735, 0.587239, 1.14968", \
-            "0.0500816, 0.100499, 0.307776, 0.587256, 1.14969", \
-            "0.0508398, 0.100838, 0.307779, 0.587254, 1.14969", \
-            "0.0508038, 0.100807, 0.307783, 0.58725, 1.14969", \
-            "0.0505908, 0.100738, 0.307804, 0.587258, 1.14969" \
+            "0.04973, 0.100386, 0.307767, 0.58726, 1.1497", \
+            "0.04982, 0.100414, 0.307758, 0.587262, 1.14969", \
+            "0.0497036, 0.100354, 0.307742, 0.587248, 1.14969", \
+            "0.0498001, 0.100375, 0.307723, 0.587233, 1.14969", \
+            "0.0498894, 0.100421, 0.307733, 0.587235, 1.14969" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.964854, 1.04407, 1.22686, 1.39145, 1.65388", \
-            "0.994714, 1.07394, 1.25675, 1.42134, 1.68378", \
-            "1.0667, 1.14594, 1.32874, 1.49335, 1.75578", \
-            "1.1866, 1.26576, 1.44844, 1.61302, 1.87545", \
-            "1.38858, 1.46768, 1.65027, 1.81482, 2.07723" \
+            "0.964833, 1.04405, 1.22684, 1.39143, 1.65386", \
+            "0.994755, 1.07398, 1.25677, 1.42136, 1.68379", \
+            "1.0668, 1.146, 1.32877, 1.49336, 1.75579", \
+            "1.18659, 1.26571, 1.4484, 1.61297, 1.87538", \
+            "1.38859, 1.46765, 1.65022, 1.81474, 2.07716" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.123242, 0.183364, 0.315967, 0.449778, 0.697977", \
-            "0.123408, 0.183474, 0.316028, 0.449816, 0.698002", \
-            "0.12363, 0.183638, 0.31611, 0.449849, 0.698042", \
-            "0.123568, 0.183629, 0.316128, 0.449895, 0.698056", \
-            "0.123637, 0.183643, 0.316128, 0.449876, 0.698057" \
+            "0.123265, 0.183409, 0.315995, 0.4498, 0.697999", \
+            "0.123314, 0.183402, 0.315992, 0.449804, 0.698", \
+            "0.123326, 0.183398, 0.315987, 0.449803, 0.698003", \
+            "0.123289, 0.183409, 0.315994, 0.449807, 0.698006", \
+            "0.1233, 0.183399, 0.316005, 0.449822, 0.698013" \
           );
         }
       }
@@ -346,22 +346,22 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0316278, 0.0316278, 0.0316278, 0.0316278, 0.0316279", \
-            "0.0315216, 0.0315212, 0.031521, 0.031521, 0.0315209", \
-            "0.0315069, 0.0315085, 0.0315078, 0.0315084, 0.0315089", \
-            "0.0320708, 0.0320703, 0.0320702, 0.0320694, 0.0320691", \
-            "0.034238, 0.0342378, 0.0342381, 0.0342393, 0.0342403" \
+            "0.0316333, 0.0316332, 0.0316334, 0.0316333, 0.0316334", \
+            "0.0315246, 0.0315245, 0.0315244, 0.0315245, 0.0315246", \
+            "0.0315123, 0.0315124, 0.0315125, 0.0315125, 0.0315125", \
+            "0.0320578, 0.0320578, 0.0320577, 0.0320577, 0.0320578", \
+            "0.0342352, 0.0342352, 0.0342352, 0.0342352, 0.0342352" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0363739, 0.0363694, 0.0363695, 0.0363695, 0.0363696", \
-            "0.0361753, 0.0361748, 0.0361792, 0.0361749, 0.0361748", \
-            "0.0361555, 0.0361536, 0.0361522, 0.0361539, 0.0361571", \
-            "0.036857, 0.0368564, 0.0368568, 0.036856, 0.0368568", \
-            "0.0394512, 0.0394516, 0.039451, 0.039451, 0.0394513" \
+            "0.0363783, 0.0363781, 0.0363779, 0.0363778, 0.0363779", \
+            "0.0361875, 0.0361869, 0.0361867, 0.0361867, 0.0361867", \
+            "0.0361601, 0.0361597, 0.0361593, 0.0361593, 0.0361593", \
+            "0.03685, 0.0368505, 0.0368503, 0.0368497, 0.03685", \
+            "0.0394502, 0.0394501, 0.03945, 0.0394497, 0.0394499" \
           );
         }
       }
@@ -372,22 +372,22 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.262732, 0.259712, 0.260941, 0.26332, 0.26548", \
-            "0.262729, 0.259711, 0.260934, 0.26331, 0.26546", \
-            "0.262309, 0.259311, 0.260546, 0.26292, 0.26508", \
-            "0.261924, 0.258897, 0.260136, 0.26251, 0.26465", \
-            "0.262254, 0.259201, 0.260365, 0.26274, 0.2649" \
+            "0.262748, 0.25973, 0.260951, 0.26333, 0.26552", \
+            "0.262721, 0.259701, 0.26093, 0.26331, 0.2655", \
+            "0.262331, 0.259315, 0.260553, 0.26293, 0.26512", \
+            "0.261878, 0.258869, 0.260104, 0.26249, 0.26466", \
+            "0.262209, 0.259174, 0.260336, 0.26271, 0.26487" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.431844, 0.414559, 0.383651, 0.36833, 0.354868", \
-            "0.431807, 0.414507, 0.383597, 0.368274, 0.354813", \
-            "0.431253, 0.41392, 0.383006, 0.367669, 0.354186", \
-            "0.430399, 0.413022, 0.382059, 0.366712, 0.353237", \
-            "0.432991, 0.415581, 0.384555, 0.369182, 0.355703" \
+            "0.431808, 0.414504, 0.383655, 0.368338, 0.354875", \
+            "0.431748, 0.414479, 0.383607, 0.368292, 0.354829", \
+            "0.43123, 0.413902, 0.383027, 0.367706, 0.35424", \
+            "0.430393, 0.413019, 0.382078, 0.366735, 0.353259", \
+            "0.432982, 0.415576, 0.384553, 0.369181, 0.355703" \
           );
         }
       }
@@ -399,44 +399,44 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.230038, 0.282946, 0.444043, 0.645953, 1.04594", \
-            "0.23791, 0.290813, 0.451818, 0.653696, 1.0537", \
-            "0.229502, 0.282811, 0.442578, 0.643887, 1.04368", \
-            "0.182108, 0.238267, 0.399283, 0.600352, 0.999617", \
-            "0.0207, 0.0832378, 0.249317, 0.449748, 0.848692" \
+            "0.229875, 0.282812, 0.443926, 0.64583, 1.04581", \
+            "0.237864, 0.290749, 0.451756, 0.653639, 1.05364", \
+            "0.229512, 0.282699, 0.442459, 0.64378, 1.04359", \
+            "0.18213, 0.238202, 0.399193, 0.600276, 0.99955", \
+            "0.0207565, 0.0832115, 0.249247, 0.449689, 0.848642" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0494868, 0.100068, 0.307547, 0.58711, 1.14962", \
-            "0.0498989, 0.100212, 0.307574, 0.587121, 1.14963", \
-            "0.052894, 0.101913, 0.307737, 0.58711, 1.14962", \
-            "0.057429, 0.108324, 0.310626, 0.588407, 1.14981", \
-            "0.069456, 0.123839, 0.319057, 0.593272, 1.15323" \
+            "0.0496504, 0.100167, 0.307579, 0.587133, 1.14965", \
+            "0.0496172, 0.100115, 0.30758, 0.587128, 1.14964", \
+            "0.0520262, 0.10167, 0.307693, 0.587108, 1.14963", \
+            "0.0564254, 0.10799, 0.310552, 0.588389, 1.1498", \
+            "0.0687883, 0.123446, 0.319019, 0.593249, 1.15322" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.398304, 0.460618, 0.606993, 0.740993, 0.960686", \
-            "0.401361, 0.465063, 0.614598, 0.751017, 0.972274", \
-            "0.46688, 0.530859, 0.681068, 0.818335, 1.04052", \
-            "0.638491, 0.702288, 0.85211, 0.98925, 1.21148", \
-            "1.09764, 1.16578, 1.3188, 1.45547, 1.67668" \
+            "0.398307, 0.460621, 0.607, 0.741001, 0.960697", \
+            "0.401446, 0.46511, 0.614622, 0.751025, 0.972272", \
+            "0.466978, 0.530907, 0.681071, 0.818331, 1.04049", \
+            "0.638562, 0.702318, 0.852094, 0.989225, 1.21144", \
+            "1.09769, 1.16577, 1.31878, 1.45543, 1.67663" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0755304, 0.121801, 0.23543, 0.354407, 0.596538", \
-            "0.0790541, 0.126342, 0.241233, 0.359911, 0.599844", \
-            "0.0798799, 0.127233, 0.242722, 0.361957, 0.601481", \
-            "0.0798563, 0.12721, 0.242716, 0.361988, 0.601608", \
-            "0.0962769, 0.144361, 0.25243, 0.366338, 0.602933" \
+            "0.0756137, 0.121856, 0.235472, 0.354439, 0.596567", \
+            "0.078869, 0.126192, 0.241176, 0.359884, 0.599835", \
+            "0.0792282, 0.126907, 0.242601, 0.361869, 0.601445", \
+            "0.0792073, 0.126887, 0.242582, 0.361884, 0.601566", \
+            "0.0958904, 0.144113, 0.252248, 0.366232, 0.60289" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0136576, 0.0136576, 0.0136569, 0.0136565, 0.0136569", \
-            "0.0136758, 0.0136754, 0.0136753, 0.0136756, 0.0136758", \
-            "0.01366, 0.0136575, 0.0136583, 0.0136586, 0.0136585", \
-            "0.0136439, 0.0136442, 0.0136435, 0.0136435, 0.0136437", \
-            "0.0136539, 0.0136534, 0.0136539, 0.0136541, 0.0136541" \
+            "0.013656, 0.0136567, 0.0136558, 0.0136553, 0.0136552", \
+            "0.0136513, 0.013651, 0.013651, 0.013651, 0.0136511", \
+            "0.0136502, 0.0136503, 0.0136504, 0.0136504, 0.0136503", \
+            "0.0136519, 0.013652, 0.013652, 0.013652, 0.013652", \
+            "0.0136519, 0.0136519, 0.0136519, 0.013652, 0.0136519" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "-0.0131178, -0.0131324, -0.0131266, -0.0131347, -0.0131365", \
-            "-0.0131677, -0.0131658, -0.0131402, -0.0131677, -0.0131693", \
-            "-0.0131169, -0.0131299, -0.0131309, -0.0131189, -0.0131343", \
-            "-0.0130761, -0.0130805, -0.0130749, -0.0130814, -0.0130774", \
-            "-0.0129361, -0.0129304, -0.0129299, -0.0129301, -0.0129288" \
+            "-0.0131383, -0.0131373, -0.0131378, -0.0131393, -0.0131409", \
+            "-0.0131319, -0.0131314, -0.0131321, -0.0131335, -0.0131352", \
+            "-0.0131392, -0.0131382, -0.0131391, -0.0131403, -0.013142", \
+            "-0.0130816, -0.0130746, -0.0130746, -0.0130808, -0.0130771", \
+            "-0.0129335, -0.0129301, -0.0129273, -0.0129279, -0.0129285" \
           );
         }
       }
@@ -473,22 +473,22 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.24412, 0.241188, 0.242576, 0.245, 0.24712", \
-            "0.243708, 0.240756, 0.242021, 0.24441, 0.24656", \
-            "0.25525, 0.251409, 0.250825, 0.25255, 0.25447", \
-            "0.29088, 0.285572, 0.282195, 0.28261, 0.28385", \
-            "0.404438, 0.395915, 0.387, 0.38398, 0.38259" \
+            "0.244106, 0.241174, 0.242561, 0.24498, 0.24713", \
+            "0.243729, 0.240779, 0.242043, 0.24443, 0.2466", \
+            "0.255262, 0.25141, 0.250808, 0.25254, 0.25448", \
+            "0.290872, 0.285567, 0.282199, 0.28262, 0.28387", \
+            "0.404429, 0.395907, 0.386988, 0.38396, 0.38259" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.476671, 0.46573, 0.45307, 0.448741, 0.444895", \
-            "0.459738, 0.448167, 0.434224, 0.429373, 0.425174", \
-            "0.468342, 0.456598, 0.442197, 0.437331, 0.43306", \
-            "0.505367, 0.49353, 0.478733, 0.473661, 0.469412", \
-            "0.641664, 0.627319, 0.606835, 0.598592, 0.59164" \
+            "0.476616, 0.465713, 0.453028, 0.448718, 0.444869", \
+            "0.45987, 0.448294, 0.434291, 0.429501, 0.425301", \
+            "0.468319, 0.45661, 0.442207, 0.43731, 0.433075", \
+            "0.505349, 0.493542, 0.478728, 0.473659, 0.469409", \
+            "0.641666, 0.627317, 0.606835, 0.598591, 0.591635" \
           );
         }
       }
@@ -537,9 +537,9 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_signal_level : VDD;
-      capacitance : 0.00247356;
-      rise_capacitance : 0.00247484;
-      fall_capacitance : 0.00247227;
+      capacitance : 0.00247391;
+      rise_capacitance : 0.00247467;
+      fall_capacitance : 0.00247314;
       max_transition : 1.5;
       level_shifter_data_pin : true;
       input_voltage_range (1.08, 1.32);
@@ -559,44 +559,44 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.301921, 0.351982, 0.511445, 0.712868, 1.11275", \
-            "0.333587, 0.383681, 0.543132, 0.744551, 1.14443", \
-            "0.410631, 0.460776, 0.620216, 0.821613, 1.22148", \
-            "0.530671, 0.580819, 0.740218, 0.941608, 1.34147", \
-            "0.719469, 0.769587, 0.928909, 1.1303, 1.53017" \
+            "0.30193, 0.352005, 0.511463, 0.712883, 1.11276", \
+            "0.33354, 0.383614, 0.543071, 0.744487, 1.14437", \
+            "0.410457, 0.460513, 0.61997, 0.821385, 1.22126", \
+            "0.530516, 0.580561, 0.739993, 0.941406, 1.34128", \
+            "0.719326, 0.76937, 0.928722, 1.13012, 1.53001" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0452638, 0.0943692, 0.304849, 0.585501, 1.14876", \
-            "0.045541, 0.0945965, 0.304874, 0.585513, 1.14876", \
-            "0.0460779, 0.0947944, 0.304881, 0.58551, 1.14877", \
-            "0.045923, 0.0947627, 0.304895, 0.58552, 1.14877", \
-            "0.0462309, 0.0947836, 0.304911, 0.58553, 1.14877" \
+            "0.0453264, 0.0944377, 0.304879, 0.585524, 1.14877", \
+            "0.0453589, 0.0944403, 0.304875, 0.585521, 1.14878", \
+            "0.0453458, 0.0944189, 0.304862, 0.585515, 1.14877", \
+            "0.0454132, 0.0944095, 0.304849, 0.585506, 1.14877", \
+            "0.045432, 0.0944522, 0.304856, 0.585509, 1.14877" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.865242, 0.941221, 1.11661, 1.27523, 1.52984", \
-            "0.89503, 0.97103, 1.14643, 1.30506, 1.55966", \
-            "0.966181, 1.04218, 1.21756, 1.37619, 1.6308", \
-            "1.08249, 1.15838, 1.33369, 1.4923, 1.7469", \
-            "1.27322, 1.34902, 1.52423, 1.68279, 1.93739" \
+            "0.865194, 0.941182, 1.11657, 1.2752, 1.5298", \
+            "0.895075, 0.971057, 1.14645, 1.30507, 1.55967", \
+            "0.966256, 1.04222, 1.21758, 1.3762, 1.6308", \
+            "1.08252, 1.15836, 1.33364, 1.49224, 1.74683", \
+            "1.27321, 1.34899, 1.52415, 1.68272, 1.9373" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.115867, 0.173096, 0.301259, 0.432883, 0.679907", \
-            "0.116079, 0.173197, 0.301337, 0.432932, 0.679929", \
-            "0.116254, 0.173307, 0.301409, 0.433003, 0.679982", \
-            "0.116386, 0.173355, 0.301402, 0.432971, 0.679939", \
-            "0.116366, 0.173331, 0.301425, 0.432985, 0.67995" \
+            "0.115938, 0.17312, 0.301278, 0.43291, 0.679932", \
+            "0.115908, 0.173125, 0.301279, 0.432911, 0.679931", \
+            "0.115946, 0.173122, 0.301285, 0.432914, 0.679932", \
+            "0.11594, 0.17313, 0.301304, 0.432915, 0.679938", \
+            "0.115917, 0.173113, 0.301314, 0.43293, 0.679944" \
           );
         }
       }
@@ -607,22 +607,22 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.0258613, 0.0258613, 0.0258614, 0.0258614, 0.0258615", \
-            "0.0257409, 0.0257409, 0.0257403, 0.0257404, 0.0257403", \
-            "0.0256934, 0.0256958, 0.0256949, 0.0256955, 0.0256959", \
-            "0.0263377, 0.0263365, 0.0263375, 0.0263375, 0.0263372", \
-            "0.0286667, 0.0286677, 0.0286657, 0.0286644, 0.0286648" \
+            "0.0258659, 0.0258658, 0.0258659, 0.0258659, 0.025866", \
+            "0.0257426, 0.0257427, 0.0257426, 0.0257427, 0.0257428", \
+            "0.0257438, 0.0257438, 0.0257439, 0.025744, 0.0257439", \
+            "0.0263424, 0.0263423, 0.0263422, 0.0263422, 0.0263423", \
+            "0.0286663, 0.0286663, 0.0286663, 0.0286664, 0.0286663" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.030097, 0.0300927, 0.0300928, 0.0300927, 0.0300928", \
-            "0.0298772, 0.0298768, 0.029881, 0.0298769, 0.0298764", \
-            "0.0298958, 0.0298932, 0.0298939, 0.0298948, 0.0298888", \
-            "0.0306314, 0.0306297, 0.0306301, 0.0306291, 0.0306299", \
-            "0.0333706, 0.0333711, 0.0333706, 0.0333705, 0.0333709" \
+            "0.0301019, 0.0301017, 0.0301015, 0.0301015, 0.0301016", \
+            "0.0298883, 0.029888, 0.0298877, 0.0298878, 0.0298877", \
+            "0.0298857, 0.0298855, 0.0298853, 0.0298853, 0.0298853", \
+            "0.0306339, 0.0306347, 0.030634, 0.0306337, 0.030634", \
+            "0.0333666, 0.0333666, 0.0333664, 0.0333663, 0.0333664" \
           );
         }
       }
@@ -633,22 +633,22 @@ library (irid_crossing_typ_1p20V_3p30V_25C) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.227843, 0.226247, 0.229602, 0.23247, 0.23476", \
-            "0.227818, 0.226209, 0.229567, 0.23242, 0.2347", \
-            "0.227489, 0.225917, 0.22928, 0.23214, 0.23442", \
-            "0.227287, 0.225731, 0.229085, 0.23194, 0.23421", \
-            "0.227827, 0.226166, 0.229357, 0.23219, 0.23448" \
+            "0.227859, 0.226263, 0.22961, 0.23247, 0.23479", \
+            "0.227832, 0.226232, 0.229584, 0.23245, 0.23477", \
+            "0.227446, 0.225858, 0.229219, 0.23208, 0.23439", \
+            "0.22724, 0.225643, 0.228985, 0.23185, 0.23415", \
+            "0.22778, 0.226128, 0.229352, 0.23221, 0.23451" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.01, 0.08, 0.25, 0.6, 1.5");
           index_2 ("0.001, 0.01, 0.045, 0.09, 0.18");
           values ( \
-            "0.393803, 0.376792, 0.347682, 0.333966, 0.322049", \
-            "0.393745, 0.376722, 0.347618, 0.333906, 0.321978", \
-            "0.393069, 0.376039, 0.346918, 0.333198, 0.321275", \
-            "0.392959, 0.375879, 0.346711, 0.332972, 0.321046", \
-            "0.395844, 0.378735, 0.349505, 0.335749, 0.323827" \
+            "0.393778, 0.376765, 0.347685, 0.33397, 0.322052", \
+            "0.39371, 0.37672, 0.347627, 0.333913, 0.321995", \
+            "0.393091, 0.376063, 0.346962, 0.333241, 0.321319", \
+            "0.392908, 0.375836, 0.346679, 0.332942, 0.321015", \
+            "0.395827, 0.378722, 0.349493, 0.335737, 0.323814" \
           );
         }
       }

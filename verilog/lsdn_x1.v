@@ -20,7 +20,7 @@ module lsdn_x1 (A, Y
     assign Y = powered ? A : 1'bx;
 
     specify
-        (A +=> Y) = (0.3124, 0.4194);
+        (A +=> Y) = (0.3128, 0.4193);
     endspecify
 endmodule
 `endcelldefine

@@ -25,8 +25,8 @@ module lsup_en_x1 (A, EN, Y
         : powered ? A & EN : 1'bx;
 
     specify
-        (A +=> Y) = (0.6785, 1.3287);
-        (EN +=> Y) = (0.4426, 0.6811);
+        (A +=> Y) = (0.6783, 1.3288);
+        (EN +=> Y) = (0.4425, 0.6811);
     endspecify
 endmodule
 `endcelldefine

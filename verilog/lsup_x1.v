@@ -20,7 +20,7 @@ module lsup_x1 (A, Y
     assign Y = powered ? A : 1'bx;
 
     specify
-        (A +=> Y) = (0.6202, 1.2176);
+        (A +=> Y) = (0.6200, 1.2176);
     endspecify
 endmodule
 `endcelldefine

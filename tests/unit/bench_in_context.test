@@ -132,38 +132,38 @@ test real-run {the bench's own run at tt, on the committed typical Liberty} -bod
 } -result [list 0 [join {
     "a_rise_slew_buf_1_2p45ff_ns = 0.0190972"
     "rise_buf_1_2p45ff_ns = 0.321613"
-    "rise_liberty_buf_1_2p45ff_ns = 0.314102"
-    "rise_ratio_buf_1_2p45ff = 1.02391"
+    "rise_liberty_buf_1_2p45ff_ns = 0.314106"
+    "rise_ratio_buf_1_2p45ff = 1.0239"
     "a_fall_slew_buf_1_2p45ff_ns = 0.0178893"
     "fall_buf_1_2p45ff_ns = 0.881882"
-    "fall_liberty_buf_1_2p45ff_ns = 0.880841"
-    "fall_ratio_buf_1_2p45ff = 1.00118"
+    "fall_liberty_buf_1_2p45ff_ns = 0.880804"
+    "fall_ratio_buf_1_2p45ff = 1.00122"
     "a_rise_slew_buf_1_45ff_ns = 0.0190971"
     "rise_buf_1_45ff_ns = 0.522044"
-    "rise_liberty_buf_1_45ff_ns = 0.515563"
-    "rise_ratio_buf_1_45ff = 1.01257"
+    "rise_liberty_buf_1_45ff_ns = 0.515571"
+    "rise_ratio_buf_1_45ff = 1.01256"
     "a_fall_slew_buf_1_45ff_ns = 0.0178893"
     "fall_buf_1_45ff_ns = 1.11775"
-    "fall_liberty_buf_1_45ff_ns = 1.11997"
-    "fall_ratio_buf_1_45ff = 0.998017"
+    "fall_liberty_buf_1_45ff_ns = 1.11994"
+    "fall_ratio_buf_1_45ff = 0.998047"
     "a_rise_slew_buf_4_2p45ff_ns = 0.0171808"
     "rise_buf_4_2p45ff_ns = 0.319043"
-    "rise_liberty_buf_4_2p45ff_ns = 0.313235"
-    "rise_ratio_buf_4_2p45ff = 1.01854"
+    "rise_liberty_buf_4_2p45ff_ns = 0.31324"
+    "rise_ratio_buf_4_2p45ff = 1.01852"
     "a_fall_slew_buf_4_2p45ff_ns = 0.015323"
     "fall_buf_4_2p45ff_ns = 0.879848"
-    "fall_liberty_buf_4_2p45ff_ns = 0.879748"
-    "fall_ratio_buf_4_2p45ff = 1.00011"
+    "fall_liberty_buf_4_2p45ff_ns = 0.879709"
+    "fall_ratio_buf_4_2p45ff = 1.00016"
     "a_rise_slew_buf_4_45ff_ns = 0.0171808"
     "rise_buf_4_45ff_ns = 0.519475"
-    "rise_liberty_buf_4_45ff_ns = 0.514696"
-    "rise_ratio_buf_4_45ff = 1.00929"
+    "rise_liberty_buf_4_45ff_ns = 0.514705"
+    "rise_ratio_buf_4_45ff = 1.00927"
     "a_fall_slew_buf_4_45ff_ns = 0.015323"
     "fall_buf_4_45ff_ns = 1.11572"
-    "fall_liberty_buf_4_45ff_ns = 1.11888"
-    "fall_ratio_buf_4_45ff = 0.997178"
-    "least_ratio = 0.997178"
-    "greatest_ratio = 1.02391"
+    "fall_liberty_buf_4_45ff_ns = 1.11884"
+    "fall_ratio_buf_4_45ff = 0.997209"
+    "least_ratio = 0.997209"
+    "greatest_ratio = 1.0239"
 } \n]]
 
 test unity {every delay equal to flat.lib's gives ratios of 1} -body {
@@ -210,7 +210,7 @@ test slew-above {a slew on A of 1.6 ns, over the table's 1.5 ns} -body {
 
 test slew-at-edge {a slew on A of exactly 10 ps is inside and reads the table's first row} -body {
     dict get [figures [run_log [log_with {slew_rise_buf_4_45ff 1E-11}] $typical]] rise_liberty_buf_4_45ff_ns
-} -result 0.511445
+} -result 0.511463
 
 test load-below {a library whose loads start at 5 fF, over the 2.45 fF load} -body {
     run_log [canned tt.log] [library_with {{0.001, 0.01, 0.045} {0.005, 0.01, 0.045}}]
