@@ -19,7 +19,7 @@ Cells still to come are listed in signoff/pending. The specification is doc/spec
 
 `make views` copies the built LEF, Liberty and Verilog files over the committed ones in lef/, lib/ and verilog/, after a change to a cell or to the characteriser. The Liberty files and Verilog models are written by char/characterise.tcl and char/verilog.tcl, and are never edited by hand.
 
-char/ holds the characteriser and benches/ the benches of the specification's rows, which `signoff run` runs. doc/characterisation.rst describes both. layout/ holds, beside the layout scripts, three checks of the built GDS. layout/well_spacing.py and layout/rail_band.py are rows of the sign-off run, and layout/ties.py is run on every cell by tests/unit/ties.test.
+char/ holds the characteriser and benches/ the benches of the specification's rows, which `signoff run` runs. doc/characterisation.rst describes both. `tclsh char/steps.tcl -corner tt` runs the characteriser's decks beside fine-step decks at every point and prints how far apart they are. With `-cells lsup_x1 -points "0.01 0.18 0.25 0.045 1.5 0.001" -reference tests/cases/char/fine_steps_tt.txt` it writes the fine readings that tests/unit/char_steps.test compares with, which must be written again after any change of lsup_x1. layout/ holds, beside the layout scripts, three checks of the built GDS. layout/well_spacing.py and layout/rail_band.py are rows of the sign-off run, and layout/ties.py is run on every cell by tests/unit/ties.test.
 
 `make rail_pads` reruns layout/rail_pads.tcl, which reads the via pads that the ihp-sg13g2 platform's power grid puts on each rail from a trial floorplan, into tests/fixtures/rail_pads.txt. The rail band check reads that file, and tests/unit/rail_pads.test requires it to match the platform.
 
