@@ -16,12 +16,15 @@ C1 y1 0 45f
 .ic v(x0.n1)={vddh} v(x0.n2)=0 v(y0)=0 v(x1.n1)=0 v(x1.n2)={vddh} v(y1)={vddh}
 
 * BISECTION
-* The top of the range is tried first, and the bottom only when every point
-* above it converted. With 102 steps that is at most 9 transients, the top, 7
-* halvings and the bottom, and the loop stops there whatever happens.
+* The range from 640 to 960 mV has the result at tt and 25 C near its middle
+* and holds every corner's result. A cell that fails at the top or converts at
+* the bottom stops the post script with an error, so the range must then be
+* moved. The top is tried first, and the bottom only when every point above it
+* converted. With 32 steps that is at most 7 transients, the top, 5 halvings
+* and the bottom, and the loop stops there whatever happens.
 .control
-let low_mv = 300
-let high_mv = 1320
+let low_mv = 640
+let high_mv = 960
 let step_mv = 10
 echo "RESULT low_mv $&low_mv"
 echo "RESULT high_mv $&high_mv"
@@ -33,7 +36,7 @@ let top_known = 0
 let lo_known = 0
 let finished = 0
 let tries = 0
-let most = 9
+let most = 7
 while finished eq 0 and tries lt most
 
   * NEXT POINT

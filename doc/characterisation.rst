@@ -115,7 +115,7 @@ Each row of the specification has a bench under benches/, which signoff runs on 
    * - quiescent_lsup_x1
      - Two cells on supplies of their own, one with A held high and one low, read at 1 us and 100 us. The script stops unless the two readings agree within 10% or 1 nA, and prints the greatest current from VDD or VDDH
    * - contention_lsup_x1
-     - One ngspice process bisects VDD on a 10 mV grid from 0.30 to 1.32 V, with two cells starting in opposite latch states. The script checks the record (top converts, bottom fails, the bracket is one step wide) and prints the lowest VDD that converts
+     - One ngspice process bisects VDD on a 10 mV grid from 0.64 to 0.96 V, with two cells starting in opposite latch states. The range has the result at tt and 25 °C near its middle and holds every corner's result. The script checks the record (top converts, bottom fails, the bracket is one step wide), so a result outside the range stops the bench, and prints the lowest VDD that converts
    * - standby_lsup_x1
      - Two cells each on its own VDDH source, held high and low, then VDD falls to 0 V between 100 and 200 ns with A following it. The current and the latch nodes are read at 1 ms and 10 ms and must agree within 10% and 1 mV, and each state is printed on its own
    * - devices_lsup_x1

@@ -183,6 +183,120 @@ test log-range {a range that does not hold its grid} -body {
     post [log ss_m40.log {"RESULT high_mv 1320" "RESULT high_mv 1325"}]
 } -result {1 {bench: range 300 to 1325 mV does not hold a 10 mV grid}}
 
+# THE DECKS' RANGE
+# The decks search from 640 to 960 mV. A record of that search is written here
+# from VDD and outcome pairs in the order tried.
+proc search_log {pairs} {
+    set lines {"RESULT low_mv 640" "RESULT high_mv 960" "RESULT step_mv 10"}
+    set index 0
+    foreach pair $pairs {
+        incr index
+        lappend lines "RESULT tried_mv_$index [lindex $pair 0]" "RESULT converted_$index [lindex $pair 1]"
+    }
+    lappend lines "RESULT tries $index"
+    list "[join $lines \n]\n"
+}
+
+test bracket-real-run {ngspice's own record of the deck at ss, -40 C and 3.6 V} -body {
+    post [log ss_m40_bracket.log]
+} -result {0 {lowest_vdd_v = 0.87}}
+
+test bracket-same-end {the searches from 300 to 1320 mV and from 640 to 960 mV end on the same VDD} -body {
+    list [figure [post [log ss_m40.log]]] [figure [post [log ss_m40_bracket.log]]]
+} -result {0.87 0.87}
+
+test bracket-top-fails {the top of the deck's range fails} -body {
+    post [log ss_m40_bracket.log {"converted_1 1" "converted_1 0"}]
+} -result {1 {bench: the cell does not convert at the top of the range, 0.96 V}}
+
+test bracket-bottom-converts {the bottom of the deck's range converts} -body {
+    post [search_log {{960 1} {800 1} {720 1} {680 1} {660 1} {650 1} {640 1}}]
+} -result {1 {bench: the cell converts at the bottom of the range, 0.64 V, so the range is too narrow}}
+
+test bracket-least-last {the least converting and greatest failing VDD tried last} -body {
+    post [search_log {{960 1} {800 0} {880 1} {840 0} {860 0} {870 1}}]
+} -result {0 {lowest_vdd_v = 0.87}}
+
+test bracket-least-first {the same points with the least converting and greatest failing VDD tried first} -body {
+    post [search_log {{870 1} {860 0} {960 1} {800 0} {880 1} {840 0}}]
+} -result {0 {lowest_vdd_v = 0.87}}
+
+test bracket-truncated {ngspice stopped in the middle of the deck's search} -body {
+    set text [canned ss_m40_bracket.log]
+    post [list [string range $text 0 [string first "RESULT tried_mv_5" $text]-1]]
+} -match glob -result {1 {bench: deck *run.log: missing result tries}}
+
+test bracket-garbled {an outcome with a letter in it} -body {
+    post [log ss_m40_bracket.log {"converted_3 1" "converted_3 1l"}]
+} -match glob -result {1 {bench: deck *run.log: unparsed result line * "RESULT converted_3 1l"}}
+
+# SEARCH ON STAND-IN CELLS
+# Each deck runs in ngspice with a stand-in cell that converts from a VDD of
+# threshold up, and the post script reads its record.
+set stand_in [file join $cases stand_in.spice]
+
+proc stand_in_search {cell threshold} {
+    require_ngspice
+    set folder [file join $::scratch stand_in_${cell}_$threshold]
+    file delete -force $folder
+    file mkdir $folder
+    set lines [split [runs::read_file [file join $::top benches ${cell}_contention.cir]] \n]
+    set text [join [list "* $cell stand-in converting from $threshold V" \
+        ".param vdd=1.08" ".param vddh=3.6" ".param threshold=$threshold" \
+        ".include $::stand_in" {*}[lrange $lines 1 end]] \n]
+    runs::write_file [file join $folder run.cir] $text
+    set status [catch {exec sh -c "cd [list $folder] && exec ngspice -b run.cir > run.log 2>&1"} message]
+    if {$status} {
+        error "ngspice on $folder/run.cir: $message"
+    }
+    run_child env SIGNOFF_DIR=$folder [info nameofexecutable] $::script
+}
+
+# Every threshold between grid points in the range, and the VDD it must give
+proc every_threshold {cell} {
+    set wrong {}
+    for {set millivolts 645} {$millivolts <= 955} {incr millivolts 10} {
+        set threshold [format %.3f [expr {$millivolts / 1000.0}]]
+        set expected [list 0 [format "lowest_vdd_v = %g" [expr {($millivolts + 5) / 1000.0}]]]
+        set found [stand_in_search $cell $threshold]
+        if {$found ne $expected} {
+            lappend wrong $threshold $found
+        }
+    }
+    return $wrong
+}
+
+test stand-in-every-lsup_x1 {lsup_x1's deck ends on the grid point above every threshold in its range} -body {
+    every_threshold lsup_x1
+} -result {}
+
+test stand-in-every-lsup_en_x1 {lsup_en_x1's deck ends on the grid point above every threshold in its range} -body {
+    every_threshold lsup_en_x1
+} -result {}
+
+test stand-in-at-limit {a cell converting from 0.895 V gives 0.90 V, which meets the row} -body {
+    set value [figure [stand_in_search lsup_x1 0.895]]
+    list $value [expr {$value <= 0.90}]
+} -result {0.9 1}
+
+test stand-in-past-limit {a cell converting from 0.905 V gives 0.91 V, which misses the row} -body {
+    set value [figure [stand_in_search lsup_x1 0.905]]
+    list $value [expr {$value <= 0.90}]
+} -result {0.91 0}
+
+test stand-in-above-range {a cell that fails at 0.96 V stops the post script} -body {
+    list [stand_in_search lsup_x1 0.965] [stand_in_search lsup_en_x1 0.965]
+} -result {{1 {bench: the cell does not convert at the top of the range, 0.96 V}} {1 {bench: the cell does not convert at the top of the range, 0.96 V}}}
+
+test stand-in-below-range {a cell that converts at 0.64 V stops the post script} -body {
+    list [stand_in_search lsup_x1 0.635] [stand_in_search lsup_en_x1 0.635]
+} -result {{1 {bench: the cell converts at the bottom of the range, 0.64 V, so the range is too narrow}} {1 {bench: the cell converts at the bottom of the range, 0.64 V, so the range is too narrow}}}
+
+test stand-in-tries {the longest search, ending one step above the bottom, takes 7 transients} -body {
+    stand_in_search lsup_x1 0.645
+    regexp -inline -line {^RESULT tries \d+$} [runs::read_file [file join $scratch stand_in_lsup_x1_0.645 run.log]]
+} -result {{RESULT tries 7}}
+
 # SERIES
 test series-in-order {indices in order, other names skipped} -body {
     bench::series [dict create low_mv 300 tried_mv_1 1320 converted_1 1 tried_mv_2 810 tried_mv_top 5] tried_mv

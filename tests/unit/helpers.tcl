@@ -4,6 +4,11 @@ proc require_simulation {netlist} {
     if {![file readable $netlist]} {
         error "no extracted netlist at $netlist, which `make extracted` builds"
     }
+    require_ngspice
+    runs::kit_paths
+}
+
+proc require_ngspice {} {
     # The path is searched each time, because auto_execok keeps what it found.
     set found 0
     foreach folder [split $::env(PATH) :] {
@@ -14,7 +19,6 @@ proc require_simulation {netlist} {
     if {!$found} {
         error "ngspice is not on the path"
     }
-    runs::kit_paths
 }
 
 # CHILD SCRIPTS
