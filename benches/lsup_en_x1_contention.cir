@@ -51,8 +51,10 @@ while finished eq 0 and tries lt most
   end
 
   * TRANSIENT
+  * Y is read 20 ns after each edge, long after the latch has settled, so the
+  * largest step is 0.5 ns. The corners of VEDGES are breakpoints.
   alter vdd dc = try_mv / 1000
-  tran 0.1n 76n
+  tran 0.1n 76n 0 0.5n
   meas tran rail find v(vddh) at=1n
   meas tran y0_1 find v(y0) at=25n
   meas tran y0_2 find v(y0) at=50n

@@ -137,7 +137,7 @@ proc missed {results} {
 # COMPARISON
 test comparison-search {the bench's search reports a VDD at ss, -40 C and VDDH 3.6 V} -body {
     set value [reported]
-    expr {$value > 0.30 && $value <= 1.32}
+    expr {$value > 0.64 && $value <= 0.96}
 } -result 1
 
 test comparison-at {a transient of its own at the reported VDD converts} -body {
@@ -146,6 +146,11 @@ test comparison-at {a transient of its own at the reported VDD converts} -body {
 
 test comparison-below {a transient of its own 20 mV below the reported VDD does not convert} -body {
     expr {[llength [missed [direct [expr {[reported] - $below}]]]] > 0}
+} -result 1
+
+# The direct transient keeps 0.1 ns steps, where the bench's largest is 0.5 ns
+test comparison-step-below {a transient of its own one grid step below the reported VDD does not convert} -body {
+    expr {[llength [missed [direct [expr {[reported] - 0.010}]]]] > 0}
 } -result 1
 
 if {$::tcltest::numTests(Failed) == 0} {
