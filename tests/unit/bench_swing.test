@@ -84,6 +84,48 @@ test failed-meas {a measure that failed leaves an empty reading} -body {
     set output
 } -match glob -result {bench: deck */run.log: unparsed result line * "RESULT y90_low *"}
 
+# DECK WITH 20 PS STEPS
+set deck ss_125_3v0_20ps.log
+
+test deck-real-run {lsup_x1's deck with its largest step at 20 ps, at ss, 125 C and 3.0 V} -body {
+    post $deck
+} -result {0 {voh_share = 0.999907
+vol_share = 2.05454e-05}}
+
+test deck-high-just-past {V_OH of the 90 fF load at 0.98999 of the rail} -body {
+    post $deck {y90_high 2.96997}
+} -result {0 {voh_share = 0.98999
+vol_share = 2.05454e-05}}
+
+test deck-low-just-past {V_OL of the 10 fF load at 0.01001 of the rail} -body {
+    post $deck {y10_low 0.03003}
+} -result {0 {voh_share = 0.999907
+vol_share = 0.01001}}
+
+test deck-least-either-order {the least V_OH of the deck's run whichever load has it} -body {
+    list [post $deck {y10_high 2.9 y90_high 2.95}] [post $deck {y10_high 2.95 y90_high 2.9}]
+} -result {{0 {voh_share = 0.966667
+vol_share = 2.05454e-05}} {0 {voh_share = 0.966667
+vol_share = 2.05454e-05}}}
+
+test deck-greatest-either-order {the greatest V_OL of the deck's run whichever load has it} -body {
+    list [post $deck {y10_low 0.02 y90_low 0.01}] [post $deck {y10_low 0.01 y90_low 0.02}]
+} -result {{0 {voh_share = 0.999907
+vol_share = 0.00666667}} {0 {voh_share = 0.999907
+vol_share = 0.00666667}}}
+
+test deck-garbled {a reading of the deck's run with a unit glued on} -body {
+    post $deck {y90_low 6.16363E-05V}
+} -match glob -result {1 {bench: deck */run.log: unparsed result line * "RESULT y90_low 6.16363E-05V"}}
+
+test deck-truncated {the deck's run log cut off before the lows} -body {
+    set text [runs::read_file [file join $cases $deck]]
+    set folder [file join $scratch truncated]
+    file mkdir $folder
+    runs::write_file [file join $folder run.log] [string range $text 0 [string first "RESULT y10_low" $text]-1]
+    run_child env SIGNOFF_DIR=$folder [info nameofexecutable] $script
+} -match glob -result {1 {bench: deck */run.log: missing result y10_low}}
+
 file delete -force $scratch
 set failed $::tcltest::numTests(Failed)
 cleanupTests
