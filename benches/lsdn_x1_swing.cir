@@ -15,9 +15,9 @@ C90 y90 0 90f
 
 .control
 * The largest step is 20 ps rather than the print step of 10 ps, as the levels
-* are read settled and the input's corners are breakpoints. Against 10 ps steps,
-* some V_OH read up to 20 uV low at 50 ps. At 20 ps every V_OH reads the same
-* and every V_OL is within 1 uV.
+* are read settled and the input's corners are breakpoints. With 50 ps steps
+* some V_OH read up to 20 uV lower than with 10 ps. With 20 ps every V_OH reads
+* the same and every V_OL lies within 1 uV.
 tran 10p 35n 0 20p
 meas tran y10_high find v(y10) at=10.02n
 meas tran y45_high find v(y45) at=10.02n

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-A review of the plan before any design work found ten faults (R1 to R10), and a second reading of the plan and the specification raised five more cases. A review of lsup_x1 once drawn found three faults in the cell itself (L1 to L3), and a review of the contention study found two in the study (S1 and S2). A review of the characterised lsup_x1 at commit cac8a5b found the Liberty fast with a real driver, a heavy input pin and power that could not be split by rail (R11a, R11b and R12). A reading of the kit's SG13G2 Process Specification against our device limits, and faults planted at review in copies of the project, found four more (R13 to R16). A block with the three landed cells, taken through a full flow of the ihp-sg13g2 platform, found that the platform's power grid could short VDD to VDDH through any of them (R17 to R19). This note keeps one row for each finding: the case that fails, how bad it is, the fix, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part stands in signoff/pending.
+A review of the plan before any design work found ten faults (R1 to R10), and a second reading of the plan and the specification raised five more cases. A review of lsup_x1 once drawn found three faults in the cell itself (L1 to L3), and a review of the contention study found two in the study (S1 and S2). A review of the characterised lsup_x1 at commit cac8a5b found the Liberty fast with a real driver, a heavy input pin and power that could not be split by rail (R11a, R11b and R12). A reading of the kit's SG13G2 Process Specification against our device limits, and faults planted at review in copies of the project, found four more (R13 to R16). A block with the three landed cells, taken through a full flow of the ihp-sg13g2 platform, found that the platform's power grid could short VDD to VDDH through any of them (R17 to R19). A review of CI's time with three of the ten cells built found that the library and the block could not end within CI's 60 minutes on two cores (R20 to R22). This note keeps one row for each finding: the case that fails, how bad it is, the fix, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part stands in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -246,3 +246,32 @@ A block of the platform's own with lsup_x1, lsup_en_x1 and lsdn_x1 on its ports,
      - The specification (section The double-height template) says that a block must strap both bars. Our own check of the routed block requires every VDDH pin shape of every crossing instance to touch a VDDH strap, with a planted fault that lays only the 2.94 um track.
      - Not covered yet. The check and its fault come with the demo block and stand in signoff/pending.
 
+Findings of the review of CI's time
+-----------------------------------
+
+With three cells built, ``make check`` took 1,710 s on 2 cores at commit 99099ef, and each of the last two cells had added about 515 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The characteriser's decks ran at one largest step, set by the input's ramp, through the whole deck. A 10 ps deck took 0.83 ps steps through windows of up to 23 ns in which nothing moved, and the ten 10 ps decks of a cell's arc took most of the characteriser's time.
+     - high
+     - Edge decks (Characterisation and benches, section Time steps). The input's source carries a corner every 10 ps for 2 ns after each ramp and every 40 ps for 20 ns per pF of load, the ramps come in pieces of at most 10 ps, and elsewhere the step may grow to 0.2 ns.
+     - char/steps.tcl against fine decks at every point of both corners, where no figure came out of bounds (same section). tests/unit/char_steps.test at three points against committed fine readings, with a point just past the limit, both orders of the worst score, and missing or garbled readings and reference files. signoff's arcs and rebuilt checks on the Liberty files rebuilt from the edge decks.
+   * - R21
+     - The old decks were not fine at ramps of 0.25 ns and slower, where they kept 10 ps. At 1 fF they read transitions up to 1.7 ps away from 1 ps decks, lsdn_x1's fall_transition at 0.25 ns 22.58 ps against 20.85 ps at tt.
+     - low
+     - The edge decks keep the 10 ps corners through every edge whatever its ramp, and read 20.98 ps there.
+     - The same comparison with char/steps.tcl.
+   * - R22
+     - The spec check's own benches took 494 s of ``make check`` on 2 cores at commit b4a2c6b. The contention searches bisected 0.30 to 1.32 V in 7 or 8 transients of 76 ns each, at steps of up to 0.1 ns through windows where the latch had long settled, and the swing decks stepped at 10 ps through 35 ns to read settled levels.
+     - medium
+     - The contention decks search 0.64 to 0.96 V, which holds every corner's result, in 6 transients with steps of up to 0.5 ns. A result outside the range stops the bench with an error, never a pass. The swing decks take steps of up to 20 ps.
+     - Every contention figure and every V_OH of the spec check was the same at every point and sample, and each V_OL moved by less than 1 uV, in ``signoff run --only spec`` at commits f2bd41b and ed5bd62. bench_contention.test runs both decks on stand-in cells at every threshold of the range, at 0.90 V and just past it, and above and below the range. bench_contention_comparison.test requires a transient of its own at 0.1 ns steps one grid step below the reported VDD to fail, and bench_swing_comparison.test holds the 20 ps deck to 10 ps steps.
