@@ -21,6 +21,8 @@ Cells still to come are listed in signoff/pending. The specification is doc/spec
 
 char/ holds the characteriser and benches/ the benches of the specification's rows, which `signoff run` runs. doc/characterisation.rst describes both. `tclsh char/steps.tcl -corner tt` runs the characteriser's decks beside fine-step decks at every point and prints how far apart they are. With `-cells lsup_x1 -points "0.01 0.18 0.25 0.045 1.5 0.001" -reference tests/cases/char/fine_steps_tt.txt` it writes the fine readings that tests/unit/char_steps.test compares with, which must be written again after any change of lsup_x1. layout/ holds, beside the layout scripts, three checks of the built GDS. layout/well_spacing.py and layout/rail_band.py are rows of the sign-off run, and layout/ties.py is run on every cell by tests/unit/ties.test.
 
+`tclsh tests/replay_spec.tcl build/signoff/crossing/spec SCRATCH`, pinned to one core, runs again every run that the last sign-off run's spec check recorded and prints the runs, transients and seconds of each bench, which doc/ci_budget.rst uses.
+
 `make rail_pads` reruns layout/rail_pads.tcl, which reads the via pads that the ihp-sg13g2 platform's power grid puts on each rail from a trial floorplan, into tests/fixtures/rail_pads.txt. The rail band check reads that file, and tests/unit/rail_pads.test requires it to match the platform.
 
 studies/ holds the design studies, whose drivers run ngspice outside `make check` and write only under build/. Their reports are in doc/studies/. The blocking circuit's study is one short run, which tests/unit/blocking.test repeats in `make check` to hold the recorded truth table.
