@@ -23,7 +23,8 @@ namespace eval char {
     # TIME STEPS
     # ngspice lands on every corner of a PWL source and cuts its step after
     # each, so the input's source holds its level with a corner every
-    # edge_step ns for edge_time ns after each ramp. That keeps the step fine
+    # edge_step ns for edge_time ns after each ramp, then every settle_step ns
+    # for settle_time_per_load ns per pF of load. That keeps the step fine
     # while the cell switches and lets it grow to largest_step where nothing
     # moves. Times are in ns and loads in pF.
     variable ramp_pieces 20
@@ -172,8 +173,8 @@ proc char::steps_in {time step} {
 }
 
 # The input's PWL corners as text, times in ns. The edge decks split each ramp
-# into pieces no longer than the edge step and hold the level with a corner
-# every edge step after it. The fine decks draw each ramp straight.
+# into pieces no longer than the edge step and then hold the level with the
+# corners of the time steps above. The fine decks draw each ramp straight.
 proc char::input_corners {times level load steps} {
     variable ramp_pieces
     variable edge_step

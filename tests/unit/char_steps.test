@@ -176,6 +176,12 @@ test score-no-power {a fine point without power stops the comparison} -body {
     char::step_scores [dict remove $fine_point power] $fine_point
 } -returnCodes error -result {fine point has no power}
 
+test score-zero-energy {a fine point with no energy on any rail stops the comparison} -body {
+    set fine $fine_point
+    dict set fine power {VDD {rise_power 0.03 fall_power 0} VDDH {rise_power 0.2 fall_power 0}}
+    char::step_scores $fine $fine
+} -returnCodes error -result {fine fall_power is zero on every rail}
+
 test score-zero-capacitance {a fine capacitance of zero stops the comparison} -body {
     char::step_scores [dict replace $fine_point rise_capacitance 0] $fine_point
 } -returnCodes error -result {fine rise_capacitance is 0 pF, not positive}
@@ -233,6 +239,42 @@ test reference-unknown-line {an unknown line stops the test} -body {
 test reference-empty {a reference with no point stops the test} -body {
     reference empty.txt "$steps::reference_title\n"
 } -returnCodes error -match glob -result {*holds no point}
+
+# COMMAND LINE
+proc study {args} {
+    set status [catch {exec [info nameofexecutable] [file join $::top char steps.tcl] {*}$args \
+        -build [file join $::root study] 2>@1} output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    list $status $output
+}
+
+test study-corner {an unknown corner stops the study} -body {
+    study -corner nokit
+} -result {2 {-corner must be one of tt ss}}
+
+test study-points {points that do not pair stops the study} -body {
+    study -points 0.01
+} -result {2 {-points takes transitions and loads in pairs}}
+
+test study-netlist {a missing netlist stops the study} -body {
+    study -cells lsup_x1 -netlists [file join $root none]
+} -match glob -result {1 {no netlist at *none/lsup_x1.spice}}
+
+test study-fine-other-netlist {a fine reference of another netlist stops the study} -body {
+    set path [file join $root other.txt]
+    runs::write_file $path $good_reference
+    study -cells lsup_x1 -fine $path
+} -match glob -result {1 {*other.txt was not made from *lsup_x1.spice}}
+
+test study-fine-garbled {a garbled fine reference stops the study} -body {
+    set path [file join $root garbled.txt]
+    runs::write_file $path "not a reference\n"
+    study -cells lsup_x1 -fine $path
+} -match glob -result {1 {*line 1 is not the reference's title}}
 
 # THREE POINTS
 # The edge decks of lsup_x1 at tt against the fine decks' readings written by
