@@ -497,6 +497,18 @@ proc char::arc_point {results load window voltages output_rail input_rail} {
         fall_capacitance [expr {-$charge_fall / $in_rail * 1e12}]]
 }
 
+# One table point of a cell's arc from its deck's readings
+proc char::table_point {cell arc corner_name transition load results} {
+    variable cells
+    variable corners
+    set description [dict get $cells $cell]
+    set voltages [rail_voltages [dict get $corners $corner_name] [rails $description]]
+    lassign $arc input output
+    set window [dict get [edge_times $transition $load] window]
+    return [arc_point $results $load $window $voltages \
+        [dict get $description outputs $output rail] [dict get $description inputs $input rail]]
+}
+
 # Leakage per rail in pW. An input's gate leakage goes to the rail of its
 # related power pin, because the driver that supplies it sits on that rail.
 proc char::leakage_point {results description} {

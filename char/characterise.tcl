@@ -85,7 +85,6 @@ if {[catch {
     foreach cell ${-cells} {
         set description [dict get $char::cells $cell]
         set rails [char::rails $description]
-        set voltages [char::rail_voltages $corner $rails]
         dict set data $cell area [runs::lef_area [file join ${-lef} $cell.lef] $cell]
         foreach {state value} [dict get $description states] {
             set task [dict get $leakage_tasks [list $cell $state]]
@@ -93,14 +92,11 @@ if {[catch {
         }
         foreach arc [dict get $description arcs] {
             lassign $arc input output
-            set input_rail [dict get $description inputs $input rail]
-            set output_rail [dict get $description outputs $output rail]
             set points [dict create]
             foreach transition $char::transitions {
                 foreach load $char::loads {
-                    set window [dict get [char::edge_times $transition $load] window]
                     set task [dict get $arc_tasks [list $cell $arc $transition $load]]
-                    if {[catch {char::arc_point [$task results] $load $window $voltages $output_rail $input_rail} point]} {
+                    if {[catch {char::table_point $cell $arc ${-corner} $transition $load [$task results]} point]} {
                         error "$cell $arc at transition $transition ns and load $load pF: $point"
                     }
                     dict set points [list $transition $load] $point

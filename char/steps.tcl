@@ -87,16 +87,6 @@ proc steps::read_reference {path} {
 
 # POINTS
 
-proc steps::point {cell arc corner_name transition load results} {
-    set description [dict get $char::cells $cell]
-    set rails [char::rails $description]
-    set voltages [char::rail_voltages [dict get $char::corners $corner_name] $rails]
-    lassign $arc input output
-    set window [dict get [char::edge_times $transition $load] window]
-    return [char::arc_point $results $load $window $voltages \
-        [dict get $description outputs $output rail] [dict get $description inputs $input rail]]
-}
-
 proc steps::arc_by_label {cell label} {
     foreach arc [dict get $char::cells $cell arcs] {
         if {[char::arc_label $arc] eq $label} {
@@ -212,8 +202,8 @@ proc steps::main {argv} {
             }
             set edge [[dict get $task_of $key edge] results]
             lappend readings $key $fine
-            set fine_point [point $cell $arc $corner $transition $load $fine]
-            set edge_point [point $cell $arc $corner $transition $load $edge]
+            set fine_point [char::table_point $cell $arc $corner $transition $load $fine]
+            set edge_point [char::table_point $cell $arc $corner $transition $load $edge]
             set scores [char::step_scores $fine_point $edge_point]
             foreach kind {rise_capacitance fall_capacitance} {
                 dict lappend means [list $cell [lindex $arc 0] $kind] \

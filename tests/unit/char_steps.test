@@ -305,8 +305,8 @@ test three-points {the edge decks stay within every limit of the fine decks at t
     dict for {key task} $tasks {
         lassign $key cell label corner transition load
         set arc [steps::arc_by_label $cell $label]
-        set fine [steps::point $cell $arc $corner $transition $load [dict get $reference points $key]]
-        set edge [steps::point $cell $arc $corner $transition $load [$task results]]
+        set fine [char::table_point $cell $arc $corner $transition $load [dict get $reference points $key]]
+        set edge [char::table_point $cell $arc $corner $transition $load [$task results]]
         lassign [char::worst_score [char::step_scores $fine $edge]] figure score
         lappend verdicts [list $transition $load [expr {$score <= 1 ? "within" : "$figure at $score"}]]
     }
@@ -319,7 +319,7 @@ test three-points-past {a point just past the limit fails} -body {
     set reference [steps::read_reference $reference_path]
     set key [lindex [dict keys [dict get $reference points]] 0]
     lassign $key cell label corner transition load
-    set fine [steps::point $cell [steps::arc_by_label $cell $label] $corner $transition $load \
+    set fine [char::table_point $cell [steps::arc_by_label $cell $label] $corner $transition $load \
         [dict get $reference points $key]]
     set delay [dict get $fine cell_rise]
     set limit [expr {max(0.005 * $delay, 0.001)}]
